@@ -1,0 +1,35 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl)
+SIZES = design/dco_sizes.tcl
+
+all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag
+
+build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
+	bin/pespiral geometry -sizes $(SIZES) -o $@
+
+build/netlist/dco_spiral.spice: build/spiral/dco_spiral.geo $(TOOL)
+	bin/pespiral netlist -geometry $< -cell dco_spiral -o $@
+
+# Magic exits 0 after a script error, so the layout is removed first and looked for after
+build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pespiral/geometry.tcl
+	mkdir -p build/layout
+	rm -f $@ build/gds/dco_spiral.gds
+	PESPIRAL_GEOMETRY=$< PESPIRAL_CELL=dco_spiral PESPIRAL_OUT=build \
+		$(MAGIC) magic/spiral.tcl </dev/null >build/layout/dco_spiral.log 2>&1
+	@test -s $@ && test -s build/gds/dco_spiral.gds || \
+		{ tail -20 build/layout/dco_spiral.log; echo "magic did not write $@"; exit 1; }
+
+unit:
+	tclsh tests/all.tcl
+
+test: all unit
+	signoff run signoff/dco.toml
+
+clean:
+	rm -rf build
+
+.PHONY: all unit test clean

@@ -1,0 +1,6 @@
+package ifneeded pespiral 0.1 [list apply {dir {
+    foreach file {tech geometry inductance netlist} {
+        source [file join $dir $file.tcl]
+    }
+    package provide pespiral 0.1
+}} $dir]

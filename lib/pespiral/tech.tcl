@@ -1,0 +1,232 @@
+namespace eval pespiral::tech {
+    # Names of our layers in the Magic technology file
+    variable magic_names {met4 allm4 met5 allm5 via4 v4 well nwell,pwell}
+
+    # The PDK gives no substrate data. These are the usual figures for a lightly doped p-type
+    # wafer of about 10 ohm cm and the permittivity of silicon; every report sweeps them a factor
+    # of 3 each way because they are not measured for this process.
+    variable substrate {rho_ohm_cm 10.0 eps_r 11.9}
+}
+
+proc pespiral::tech::pdk_dir {} {
+    foreach name {PDK_ROOT PDK} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "tech: $name is not set, so the PDK cannot be found"
+        }
+    }
+    return [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
+}
+
+proc pespiral::tech::read_file {path what} {
+    if {![file exists $path]} {
+        error "tech: $what not found: $path"
+    }
+    if {[catch {open $path r} chan]} {
+        error "tech: $what not readable: $path"
+    }
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# Lines of one section of a Magic technology file, continuation lines joined and comments dropped
+proc pespiral::tech::section {text name} {
+    set lines {}
+    set inside 0
+    set pending ""
+    foreach raw [split $text \n] {
+        set line [string trim $raw]
+        if {[string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line end] eq "\\"} {
+            append pending [string range $line 0 end-1] " "
+            continue
+        }
+        set line [string trim "$pending$line"]
+        set pending ""
+        if {!$inside} {
+            if {$line eq $name} {
+                set inside 1
+            }
+            continue
+        }
+        if {$line eq "end"} {
+            return $lines
+        }
+        if {$line ne ""} {
+            lappend lines $line
+        }
+    }
+    error "tech: section '$name' missing from the Magic technology file"
+}
+
+# Lines of one style in a section, kept only where the variant list takes the default variant
+proc pespiral::tech::style_lines {lines style} {
+    set out {}
+    set inside 0
+    set active 1
+    foreach line $lines {
+        if {[lindex $line 0] eq "style"} {
+            set inside [expr {[lindex $line 1] eq $style}]
+            set active 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[lindex $line 0] eq "variants"} {
+            set list [join [lrange $line 1 end] ""]
+            set active [expr {$list eq "*" || "()" in [split $list ,]}]
+            continue
+        }
+        if {$active} {
+            lappend out $line
+        }
+    }
+    if {$out eq {}} {
+        error "tech: style '$style' missing from the Magic technology file"
+    }
+    return $out
+}
+
+proc pespiral::tech::number {value what} {
+    if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf +inf}} {
+        error "tech: $what is not a number: '$value'"
+    }
+    return [expr {double($value)}]
+}
+
+proc pespiral::tech::read_magic {path} {
+    variable magic_names
+    set text [read_file $path "Magic technology file"]
+
+    # HEIGHTS AND CAPACITANCES
+    set extract [style_lines [section $text extract] ngspice]
+    set found {}
+    foreach {layer name} $magic_names {
+        foreach line $extract {
+            set key [lindex $line 0]
+            if {[lindex $line 1] ne $name} {
+                continue
+            }
+            if {$key eq "height"} {
+                dict set found $layer height_um [number [lindex $line 2] "height of $layer"]
+                dict set found $layer thickness_um [number [lindex $line 3] "thickness of $layer"]
+            } elseif {$key eq "defaultareacap" && [llength $line] == 4} {
+                dict set found $layer area_aF_um2 [number [lindex $line 3] "area capacitance of $layer"]
+            } elseif {$key eq "defaultperimeter" && [llength $line] == 4} {
+                dict set found $layer fringe_aF_um [number [lindex $line 3] "fringe capacitance of $layer"]
+            }
+        }
+    }
+    foreach line $extract {
+        if {[lindex $line 0] eq "defaultoverlap" && [lindex $line 1] eq "allm5"
+                && [lindex $line 3] eq "allm4"} {
+            dict set found met5 over_met4_aF_um2 [number [lindex $line 5] "met5 to met4 overlap capacitance"]
+        }
+    }
+    foreach {layer keys} {
+        met4 {height_um thickness_um area_aF_um2 fringe_aF_um}
+        met5 {height_um thickness_um area_aF_um2 fringe_aF_um over_met4_aF_um2}
+        via4 {height_um thickness_um}
+        well {height_um thickness_um}
+    } {
+        foreach key $keys {
+            if {![dict exists $found $layer $key]} {
+                error "tech: layer $layer has no $key in extract style ngspice of $path"
+            }
+        }
+    }
+
+    # RULES
+    set drc [section $text drc]
+    set scale 0
+    foreach line $drc {
+        if {[lindex $line 0] eq "scalefactor"} {
+            set scale [number [lindex $line 1] "DRC scale factor"]
+            break
+        }
+    }
+    if {$scale <= 0} {
+        error "tech: the drc section of $path has no scale factor"
+    }
+
+    # The DRC section counts in tenths of the 10 nm grid unit, so one unit is one nanometre.
+    set rules {}
+    foreach {rule kind} {met5.1 width met5.2 spacing met4.1 width met4.2 spacing} {
+        foreach line $drc {
+            if {[lindex $line 0] eq $kind && [string match "*($rule)*" $line]} {
+                set value [lindex $line end-[expr {$kind eq "width" ? 1 : 2}]]
+                dict set rules $rule [expr {[number $value "rule $rule"] * 10.0 / $scale / 1000.0}]
+                break
+            }
+        }
+        if {![dict exists $rules $rule]} {
+            error "tech: rule $rule missing from the drc section of $path"
+        }
+    }
+    return [dict create layers $found rules $rules]
+}
+
+# A kit parameter written as {nominal+corner_factor*delta}; the kit's corner_factor is 1
+proc pespiral::tech::corner_param {text name path} {
+    set pattern "\\.param\\s+$name\\s*=\\s*\\{\\s*(\\S+?)\\s*\\+\\s*corner_factor\\s*\\*\\s*(\\S+?)\\s*\\}"
+    if {![regexp $pattern $text -> base delta]} {
+        error "tech: parameter $name missing or garbled in $path"
+    }
+    return [expr {[number $base $name] + [number $delta $name]}]
+}
+
+proc pespiral::tech::read_resistor {dir} {
+    set models [file join $dir models_resistors.spice]
+    set text [read_file $models "kit resistor models"]
+    set out {}
+    foreach key {tc1 tc2} {
+        if {![regexp "\\.param\\s+${key}sky130_fd_pr__res_generic_m5\\s*=\\s*(\\S+)" $text -> value]} {
+            error "tech: $key of sky130_fd_pr__res_generic_m5 missing from $models"
+        }
+        dict set out $key [number $value "$key of sky130_fd_pr__res_generic_m5"]
+    }
+    if {![regexp {\.model\s+sky130_fd_pr__res_generic_m5\s+r\s[^\n]*tref\s*=\s*(\S+)} $text -> tref]} {
+        error "tech: model sky130_fd_pr__res_generic_m5 with its tref missing from $models"
+    }
+    dict set out tref [number $tref "tref of sky130_fd_pr__res_generic_m5"]
+    foreach corner {nom high low} {
+        set path [file join $dir parameters_res_$corner.spice]
+        set text [read_file $path "kit resistor parameters ($corner)"]
+        dict set out rsh_$corner [corner_param $text sw_sky130_fd_pr__res_generic_m5_rs $path]
+    }
+    dict set out param sw_sky130_fd_pr__res_generic_m5_rs
+    return $out
+}
+
+# Returns a dict: layers (per layer heights, thicknesses, capacitances), rules (um), met5 (sheet
+# resistance by corner and its temperature terms), substrate (stated, not from the PDK)
+proc pespiral::tech::load {args} {
+    variable substrate
+    set base ""
+    if {![dict exists $args -magic] || ![dict exists $args -models]} {
+        set base [pdk_dir]
+    }
+    set magic [expr {[dict exists $args -magic] ? [dict get $args -magic]
+                     : [file join $base magic $::env(PDK).tech]}]
+    set models [expr {[dict exists $args -models] ? [dict get $args -models]
+                      : [file join $base combined continuous]}]
+    set tech [read_magic $magic]
+    dict set tech met5 [read_resistor $models]
+    dict set tech substrate $substrate
+    dict set tech source [list magic $magic models $models]
+    return $tech
+}
+
+proc pespiral::tech::layer {tech layer key} {
+    if {![dict exists $tech layers $layer $key]} {
+        error "tech: unknown layer or figure: $layer $key"
+    }
+    return [dict get $tech layers $layer $key]
+}
+
+proc pespiral::tech::rule {tech name} {
+    return [dict get $tech rules $name]
+}

@@ -1,0 +1,78 @@
+# Runs every tests/*.test in its own tclsh and ends with the line "N passed, N failed".
+# A failed case listed in signoff/pending as pespiral:CASE is printed as a listed miss and does
+# not fail the run; a listed case that passes or does not exist fails it.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+proc listed_cases {path} {
+    set cases {}
+    if {![file exists $path]} {
+        return $cases
+    }
+    set chan [open $path r]
+    foreach line [split [read $chan] \n] {
+        if {[regexp {^pespiral:([^:\s]+)\s} "$line " -> name]} {
+            lappend cases $name
+        }
+    }
+    close $chan
+    return $cases
+}
+
+set listed [listed_cases [file join $root signoff pending]]
+set passed 0
+set failed {}
+set seen {}
+set files [lsort [glob -nocomplain -directory $here *.test]]
+if {$files eq {}} {
+    puts "no test files in $here"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+foreach file $files {
+    set name [file tail $file]
+    set status [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
+    set total ""
+    regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail
+    foreach line [split $output \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> case]} {
+            lappend seen $case
+        }
+        if {[regexp {^==== (\S+) FAILED} $line -> case]} {
+            lappend seen $case
+            lappend failed $case
+        }
+    }
+    if {$total eq ""} {
+        puts "$name: no summary, the file did not run to its end"
+        puts $output
+        lappend failed $name
+        continue
+    }
+    if {$skip > 0} {
+        puts "$name: $skip cases skipped; a case that cannot run fails"
+        lappend failed "$name:skipped"
+    }
+    incr passed $pass
+    puts [format "%-24s %3d passed %3d failed" $name $pass $fail]
+    if {$fail > 0} {
+        puts $output
+    }
+}
+
+set unlisted {}
+foreach case $failed {
+    if {$case in $listed} {
+        puts "listed miss: $case"
+    } else {
+        lappend unlisted $case
+    }
+}
+foreach case $listed {
+    if {$case ni $failed} {
+        puts "pending row pespiral:$case names a case that [expr {$case in $seen ? "passes" : "does not exist"}]"
+        lappend unlisted "pending:$case"
+    }
+}
+puts "[expr {$passed}] passed, [llength $failed] failed"
+exit [expr {[llength $unlisted] > 0}]
