@@ -23,11 +23,14 @@ build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pe
 	@test -s $@ && test -s build/gds/dco_spiral.gds || \
 		{ tail -20 build/layout/dco_spiral.log; echo "magic did not write $@"; exit 1; }
 
+# Each part prints its own time for the CI log
 unit:
-	tclsh tests/all.tcl
+	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
+		echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
 test: all unit
-	signoff run signoff/dco.toml
+	@start=$$(date +%s); signoff run signoff/dco.toml; status=$$?; \
+		echo "time: signoff $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 namespace eval pespiral::inductance {
     # mu0 / 4 pi in nH per um
     variable k 1e-4
-    # Points across each cross-section for the mean distance between unlike sections
-    variable cuts {6 3}
+    # Gauss-Legendre points through the thickness, for the mean distance between unlike sections
+    variable gauss {-0.7745966692414834 0.5555555555555556 0.0 0.8888888888888888 0.7745966692414834 0.5555555555555556}
 }
 
 # Self-inductance of a straight bar (Greenhouse, after Grover), lengths in um, result in nH
@@ -18,7 +18,7 @@ proc pespiral::inductance::filaments {a1 a2 b1 b2 d} {
     set sum 0.0
     foreach {x sign} [list [expr {$a2 - $b1}] 1 [expr {$a1 - $b1}] -1 [expr {$a2 - $b2}] -1 \
             [expr {$a1 - $b2}] 1] {
-        set r [expr {abs($x) / $d}]
+        set r [expr {abs(double($x)) / $d}]
         set sum [expr {$sum + $sign * (abs($x) * log($r + sqrt($r * $r + 1.0)) - hypot($x, $d))}]
     }
     return [expr {$k * $sum}]
@@ -27,8 +27,7 @@ proc pespiral::inductance::filaments {a1 a2 b1 b2 d} {
 # Geometric mean distance between two rectangular cross-sections, given by their centres
 # (transverse u, height z), widths and thicknesses
 proc pespiral::inductance::gmd {u1 z1 w1 t1 u2 z2 w2 t2} {
-    variable cuts
-    lassign $cuts nu nz
+    variable gauss
     set d [expr {hypot($u2 - $u1, $z2 - $z1)}]
 
     # Same layer side by side: Greenhouse's series in d / w
@@ -43,24 +42,33 @@ proc pespiral::inductance::gmd {u1 z1 w1 t1 u2 z2 w2 t2} {
         }
     }
 
-    # Otherwise the mean of log distance over points spread across both sections
+    # Otherwise the mean of ln r, exact across the two widths and by Gauss points through the
+    # thicknesses, so that sections which overlap in plan give no zero distance
     set sum 0.0
-    set count 0
-    for {set i 0} {$i < $nu} {incr i} {
-        set ua [expr {$u1 - $w1 / 2.0 + ($i + 0.5) * $w1 / $nu}]
-        for {set j 0} {$j < $nz} {incr j} {
-            set za [expr {$z1 - $t1 / 2.0 + ($j + 0.5) * $t1 / $nz}]
-            for {set m 0} {$m < $nu} {incr m} {
-                set ub [expr {$u2 - $w2 / 2.0 + ($m + 0.5) * $w2 / $nu}]
-                for {set n 0} {$n < $nz} {incr n} {
-                    set zb [expr {$z2 - $t2 / 2.0 + ($n + 0.5) * $t2 / $nz}]
-                    set sum [expr {$sum + log(hypot($ub - $ua, $zb - $za))}]
-                    incr count
-                }
-            }
+    foreach {pa wa} $gauss {
+        foreach {pb wb} $gauss {
+            set h [expr {($z2 + $pb * $t2 / 2.0) - ($z1 + $pa * $t1 / 2.0)}]
+            set a1 [expr {$u1 - $w1 / 2.0}]
+            set a2 [expr {$u1 + $w1 / 2.0}]
+            set b1 [expr {$u2 - $w2 / 2.0}]
+            set b2 [expr {$u2 + $w2 / 2.0}]
+            set mean [expr {([strip [expr {$a2 - $b1}] $h] - [strip [expr {$a1 - $b1}] $h]
+                - [strip [expr {$a2 - $b2}] $h] + [strip [expr {$a1 - $b2}] $h]) / ($w1 * $w2)}]
+            set sum [expr {$sum + $wa * $wb / 4.0 * $mean}]
         }
     }
-    return [expr {exp($sum / $count)}]
+    return [expr {exp($sum)}]
+}
+
+# Second antiderivative in s of ln sqrt(s^2 + h^2)
+proc pespiral::inductance::strip {s h} {
+    set s [expr {double($s)}]
+    set h [expr {abs(double($h))}]
+    if {$h < 1e-12} {
+        return [expr {$s == 0 ? 0.0 : 0.5 * ($s * $s * log(abs($s)) - 1.5 * $s * $s)}]
+    }
+    set r2 [expr {$s * $s + $h * $h}]
+    return [expr {0.5 * (0.5 * ($s * $s - $h * $h) * log($r2) - 1.5 * $s * $s + 2.0 * $h * $s * atan($s / $h))}]
 }
 
 # One path segment as {axis sign along-start along-end transverse z width thickness}
@@ -80,6 +88,9 @@ proc pespiral::inductance::bar_of {record tech} {
 # parallel segments with the sign of their two currents. Perpendicular segments do not couple.
 proc pespiral::inductance::total {geometry tech} {
     set bars [lmap record [pespiral::geometry::path $geometry] {bar_of $record $tech}]
+    if {$bars eq {}} {
+        error "inductance: the geometry has no path segments"
+    }
     set self 0.0
     set aiding 0.0
     set opposing 0.0

@@ -29,7 +29,14 @@ proc pespiral::tech::read_file {path what} {
     return $text
 }
 
-# Lines of one section of a Magic technology file, continuation lines joined and comments dropped
+# The kit's file has rule messages with unmatched quotes, so lines are split on white space and
+# never read as Tcl lists
+proc pespiral::tech::words {line} {
+    return [regexp -all -inline {\S+} $line]
+}
+
+# Lines of one section of a Magic technology file as lists of words, continuation lines joined
+# and comments dropped
 proc pespiral::tech::section {text name} {
     set lines {}
     set inside 0
@@ -55,7 +62,7 @@ proc pespiral::tech::section {text name} {
             return $lines
         }
         if {$line ne ""} {
-            lappend lines $line
+            lappend lines [words $line]
         }
     }
     error "tech: section '$name' missing from the Magic technology file"
@@ -152,12 +159,12 @@ proc pespiral::tech::read_magic {path} {
         error "tech: the drc section of $path has no scale factor"
     }
 
-    # The DRC section counts in tenths of the 10 nm grid unit, so one unit is one nanometre.
+    # DRC distances are in grid units of 10 nm divided by the section's scale factor
     set rules {}
     foreach {rule kind} {met5.1 width met5.2 spacing met4.1 width met4.2 spacing} {
         foreach line $drc {
-            if {[lindex $line 0] eq $kind && [string match "*($rule)*" $line]} {
-                set value [lindex $line end-[expr {$kind eq "width" ? 1 : 2}]]
+            if {[lindex $line 0] eq $kind && [string match "*($rule)*" [join $line]]} {
+                set value [lindex $line [expr {$kind eq "width" ? 2 : 3}]]
                 dict set rules $rule [expr {[number $value "rule $rule"] * 10.0 / $scale / 1000.0}]
                 break
             }

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of the DCO was reviewed before any design work, and a second review of the plan and the
+specification followed. This table holds every finding, the fix that the design took, and the test
+or run that covers it. A row whose test comes with a later part says so. Findings 1 to 10 are the
+first review's, S1 to S3 the second's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The spiral model is written once at nominal met5 and 27 C and serves every corner. At
+       ss_hot the real series R is 8.6 to 10 ohm against 6.5 ohm in the model, so the benches see
+       a Q of 7 where the corner has 4.5 to 5.2.
+     - high
+     - The model writes its line resistance in terms of the kit's met5 sheet parameter
+       (sw_sky130_fd_pr__res_generic_m5_rs) with the kit's tc1, tc2 and tref, and the eddy part as
+       its own element scaled as 1/rho. tech.tcl reads those figures from the kit's SPICE files
+       (27.5, 32.0 and 22.0 mohm/sq, tc1 3.5e-3, tc2 -7.5e-7, tref 30 C).
+     - tests/tech.test checks the figures read from the kit. The series R of the emitted model at
+       ss_hot and ff_cold against a hand value comes with the model part.
+   * - 2
+     - With markers only at the two tank terminals the winding is one net, so a via4 that bridges
+       the halves at a crossing leaves about 0.55 nH between OUTP and OUTN and passes every check.
+     - high
+     - A res_generic_m5 marker on every half-turn: both paths at each crossing, each tank
+       terminal and either side of the centre tap (8 markers on the 3-turn spiral), so every piece
+       of winding is a net of its own. pespiral readback rebuilds the drawn path and its L.
+     - signoff lvs on dco_spiral. The fault crossing_bridged (tests/faults/crossing_bridged.patch)
+       fails lvs. Note that netgen merges the series markers, so a dropped marker is caught by the
+       merged length and not by the net count. The readback test comes with the model part.
+   * - 3
+     - At ss_hot the tank is 165 to 175 ohm, and a transistor-level pair with a 2.9 mA tail gives
+       0.584 Vpp against the 0.6 Vpp row. The plan's 0.74 Vpp came from (4/pi) I R.
+     - high
+     - The tank is budgeted at res high, 125 C and the lowest in-band frequency, and the swing is
+       taken from a transistor-level run with 15 % margin at ss_hot, raising the inductor Q before
+       the current.
+     - The swing row at ss_hot after extraction and the sizing report. Both come with the core and
+       the sizing.
+   * - 4
+     - A pair of a quarter of the width still starts at ss_hot, so the start-up fault is not
+       caught, and on a lossier tank a dead oscillator voids the run instead of failing it.
+     - high
+     - A run that never settles prints its run length as settle_ns. The binding row startup_gain
+       holds the loop gain at 1.5 or more at every corner, with a second fault entry on it.
+     - The fault pair_width_quartered on spec:startup_settle and spec:startup_gain. It comes with
+       the core and is listed in signoff/pending.
+   * - 5
+     - Phase noise from an FFT needs 5 to 10 us at picosecond steps, 25 to 109 min for each corner,
+       past the CI budget and the 30 minute run limit. trnoise does not repeat.
+     - high
+     - The noise row is measured at tt only, with the reason in the limits. The bench raises the
+       trnoise densities by a stated factor and fits the phase diffusion over about 300 cycles.
+     - The noise bench at tt and a hand Leeson figure in the datasheet. Both come with the core.
+   * - 6
+     - A closed 2 um met1 ring round the spiral is a shorted turn that reflects 1.37 ohm (24 % of
+       Rs) at 2.4 GHz, and nothing in sign-off sees it.
+     - medium
+     - The guard ring of dco_spiral is cut once at the top, in tap, li and met1 alike (a 4 um
+       gap), and sits on VSS 12 um outside the winding.
+     - The layout passes signoff drc and lvs with the cut ring. The spacing-check cases (missing,
+       closed, twice-cut ring, ring off VSS) come with the spacing check.
+   * - 7
+     - A pi model emitted at one frequency freezes its series R, so the formula and the AC run
+       differ by 9 % at 0.1 GHz and about 65 % near 7 GHz, and a correct tool fails the 2 % test.
+     - medium
+     - The Q test emits the subcircuit again at each frequency.
+     - The Q test over 10 frequencies. It comes with the model part.
+   * - 8
+     - The spacing check finds spirals only by their property, so a spiral read back from GDS is
+       not seen. In Tcl a garbled property such as nan or 70um compares false or as a string.
+     - medium
+     - Spirals are found from the layout (met5 ending in markers), and the property must parse as
+       a positive number equal to the drawn inner radius. dco_spiral carries pespiral_inner_um
+       (70.000 um for the first cut).
+     - The spacing-check cases for missing, unparseable and nan properties. They come with the
+       spacing check.
+   * - 9
+     - At ff_cold and code 0 the swing reaches 2.25 to 2.44 Vpp and a tank node 1.87 to 1.94 V,
+       signoff does not check device voltages, and a floating bottom plate would swing below VSS.
+     - medium
+     - The binding row device_voltage holds the pair's largest Vgd and Vds at 1.8 V. The load is
+       AC-coupled, and off bank units hold their bottom plates at VDD.
+     - The device_voltage row at every corner. It comes with the core.
+   * - 10
+     - The CI shares did not close. On a stand-in of 277 transistors a 400 ns start-up took 261 s,
+       so the plan's CI came to about 71 min against 60.
+     - medium
+     - Short forms of the benches. The shares are reset once the first extracted core is timed,
+       and CI prints the time of each part.
+     - .ci/run prints the time of install, make, the unit tests and signoff, and signoff prints
+       each check's time. The bench shares are timed with the core.
+   * - S1
+     - The tail copies one 25 uA diode 140 times, so the diode's mismatch passes whole into the
+       tail. A 1 um2 diode gives a ratio sigma of about 4.8 %, 14 % at 3 sigma, enough to take the
+       swing under 0.6 Vpp at ss_hot or the current over 4 mA, while every row still passes at the
+       nominal device.
+     - high
+     - The mirror is sized so that its 3-sigma ratio error fits the swing and current margins, and
+       the tail gate's charge time is checked against the start-up time. Own rows swing_mismatch
+       (ss_hot) and current_mismatch (ff_cold) hold the block over 30 mismatch samples.
+     - The rows swing_mismatch and current_mismatch in signoff/dco.toml, listed as pending until
+       the core and its startupmc bench exist. MIRROR_STUDY
+   * - S2
+     - The start-up bench names no tuning code. Swing is least at the low band edge and stress is
+       greatest at the high one, so a bench at coarse code 0 passes a swing of 0.70 Vpp that is
+       about 0.57 Vpp at 2.30 GHz.
+     - high
+     - The start-up bench runs at both ends of the tuning range (coarse 0 with fine 0, and coarse
+       31 with all 32 fine units on) and prints the least swing and the largest settling time,
+       current and stress.
+     - The startup rows, listed as pending until the core exists. doc/dco.md states the rule.
+   * - S3
+     - A plain lef write obstructs only the metal that is drawn, so the router sees the spiral's
+       opening and most of its field as free and may run wires or a closed power grid there.
+     - medium
+     - The LEF of dco obstructs every routing layer over the whole spiral field, pins aside, and
+       the datasheet states the area where neither routing nor fill may go. A probe on dco_spiral
+       showed that lef write -hide is not enough on its own (see doc/dco.md), so the field is
+       also drawn with Magic's obstruction layers.
+     - pespiral:view:dco_lef in signoff/pending until the top cell exists.

@@ -1,0 +1,88 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pespiral
+package require tcltest
+namespace import tcltest::*
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc figures {tech} {
+    set out {}
+    foreach key {rsh_nom rsh_high rsh_low tc1 tref} {
+        lappend out [format %g [dict get $tech met5 $key]]
+    }
+    foreach rule {met5.1 met5.2 met4.1 met4.2} {
+        lappend out [format %g [pespiral::tech::rule $tech $rule]]
+    }
+    foreach layer {met5 met4} {
+        lappend out [format %g [pespiral::tech::layer $tech $layer thickness_um]]
+    }
+    lappend out [format %g [pespiral::tech::layer $tech met5 area_aF_um2]]
+    return $out
+}
+
+# PDK VALUES
+test tech-1.1 {met5 sheet resistance and temperature terms from the PDK} -body {
+    set tech [pespiral::tech::load]
+    lrange [figures $tech] 0 4
+} -result {0.0275 0.032 0.022 0.0035 30}
+
+test tech-1.2 {met5 and met4 rules from the PDK} -body {
+    lrange [figures [pespiral::tech::load]] 5 8
+} -result {1.6 1.6 0.3 0.3}
+
+test tech-1.3 {metal thicknesses and the default variant's met5 area capacitance} -body {
+    lrange [figures [pespiral::tech::load]] 9 end
+} -result {1.26 0.845 6.32}
+
+test tech-1.4 {a cut-down technology file gives the same figures} -body {
+    figures [pespiral::tech::load -magic [file join $cases small.tech]]
+} -result {0.0275 0.032 0.022 0.0035 30 1.6 1.6 0.3 0.3 1.26 0.845 6.32}
+
+# BAD MAGIC FILES
+test tech-2.1 {missing Magic technology file} -body {
+    pespiral::tech::load -magic [file join $cases no_such.tech]
+} -returnCodes error -match glob -result "tech: Magic technology file not found: *no_such.tech"
+
+test tech-2.2 {garbled height in the extract section} -body {
+    pespiral::tech::load -magic [file join $cases garbled.tech]
+} -returnCodes error -result "tech: thickness of met5 is not a number: '1.2.6'"
+
+# The kit's own file has rule messages with an unmatched quote (capm.7), so such a line must read
+# and give its value rather than a Tcl list error
+test tech-2.3 {rule line with an unbalanced quote} -body {
+    pespiral::tech::rule [pespiral::tech::load -magic [file join $cases unquoted.tech]] met5.1
+} -result 1.6
+
+test tech-2.4 {met5 height line missing} -body {
+    pespiral::tech::load -magic [file join $cases no_met5.tech]
+} -returnCodes error -match glob -result "tech: layer met5 has no height_um *"
+
+# BAD MODEL FILES
+test tech-3.1 {missing models folder} -body {
+    pespiral::tech::load -models [file join $cases no_such_models]
+} -returnCodes error -match glob -result "tech: kit resistor models not found: *no_such_models*"
+
+test tech-3.2 {garbled met5 sheet resistance} -body {
+    pespiral::tech::load -models [file join $cases models_garbled]
+} -returnCodes error -match glob -result "tech: sw_sky130_fd_pr__res_generic_m5_rs is not a number: '0.0045x'"
+
+# ENVIRONMENT
+test tech-4.1 {PDK_ROOT unset} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    pespiral::tech::load
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -result "tech: PDK_ROOT is not set, so the PDK cannot be found"
+
+test tech-4.2 {unknown kit name} -setup {
+    set saved $::env(PDK)
+    set ::env(PDK) nokit
+} -body {
+    pespiral::tech::load
+} -cleanup {
+    set ::env(PDK) $saved
+} -returnCodes error -match glob -result "tech: Magic technology file not found: */nokit/libs.tech/magic/nokit.tech"
+
+cleanupTests

@@ -1,0 +1,48 @@
+# pespiral
+
+pespiral is a Tcl tool that sizes on-chip spiral inductors and the LC tanks built on them, and the
+blocks that it carries to sign-off on SKY130. The first block is a cross-coupled LC DCO near 2.4 GHz
+at 1.2 V for an all-digital PLL. Its symmetric met5 spiral with a centre tap is described by the tool,
+drawn by Magic from that description and judged by `signoff`.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | writes the spiral geometry, the spiral cell's schematic and its layout (Magic, .mag and GDS) into build/ from design/dco_sizes.tcl |
+| `make test` | runs the unit tests, then `signoff run signoff/dco.toml` on what `make` built |
+
+`make test` needs `make` first; it runs it itself. .ci/run installs the Debian packages, then runs
+both and prints signoff/pending.
+
+The tool itself:
+
+```
+bin/pespiral geometry -sizes design/dco_sizes.tcl -o build/spiral/dco_spiral.geo
+bin/pespiral inductance -sizes design/dco_sizes.tcl
+bin/pespiral netlist -geometry build/spiral/dco_spiral.geo -cell dco_spiral -o build/netlist/dco_spiral.spice
+```
+
+Parameters can be given after the options as name and value pairs (`turns 2 outer 180`). A bad
+parameter is refused with a message that names the parameter and the rule.
+
+## Tools
+
+The project needs, on PATH: tclsh 8.6, make, patch, Magic, Netgen, KLayout, ngspice and `signoff`,
+with the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, `$PDK` sky130A).
+
+`signoff` is the project's sign-off. Its configuration is signoff/dco.toml, which includes
+signoff/dco.limits.toml, the locked specification. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| bin/ | the `pespiral` command |
+| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist |
+| magic/ | Magic generators |
+| design/ | the sizes of the DCO |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | design notes and the review table |

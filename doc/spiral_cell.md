@@ -1,0 +1,64 @@
+# The spiral cell
+
+dco_spiral is the DCO's tank inductor: a symmetric met5 spiral with a centre tap, drawn by Magic from
+the segment list that `pespiral geometry` writes. The same list gives the inductance and the cell's
+schematic, so the model, the layout and the netlist cannot drift apart. The first cut follows the
+plan: 3 turns, 220 um outer, 12 um wide, 2 um apart, which leaves an opening of 140 um (inner radius
+70 um).
+
+## Ports
+
+| port | layer | place | function |
+|---|---|---|---|
+| P | met5 | bottom edge, x = -7 um | tank terminal, to OUTP |
+| N | met5 | bottom edge, x = +7 um | tank terminal, to OUTN |
+| CT | met4 | bottom edge, x = +28 um | centre tap, to VDD |
+| VSS | met1 | guard ring | guard ring and substrate |
+
+Coordinates are from the centre of the spiral. All three winding ports leave at the bottom, where
+the core abuts.
+
+## Winding
+
+P and N leave ring 0 at the bottom. Ring k and ring k + 1 cross at the top for even k and at the
+bottom for odd k, and the innermost ring closes at the centre tap. At each crossing one path jogs
+on met5 and the other passes under it on a met4 Z with a via4 array at each end. The met4 run of the
+Z lies under the met5 jog for one pitch, so each crossing adds about 21 fF of met4 to met5 overlap
+(12 um by 26 um at 68.33 aF/um2) between two distant points of the winding.
+
+The centre-tap exit is a 6 um met4 line. It runs from the tap down through the opening and leaves
+under the bottom turns at x = 28 um, clear of the crossing and the ports. It carries the tail's DC
+current and no differential current, so it is left out of the inductance.
+
+## Markers
+
+A 2 um res_generic_m5 marker (12 um wide) sits on every half-turn: on the terminal stubs (RP, RN),
+on both paths of each crossing (RX0A, RX0B, RX1A, RX1B) and either side of the centre tap (RCP,
+RCN). Every piece of winding between two markers is a net of its own (w1 to w6), and the schematic
+is the chain of those eight devices.
+
+Netgen merges resistors in series, so LVS compares two merged devices, P to CT and CT to N, each
+8 um long. A via that bridges two pieces gives them a third connection, which stops the merge and
+fails LVS. A dropped marker shortens the merged length to 6 um, which fails the size comparison.
+
+## Guard ring
+
+A p-tap ring on VSS sits 12 um outside the winding and is 2.4 um wide. Tap, local interconnect and
+met1 are each cut once, by a 4 um gap at the top centre, so the ring is no shorted turn. The licon
+and mcon rows run side by side along the ring, because Magic does not stack the two contacts.
+
+## Figures
+
+| figure | value | run |
+|---|---|---|
+| L, P to N, Greenhouse | 2.873 nH | `bin/pespiral inductance -sizes design/dco_sizes.tcl` |
+| self terms | 1.474 nH | the same run |
+| mutual terms, aiding and opposing | 2.095 and -0.696 nH | the same run |
+| modified Wheeler estimate (n = 3, 220 and 140 um) | 2.957 nH | tests/inductance.test |
+| winding length, P to N | 2242.8 um | `bin/pespiral geometry -sizes design/dco_sizes.tcl` |
+| cell area | 62026 um2 | `signoff run signoff/dco.toml` |
+| wiring capacitance (pex, c only) | 442.4 fF | the same run |
+
+The Greenhouse sum lies 2.8 % under the Wheeler estimate, which serves only to catch a gross error
+such as a factor of 2 or a wrong sign of the mutual terms. The independent check of the inductance
+is the Neumann integration that comes with the model.
