@@ -100,15 +100,21 @@ first review's, S1 to S3 the second's.
        each check's time. The bench shares are timed with the core.
    * - S1
      - The tail copies one 25 uA diode 140 times, so the diode's mismatch passes whole into the
-       tail. A 1 um2 diode gives a ratio sigma of about 4.8 %, 14 % at 3 sigma, enough to take the
-       swing under 0.6 Vpp at ss_hot or the current over 4 mA, while every row still passes at the
-       nominal device.
+       tail. The case took a 1 um2 diode at a ratio sigma of 4.8 %, enough to take the swing under
+       0.6 Vpp at ss_hot or the current over 4 mA while every nominal row passes. On the kit's
+       models the 1 by 1 um diode gives 3 sigma of 4.5 % at ss_hot and 9.0 % at ff_cold, so the
+       current half of the case holds (3.7 mA becomes 4.0 to 4.1 mA) and the swing half does not.
+       The study found a worse fault: at a 0.3 V tail node the copy is in triode and gives a mean
+       ratio of 104 instead of 140 at ss_hot.
      - high
-     - The mirror is sized so that its 3-sigma ratio error fits the swing and current margins, and
-       the tail gate's charge time is checked against the start-up time. Own rows swing_mismatch
-       (ss_hot) and current_mismatch (ff_cold) hold the block over 30 mismatch samples.
-     - The rows swing_mismatch and current_mismatch in signoff/dco.toml, listed as pending until
-       the core and its startupmc bench exist. MIRROR_STUDY
+     - The mirror keeps 3 sigma inside the swing and current margins and its copy in saturation at
+       the lowest tail voltage. The smallest diode that does both is 8 by 2 um, whose gate node
+       needs about 0.3 us from 25 uA, so the bias runs before EN or the gate is pre-charged.
+       doc/dco.md states the rule. Own rows swing_mismatch (ss_hot) and current_mismatch (ff_cold)
+       hold the block over 30 mismatch samples.
+     - benches/study/mirror_mismatch.tcl, 30 samples at ss_hot and ff_cold. The rows
+       swing_mismatch and current_mismatch in signoff/dco.toml, listed as pending until the core
+       and its startupmc bench exist.
    * - S2
      - The start-up bench names no tuning code. Swing is least at the low band edge and stress is
        greatest at the high one, so a bench at coarse code 0 passes a swing of 0.70 Vpp that is

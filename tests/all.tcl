@@ -2,7 +2,10 @@
 # A failed case listed in signoff/pending as pespiral:CASE is printed as a listed miss and does
 # not fail the run; a listed case that passes or does not exist fails it.
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
+set pending [file join [file dirname $here] signoff pending]
+if {[llength $argv] == 2} {
+    lassign $argv here pending
+}
 
 proc listed_cases {path} {
     set cases {}
@@ -19,7 +22,7 @@ proc listed_cases {path} {
     return $cases
 }
 
-set listed [listed_cases [file join $root signoff pending]]
+set listed [listed_cases $pending]
 set passed 0
 set failed {}
 set seen {}

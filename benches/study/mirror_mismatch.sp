@@ -18,15 +18,21 @@ xcopy tail gate 0 0 sky130_fd_pr__nfet_01v8_lvt w={w} l={l} mult={copies} m={cop
 * DIODE SIZES
 x1 tail1 vdd mirror w=1 l=1
 x2 tail2 vdd mirror w=4 l=1
-x3 tail3 vdd mirror w=8 l=2
-x4 tail4 vdd mirror w=16 l=2
-x5 tail5 vdd mirror w=20 l=4
+x3 tail3 vdd mirror w=2 l=2
+x4 tail4 vdd mirror w=4 l=2
+x5 tail5 vdd mirror w=8 l=2
+x6 tail6 vdd mirror w=16 l=2
+x7 tail7 vdd mirror w=12 l=3
+x8 tail8 vdd mirror w=20 l=4
 
 vsense1 tail tail1 0
 vsense2 tail tail2 0
 vsense3 tail tail3 0
 vsense4 tail tail4 0
 vsense5 tail tail5 0
+vsense6 tail tail6 0
+vsense7 tail tail7 0
+vsense8 tail tail8 0
 
 .control
 set num_threads=1
@@ -41,7 +47,7 @@ repeat 30
   setseed $&const.sample
   mc_source
   dc vtail 0.3 0.5 0.2
-  foreach size 1 2 3 4 5
+  foreach size 1 2 3 4 5 6 7 8
     let ratio = i(vsense$size) / const.ibias
     let ratio_300mv = ratio[0]
     let ratio_500mv = ratio[1]

@@ -2,11 +2,12 @@
 set study [file dirname [file normalize [info script]]]
 set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $root [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]]
-set run /tmp/mirror_study
+set models [file join $kit libs.tech combined]
+set run [expr {[llength $argv] > 0 ? [lindex $argv 0] : "/tmp/mirror_study"}]
 
 set samples 30
 set ibias 25e-6
-set gates 141           ;# diode and 140 copies on one gate node
+set copies 140
 set step 0.6            ;# V, gate rise that IBIAS charges at start-up
 
 # CORNERS
@@ -28,6 +29,13 @@ proc sigma {values} {
     expr {sqrt($sum / ([llength $values] - 1))}
 }
 
+# KIT MATCHING CONSTANT
+# The ratio sigma is also worked out from the kit's own constant, since 30 samples leave about
+# 13 % of uncertainty on a sampled sigma.
+set globals [open [file join $models continuous models_global.spice]]
+regexp {sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt\s*=\s*([0-9.eE+-]+)} [read $globals] -> avt
+close $globals
+
 # RUNS
 # ngspice is started in the run folder so that it picks up the kit's spinit as .spiceinit.
 file mkdir $run
@@ -39,7 +47,7 @@ set sizes {}
 foreach {corner setting} $corners {
     set header [open $corner.sp w]
     puts $header "* IBIAS mirror mismatch at $corner"
-    puts $header ".lib [file join $kit libs.tech combined sky130.lib.spice] [dict get $setting section]"
+    puts $header ".lib [file join $models sky130.lib.spice] [dict get $setting section]"
     puts $header ".param vdd=[dict get $setting vdd]"
     puts $header ".temp [dict get $setting temp]"
     close $header
@@ -49,7 +57,7 @@ foreach {corner setting} $corners {
     set log [open $corner.log]
     foreach line [split [read $log] \n] {
         if {[lindex $line 0] ne "sample"} continue
-        set size "[dict get $line w] x [dict get $line l]"
+        set size [list [dict get $line w] [dict get $line l]]
         if {$size ni $sizes} {
             lappend sizes $size
         }
@@ -63,9 +71,10 @@ foreach {corner setting} $corners {
 
 # SUMMARY
 set table [list \
-    "| diode W x L (um) | corner | Vgs (V) | gm/ID (1/V) | sigma dVt (mV) | Vtail (V) | mean ratio | sigma % | 3 sigma % | Cgg x141 (pF) | charge time (ns) |" \
-    "|---|---|---|---|---|---|---|---|---|---|---|"]
+    "| diode W x L (um) | corner | Vgs (V) | gm/ID (1/V) | sigma dVt (mV) | Vtail (V) | mean ratio | sigma % | 3 sigma % | 3 sigma % from kit constant | Cgg x141 (pF) | charge time (ns) |" \
+    "|---|---|---|---|---|---|---|---|---|---|---|---|"]
 foreach size $sizes {
+    lassign $size width length
     foreach corner [dict keys $corners] {
         set data {}
         foreach key {ratio_300mv ratio_500mv vgs cgg dvt gmid} {
@@ -73,17 +82,19 @@ foreach size $sizes {
         }
         set count [llength [dict get $data vgs]]
         if {$count != $samples} {
-            error "$corner $size: $count samples in $corner.log, expected $samples"
+            error "$corner $width x $length: $count samples in $corner.log, expected $samples"
         }
-        set load [expr {$gates * [mean [dict get $data cgg]]}]
+        set gmid [mean [dict get $data gmid]]
+        set expected [expr {300 * $gmid * $avt * sqrt((1 + 1.0 / $copies) / ($width * $length))}]
+        set load [expr {($copies + 1) * [mean [dict get $data cgg]]}]
         set charge [expr {$load * $step / $ibias}]
         foreach {key vtail} {ratio_300mv 0.3 ratio_500mv 0.5} {
             set ratios [dict get $data $key]
             set spread [expr {100 * [sigma $ratios] / [mean $ratios]}]
-            lappend table [format "| %s | %s | %.3f | %.2f | %.2f | %.1f | %.2f | %.2f | %.2f | %.3f | %.1f |" \
-                $size $corner [mean [dict get $data vgs]] [mean [dict get $data gmid]] \
+            lappend table [format "| %s x %s | %s | %.3f | %.2f | %.2f | %.1f | %.1f | %.2f | %.2f | %.2f | %.2f | %.0f |" \
+                $width $length $corner [mean [dict get $data vgs]] $gmid \
                 [expr {1e3 * [sigma [dict get $data dvt]]}] $vtail [mean $ratios] \
-                $spread [expr {3 * $spread}] [expr {$load * 1e12}] [expr {$charge * 1e9}]]
+                $spread [expr {3 * $spread}] $expected [expr {$load * 1e12}] [expr {$charge * 1e9}]]
         }
     }
 }

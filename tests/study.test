@@ -1,0 +1,49 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set study [file join [file dirname $here] benches study mirror_mismatch.tcl]
+
+# Rows of the study's table as lists of cells
+proc table {output} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[regexp {^\| [0-9]} $line]} {
+            lappend rows [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    return $rows
+}
+
+# The sampled 3 sigma of every size and corner must lie within the spread that 30 samples allow
+# of the figure from the kit's matching constant, which catches a factor of 2 or a sigma taken
+# from the wrong column
+test study-1.1 {sampled mismatch agrees with the kit constant} -setup {
+    set run [file join [temporaryDirectory] mirror_study]
+} -body {
+    set rows [table [exec [info nameofexecutable] $study $run]]
+    set bad {}
+    foreach row $rows {
+        lassign $row size corner - - - vtail ratio - sampled expected
+        set quotient [expr {$sampled / $expected}]
+        if {$quotient < 0.65 || $quotient > 1.5} {
+            lappend bad "$size $corner $vtail: $sampled against $expected"
+        }
+    }
+    list [llength $rows] $bad
+} -cleanup {
+    file delete -force $run
+} -result {32 {}}
+
+test study-1.2 {a kit that is not on the machine fails} -setup {
+    set run [file join [temporaryDirectory] mirror_study_nokit]
+    set saved [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
+    set env(PDK) nokit
+} -body {
+    catch {exec [info nameofexecutable] $study $run} message
+} -cleanup {
+    set env(PDK) $saved
+    file delete -force $run
+} -result 1
+
+cleanupTests

@@ -42,6 +42,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | bin/ | the `pespiral` command |
 | lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist |
 | magic/ | Magic generators |
+| benches/study/ | studies run by hand, such as the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) |
 | design/ | the sizes of the DCO |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, their cases and the planted faults |

@@ -19,15 +19,38 @@ and must keep the rules below, which came out of the second review of the plan.
 ## Bias mirror
 
 The tail copies the IBIAS diode 140 times, so the diode's threshold mismatch passes whole into the
-tail current. The mirror must be sized so that its 3-sigma ratio error fits both margins:
+tail current. The mirror is sized to three rules:
 
 - the tail current at +3 sigma keeps the block under 4 mA at ff_cold,
-- the tail current at -3 sigma keeps the swing at or above 0.6 Vpp at ss_hot.
+- the tail current at -3 sigma keeps the swing at or above 0.6 Vpp at ss_hot,
+- the copy stays in saturation at the lowest tail-node voltage of the oscillation, so that its mean
+  ratio holds.
 
-A larger diode lowers the mismatch but grows the tail with it, and the same 25 uA must charge both
-gates, so the gate's charge time is checked against the start-up row too. The rows swing_mismatch and
-current_mismatch in signoff/dco.toml hold the block over 30 mismatch samples with fixed seeds.
-MIRROR_NUMBERS
+A mismatch study on the kit's own models (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1
+to 30, the copy's drain at 0.3 V) sets the ground rules. At 25 uA the diode sits in strong inversion
+(gm/ID of 3 to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W. Width sets
+the copy's headroom and the gate capacitance that IBIAS must charge.
+
+| diode W x L (um) | corner | mean ratio | 3 sigma | gate node | charge over 0.6 V |
+|---|---|---|---|---|---|
+| 1 x 1 | ss_hot | 103.6 | 4.5 % | 0.76 pF | 18 ns |
+| 1 x 1 | ff_cold | 125.3 | 9.0 % | 0.77 pF | 18 ns |
+| 4 x 2 | ss_hot | 128.0 | 2.7 % | 6.3 pF | 151 ns |
+| 4 x 2 | ff_cold | 134.7 | 4.6 % | 6.4 pF | 154 ns |
+| 8 x 2 | ss_hot | 133.3 | 2.5 % | 12.1 pF | 291 ns |
+| 8 x 2 | ff_cold | 133.9 | 3.8 % | 12.6 pF | 301 ns |
+
+The ratio is nominally 140. The 1 by 1 um copy is in triode at 0.3 V, which costs a quarter of the
+tail current at ss_hot. The 8 by 2 um diode is the smallest that keeps 3 sigma under 5 % with that
+headroom, and its mean ratio is the same at both corners, so the copy count can trim it. Its gate
+node takes about 0.3 us to charge from 25 uA, longer than the 200 ns start-up row, so with that
+diode the bias must run before EN asserts (EN then gates the tail and not the mirror), or the gate
+must be pre-charged. A sampled sigma from 30 samples is good to about 13 %, so the study also gives
+the figure from the kit's matching constant (5.46 mV um for nfet_01v8_lvt), which agrees within
+that.
+
+The rows swing_mismatch and current_mismatch in signoff/dco.toml hold the block over 30 mismatch
+samples with fixed seeds.
 
 ## Start-up bench
 
