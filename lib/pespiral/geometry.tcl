@@ -143,11 +143,6 @@ proc pespiral::geometry::set_turn {turn} {
     dict set state turn $turn
 }
 
-proc pespiral::geometry::add {record} {
-    variable state
-    dict lappend state records $record
-}
-
 # SYMMETRIC SPIRAL
 # Ports P and N leave ring 0 at the bottom. Crossing k joins ring k and ring k + 1, at the top
 # for even k and at the bottom for odd k. The innermost ring closes at the centre tap.
