@@ -10,7 +10,9 @@ if {[llength $argv] == 2} {
 proc listed_cases {path} {
     set cases {}
     if {![file exists $path]} {
-        return $cases
+        puts "no pending list at $path"
+        puts "0 passed, 1 failed"
+        exit 1
     }
     set chan [open $path r]
     foreach line [split [read $chan] \n] {

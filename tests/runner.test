@@ -53,4 +53,8 @@ test runner-1.8 {a folder with no test files fails} -setup {
     file delete -force $empty
 } -result {1 {0 passed, 1 failed}}
 
+test runner-1.9 {a missing pending list fails} -body {
+    run good no_such_pending
+} -result {1 {0 passed, 1 failed}}
+
 cleanupTests

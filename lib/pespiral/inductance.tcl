@@ -44,14 +44,14 @@ proc pespiral::inductance::gmd {u1 z1 w1 t1 u2 z2 w2 t2} {
 
     # Otherwise the mean of ln r, exact across the two widths and by Gauss points through the
     # thicknesses, so that sections which overlap in plan give no zero distance
+    set a1 [expr {$u1 - $w1 / 2.0}]
+    set a2 [expr {$u1 + $w1 / 2.0}]
+    set b1 [expr {$u2 - $w2 / 2.0}]
+    set b2 [expr {$u2 + $w2 / 2.0}]
     set sum 0.0
     foreach {pa wa} $gauss {
         foreach {pb wb} $gauss {
             set h [expr {($z2 + $pb * $t2 / 2.0) - ($z1 + $pa * $t1 / 2.0)}]
-            set a1 [expr {$u1 - $w1 / 2.0}]
-            set a2 [expr {$u1 + $w1 / 2.0}]
-            set b1 [expr {$u2 - $w2 / 2.0}]
-            set b2 [expr {$u2 + $w2 / 2.0}]
             set mean [expr {([strip [expr {$a2 - $b1}] $h] - [strip [expr {$a1 - $b1}] $h]
                 - [strip [expr {$a2 - $b2}] $h] + [strip [expr {$a1 - $b2}] $h]) / ($w1 * $w2)}]
             set sum [expr {$sum + $wa * $wb / 4.0 * $mean}]
