@@ -3,7 +3,7 @@ namespace eval pespiral::geometry {
     variable defaults {
         shape symmetric turns 3 outer 220 width 12 spacing 2 layer met5 underpass met4
         marker_length 2 marker_gap 1 tap_width 6 guard_gap 12 guard_width 2.4 guard_cut 4
-        lead 10
+        lead 10 distance 20
     }
     variable state
 }
@@ -37,13 +37,13 @@ proc pespiral::geometry::validate {params tech} {
     }
     set params [dict merge $defaults $params]
     set shape [dict get $params shape]
-    if {$shape ni {square symmetric}} {
-        error "geometry: unknown shape '$shape'; the shapes are square and symmetric"
+    if {$shape ni {square symmetric pair}} {
+        error "geometry: unknown shape '$shape'; the shapes are square, symmetric and pair"
     }
     if {[dict get $params layer] ne "met5" || [dict get $params underpass] ne "met4"} {
         error "geometry: the winding must be met5 and the underpass met4"
     }
-    foreach name {outer width spacing marker_length tap_width guard_gap guard_width guard_cut lead} {
+    foreach name {outer width spacing marker_length tap_width guard_gap guard_width guard_cut lead distance} {
         on_grid $params $name
     }
     on_grid $params marker_gap
@@ -51,8 +51,8 @@ proc pespiral::geometry::validate {params tech} {
     if {$shape eq "symmetric" && $turns != round($turns)} {
         error "geometry: turns of a symmetric spiral must be whole, got $turns"
     }
-    if {$shape eq "square" && $turns * 2 != round($turns * 2)} {
-        error "geometry: turns of a square spiral must be whole or half, got $turns"
+    if {$shape in {square pair} && $turns * 2 != round($turns * 2)} {
+        error "geometry: turns of a $shape spiral must be whole or half, got $turns"
     }
 
     set width [dict get $params width]
@@ -306,6 +306,66 @@ proc pespiral::geometry::square {params tech} {
     }
     set records [dict get $state records]
     return [list $records $inner [list [expr {-$reach}] [expr {-$reach}] $reach $reach]]
+}
+
+# SERIES PAIR
+# Two square coils with distance um between their outer edges. The right coil is the mirror image
+# of the left, so the current turns the same way in both. The inner ends leave on met4 and meet
+# in a met4 link outside the coils; P is the left coil's outer lead and N the right one's.
+proc pespiral::geometry::pair {params tech} {
+    variable state
+    lassign [square $params $tech] records inner box
+    set shift [expr {[dict get $params outer] / 2.0 + [dict get $params distance] / 2.0}]
+    set left {}
+    foreach record $records {
+        lappend left [move $record [expr {-$shift}] 1]
+    }
+    set last [lindex $left end]
+    lassign [lrange $last 6 7] xe ye
+    start $xe $ye met4 link 0
+    lineto [expr {-$xe}] $ye [lindex $last 3]
+    set link [dict get $state records]
+
+    # The right coil runs from its inner end out to N
+    set right {}
+    foreach record [lreverse $left] {
+        set mirrored [move $record 0 -1]
+        if {[lindex $mirrored 0] eq "seg"} {
+            lassign [lrange $mirrored 4 7] x1 y1 x2 y2
+            set mirrored [lreplace $mirrored 4 8 $x2 $y2 $x1 $y1 [direction $x2 $y2 $x1 $y1]]
+            set mirrored [lreplace $mirrored 10 10 w2]
+        } else {
+            set mirrored [lreplace $mirrored 6 6 w2]
+        }
+        lappend right $mirrored
+    }
+    set records [concat $left $link $right]
+    lassign [lrange [lindex $left 0] 4 5] xp yp
+    lappend records [list port P met5 [fmt $xp] [fmt $yp]]
+    lappend records [list port N met5 [fmt [expr {-$xp}]] [fmt $yp]]
+    lassign $box x1 y1 x2 y2
+    return [list $records $inner [list [expr {$x1 - $shift}] $y1 [expr {$x2 + $shift}] $y2]]
+}
+
+# A segment or via moved by dx and mirrored in x when sign is -1
+proc pespiral::geometry::move {record dx sign} {
+    set key [lindex $record 0]
+    set fields [expr {$key eq "seg" ? {4 5 6 7} : {2 3 4 5}}]
+    foreach index $fields {
+        set value [lindex $record $index]
+        if {$index in [expr {$key eq "seg" ? {4 6} : {2 4}}]} {
+            set value [expr {$sign * ($value + $dx)}]
+        }
+        lset record $index [fmt $value]
+    }
+    if {$key eq "seg"} {
+        lassign [lrange $record 4 7] x1 y1 x2 y2
+        lset record 8 [direction $x1 $y1 $x2 $y2]
+    } elseif {$sign < 0} {
+        lassign [lrange $record 2 5] x1 y1 x2 y2
+        set record [lreplace $record 2 5 $x2 $y1 $x1 $y2]
+    }
+    return $record
 }
 
 # ENTRY POINTS

@@ -185,26 +185,29 @@ proc pespiral::tech::corner_param {text name path} {
     return [expr {[number $base $name] + [number $delta $name]}]
 }
 
-proc pespiral::tech::read_resistor {dir} {
+proc pespiral::tech::read_resistor {dir {layer m5}} {
+    set device sky130_fd_pr__res_generic_$layer
     set models [file join $dir models_resistors.spice]
     set text [read_file $models "kit resistor models"]
     set out {}
     foreach key {tc1 tc2} {
-        if {![regexp "\\.param\\s+${key}sky130_fd_pr__res_generic_m5\\s*=\\s*(\\S+)" $text -> value]} {
-            error "tech: $key of sky130_fd_pr__res_generic_m5 missing from $models"
+        if {![regexp "\\.param\\s+${key}$device\\s*=\\s*(\\S+)" $text -> value]} {
+            error "tech: $key of $device missing from $models"
         }
-        dict set out $key [number $value "$key of sky130_fd_pr__res_generic_m5"]
+        dict set out $key [number $value "$key of $device"]
     }
-    if {![regexp {\.model\s+sky130_fd_pr__res_generic_m5\s+r\s[^\n]*tref\s*=\s*(\S+)} $text -> tref]} {
-        error "tech: model sky130_fd_pr__res_generic_m5 with its tref missing from $models"
+    if {![regexp "\\.model\\s+$device\\s+r\\s\[^\\n\]*tref\\s*=\\s*(\\S+)" $text -> tref]} {
+        error "tech: model $device with its tref missing from $models"
     }
-    dict set out tref [number $tref "tref of sky130_fd_pr__res_generic_m5"]
+    dict set out tref [number $tref "tref of $device"]
     foreach corner {nom high low} {
         set path [file join $dir parameters_res_$corner.spice]
         set text [read_file $path "kit resistor parameters ($corner)"]
-        dict set out rsh_$corner [corner_param $text sw_sky130_fd_pr__res_generic_m5_rs $path]
+        dict set out rsh_$corner [corner_param $text sw_${device}_rs $path]
     }
-    dict set out param sw_sky130_fd_pr__res_generic_m5_rs
+    dict set out param sw_${device}_rs
+    dict set out tc1_param tc1$device
+    dict set out tc2_param tc2$device
     return $out
 }
 
@@ -221,7 +224,8 @@ proc pespiral::tech::load {args} {
     set models [expr {[dict exists $args -models] ? [dict get $args -models]
                       : [file join $base combined continuous]}]
     set tech [read_magic $magic]
-    dict set tech met5 [read_resistor $models]
+    dict set tech met5 [read_resistor $models m5]
+    dict set tech met4 [read_resistor $models m4]
     dict set tech substrate $substrate
     dict set tech source [list magic $magic models $models]
     return $tech
