@@ -6,13 +6,19 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl)
 SIZES = design/dco_sizes.tcl
 
-all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag
+all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
 
 build/netlist/dco_spiral.spice: build/spiral/dco_spiral.geo $(TOOL)
 	bin/pespiral netlist -geometry $< -cell dco_spiral -o $@
+
+# The report on stdout, the pi and three-port models at 2.4 GHz beside it
+build/spiral/dco_spiral_model.txt: build/spiral/dco_spiral.geo signoff/dco.limits.toml $(TOOL)
+	bin/pespiral model -geometry $< -f 2.4 -corners signoff/dco.limits.toml -cell dco_spiral \
+		-o build/spiral >$@.tmp
+	mv $@.tmp $@
 
 # Magic exits 0 after a script error, so the layout is removed first and looked for after
 build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pespiral/geometry.tcl
@@ -28,6 +34,10 @@ unit:
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 		echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
+# The spiral model's own tests, which the fault cox_csub_swapped must fail
+check-model:
+	@tclsh tests/all.tcl -files "parasitics loss quality pimodel"
+
 test: all unit
 	@start=$$(date +%s); signoff run signoff/dco.toml; status=$$?; \
 		echo "time: signoff $$(( $$(date +%s) - start )) s"; exit $$status
@@ -35,4 +45,4 @@ test: all unit
 clean:
 	rm -rf build
 
-.PHONY: all unit test clean
+.PHONY: all unit check-model test clean

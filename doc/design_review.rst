@@ -24,8 +24,9 @@ first review's, S1 to S3 the second's.
        (sw_sky130_fd_pr__res_generic_m5_rs) with the kit's tc1, tc2 and tref, and the eddy part as
        its own element scaled as 1/rho. tech.tcl reads those figures from the kit's SPICE files
        (27.5, 32.0 and 22.0 mohm/sq, tc1 3.5e-3, tc2 -7.5e-7, tref 30 C).
-     - tests/tech.test checks the figures read from the kit. The series R of the emitted model at
-       ss_hot and ff_cold against a hand value comes with the model part.
+     - tests/tech.test checks the figures read from the kit. tests/loss.test runs the emitted pi
+       model in ngspice at ss_hot (res high, 125 C) and ff_cold (res low, -40 C) and holds its
+       series R to a hand value within 0.2 %.
    * - 2
      - With markers only at the two tank terminals the winding is one net, so a via4 that bridges
        the halves at a crossing leaves about 0.55 nH between OUTP and OUTN and passes every check.
@@ -35,7 +36,8 @@ first review's, S1 to S3 the second's.
        of winding is a net of its own. pespiral readback rebuilds the drawn path and its L.
      - signoff lvs on dco_spiral. The fault crossing_bridged (tests/faults/crossing_bridged.patch)
        fails lvs. Note that netgen merges the series markers, so a dropped marker is caught by the
-       merged length and not by the net count. The readback test comes with the model part.
+       merged length and not by the net count. tests/readback.test holds the L read back from
+       the layout to the model's within 1 %.
    * - 3
      - At ss_hot the tank is 165 to 175 ohm, and a transistor-level pair with a 2.9 mA tail gives
        0.584 Vpp against the 0.6 Vpp row. The plan's 0.74 Vpp came from (4/pi) I R.
@@ -73,7 +75,8 @@ first review's, S1 to S3 the second's.
        differ by 9 % at 0.1 GHz and about 65 % near 7 GHz, and a correct tool fails the 2 % test.
      - medium
      - The Q test emits the subcircuit again at each frequency.
-     - The Q test over 10 frequencies. It comes with the model part.
+     - tests/quality.test emits the pi model again at each of 10 frequencies from 0.1 GHz to 0.8
+       of the self-resonance and holds the formula's Q within 2 % of ngspice's.
    * - 8
      - The spacing check finds spirals only by their property, so a spiral read back from GDS is
        not seen. In Tcl a garbled property such as nan or 70um compares false or as a string.

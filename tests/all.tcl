@@ -1,8 +1,13 @@
 # Runs every tests/*.test in its own tclsh and ends with the line "N passed, N failed".
 # A failed case listed in signoff/pending as pespiral:CASE is printed as a listed miss and does
-# not fail the run; a listed case that passes or does not exist fails it.
+# not fail the run; a listed case that passes or does not exist fails it. With -files {NAME ...}
+# only those tests/NAME.test run.
 set here [file dirname [file normalize [info script]]]
 set pending [file join [file dirname $here] signoff pending]
+set only {}
+if {[lindex $argv 0] eq "-files"} {
+    set argv [lassign $argv - only]
+}
 if {[llength $argv] == 2} {
     lassign $argv here pending
 }
@@ -29,6 +34,16 @@ set passed 0
 set failed {}
 set seen {}
 set files [lsort [glob -nocomplain -directory $here *.test]]
+if {$only ne {}} {
+    set files [lmap name $only {
+        if {![file exists [file join $here $name.test]]} {
+            puts "no test file $name.test in $here"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        file join $here $name.test
+    }]
+}
 if {$files eq {}} {
     puts "no test files in $here"
     puts "0 passed, 1 failed"
@@ -36,7 +51,11 @@ if {$files eq {}} {
 }
 foreach file $files {
     set name [file tail $file]
-    set status [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
+    set scratch [file join [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}] \
+        pespiral-runner-[pid] [file rootname $name]]
+    file mkdir $scratch
+    set status [catch {exec [info nameofexecutable] $file -verbose pe -tmpdir $scratch 2>@1} output]
+    file delete -force $scratch
     set total ""
     regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail
     foreach line [split $output \n] {
@@ -73,7 +92,14 @@ foreach case $failed {
         lappend unlisted $case
     }
 }
+file delete -force [file join [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}] \
+    pespiral-runner-[pid]]
+
+# A run of some files only cannot tell a missing case from one of a file left out
 foreach case $listed {
+    if {$only ne {} && $case ni $seen} {
+        continue
+    }
     if {$case ni $failed} {
         puts "pending row pespiral:$case names a case that [expr {$case in $seen ? "passes" : "does not exist"}]"
         lappend unlisted "pending:$case"

@@ -254,4 +254,60 @@ test geometry-3.4 {missing file} -body {
     pespiral::geometry::read [file join $cases no_such.geo]
 } -returnCodes error -match glob -result "geometry: file not found: *no_such.geo"
 
+# SQUARE AND PAIR
+# Three turns of 12 um at a 2 um spacing leave an opening of 2 * (outer / 2 - 40) um, so 82 um is
+# the least outer size and 81.99 um is too small
+test geometry-4.1 {square spiral with an opening of one spacing} -body {
+    dict get [build {shape square turns 3 outer 82}] inner
+} -result 1.0
+
+test geometry-4.2 {square spiral with an opening 10 nm under one spacing} -body {
+    build {shape square turns 3 outer 81.99}
+} -returnCodes error -match glob -result "geometry: 3 turns*do not fit an outer size of 81.99 um*"
+
+test geometry-4.3 {series pair: the coils lie distance apart and the path runs from P to N} -body {
+    set geometry [build {shape pair turns 2 outer 100 width 10 spacing 2 distance 30}]
+    set path [pespiral::geometry::path $geometry]
+    set left [tcl::mathfunc::max {*}[lmap r $path {expr {[lindex $r 10] eq "w1" ? max([lindex $r 4], [lindex $r 6]) : -1e9}}]]
+    set right [tcl::mathfunc::min {*}[lmap r $path {expr {[lindex $r 10] eq "w2" ? min([lindex $r 4], [lindex $r 6]) : 1e9}}]]
+    set breaks 0
+    for {set i 1} {$i < [llength $path]} {incr i} {
+        if {[lrange [lindex $path [expr {$i - 1}]] 6 7] ne [lrange [lindex $path $i] 4 5]} {
+            incr breaks
+        }
+    }
+    list [expr {$right - $left - 10}] $breaks [lrange [lindex $path 0] 4 5] [lrange [lindex $path end] 6 7]
+} -result {30.0 0 {-110.000 -55.000} {110.000 -55.000}}
+
+test geometry-4.4 {series pair: the right coil mirrors the left, so its currents turn the same way} -body {
+    set geometry [build {shape pair turns 2 outer 100 width 10 spacing 2 distance 30}]
+    set turning {w1 0 w2 0}
+    foreach r [pespiral::geometry::path $geometry] {
+        lassign $r - - layer - x1 y1 x2 y2 - - piece
+        if {$layer eq "met5"} {
+            set cx [expr {$piece eq "w1" ? -65.0 : 65.0}]
+            dict incr turning $piece [expr {round((($x1 - $cx) * $y2 - $y1 * ($x2 - $cx)) > 0 ? 1 : -1)}]
+        }
+    }
+    list [expr {[dict get $turning w1] < 0}] [expr {[dict get $turning w2] < 0}]
+} -result {1 1}
+
+test geometry-4.5 {series pair with a quarter turn} -body {
+    build {shape pair turns 2.25}
+} -returnCodes error -match glob -result "geometry: turns of a pair spiral must be whole or half*"
+
+test geometry-4.6 {square spiral: P on met5 at the outer lead, N on met4 at the end of the exit} -body {
+    set geometry [build {shape square turns 2 outer 100 width 10 spacing 2}]
+    set path [pespiral::geometry::path $geometry]
+    set ports {}
+    foreach record [dict get $geometry records] {
+        if {[lindex $record 0] eq "port"} {
+            lappend ports [lrange $record 1 4]
+        }
+    }
+    list [expr {[lrange [lindex $ports 0] 2 3] eq [lrange [lindex $path 0] 4 5]}] \
+        [expr {[lrange [lindex $ports 1] 2 3] eq [lrange [lindex $path end] 6 7]}] \
+        [lmap entry $ports {lrange $entry 0 1}]
+} -result {1 1 {{P met5} {N met4}}}
+
 cleanupTests

@@ -105,4 +105,25 @@ test inductance-3.3 {mean distance of two met5 strips 8 um apart} -body {
     pespiral::inductance::gmd 0 6.0 12 1.26 8 6.0 12 1.26
 } -match near -result {6.35 0.10}
 
+# MUTUAL OF TWO SIDES OF ONE TURN
+# The square turn of tests/parasitics.test (outer 120 um, 10 um wide): its top side runs +x from
+# -55 to 55 at y = 55 and its bottom side -x from 55 to -43 at y = -55, 110 um apart.
+#   mean distance 110 * exp(-1 / (12 * 121) - ...) = 109.924 um
+#   sum over the four end offsets 98, -12, 0 and -110 of +-(|x| asinh(|x| / d) - hypot(x, d)):
+#   (78.65 - 147.27) - (1.31 - 110.58) - (0 - 109.92) + (97.00 - 155.51) = 92.06 um
+#   M = -1e-4 * 92.06 = -0.009206 nH, negative because the currents run opposite ways
+test inductance-4.1 {mutual of two opposite sides of a turn} -body {
+    set geometry [pespiral::geometry::build {shape square turns 1 outer 120 width 10 spacing 2} $tech]
+    set path [pespiral::geometry::path $geometry]
+    pespiral::inductance::between [list [lindex $path 2]] [list [lindex $path 4]] $tech
+} -match near -result {-0.009207 0.005}
+
+test inductance-4.2 {the mutual of two sets does not depend on their order} -body {
+    set geometry [pespiral::geometry::build {shape square turns 1 outer 120 width 10 spacing 2} $tech]
+    set path [pespiral::geometry::path $geometry]
+    set forward [pespiral::inductance::between [lrange $path 0 1] [lrange $path 2 4] $tech]
+    set backward [pespiral::inductance::between [lrange $path 2 4] [lrange $path 0 1] $tech]
+    expr {abs($forward - $backward) < 1e-12}
+} -result 1
+
 cleanupTests

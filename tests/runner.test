@@ -57,4 +57,33 @@ test runner-1.9 {a missing pending list fails} -body {
     run good no_such_pending
 } -result {1 {0 passed, 1 failed}}
 
+# RUNNING SOME FILES
+proc run_only {names suite pending} {
+    set code [catch {exec [info nameofexecutable] [file join $::here all.tcl] -files $names \
+        [file join $::suites $suite] [file join $::suites $pending] 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    return [list $code [lindex [split [string trim $output] \n] end]]
+}
+
+test runner-2.1 {a named file runs} -body {
+    run_only a good pending_none
+} -result {0 {1 passed, 0 failed}}
+
+test runner-2.2 {a named file that does not exist fails} -body {
+    run_only b good pending_none
+} -result {1 {0 passed, 1 failed}}
+
+test runner-2.3 {a failed case that is listed does not fail a run of its file} -body {
+    run_only a listed pending_a2
+} -result {0 {1 passed, 1 failed}}
+
+# The same pair fails a whole run (runner-1.5), because there the case would have been seen
+test runner-2.4 {a listed case outside the named files is not called missing} -body {
+    run_only a good pending_a2
+} -result {0 {1 passed, 0 failed}}
+
+test runner-2.5 {a listed case of a named file that passes still fails the run} -body {
+    run_only a stale pending_a1
+} -result {1 {1 passed, 0 failed}}
+
 cleanupTests

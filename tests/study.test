@@ -46,4 +46,17 @@ test study-1.2 {a kit that is not on the machine fails} -setup {
     file delete -force $run
 } -result 1
 
+# The reference's 7.5-turn example is compared only, so the case holds the run to three rows of
+# numbers and the reference's sentence, and leaves the figures to doc/spiral_model.md
+test study-2.1 {the 7.5-turn example prints Q for three widths beside the reference} -body {
+    set output [exec [info nameofexecutable] [file join [file dirname $here] benches study planar_example.tcl]]
+    set rows 0
+    foreach line [split $output \n] {
+        if {[regexp {^(10|13|20)\s+[0-9]+\s+[0-9.]+\s+[0-9.]+(\s+-?[0-9.]+){6}\s*$} $line]} {
+            incr rows
+        }
+    }
+    list $rows [string match "*reference, section 3: at 1 GHz*" $output]
+} -result {3 1}
+
 cleanupTests

@@ -276,9 +276,9 @@ proc pespiral::geometry::square {params tech} {
     set sides [expr {int(round($turns * 4))}]
     set rings [expr {int(ceil($turns))}]
     set inner [expr {$outer / 2.0 - $rings * $w - ($rings - 1) * $spacing}]
-    if {$inner < $w} {
+    if {2.0 * $inner < $spacing - 1e-9} {
         error "geometry: $turns turns of width $w um and spacing $spacing um do not fit an outer\
-            size of $outer um (inner radius [fmt $inner] um, at least $w um needed for the underpass)"
+            size of $outer um (inner radius [fmt $inner] um, the opening must be at least one spacing)"
     }
     set a [expr {$outer / 2.0 - $w / 2.0}]
     start [expr {-$a}] [expr {-$a - $lead}] met5 w1 0
@@ -305,6 +305,8 @@ proc pespiral::geometry::square {params tech} {
         lineto [expr {$dy > 0 ? -$reach : $reach}] $y $w
     }
     set records [dict get $state records]
+    lappend records [list port P met5 [fmt [expr {-$a}]] [fmt [expr {-$a - $lead}]]]
+    lappend records [list port N met4 [fmt [dict get $state x]] [fmt [dict get $state y]]]
     return [list $records $inner [list [expr {-$reach}] [expr {-$reach}] $reach $reach]]
 }
 
@@ -318,7 +320,9 @@ proc pespiral::geometry::pair {params tech} {
     set shift [expr {[dict get $params outer] / 2.0 + [dict get $params distance] / 2.0}]
     set left {}
     foreach record $records {
-        lappend left [move $record [expr {-$shift}] 1]
+        if {[lindex $record 0] ne "port"} {
+            lappend left [move $record [expr {-$shift}] 1]
+        }
     }
     set last [lindex $left end]
     lassign [lrange $last 6 7] xe ye

@@ -116,6 +116,23 @@ proc pespiral::inductance::total {geometry tech} {
         aiding_nH $aiding opposing_nH $opposing segments $count]
 }
 
+# Mutual inductance in nH between two sets of path records, each with its own direction of current
+proc pespiral::inductance::between {first second tech} {
+    set mutual 0.0
+    foreach record $first {
+        lassign [bar_of $record $tech] axis sign a1 a2 u z w t
+        foreach other $second {
+            lassign [bar_of $other $tech] axis2 sign2 b1 b2 u2 z2 w2 t2
+            if {$axis2 ne $axis} {
+                continue
+            }
+            set d [gmd $u $z $w $t $u2 $z2 $w2 $t2]
+            set mutual [expr {$mutual + $sign * $sign2 * [filaments $a1 $a2 $b1 $b2 $d]}]
+        }
+    }
+    return $mutual
+}
+
 # Modified Wheeler estimate for a square spiral (Mohan's K1 2.34, K2 2.75), in nH
 proc pespiral::inductance::wheeler {turns outer inner} {
     set mu0 [expr {4e-7 * acos(-1)}]

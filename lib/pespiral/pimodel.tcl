@@ -1,1 +1,131 @@
-namespace eval pespiral::pimodel {}
+namespace eval pespiral::pimodel {
+    variable kit_layer {met5 m5 met4 m4}
+}
+
+proc pespiral::pimodel::number {value} {
+    return [format %.6g $value]
+}
+
+# Refuses a frequency at or above the self-resonance at the typical corner
+proc pespiral::pimodel::check {model f} {
+    if {![string is double -strict $f] || $f <= 0} {
+        error "pimodel: frequency must be a positive number of Hz, got '$f'"
+    }
+    set srf [pespiral::quality::srf $model nom 27]
+    if {$f >= $srf} {
+        error [format "pimodel: %.4g GHz is at or above the self-resonant frequency %.4g GHz" \
+            [expr {$f / 1e9}] [expr {$srf / 1e9}]]
+    }
+}
+
+# The functions that every subcircuit carries: the kit's sheet resistance at the bench temperature,
+# and the skin factor of equations 5 and 6 at f0 for a strip of resistivity rho and thickness t
+proc pespiral::pimodel::functions {f} {
+    return [list \
+        ".param f0=[number $f]" \
+        ".func pespiral_sheet(rs, tc1, tc2, dt) {rs*(1 + tc1*dt + tc2*dt*dt)}" \
+        ".func pespiral_x(rho, t) {t/(2*sqrt(rho/(3.141592653589793*f0*1.2566370614359173e-06)))}" \
+        ".func pespiral_skin(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}"]
+}
+
+# The kit's sheet resistance of a layer at the bench temperature, as an expression
+proc pespiral::pimodel::sheet {tech layer} {
+    set figures [dict get $tech $layer]
+    return "pespiral_sheet([dict get $figures param], [dict get $figures tc1_param],\
+        [dict get $figures tc2_param], temper - [number [dict get $figures tref]])"
+}
+
+# Line and eddy resistors of one branch, from node a to node b, names prefixed by tag
+proc pespiral::pimodel::resistors {model records tag a b f} {
+    set tech [dict get $model tech]
+    set lines {}
+    set node $a
+    set count 0
+    dict for {layer squares} [pespiral::loss::squares $records] {
+        if {$squares <= 0} {
+            continue
+        }
+        set t [number [expr {[pespiral::tech::layer $tech $layer thickness_um] * 1e-6}]]
+        set rsh [sheet $tech $layer]
+        set next ${tag}_[incr count]
+        lappend lines "R[string index $layer 3]$tag $node $next \{[number $squares]*$rsh*pespiral_skin(pespiral_x($rsh*$t, $t))\}"
+        set node $next
+    }
+
+    # Eddy part at the kit's nominal sheet and tref, scaled as 1/rho
+    set figures [dict get $tech met5]
+    set eddy [pespiral::loss::eddy [dict get $model geometry] $records $tech $f nom [dict get $figures tref]]
+    lappend lines "RE$tag $node $b \{[number $eddy]*[number [dict get $figures rsh_nom]]/[sheet $tech met5]\}"
+    return $lines
+}
+
+# Shunt branch at a port: Cox to an inner node, Csub and Rsub from there to the substrate
+proc pespiral::pimodel::shunt {port cox csub rsub} {
+    return [list \
+        "COX$port $port S$port [number $cox]" \
+        "CSUB$port S$port SUB [number $csub]" \
+        "RSUB$port S$port SUB [number $rsub]"]
+}
+
+proc pespiral::pimodel::header {kind name f source} {
+    return [list \
+        "* $name: $kind model at [number [expr {$f / 1e9}]] GHz, written by pespiral model from $source" \
+        "* L, K, Cs, Cox, Csub and Rsub stay fixed over corners and temperature. The met5 and met4 line" \
+        "* resistances follow the kit's sheet parameters with its tc1, tc2 and tref at the bench" \
+        "* temperature, and the eddy resistance scales as 1/rho of met5. The series R holds at f0 only."]
+}
+
+# Two-port pi model between P and N, substrate node SUB
+proc pespiral::pimodel::two_port {model name f source} {
+    check $model $f
+    set lines [header "two-port pi" $name $f $source]
+    lappend lines ".subckt $name P N SUB" {*}[functions $f]
+    lappend lines "L1 P B_0 [number [dict get $model L_H]]"
+    lappend lines {*}[resistors $model [dict get $model path] B B_0 N $f]
+    lappend lines "CS P N [number [dict get $model cs_F]]"
+    foreach port {P N} {
+        lappend lines {*}[shunt $port [expr {[dict get $model cox_F] / 2.0}] \
+            [expr {[dict get $model csub_F] / 2.0}] [expr {[dict get $model rsub_ohm] * 2.0}]]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}
+
+# Three-port model of the centre-tapped spiral: the half from P and the half to N, their coupling,
+# Cs across P and N, the centre-tap exit's overlap from CT to each half, and a shunt branch at P,
+# N and CT, each half's branch split between its two ends
+proc pespiral::pimodel::three_port {model name f source} {
+    check $model $f
+    if {![dict exists $model halves]} {
+        error "pimodel: a three-port model needs a centre-tapped symmetric spiral"
+    }
+    set halves [dict get $model halves]
+    set p [dict get $halves P]
+    set n [dict get $halves N]
+    set lines [header "three-port" $name $f $source]
+    lappend lines ".subckt $name P N CT SUB" {*}[functions $f]
+    lappend lines "LP P BP_0 [number [dict get $p L_H]]"
+    lappend lines {*}[resistors $model [dict get $p records] BP BP_0 CT $f]
+    lappend lines "LN CT BN_0 [number [dict get $n L_H]]"
+    lappend lines {*}[resistors $model [dict get $n records] BN BN_0 N $f]
+    lappend lines "KPN LP LN [format %.6f [dict get $halves K]]"
+    lappend lines "CS P N [number [dict get $model cs_F]]"
+    dict for {side c} [dict get $halves tap_F] {
+        if {$c > 0} {
+            lappend lines "CT$side CT $side [number $c]"
+        }
+    }
+    foreach {port share} [list P [list $p] N [list $n] CT [list $p $n]] {
+        set cox 0.0
+        set csub 0.0
+        set g 0.0
+        foreach half $share {
+            set cox [expr {$cox + [dict get $half cox_F] / 2.0}]
+            set csub [expr {$csub + [dict get $half csub_F] / 2.0}]
+            set g [expr {$g + 1.0 / (2.0 * [dict get $half rsub_ohm])}]
+        }
+        lappend lines {*}[shunt $port $cox $csub [expr {1.0 / $g}]]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}

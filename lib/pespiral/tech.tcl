@@ -3,9 +3,11 @@ namespace eval pespiral::tech {
     variable magic_names {met4 allm4 met5 allm5 via4 v4 well nwell,pwell}
 
     # The PDK gives no substrate data. These are the usual figures for a lightly doped p-type
-    # wafer of about 10 ohm cm and the permittivity of silicon; every report sweeps them a factor
-    # of 3 each way because they are not measured for this process.
-    variable substrate {rho_ohm_cm 10.0 eps_r 11.9}
+    # wafer of about 10 ohm cm and the permittivity of silicon. The substrate under a spiral is
+    # taken as a slab of depth_um, about a quarter of a 200 um spiral's width, which is as far as
+    # its field reaches into the wafer. The depth enters only as rho times depth and eps over
+    # depth, so the reports' sweeps of rho and eps_r by a factor of 3 each way cover it too.
+    variable substrate {rho_ohm_cm 10.0 eps_r 11.9 depth_um 50.0}
 }
 
 proc pespiral::tech::pdk_dir {} {

@@ -1,0 +1,5 @@
+pespiral-geometry 1
+inner_um 0.000
+box 0.000 -6.000 100.000 26.000
+seg wire met5 12.000 0.000 0.000 100.000 0.000 +x 0 w1
+seg wire met5 12.000 100.000 20.000 0.000 20.000 -x 0 w2
