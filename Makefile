@@ -34,15 +34,32 @@ unit:
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 		echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
+# The choice between a symmetric spiral and a series pair for the DCO's L, committed like the sizes
+choose:
+	bin/pespiral choose -sizes $(SIZES) -f 2.4 -area 62500 -o design/spiral_choice.md
+
 # The spiral model's own tests, which the fault cox_csub_swapped must fail
 check-model:
 	@tclsh tests/all.tcl -files "parasitics loss quality pimodel"
 
-test: all unit
+# The spacing and guard-ring check of every layout in build/layout. Magic exits 0 after a script
+# error, so a layout passes only on exit status 0 with the check's PASS line last in its log.
+spacing: all
+	@start=$$(date +%s); status=0; \
+	for layout in build/layout/*.mag; do \
+		log=$${layout%.mag}.spacing.log; \
+		PESPIRAL_LAYOUT=$$layout $(MAGIC) magic/spacing.tcl </dev/null >$$log 2>&1; code=$$?; \
+		grep '^spacing:' $$log; \
+		test $$code -eq 0 && tail -1 $$log | grep -q '^spacing: PASS' || \
+			{ echo "$$layout fails the spacing check (exit status $$code, log $$log)"; status=1; }; \
+	done; \
+	echo "time: spacing $$(( $$(date +%s) - start )) s"; exit $$status
+
+test: all unit spacing
 	@start=$$(date +%s); signoff run signoff/dco.toml; status=$$?; \
 		echo "time: signoff $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model test clean
+.PHONY: all unit check-model choose spacing test clean

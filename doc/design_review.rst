@@ -68,8 +68,9 @@ first review's, S1 to S3 the second's.
      - medium
      - The guard ring of dco_spiral is cut once at the top, in tap, li and met1 alike (a 4 um
        gap), and sits on VSS 12 um outside the winding.
-     - The layout passes signoff drc and lvs with the cut ring. The spacing-check cases (missing,
-       closed, twice-cut ring, ring off VSS) come with the spacing check.
+     - The layout passes signoff drc and lvs with the cut ring. magic/spacing.tcl fails a missing,
+       a closed and a twice-cut ring and a ring off VSS (tests/spacing.test), and `make test` runs it
+       on every layout of ours.
    * - 7
      - A pi model emitted at one frequency freezes its series R, so the formula and the AC run
        differ by 9 % at 0.1 GHz and about 65 % near 7 GHz, and a correct tool fails the 2 % test.
@@ -84,8 +85,9 @@ first review's, S1 to S3 the second's.
      - Spirals are found from the layout (met5 ending in markers), and the property must parse as
        a positive number equal to the drawn inner radius. dco_spiral carries pespiral_inner_um
        (70.000 um for the first cut).
-     - The spacing-check cases for missing, unparseable and nan properties. They come with the
-       spacing check.
+     - tests/spacing.test: a missing, a nan, an unparseable (70um), an infinite and a negative
+       property, properties 6 nm either side of the drawn radius, and a spiral read back from GDS,
+       each failing with its own message.
    * - 9
      - At ff_cold and code 0 the swing reaches 2.25 to 2.44 Vpp and a tank node 1.87 to 1.94 V,
        signoff does not check device voltages, and a floating bottom plate would swing below VSS.

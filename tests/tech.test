@@ -57,6 +57,21 @@ test tech-2.4 {met5 height line missing} -body {
     pespiral::tech::load -magic [file join $cases no_met5.tech]
 } -returnCodes error -match glob -result "tech: layer met5 has no height_um *"
 
+test tech-2.5 {met5 sidewall capacitance from the PDK} -body {
+    set met5 [dict get [pespiral::tech::load] layers met5]
+    list [dict get $met5 sidewall_aF] [dict get $met5 sidewall_offset_um]
+} -result {155.0 0.5}
+
+test tech-2.6 {met5 sidewall line missing} -body {
+    pespiral::tech::load -magic [file join $cases no_sidewall.tech]
+} -returnCodes error -match glob -result "tech: layer met5 has no sidewall_aF *"
+
+test tech-2.7 {met4 sheet resistance and temperature terms from the PDK} -body {
+    set met4 [dict get [pespiral::tech::load] met4]
+    list [dict get $met4 rsh_nom] [dict get $met4 rsh_high] [dict get $met4 rsh_low] [dict get $met4 tc1] \
+        [dict get $met4 param]
+} -result {0.046 0.053 0.039 0.003424 sw_sky130_fd_pr__res_generic_m4_rs}
+
 # BAD MODEL FILES
 test tech-3.1 {missing models folder} -body {
     pespiral::tech::load -models [file join $cases no_such_models]

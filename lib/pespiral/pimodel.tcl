@@ -96,7 +96,7 @@ proc pespiral::pimodel::two_port {model name f source} {
 # N and CT, each half's branch split between its two ends
 proc pespiral::pimodel::three_port {model name f source} {
     check $model $f
-    if {![dict exists $model halves]} {
+    if {[dict get $model geometry params shape] ne "symmetric"} {
         error "pimodel: a three-port model needs a centre-tapped symmetric spiral"
     }
     set halves [dict get $model halves]

@@ -1,17 +1,26 @@
 namespace eval pespiral::quality {}
 
-# Path records of a symmetric spiral cut at the centre tap into the half from P and the half to N
-proc pespiral::quality::halves {geometry} {
-    set tap {}
+# Where the path is cut into two halves: the centre tap of a symmetric spiral, or the middle of the
+# link between the coils of a series pair
+proc pespiral::quality::cut {geometry} {
     foreach record [dict get $geometry records] {
-        if {[lindex $record 0] eq "seg" && [lindex $record 1] eq "tap"} {
-            set tap [lrange $record 4 5]
-            break
+        if {[lindex $record 0] ne "seg"} {
+            continue
+        }
+        if {[lindex $record 1] eq "tap"} {
+            return [lrange $record 4 5]
+        }
+        if {[lindex $record 10] eq "link"} {
+            lassign [lrange $record 4 7] x1 y1 x2 y2
+            return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
         }
     }
-    if {$tap eq {}} {
-        error "quality: the geometry has no centre tap"
-    }
+    error "quality: the geometry has no centre tap"
+}
+
+# Path records cut into the half from P and the half to N
+proc pespiral::quality::halves {geometry} {
+    set tap [cut $geometry]
     lassign $tap x0 y0
     set first {}
     set second {}
@@ -52,7 +61,7 @@ proc pespiral::quality::prepare {geometry tech {substrate {}}} {
     set model [dict merge $model [pespiral::parasitics::substrate $path $path $tech $substrate]]
     set overlaps [pespiral::parasitics::overlaps $geometry $tech]
     dict set model cs_F [dict get $overlaps cs_F]
-    if {[dict get $geometry params shape] ne "symmetric"} {
+    if {[dict get $geometry params shape] ni {symmetric pair}} {
         return $model
     }
 

@@ -130,6 +130,10 @@ proc pespiral::tech::read_magic {path} {
         }
     }
     foreach line $extract {
+        if {[lindex $line 0] eq "defaultsidewall" && [lindex $line 1] eq "allm5" && [llength $line] == 5} {
+            dict set found met5 sidewall_aF [number [lindex $line 3] "met5 sidewall capacitance"]
+            dict set found met5 sidewall_offset_um [number [lindex $line 4] "met5 sidewall offset"]
+        }
         if {[lindex $line 0] eq "defaultoverlap" && [lindex $line 1] eq "allm5"
                 && [lindex $line 3] eq "allm4"} {
             dict set found met5 over_met4_aF_um2 [number [lindex $line 5] "met5 to met4 overlap capacitance"]
@@ -137,7 +141,7 @@ proc pespiral::tech::read_magic {path} {
     }
     foreach {layer keys} {
         met4 {height_um thickness_um area_aF_um2 fringe_aF_um}
-        met5 {height_um thickness_um area_aF_um2 fringe_aF_um over_met4_aF_um2}
+        met5 {height_um thickness_um area_aF_um2 fringe_aF_um over_met4_aF_um2 sidewall_aF sidewall_offset_um}
         via4 {height_um thickness_um}
         well {height_um thickness_um}
     } {

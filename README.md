@@ -10,7 +10,7 @@ drawn by Magic from that description and judged by `signoff`.
 | command | does |
 |---|---|
 | `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the spiral cell's schematic and its layout (Magic, .mag and GDS) into build/ from design/dco_sizes.tcl |
-| `make test` | runs the unit tests, then `signoff run signoff/dco.toml` on what `make` built |
+| `make test` | runs the unit tests and the spacing check (magic/spacing.tcl) on every layout in build/layout/, then `signoff run signoff/dco.toml` on what `make` built |
 
 `make test` needs `make` first; it runs it itself. .ci/run installs the Debian packages, then runs
 both and prints signoff/pending.
@@ -23,13 +23,19 @@ bin/pespiral inductance -sizes design/dco_sizes.tcl
 bin/pespiral netlist -geometry build/spiral/dco_spiral.geo -cell dco_spiral -o build/netlist/dco_spiral.spice
 bin/pespiral model -geometry build/spiral/dco_spiral.geo -f 2.4 -corners signoff/dco.limits.toml -o build/spiral
 bin/pespiral readback -layout build/layout/dco_spiral.mag -geometry build/spiral/dco_spiral.geo
+bin/pespiral pair -fitted tests/fixtures/series_pair_table2.txt
+bin/pespiral pair -sizes design/dco_sizes.tcl turns 5 outer 256 width 10 spacing 2 -distances "20 100"
+bin/pespiral choose -sizes design/dco_sizes.tcl -f 2.4 -area 62500 -o design/spiral_choice.md
 ```
 
 `model` prints L, the series resistance, Cox, Csub, Rsub, Cs, Q and the self-resonance over frequency,
 then Q at each corner of the limits file and with the substrate swept, and writes the subcircuits
 CELL_pi.spice and, for a centre-tapped spiral, CELL_3port.spice. `readback` recomputes L from the drawn
 layout and fails when it differs from the model's by more than 1 %. doc/spiral_model.md describes the
-model and its checks.
+model and its checks. `pair` runs the series-pair crosstalk model, on the reference's fitted set or
+on our own coils at each spacing, and prints the differential resonance and K over frequency. `choose`
+compares a symmetric spiral with a series pair for a target L and frequency (`make choose` writes
+design/spiral_choice.md). doc/series_pair.md describes both.
 
 Parameters can be given after the options as name and value pairs (`turns 2 outer 180`). A bad
 parameter is refused with a message that names the parameter and the rule.
@@ -48,10 +54,10 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | folder | holds |
 |---|---|
 | bin/ | the `pespiral` command |
-| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback |
-| magic/ | Magic generators |
+| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose |
+| magic/ | Magic generators and the spacing check |
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
-| design/ | the sizes of the DCO |
+| design/ | the sizes of the DCO and the choice of spiral |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests (tcltest, and tests/neumann.py for the inductance), their cases and the planted faults; `make check-model` runs the model's tests alone |
 | doc/ | design notes and the review table |
