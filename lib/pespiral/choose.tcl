@@ -44,7 +44,7 @@ proc pespiral::choose::differential {header subckt f dir} {
         "let q = imag(v(p) - v(n))/real(v(p) - v(n))" "print q" \
         "ac lin 20001 3e6 60e9" "let zi = imag(v(p) - v(n))" "meas ac srf when zi=0 fall=1" \
         ".endc" ".end"] \n]
-    set values [pespiral::pair::simulate $deck $dir]
+    lassign [pespiral::spice::run $deck $dir] - values
     foreach key {q srf} {
         if {![dict exists $values $key]} {
             error "choose: ngspice printed no $key for $name"
@@ -58,7 +58,7 @@ proc pespiral::choose::differential {header subckt f dir} {
 # ring and the least spacing to another spiral
 proc pespiral::choose::compare {params target f tech symmetric_turns pair_turns dir} {
     set ring [expr {2.0 * ([dict get $params guard_gap] + [dict get $params guard_width])}]
-    set header [pespiral::pair::kit_header $tech]
+    set header [pespiral::spice::kit_header $tech nom]
     set rows {}
     foreach turns $symmetric_turns {
         set outer [solve [list pespiral::choose::symmetric_geometry $params $turns $tech] $target $tech]

@@ -153,15 +153,7 @@ proc pespiral::pair::own_subckt {model name f} {
     set p [dict get $halves P]
     set n [dict get $halves N]
     foreach {tag node share} [list A P [list $p] M M [list $p $n] B N [list $n]] {
-        set cox 0.0
-        set csub 0.0
-        set g 0.0
-        foreach half $share {
-            set cox [expr {$cox + [dict get $half cox_F] / 2.0}]
-            set csub [expr {$csub + [dict get $half csub_F] / 2.0}]
-            set g [expr {$g + 1.0 / (2.0 * [dict get $half rsub_ohm])}]
-        }
-        lappend lines {*}[shunt $tag $node $cox $csub [expr {1.0 / $g}]]
+        lappend lines {*}[shunt $tag $node {*}[pespiral::pimodel::ends $share]]
     }
     lappend lines "CD P N [number [dict get $coupling C_d]]" \
         "CC SA SB [number [dict get $coupling C_c]]" "RC SA SB [number [dict get $coupling R_c]]"
@@ -186,43 +178,6 @@ proc pespiral::pair::metric {l_diff l_single} {
     return [expr {$l_diff / (2.0 * $l_single) - 1.0}]
 }
 
-# NGSPICE
-# Kit resistor parameters of the typical corner, for decks with the tool's own models
-proc pespiral::pair::kit_header {tech} {
-    set dir [dict get $tech source models]
-    set lines [list ".param corner_factor=1 process_mc_factor=0 MC_PR_SWITCH=0 MC_MM_SWITCH=0 mismatch_factor=0"]
-    foreach name {parameters_res_nom.spice models_resistors.spice} {
-        if {![file exists [file join $dir $name]]} {
-            error "pair: kit file missing: [file join $dir $name]"
-        }
-        lappend lines ".include [file join $dir $name]"
-    }
-    return [join $lines \n]
-}
-
-# Runs a deck in a folder of its own and returns the values it printed as "name = value"
-proc pespiral::pair::simulate {deck dir} {
-    file delete -force $dir
-    file mkdir $dir
-    set chan [open [file join $dir deck.sp] w]
-    puts $chan $deck
-    close $chan
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    if {$status || [regexp -nocase -line {^.*(error|cannot|could not|failed).*$} $output line]} {
-        error "pair: ngspice failed in $dir: [expr {[info exists line] ? $line : [string range $output 0 400]}]"
-    }
-    set values {}
-    foreach line [split $output \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
-}
-
 # Differential impedance of a pair subcircuit (P, N, SUB) and single-ended impedance of a lone
 # coil (A driven, B and SUB grounded) at each frequency, and the pair's differential
 # self-resonance from a sweep of points up to high_hz. Returns a dict: srf, and rows of
@@ -243,7 +198,7 @@ proc pespiral::pair::measure {header pair single freqs high_hz dir} {
             "let ls$i = imag(v(a))/(2*pi*[number $f])" "print ld$i qd$i ls$i"
     }
     lappend lines ".endc" ".end"
-    set values [simulate [join $lines \n] $dir]
+    lassign [pespiral::spice::run [join $lines \n] $dir] - values
     if {![dict exists $values srf]} {
         error "pair: no differential self-resonance below [number [expr {$high_hz / 1e9}]] GHz"
     }
@@ -269,7 +224,7 @@ proc pespiral::pair::single_srf {set high_hz dir} {
         "XS a b 0 fitted_coil" "IS b a dc 0 ac 1" "RB b 0 1e12" ".control" "set num_threads=1" \
         "ac lin 20001 [number [expr {$high_hz / 20000.0}]] [number $high_hz]" \
         "let zi = imag(v(a) - v(b))" "meas ac srf when zi=0 fall=1" ".endc" ".end"] \n]
-    set values [simulate $deck $dir]
+    lassign [pespiral::spice::run $deck $dir] - values
     if {![dict exists $values srf]} {
         error "pair: the lone coil has no self-resonance below [number [expr {$high_hz / 1e9}]] GHz"
     }
@@ -317,7 +272,7 @@ proc pespiral::pair::own_report {params distances freqs f0 tech dir} {
         set geometry [pespiral::geometry::build [dict merge $params [list shape pair distance $d]] $tech]
         set model [pespiral::quality::prepare $geometry $tech]
         set coupling [coupling $geometry $tech]
-        set measured [measure [kit_header $tech] [own_subckt $model own_pair $f0] $single_text $freqs \
+        set measured [measure [pespiral::spice::kit_header $tech nom] [own_subckt $model own_pair $f0] $single_text $freqs \
             60e9 [file join $dir own_$d]]
         lappend lines [format "d = %g um: L %.4f nH (lone coil %.4f nH), K_m %.4f, C_d %.3f fF, C_c %.2f fF, R_c %.0f ohm, differential SRF %.3f GHz" \
             $d [expr {[dict get $model L_H] * 1e9}] [expr {[dict get $single L_H] * 1e9}] \

@@ -67,6 +67,19 @@ proc pespiral::pimodel::shunt {port cox csub rsub} {
         "RSUB$port S$port SUB [number $rsub]"]
 }
 
+# Cox, Csub and Rsub at a node where the given halves end, each half's branch split between its ends
+proc pespiral::pimodel::ends {halves} {
+    set cox 0.0
+    set csub 0.0
+    set g 0.0
+    foreach half $halves {
+        set cox [expr {$cox + [dict get $half cox_F] / 2.0}]
+        set csub [expr {$csub + [dict get $half csub_F] / 2.0}]
+        set g [expr {$g + 1.0 / (2.0 * [dict get $half rsub_ohm])}]
+    }
+    return [list $cox $csub [expr {1.0 / $g}]]
+}
+
 proc pespiral::pimodel::header {kind name f source} {
     return [list \
         "* $name: $kind model at [number [expr {$f / 1e9}]] GHz, written by pespiral model from $source" \
@@ -116,15 +129,7 @@ proc pespiral::pimodel::three_port {model name f source} {
         }
     }
     foreach {port share} [list P [list $p] N [list $n] CT [list $p $n]] {
-        set cox 0.0
-        set csub 0.0
-        set g 0.0
-        foreach half $share {
-            set cox [expr {$cox + [dict get $half cox_F] / 2.0}]
-            set csub [expr {$csub + [dict get $half csub_F] / 2.0}]
-            set g [expr {$g + 1.0 / (2.0 * [dict get $half rsub_ohm])}]
-        }
-        lappend lines {*}[shunt $port $cox $csub [expr {1.0 / $g}]]
+        lappend lines {*}[shunt $port {*}[ends $share]]
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n
