@@ -30,13 +30,28 @@ build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pe
 		{ tail -20 build/layout/dco_spiral.log; echo "magic did not write $@"; exit 1; }
 
 # Each part prints its own time for the CI log
-unit:
+unit: gmid
 	@start=$$(date +%s); tclsh tests/all.tcl; status=$$?; \
 		echo "time: unit tests $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The choice between a symmetric spiral and a series pair for the DCO's L, committed like the sizes
+# The choice between a symmetric spiral and a series pair for the DCO's L, committed like the sizes.
+# The spiral's share of the area is the sizing's: 90 % of the 120000 um2 row less a 30000 um2 core.
 choose:
-	bin/pespiral choose -sizes $(SIZES) -f 2.4 -area 62500 -o design/spiral_choice.md
+	bin/pespiral choose -sizes $(SIZES) -f 2.4 -area 78000 -o design/spiral_choice.md
+
+# gm/ID tables of the low-Vt devices for the DCO's sizing, run by hand
+gmid: build/gmid/stamp
+
+build/gmid/stamp: $(wildcard benches/gmid/*.tcl) lib/pespiral/gmid.tcl \
+		$(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+	@rm -f $@; start=$$(date +%s); tclsh benches/gmid/sweep.tcl -out build/gmid; status=$$?; \
+		echo "time: gmid $$(( $$(date +%s) - start )) s"; test $$status -eq 0 && touch $@
+
+# The sizing rewrites the committed sizes and report; make never runs it
+size: gmid
+	@start=$$(date +%s); bin/pespiral size -limits signoff/dco.limits.toml -gmid build/gmid -sizes $(SIZES) \
+		-o $(SIZES) -report design/sizing.md -work build/size; status=$$?; \
+		echo "time: size $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The spiral model's own tests, which the fault cox_csub_swapped must fail
 check-model:
@@ -62,4 +77,4 @@ test: all unit spacing
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model choose spacing test clean
+.PHONY: all unit check-model choose gmid size spacing test clean

@@ -1,12 +1,52 @@
+# Written by `make size` (bin/pespiral size) from signoff/dco.limits.toml, the gm/ID tables and
+# the spiral model. design/sizing.md gives the reasons; run the sizing again rather than edit.
+
 # SPIRAL
-# First cut of the plan; the sizing replaces these numbers.
-dict set spiral shape symmetric
-dict set spiral turns 3
-dict set spiral outer 220           ;# um, outer edge to outer edge
-dict set spiral width 12
-dict set spiral spacing 2
-dict set spiral marker_length 2     ;# res_generic_m5 marker along the winding
-dict set spiral tap_width 6         ;# centre-tap exit on met4, carries the DC supply only
-dict set spiral guard_gap 12        ;# spiral outer edge to the guard ring
-dict set spiral guard_width 2.4
-dict set spiral guard_cut 4
+dict set spiral shape          symmetric
+dict set spiral turns          3
+dict set spiral outer          240      ;# um, outer edge to outer edge
+dict set spiral width          12
+dict set spiral spacing        2
+dict set spiral marker_length  2        ;# res_generic_m5 marker along the winding
+dict set spiral tap_width      6        ;# centre-tap exit on met4, carries the DC supply only
+dict set spiral guard_gap      12       ;# spiral outer edge to the guard ring
+dict set spiral guard_width    2.4
+dict set spiral guard_cut      4
+
+# PAIR, each of the two nfet_01v8_lvt
+dict set pair w 165
+dict set pair l 0.15
+dict set pair nf 33
+
+# TAIL, nfet_01v8_lvt: the IBIAS diode, its copy and the enable switch
+dict set tail current 0.00359637        ;# A at ss_hot
+dict set tail ibias 2.5e-05
+dict set tail diode_w 8.0
+dict set tail diode_l 2.0
+dict set tail copies 145                ;# fingers of the diode's size
+dict set tail enable_w 280
+dict set tail enable_l 0.15
+dict set tail enable_nf 56
+
+# COARSE BANK, 31 units, 2^k of them for bit k
+dict set coarse units 31
+dict set coarse mim 5.6                 ;# side of each MIM, um
+dict set coarse switch_w 52.52
+dict set coarse switch_l 0.15
+dict set coarse switch_nf 11
+dict set coarse pull_w 0.42
+dict set coarse pull_l 1.0
+
+# FINE BANK, 32 units, thermometer
+dict set fine units 32
+dict set fine mim 1.9                   ;# side of each MIM, um
+dict set fine switch_w 6.69
+dict set fine switch_l 0.15
+dict set fine switch_nf 2
+dict set fine pull_w 0.42
+dict set fine pull_l 1.0
+
+# FIXED CAPACITOR, two MIMs in series across P and N, the joint held at VSS
+dict set fixed mim 17.02                ;# side of each MIM, um, 0 for none
+dict set fixed pull_w 0.42
+dict set fixed pull_l 1.0

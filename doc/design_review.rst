@@ -45,8 +45,9 @@ first review's, S1 to S3 the second's.
      - The tank is budgeted at res high, 125 C and the lowest in-band frequency, and the swing is
        taken from a transistor-level run with 15 % margin at ss_hot, raising the inductor Q before
        the current.
-     - The swing row at ss_hot after extraction and the sizing report. Both come with the core and
-       the sizing.
+     - design/sizing.md (`make size`) takes the swing from transient runs of the pair on the spiral
+       model: 0.697 Vpp at ss_hot at the bottom of the band, 16 % over the row. The swing row at
+       ss_hot after extraction comes with the core.
    * - 4
      - A pair of a quarter of the width still starts at ss_hot, so the start-up fault is not
        caught, and on a lossier tank a dead oscillator voids the run instead of failing it.

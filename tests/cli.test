@@ -24,12 +24,12 @@ proc run {args} {
 }
 
 test cli-1.1 {geometry of the default sizes} -body {
-    lassign [run geometry -sizes design/dco_sizes.tcl] status output
+    lassign [run geometry -sizes tests/cases/first_cut_sizes.tcl] status output
     list $status [regexp -line {^inner_um\s+70\.000$} $output]
 } -result {0 1}
 
 test cli-1.2 {inductance of the default sizes} -body {
-    lassign [run inductance -sizes design/dco_sizes.tcl] status output
+    lassign [run inductance -sizes tests/cases/first_cut_sizes.tcl] status output
     list $status [regexp -line {^L_nH\s+[0-9.]+$} $output]
 } -result {0 1}
 
@@ -39,7 +39,7 @@ test cli-2.1 {unknown command} -body {
 } -result 1
 
 test cli-2.2 {spacing under met5.2} -body {
-    lassign [run geometry spacing 1.595 -sizes design/dco_sizes.tcl] status output message
+    lassign [run geometry spacing 1.595 -sizes tests/cases/first_cut_sizes.tcl] status output message
     list [expr {$status != 0}] [string match "*geometry: spacing 1.595 um is under met5.2*" $message]
 } -result {1 1}
 

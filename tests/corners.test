@@ -40,4 +40,30 @@ test corners-2.6 {missing file} -body {
     pespiral::corners::read [file join $cases no_such.toml]
 } -returnCodes error -match glob -result "corners: file not found: *no_such.toml"
 
+# SPEC ROWS
+test corners-3.1 {the rows of the locked limits} -body {
+    set rows [pespiral::corners::specs [file join $root signoff dco.limits.toml]]
+    list [dict size $rows] [pespiral::corners::limit $rows swing min] [pespiral::corners::limit $rows core_current max]
+} -result {15 0.6 4}
+
+test corners-3.2 {strings, numbers, flags and lists} -body {
+    pespiral::corners::specs [file join $cases specs.toml]
+} -result {gain {name gain figure ac.gain_db min 50 unit dB} noise {name noise figure noise.pn max -105 stretch 1 corners {typical slow} reason {a reason, with a comma}}}
+
+test corners-3.3 {a row with no bound} -body {
+    pespiral::corners::specs [file join $cases spec_no_bound.toml]
+} -returnCodes error -match glob -result "corners: *:1: spec row gain has no bound"
+
+test corners-3.6 {a spec row without its figure} -body {
+    pespiral::corners::specs [file join $cases good.toml]
+} -returnCodes error -match glob -result "corners: *good.toml:11: spec row has no figure"
+
+test corners-3.4 {a bound that the row does not have} -body {
+    pespiral::corners::limit [pespiral::corners::specs [file join $cases specs.toml]] gain max
+} -returnCodes error -result "corners: the specification has no max of gain"
+
+test corners-3.5 {a file of corners alone has no rows} -body {
+    pespiral::corners::specs [file join $cases no_temp.toml]
+} -returnCodes error -match glob -result "corners: *no_temp.toml has no \\\[\\\[spec\\\]\\\] table"
+
 cleanupTests

@@ -68,7 +68,7 @@ test inductance-1.6 {mutual of unequal filaments does not depend on their order}
 # DEFAULT SPIRAL AGAINST WHEELER
 # n = 3, outer 220 um, inner 140 um gives about 2.96 nH.
 proc spiral_inductance {args} {
-    source [file join $::root design dco_sizes.tcl]
+    source [file join $::root tests cases first_cut_sizes.tcl]
     set geometry [pespiral::geometry::build [dict merge $spiral $args] $::tech]
     return [dict get [pespiral::inductance::total $geometry $::tech] L_nH]
 }

@@ -72,7 +72,7 @@ test loss-2.3 {field of unequal turns does not depend on the order of the list} 
 } -result 0
 
 test loss-2.4 {eddy resistance grows as f squared and falls as 1/rho} -body {
-    source [file join $root design dco_sizes.tcl]
+    source [file join $root tests cases first_cut_sizes.tcl]
     set geometry [pespiral::geometry::build $spiral $tech]
     set path [pespiral::geometry::path $geometry]
     set base [pespiral::loss::eddy $geometry $path $tech 1e9 nom 30]

@@ -229,7 +229,7 @@ proc run {args} {
 
 test pair-6.1 {choose writes the comparison and the choice} -body {
     set out [run_folder choice.md]
-    lassign [run choose -sizes design/dco_sizes.tcl -symmetric 3 -pair 2.5 -o $out -work [run_folder choose]] status
+    lassign [run choose -sizes tests/cases/first_cut_sizes.tcl -symmetric 3 -pair 2.5 -o $out -work [run_folder choose]] status
     set chan [open $out r]
     set text [read $chan]
     close $chan
@@ -238,7 +238,7 @@ test pair-6.1 {choose writes the comparison and the choice} -body {
 } -result {0 2 1}
 
 test pair-6.2 {choose with a negative area} -body {
-    lassign [run choose -sizes design/dco_sizes.tcl -area -1] status output message
+    lassign [run choose -sizes tests/cases/first_cut_sizes.tcl -area -1] status output message
     list [expr {$status != 0}] [string match "*area must be a positive number*" $message]
 } -result {1 1}
 
@@ -248,14 +248,14 @@ test pair-6.3 {pair with a missing fitted set} -body {
 } -result {1 1}
 
 test pair-6.4 {pair with a distance of zero} -body {
-    lassign [run pair -sizes design/dco_sizes.tcl -distances 0 -work [run_folder zero]] status output message
+    lassign [run pair -sizes tests/cases/first_cut_sizes.tcl -distances 0 -work [run_folder zero]] status output message
     list [expr {$status != 0}] [string match "*distance must be a positive number*" $message]
 } -result {1 1}
 
 # design/spiral_choice.md is committed, so it must be what the Makefile's run writes today
 test pair-6.5 {the committed choice is the one that choose writes now} -body {
     set out [run_folder current.md]
-    lassign [run choose -sizes design/dco_sizes.tcl -f 2.4 -area 62500 -o $out -work [run_folder current]] status
+    lassign [run choose -sizes design/dco_sizes.tcl -f 2.4 -area 78000 -o $out -work [run_folder current]] status
     set chan [open $out r]
     set now [read $chan]
     close $chan

@@ -48,14 +48,14 @@ test parasitics-1.3 {Rsub of the single-turn loop against a hand calculation} -b
 # other path over one pitch and a width (14 + 12 um), the via pads aside: 312 um2. Two crossings
 # at 68.33 aF/um2 give 42.638 fF, where equation 4's n w^2 would give 19.7 fF.
 test parasitics-1.4 {Cs of the DCO spiral against a hand calculation} -body {
-    source [file join $root design dco_sizes.tcl]
+    source [file join $root tests cases first_cut_sizes.tcl]
     set geometry [pespiral::geometry::build $spiral $tech]
     expr {[dict get [pespiral::parasitics::overlaps $geometry $tech] cs_F] * 1e15}
 } -match near -result {42.638 0.005}
 
 # The centre-tap exit, 6 um wide, passes under the 12 um bottom side of each of the three turns
 test parasitics-1.5 {overlap of the centre-tap exit under the DCO spiral} -body {
-    source [file join $root design dco_sizes.tcl]
+    source [file join $root tests cases first_cut_sizes.tcl]
     set geometry [pespiral::geometry::build $spiral $tech]
     set parts [dict get [pespiral::parasitics::overlaps $geometry $tech] tap]
     list [llength $parts] [format %.3f [expr {[lindex $parts 0 0] * 1e15}]]

@@ -6,7 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set tech [pespiral::tech::load]
-source [file join $root design dco_sizes.tcl]
+source [file join $root tests cases first_cut_sizes.tcl]
 set model [pespiral::quality::prepare [pespiral::geometry::build $spiral $tech] $tech]
 set srf [pespiral::quality::srf $model nom 27]
 
@@ -72,7 +72,7 @@ test pimodel-2.3 {a three-port model of a spiral without a centre tap is refused
 test pimodel-3.1 {model command writes both models and the corner table} -setup {
     set out [file join [temporaryDirectory] pimodel_out]
 } -body {
-    lassign [run model -sizes design/dco_sizes.tcl -freqs {1 2.4} -o $out -cell spiral] status output
+    lassign [run model -sizes tests/cases/first_cut_sizes.tcl -freqs {1 2.4} -o $out -cell spiral] status output
     list $status [lsort [glob -tails -directory $out *.spice]] \
         [regexp -all -line {^(tt|ss_hot|ff_cold)\s+(nom|high|low)\s} $output]
 } -cleanup {
@@ -90,14 +90,14 @@ test pimodel-3.3 {model command on a missing geometry file} -body {
 } -result {1 1}
 
 test pimodel-3.4 {model command with a negative frequency} -body {
-    lassign [run model -sizes design/dco_sizes.tcl -f -2.4] status output message
+    lassign [run model -sizes tests/cases/first_cut_sizes.tcl -f -2.4] status output message
     list [expr {$status != 0}] [string match "*frequency must be a positive number of GHz*" $message]
 } -result {1 1}
 
 test pimodel-3.5 {model command at a frequency above the self-resonance} -setup {
     set out [file join [temporaryDirectory] pimodel_high]
 } -body {
-    lassign [run model -sizes design/dco_sizes.tcl -f 20 -o $out] status output message
+    lassign [run model -sizes tests/cases/first_cut_sizes.tcl -f 20 -o $out] status output message
     list [expr {$status != 0}] [string match "*at or above the self-resonant frequency*" $message]
 } -cleanup {
     file delete -force $out

@@ -7,7 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here spice.tcl]
 set tech [pespiral::tech::load]
-source [file join $root design dco_sizes.tcl]
+source [file join $root tests cases first_cut_sizes.tcl]
 set geometry [pespiral::geometry::build $spiral $tech]
 set model [pespiral::quality::prepare $geometry $tech]
 set srf [pespiral::quality::srf $model nom 27]

@@ -1,3 +1,5 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pespiral
 package require tcltest
 namespace import tcltest::*
 
@@ -114,15 +116,23 @@ proc spiral {top cell} {
 }
 
 # THE BUILT LAYOUT
-test spacing-1.1 {built dco_spiral passes with an inner radius of 70 um} -body {
+# The inner radius and outer size that the check must find come from the built geometry file.
+# The winding reaches 1 um below the outer turn at the bottom, where the terminal pieces run.
+proc built_expectation {} {
+    set geometry [pespiral::geometry::read [file join $::root build spiral dco_spiral.geo]]
+    set inner [format %.3f [dict get $geometry inner]]
+    set half [expr {[dict get $geometry params outer] / 2.0}]
+    return [format "spacing: spiral dco_spiral at 0.000 0.000: inner radius %s um, pespiral_inner_um '%s', winding %.3f %.3f %.3f %.3f um" \
+        $inner $inner [expr {-$half}] [expr {-$half - 1.0}] $half $half]
+}
+
+test spacing-1.1 {built dco_spiral passes with the inner radius of its geometry} -body {
     set before [contents $built]
     set result [check $built]
     puts [join $::lines \n]
     list {*}$result [string equal $before [contents $built]] \
         [lsearch -inline -glob $::lines "spacing: spiral *"] [lsearch -inline -glob $::lines "spacing: ring *"]
-} -result [list {*}[outcome 0 {spacing: PASS 1 spiral in dco_spiral, no finding}] 1 \
-    "spacing: spiral dco_spiral at 0.000 0.000: inner radius 70.000 um, pespiral_inner_um '70.000',\
-    winding -110.000 -111.000 110.000 110.000 um" \
+} -result [list {*}[outcome 0 {spacing: PASS 1 spiral in dco_spiral, no finding}] 1 [built_expectation] \
     {spacing: ring dco_spiral at 0.000 0.000: tap, li and met1 cut once each, met1 on VSS}]
 
 test spacing-1.2 {a spiral cell drawn from its geometry passes} -body {

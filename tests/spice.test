@@ -27,5 +27,11 @@ test spice-1.4 {the header of the high corner loads in ngspice and sets the met5
     format %.1f [dict get $values sheet]
 } -result 32.0
 
+test spice-1.5 {a measure's value is read and its time left aside} -body {
+    lassign [pespiral::spice::run [join {"ramp" "V1 a 0 pwl(0 0 1n 1)" "R1 a 0 1k" ".control" "tran 10p 1n" \
+        "meas tran top max v(a)" ".endc" ".end"} \n] [run_folder ramp]] - values
+    format %.3f [dict get $values top]
+} -result 1.000
+
 remove_run_folders
 cleanupTests

@@ -53,12 +53,20 @@ proc pespiral::quality::halves {geometry} {
 }
 
 # Every figure of the spiral that does not depend on frequency, corner or temperature
-proc pespiral::quality::prepare {geometry tech {substrate {}}} {
+# With strap set, met4 is taken to run under every met5 turn, joined to it all along: the turns'
+# line resistance is that of the two layers in parallel, and met4 faces the substrate.
+proc pespiral::quality::prepare {geometry tech {substrate {}} {strap 0}} {
     set path [pespiral::geometry::path $geometry]
     set inductance [pespiral::inductance::total $geometry $tech]
-    set model [dict create geometry $geometry tech $tech path $path \
+    set model [dict create geometry $geometry tech $tech path $path strap $strap \
         L_H [expr {[dict get $inductance L_nH] * 1e-9}]]
-    set model [dict merge $model [pespiral::parasitics::substrate $path $path $tech $substrate]]
+    set facing $path
+    if {$strap} {
+        set facing [lmap record $path {
+            expr {[lindex $record 2] eq "met5" ? [lreplace $record 2 2 met4] : $record}
+        }]
+    }
+    set model [dict merge $model [pespiral::parasitics::substrate $facing $facing $tech $substrate]]
     set overlaps [pespiral::parasitics::overlaps $geometry $tech]
     dict set model cs_F [dict get $overlaps cs_F]
     if {[dict get $geometry params shape] ni {symmetric pair}} {
@@ -92,6 +100,13 @@ proc pespiral::quality::prepare {geometry tech {substrate {}}} {
 proc pespiral::quality::series {model records f corner temp} {
     set tech [dict get $model tech]
     set line [pespiral::loss::line $records $tech $f $corner $temp]
+    if {[dict exists $model strap] && [dict get $model strap]} {
+        set turns [lmap record $records {expr {[lindex $record 2] eq "met5" ? $record : [continue]}}]
+        set under [lmap record $turns {lreplace $record 2 2 met4}]
+        set met5 [pespiral::loss::line $turns $tech $f $corner $temp]
+        set met4 [pespiral::loss::line $under $tech $f $corner $temp]
+        set line [expr {$line - $met5 + $met5 * $met4 / ($met5 + $met4)}]
+    }
     set eddy [pespiral::loss::eddy [dict get $model geometry] $records $tech $f $corner $temp]
     return [list $line $eddy]
 }
@@ -195,3 +210,29 @@ proc pespiral::quality::report {geometry tech freqs f0 corners} {
     }
     return [list $model [join $lines \n]]
 }
+
+# Differential admittance {g b} of the pi model between P and N with the middle left open, in
+# closed form: the series branch, Cs, and the two shunt branches in series through the substrate
+proc pespiral::quality::differential {model f corner temp} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    set rs [dict get [at $model $f $corner $temp] rs]
+    set l [dict get $model L_H]
+    set cox [expr {[dict get $model cox_F] / 2.0}]
+    set csub [expr {[dict get $model csub_F] / 2.0}]
+    set rsub [expr {[dict get $model rsub_ohm] * 2.0}]
+
+    # Series branch 1 / (rs + j w l)
+    set d [expr {$rs ** 2 + ($w * $l) ** 2}]
+    set g [expr {$rs / $d}]
+    set b [expr {-$w * $l / $d + $w * [dict get $model cs_F]}]
+
+    # One shunt: 1 / (1 / (j w cox) + 1 / (1 / rsub + j w csub)), halved for two in series
+    set gs [expr {1.0 / $rsub}]
+    set bs [expr {$w * $csub}]
+    set m [expr {$gs ** 2 + $bs ** 2}]
+    set re [expr {$gs / $m}]
+    set im [expr {-$bs / $m - 1.0 / ($w * $cox)}]
+    set n [expr {$re ** 2 + $im ** 2}]
+    return [list [expr {$g + $re / $n / 2.0}] [expr {$b - $im / $n / 2.0}]]
+}
+

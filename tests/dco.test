@@ -1,0 +1,158 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require pespiral
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here spice.tcl]
+set tech [pespiral::tech::load]
+set limits [file join $root signoff dco.limits.toml]
+set gmid [file join $root build gmid]
+set corners [pespiral::corners::read $limits]
+
+proc near {expected actual} {
+    lassign $expected value tolerance
+    return [expr {[string is double -strict $actual] && abs($actual - $value) <= $tolerance * abs($value)}]
+}
+customMatch near near
+
+# WORST CORNER
+test dco-1.1 {the least of unequal corner values, in both orders} -body {
+    list [pespiral::dco::worst {{tt 0.9} {ss_hot 0.7} {ff_cold 1.4}} least] \
+        [pespiral::dco::worst {{ff_cold 1.4} {ss_hot 0.7} {tt 0.9}} least]
+} -result {{ss_hot 0.7} {ss_hot 0.7}}
+
+test dco-1.2 {the greatest of unequal corner values, in both orders} -body {
+    list [pespiral::dco::worst {{tt 3.5} {ff_cold 3.9} {ss_hot 3.4}} greatest] \
+        [pespiral::dco::worst {{ss_hot 3.4} {ff_cold 3.9} {tt 3.5}} greatest]
+} -result {{ff_cold 3.9} {ff_cold 3.9}}
+
+test dco-1.3 {no values to pick from} -body {
+    pespiral::dco::worst {} least
+} -returnCodes error -result "dco: no values to pick the worst from"
+
+# TANK
+# An ideal 3 nH inductor swept every 25 MHz: with 1.5 pF across it resonates at
+# 1 / (2 pi sqrt(3e-9 * 1.5e-12)) = 2.37254 GHz
+proc ideal_sweep {} {
+    lmap f [pespiral::dco::frequencies] {list $f 1e-3 [expr {-1.0 / (2.0 * acos(-1) * $f * 3e-9)}]}
+}
+test dco-2.1 {resonance on a swept ideal inductor against the hand value} -body {
+    pespiral::dco::resonance [ideal_sweep] 1.5e-12
+} -match near -result {2.37254e9 0.001}
+
+test dco-2.2 {the capacitance that brings the inductor to a frequency} -body {
+    pespiral::dco::capacitance_at [ideal_sweep] 2.37254e9
+} -match near -result {1.5e-12 0.002}
+
+test dco-2.3 {a capacitance that resonates outside the sweep} -body {
+    pespiral::dco::resonance [ideal_sweep] 1e-15
+} -returnCodes error -match glob -result "dco: no resonance with *"
+
+# A fixed 0.5 pF and 100 uS, LSB units of 30 fF on and 10 fF off (4 and 1 uS), fine units of 3 and
+# 1 fF (0.5 and 0.2 uS). Code 0 with 16 fine units on: 500 + 31 * 10 + 16 * 3 + 16 * 1 = 874 fF and
+# 100 + 31 + 8 + 3.2 = 142.2 uS. Code 31: 500 + 930 + 64 = 1494 fF, 235.2 uS. Code 5 (units 1 and 4
+# on) with no fine unit on: 500 + 5 * 30 + 26 * 10 + 32 * 1 = 942 fF, 152.4 uS.
+set synthetic [dict create sweep [ideal_sweep] coarse {30e-15 4e-6 10e-15 1e-6} fine_unit {3e-15 0.5e-6 1e-15 0.2e-6} \
+    c_fix 0.5e-12 g_fix 1e-4]
+test dco-2.4 {the bank's capacitance and conductance at three codes} -body {
+    lmap point {{0 16} {31 16} {5 0}} {
+        lassign [pespiral::dco::tank $synthetic {*}$point] c g
+        list [format %.1f [expr {$c * 1e15}]] [format %.1f [expr {$g * 1e6}]]
+    }
+} -result {{874.0 142.2} {1494.0 235.2} {942.0 152.4}}
+
+# Frequency falls as code and fine count rise, so every coarse and fine step lowers it. The top is
+# 874 fF on 3 nH: 1 / (2 pi sqrt(3e-9 * 874e-15)) = 3.1082 GHz
+test dco-2.5 {band of the synthetic tank: top, bottom and the sense of the steps} -body {
+    set band [pespiral::dco::band $synthetic]
+    list [expr {[dict get $band fmax] > [dict get $band fmin]}] [expr {[dict get $band step_min] > 0}] \
+        [format %.4f [expr {[dict get $band fmax] / 1e9}]]
+} -result {1 1 3.1082}
+
+# HAND CALCULATION AT ONE OPERATING POINT
+# The committed pair at ss_hot and its tail, on a tank of 160 ohm (6.25 mS). From the gm/ID table at
+# the pair's current density: gm = gm/ID * ID and gds = gm / (gm/gds), so the loop gain is
+# gm / 2 / (6.25 mS + gds / 2). The pair's transistor-level gm sits lower than the table's because its
+# source rises to the tail node (body effect), so they agree within 15 %.
+proc committed {} {
+    source [file join $::root design dco_sizes.tcl]
+    return [list $pair $tail]
+}
+test dco-3.1 {loop gain at ss_hot by hand from the table against the sizing's transistor figures} -body {
+    lassign [committed] pair tail
+    set ss [pespiral::dco::corner $corners ss_hot]
+    set current [dict get $tail current]
+    set w [dict get $pair w]
+    set table [pespiral::gmid::load $gmid nfet_01v8_lvt ss 125]
+    set gm_id [pespiral::gmid::gm_id_for $table 0.15 0.6 [expr {$current / 2.0 / $w}]]
+    set gm [expr {$gm_id * $current / 2.0}]
+    set vgs [pespiral::gmid::vgs_for $table 0.15 0.6 $gm_id]
+    set gds [expr {$gm / [dict get [pespiral::gmid::at $table 0.15 0.6 $vgs] gm_gds]}]
+    set hand [expr {$gm / 2.0 / (6.25e-3 + $gds / 2.0)}]
+    set figures [lindex [pespiral::dco::pair_ac $tech $ss [list [list $w $current]] 2.3e9 [run_folder pair]] 0]
+    set sized [pespiral::dco::loop_gain $figures 6.25e-3]
+    puts [format "loop gain at ss_hot on 160 ohm: hand %.3f (gm/ID %.2f), sizing %.3f" $hand $gm_id $sized]
+    expr {abs($sized / $hand - 1.0) < 0.15}
+} -result 1
+
+# (4 / pi) I R is the swing of a pair that switches fully, so the transient must not exceed it,
+# and a pair that switches at all gives more than 0.7 of it
+test dco-3.2 {swing at ss_hot against (4 / pi) I R} -body {
+    lassign [committed] pair tail
+    set ss [pespiral::dco::corner $corners ss_hot]
+    source [file join $::root design dco_sizes.tcl]
+    set model [pespiral::quality::prepare [pespiral::geometry::build $spiral $tech] $tech]
+    set sweep [pespiral::dco::spiral_sweep $model $ss 2.2e9 [pespiral::dco::frequencies] [run_folder sweep]]
+    set f 2.2e9
+    set c [pespiral::dco::capacitance_at $sweep $f]
+    set current [dict get $tail current]
+    set figures [lindex [pespiral::dco::pair_ac $tech $ss [list [list [dict get $pair w] $current]] $f [run_folder pair2]] 0]
+    set g_rest 1e-3
+    set g [expr {[pespiral::dco::conductance $sweep $f] + $g_rest}]
+    set run [lindex [pespiral::dco::swing $model $tech $ss [dict get $pair w] [list $current] \
+        [expr {$c - [dict get $figures c]}] $g_rest $f 60e-9 10e-9 [run_folder swing]] 0]
+    set hand [expr {4.0 / acos(-1) * $current / $g}]
+    puts [format "swing at ss_hot: transient %.3f Vpp, (4 / pi) I R %.3f Vpp" [dict get $run swing] $hand]
+    set ratio [expr {[dict get $run swing] / $hand}]
+    list [expr {$ratio > 0.7}] [expr {$ratio <= 1.0}]
+} -result {1 1}
+
+# BAD INPUT
+test dco-4.1 {a sizing without gm/ID tables} -body {
+    pespiral::dco::size $limits [file join $root build no_gmid] $tech {} {{3} {12} {240}} [run_folder none]
+} -returnCodes error -match glob -result "gmid: *"
+
+test dco-4.2 {a specification without the swing row} -body {
+    set rows [pespiral::corners::specs $limits]
+    pespiral::dco::targets [dict remove $rows swing]
+} -returnCodes error -result "corners: the specification has no min of swing"
+
+test dco-4.3 {a corner that the specification does not have} -body {
+    pespiral::dco::corner $corners slow_cold
+} -returnCodes error -result "dco: no corner named slow_cold in the specification"
+
+# THE COMMITTED SIZES
+# The sizing is a fixed sequence of ngspice runs, so a run now must write the committed files again
+test dco-5.1 {the sizing run again writes the committed sizes and report} -body {
+    set out [run_folder size]
+    file mkdir $out
+    set status [catch {exec [info nameofexecutable] [file join $root bin pespiral] size -limits $limits -gmid $gmid \
+        -sizes [file join $root design dco_sizes.tcl] -o [file join $out sizes.tcl] -report [file join $out sizing.md] \
+        -work [file join $out work] 2>@1} output]
+    set same {}
+    foreach {made committed} [list sizes.tcl design/dco_sizes.tcl sizing.md design/sizing.md] {
+        set chan [open [file join $out $made] r]
+        set a [read $chan]
+        close $chan
+        set chan [open [file join $root $committed] r]
+        set b [read $chan]
+        close $chan
+        lappend same [expr {$a eq $b}]
+    }
+    list $status {*}$same
+} -result {0 1 1}
+
+remove_run_folders
+cleanupTests

@@ -1,10 +1,12 @@
 # The DCO
 
 The DCO is an NMOS-only cross-coupled pair (nfet_01v8_lvt) on the centre-tapped met5 spiral, whose
-tap is tied to VDD. An NMOS tail mirror sets the current from IBIAS, and EN gates the mirror. A 5-bit
-binary coarse bank and a 32-unit thermometer fine bank of cap_mim_m3_1 units tune the tank. Only the
-spiral cell exists so far (doc/spiral_cell.md). The core, the top cell and their benches come next,
-and must keep the rules below, which came out of the second review of the plan.
+tap is tied to VDD. An NMOS tail mirror sets the current from IBIAS, and EN gates the tail. A 5-bit
+binary coarse bank and a 32-unit thermometer fine bank of cap_mim_m3_1 units tune the tank, beside a
+fixed capacitor of two MIMs in series. The spiral cell exists (doc/spiral_cell.md), and every device
+size is in design/dco_sizes.tcl, written by `make size` with its reasons in design/sizing.md. The
+core, the top cell and their benches come next, and must keep the rules below, which came out of the
+second review of the plan.
 
 | port | direction | function |
 |---|---|---|

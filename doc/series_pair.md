@@ -101,15 +101,16 @@ the coils.
 writes design/spiral_choice.md. For each number of turns it finds the outer size that gives the target
 L, with the width, spacing and guard ring of the sizes. A pair's coils stand apart by their inner
 radius. Q and the self-resonance are differential and come from ngspice runs of the tool's models. The
-candidate of highest Q within the 250 by 250 um spiral field wins.
+candidate of highest Q wins within the area that the sizing leaves the spiral: 90 % of the 120000 um2
+area row less a 30000 um2 core, 78000 um2.
 
-At 2.873 nH the symmetric spiral of 3 turns (outer 220.0 um, Q 5.88, 61904 um2) wins. The best pair
-within reach (2.5 turns, Q 5.42) needs 72053 um2, and the pairs of 2 turns need twice the area of the
-symmetric spiral for a lower Q. This agrees with the reference, which found the differential spiral
-to have the higher Q in the same area. The pairs resonate higher (20 to 24 GHz against 12.5 GHz),
+At 3.337 nH the symmetric spiral of 3 turns (outer 240.0 um, Q 5.90, 72253 um2) wins, the spiral that
+the sizing chose. No pair fits in 78000 um2: the pair of 3 turns needs 81020 um2 for a Q of 4.54, and
+the pair of 2.5 turns 84654 um2 for 5.57. This agrees with the reference, which found the differential
+spiral to have the higher Q in the same area. The pairs resonate higher (18 to 21 GHz against 11.4 GHz),
 which is the reference's reason to use a pair, but the DCO runs at 2.4 GHz and does not need it.
 
-The least spacing from the DCO's spiral to any other spiral is its inner radius, 70 um.
+The least spacing from the DCO's spiral to any other spiral is its inner radius, 80 um.
 
 ## Spacing check
 

@@ -2,9 +2,9 @@
 
 dco_spiral is the DCO's tank inductor: a symmetric met5 spiral with a centre tap, drawn by Magic from
 the segment list that `pespiral geometry` writes. The same list gives the inductance and the cell's
-schematic, so the model, the layout and the netlist cannot drift apart. The first cut follows the
-plan: 3 turns, 220 um outer, 12 um wide, 2 um apart, which leaves an opening of 140 um (inner radius
-70 um).
+schematic, so the model, the layout and the netlist cannot drift apart. The sizing (design/sizing.md)
+chose 3 turns, 240 um outer, 12 um wide and 2 um apart, which leaves an opening of 160 um (inner
+radius 80 um). The plan's first cut had an outer size of 220 um.
 
 ## Ports
 
@@ -51,14 +51,14 @@ and mcon rows run side by side along the ring, because Magic does not stack the 
 
 | figure | value | run |
 |---|---|---|
-| L, P to N, Greenhouse | 2.873 nH | `bin/pespiral inductance -sizes design/dco_sizes.tcl` |
-| self terms | 1.474 nH | the same run |
-| mutual terms, aiding and opposing | 2.095 and -0.696 nH | the same run |
-| modified Wheeler estimate (n = 3, 220 and 140 um) | 2.957 nH | tests/inductance.test |
-| winding length, P to N | 2242.8 um | `bin/pespiral geometry -sizes design/dco_sizes.tcl` |
-| cell area | 62026 um2 | `signoff run signoff/dco.toml` |
-| wiring capacitance (pex, c only) | 442.4 fF | the same run |
+| L, P to N, Greenhouse | 3.336 nH | `bin/pespiral inductance -sizes design/dco_sizes.tcl` |
+| self terms | 1.687 nH | the same run |
+| mutual terms, aiding and opposing | 2.413 and -0.764 nH | the same run |
+| winding length, P to N | 2482.8 um | `bin/pespiral geometry -sizes design/dco_sizes.tcl` |
+| cell area | 72388 um2 | `signoff run signoff/dco.toml` |
+| wiring capacitance (pex, c only) | 481.1 fF | the same run |
+| Greenhouse against modified Wheeler, first-cut spiral (n = 3, 220 and 140 um) | 2.873 and 2.957 nH | tests/inductance.test |
 
-The Greenhouse sum lies 2.8 % under the Wheeler estimate, which serves only to catch a gross error
-such as a factor of 2 or a wrong sign of the mutual terms. The independent check of the inductance
-is the Neumann integration that comes with the model.
+On the first-cut spiral the Greenhouse sum lies 2.8 % under the Wheeler estimate, which serves only to
+catch a gross error such as a factor of 2 or a wrong sign of the mutual terms. The independent check
+of the inductance is the Neumann integration of doc/spiral_model.md.

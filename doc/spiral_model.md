@@ -68,30 +68,35 @@ factor of 3 each way also cover a factor of 3 in depth.
 
 ## Figures of dco_spiral
 
-From `make` (build/spiral/dco_spiral_model.txt), at the typical corner:
+The spiral of design/dco_sizes.tcl has 3 turns of 12 um at 2 um, an outer size of 240 um and an
+inner radius of 80 um. From `make` (build/spiral/dco_spiral_model.txt), at the typical corner:
 
 | f (GHz) | Rline (ohm) | Reddy (ohm) | Rs (ohm) | Rp (ohm) | Q |
 |---|---|---|---|---|---|
-| 0.1 | 5.214 | 0.002 | 5.216 | 442464 | 0.346 |
-| 1.0 | 5.215 | 0.177 | 5.392 | 4980 | 3.241 |
-| 2.4 | 5.219 | 1.022 | 6.241 | 1328 | 5.172 |
-| 4.0 | 5.229 | 2.839 | 8.067 | 837 | 4.108 |
-| 6.0 | 5.247 | 6.387 | 11.634 | 683 | 2.440 |
+| 0.1 | 5.758 | 0.002 | 5.760 | 406055 | 0.363 |
+| 1.0 | 5.759 | 0.196 | 5.955 | 4563 | 3.378 |
+| 2.4 | 5.764 | 1.129 | 6.893 | 1212 | 5.006 |
+| 4.0 | 5.774 | 3.137 | 8.911 | 761 | 3.566 |
+| 6.0 | 5.795 | 7.058 | 12.852 | 621 | 1.879 |
 
-L is 2.8737 nH, Cox 248.4 fF, Csub 56.7 fF, Rsub 185.8 ohm and Cs 42.6 fF. The self-resonance with port
-2 grounded is at 10.97 GHz. The halves are 0.918 and 0.919 nH with K = 0.565. The half from N has both met4
-underpasses (7 squares), so its line resistance is 3 % above the other half's.
+L is 3.3367 nH, Cox 272.8 fF, Csub 62.8 fF, Rsub 167.8 ohm and Cs 42.6 fF. The self-resonance with port
+2 grounded is at 9.89 GHz. The halves are 1.057 and 1.058 nH with K = 0.578. The half to N has both met4
+underpasses (7 squares), so at 27 C its line resistance is 4.6 % above the other half's.
 
 Q at 2.4 GHz by corner, from the same run:
 
 | corner | res | temperature | Rs (ohm) | Q | SRF (GHz) |
 |---|---|---|---|---|---|
-| tt | nom | 27 C | 6.241 | 5.172 | 10.970 |
-| ss_hot | high | 125 C | 8.780 | 3.870 | 11.005 |
-| ff_cold | low | -40 C | 4.871 | 6.310 | 10.860 |
+| tt | nom | 27 C | 6.893 | 5.006 | 9.888 |
+| ss_hot | high | 125 C | 9.698 | 3.799 | 9.909 |
+| ff_cold | low | -40 C | 5.379 | 6.033 | 9.813 |
 
-With the substrate swept at the typical corner, Q at 2.4 GHz lies between 5.06 (eps_r / 3) and 5.68
-(rho x 3), and the self-resonance between 8.71 GHz (rho / 3) and 12.10 GHz (eps_r / 3).
+With the substrate swept at the typical corner, Q at 2.4 GHz lies between 4.88 (eps_r / 3) and 5.63
+(rho x 3), and the self-resonance between 7.61 GHz (rho / 3) and 10.93 GHz (eps_r / 3).
+
+The hand calculations of the tests use the plan's first-cut spiral (outer 220 um, in
+tests/cases/first_cut_sizes.tcl) or a single square turn, so that their figures stay fixed while the
+sizing moves the design.
 
 ## Checks
 
@@ -99,31 +104,32 @@ With the substrate swept at the typical corner, Q at 2.4 GHz lies between 5.06 (
 |---|---|---|
 | Greenhouse against the Neumann integral (tests/neumann.py, 6 x 3 filaments), square spiral of 3 turns | -0.28 % | `tclsh tests/neumann.test` |
 | the same, square spiral of 2.5 turns | -0.29 % | the same run |
-| the same, dco_spiral | +0.05 % | the same run |
+| the same, dco_spiral | +0.02 % | the same run |
 | the same, series pair of 5 turns at d = 20 um | -0.12 % | the same run |
 | the same, series pair at d = 100 um | -0.13 % | the same run |
-| Neumann on dco_spiral with 12 x 6 filaments and twice the Gauss points | -0.19 % from 6 x 3 | the same run |
-| Q of equation 13 against ngspice AC, 10 frequencies from 0.1 to 8.78 GHz | worst 0.0001 % | `tclsh tests/quality.test` |
+| Neumann on dco_spiral with 12 x 6 filaments and twice the Gauss points | -0.18 % from 6 x 3 | the same run |
+| Q of equation 13 against ngspice AC, 10 frequencies from 0.1 to 8.78 GHz, first-cut spiral | worst 0.0001 % | `tclsh tests/quality.test` |
 | the self-resonance of the formula between ngspice points at 0.99 and 1.01 of it | Q 0.99: positive, 1.01: negative | the same run |
-| L from P to N of the three-port model (CT open) against the pi model at 0.1 GHz | 2.8703 and 2.8696 nH | the same run |
+| L from P to N of the three-port model (CT open) against the pi model at 0.1 GHz, first-cut spiral | 2.8703 and 2.8696 nH | the same run |
 | Cox, Csub and Rsub of a single square turn against hand values | within 0.5 % | `tclsh tests/parasitics.test` |
-| Cs of dco_spiral against the hand overlap of 2 x 312 um2 | within 0.5 % | the same run |
-| Cox of dco_spiral against Magic's extraction of the winding nets to VSS | 248.4 and 250.1 fF, -0.7 % | the same run |
-| Cs and the tap overlap against Magic's coupling between the nets of dco_spiral (limit 25 %) | 57.4 and 162.1 fF, -64.6 %, a listed miss | the same run |
+| Cs of the first-cut spiral against the hand overlap of 2 x 312 um2 | within 0.5 % | the same run |
+| Cox of dco_spiral against Magic's extraction of the winding nets to VSS | 272.8 and 276.5 fF, -1.3 % | the same run |
+| Cs and the tap overlap against Magic's coupling between the nets of dco_spiral (limit 25 %) | 57.4 and 172.0 fF, -66.6 %, a listed miss | the same run |
 | DC line resistance of the single turn at 27 C (1.26014 ohm) | within 0.2 % | `tclsh tests/loss.test` |
 | skin factor of met5 at 2.4 GHz (excess 0.0010689) and of a 5 um strip (1.23831) | within 2 % and 0.1 % | the same run |
 | eddy resistance of the single turn at 2.4 GHz (2.18362 mohm) | within 0.2 % | the same run |
 | series R of the emitted model in ngspice at ss_hot (hand 1.96518 ohm) | 1.96517 ohm | the same run |
 | series R of the emitted model in ngspice at ff_cold (hand 0.77394 ohm) | 0.77394 ohm | the same run |
 | mutual of two opposite sides of the single turn (hand -0.009206 nH) | within 0.5 % | `tclsh tests/inductance.test` |
-| L read back from the layout of dco_spiral (met4, met5 and via4 of the .mag) against the geometry's | 2.8733 and 2.8733 nH, 43 segments each | `tclsh tests/readback.test` |
-| the same readback of a layout drawn at a 4 um spacing, against the default geometry | 2.6659 nH, -7.2 %, fails | the same run |
-| the same readback with a via4 bridging the outer crossing | 0.5789 nH on the shortest route, fails | the same run |
+| L read back from the layout of dco_spiral (met4, met5 and via4 of the .mag) against the geometry's | 3.3364 and 3.3364 nH, 43 segments each | `tclsh tests/readback.test` |
+| the same readback of a layout drawn at a 4 um spacing, against the design's geometry | 3.1110 nH, -6.8 %, fails | the same run |
+| the same readback with a via4 bridging the outer crossing | 0.6508 nH on the shortest route, fails | the same run |
 
-The Neumann integral is not yet converged at 6 x 3 filaments: 12 x 6 moves it by -0.19 % and 24 x 12 by
--0.28 %. Every geometry stays well inside 3 % at the finest count. The tool takes 0.11 s to compute L of
-dco_spiral (`bin/pespiral inductance`) and 1.22 s for the whole model report with its corner and
-substrate sweeps (`bin/pespiral model`), where tests/neumann.py takes 0.40 s for L alone.
+The Neumann integral is not yet converged at 6 x 3 filaments: on the first-cut spiral 12 x 6 moved it by
+-0.19 % and 24 x 12 by -0.28 %. Every geometry stays well inside 3 % at the finest count. The tool takes
+0.07 s to compute L of dco_spiral (`bin/pespiral inductance`) and 0.75 s for the whole model report
+with its corner and substrate sweeps (`bin/pespiral model`), where tests/neumann.py takes 0.28 s for L
+alone (one run each).
 
 The fault cox_csub_swapped (tests/faults/cox_csub_swap.patch) swaps Cox and Csub in parasitics.tcl. The
 AC comparison of Q cannot see it, because the formula and the netlist share the swapped values, but the
@@ -157,8 +163,8 @@ widths, so this is compared only.
   8 mohm), and the path has four, 0.5 % of Rs.
 - The kit's width correction of met5 (0.09 um) is left out, 0.8 % of a 12 um line.
 - Lateral capacitance between neighbouring turns is not in the model, which has only Cs at the
-  crossings, as the reference does. Magic's extraction of dco_spiral finds 162.1 fF of coupling
+  crossings, as the reference does. Magic's extraction of dco_spiral finds 172.0 fF of coupling
   between the pieces of the winding, where the model has 57.4 fF (Cs and the tap overlap). About
-  half of the difference is the fringe round the two crossings (47.3 fF at the outer one against the
-  model's 21.3 fF) and the rest the sidewalls of neighbouring turns. The case parasitics-4.2 fails and
-  is listed in signoff/pending until the model carries it.
+  half of the difference is the fringe round the two crossings (49.7 and 47.1 fF in Magic's netlist
+  against the model's 21.3 fF each) and the rest the sidewalls of neighbouring turns. The case
+  parasitics-4.2 fails and is listed in signoff/pending until the model carries it.
