@@ -25,7 +25,7 @@ bin/pespiral model -geometry build/spiral/dco_spiral.geo -f 2.4 -corners signoff
 bin/pespiral readback -layout build/layout/dco_spiral.mag -geometry build/spiral/dco_spiral.geo
 bin/pespiral pair -fitted tests/fixtures/series_pair_table2.txt
 bin/pespiral pair -sizes design/dco_sizes.tcl turns 5 outer 256 width 10 spacing 2 -distances "20 100"
-bin/pespiral choose -sizes design/dco_sizes.tcl -f 2.4 -area 62500 -o design/spiral_choice.md
+bin/pespiral choose -sizes design/dco_sizes.tcl -f 2.4 -area 78000 -o design/spiral_choice.md
 ```
 
 `model` prints L, the series resistance, Cox, Csub, Rsub, Cs, Q and the self-resonance over frequency,
@@ -36,6 +36,10 @@ model and its checks. `pair` runs the series-pair crosstalk model, on the refere
 on our own coils at each spacing, and prints the differential resonance and K over frequency. `choose`
 compares a symmetric spiral with a series pair for a target L and frequency (`make choose` writes
 design/spiral_choice.md). doc/series_pair.md describes both.
+
+`make size` sizes the DCO from the locked limits, the gm/ID tables of nfet_01v8_lvt and
+pfet_01v8_lvt (`make gmid`, into build/gmid/) and the spiral model, and rewrites
+design/dco_sizes.tcl and design/sizing.md. `make` never runs it, so the sizes are committed.
 
 Parameters can be given after the options as name and value pairs (`turns 2 outer 180`). A bad
 parameter is refused with a message that names the parameter and the rule.
@@ -56,8 +60,9 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | bin/ | the `pespiral` command |
 | lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose |
 | magic/ | Magic generators and the spacing check |
+| benches/gmid/ | the gm/ID sweep of the kit's low-Vt devices |
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
-| design/ | the sizes of the DCO and the choice of spiral |
+| design/ | the sizes of the DCO, the sizing report and the choice of spiral |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests (tcltest, and tests/neumann.py for the inductance), their cases and the planted faults; `make check-model` runs the model's tests alone |
 | doc/ | design notes and the review table |
