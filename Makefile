@@ -6,13 +6,29 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl)
 SIZES = design/dco_sizes.tcl
 
-all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt
+XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+	--tcl "set top_is_subckt 1; set undo_type memory; source sizes.tcl"
+SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/sizes.tcl $(SIZES)
+
+all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
+	build/netlist/dco_core.spice build/netlist/dco.spice
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
 
 build/netlist/dco_spiral.spice: build/spiral/dco_spiral.geo $(TOOL)
 	bin/pespiral netlist -geometry $< -cell dco_spiral -o $@
+
+# xschem exits 0 where it could not netlist: with no netlist, with "IS MISSING" for an instance
+# whose symbol it did not find, and with "=?" for a size that its tcleval could not evaluate. The
+# netlist is therefore removed first and looked at after.
+build/netlist/dco_core.spice build/netlist/dco.spice: build/netlist/%.spice: $(SCHEMATICS)
+	mkdir -p build/netlist
+	rm -f $@
+	cd xschem && $(XSCHEM) -o ../build/netlist $*.sch >../build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; echo "xschem wrote no $@"; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { rm -f $@; echo "xschem found no symbol for the instances above in $@"; exit 1; }
+	@! grep -n '=?' $@ || { rm -f $@; echo "xschem could not evaluate the sizes above in $@"; exit 1; }
 
 # The report on stdout, the pi and three-port models at 2.4 GHz beside it
 build/spiral/dco_spiral_model.txt: build/spiral/dco_spiral.geo signoff/dco.limits.toml $(TOOL)

@@ -46,16 +46,19 @@ first review's, S1 to S3 the second's.
        taken from a transistor-level run with 15 % margin at ss_hot, raising the inductor Q before
        the current.
      - design/sizing.md (`make size`) takes the swing from transient runs of the pair on the spiral
-       model: 0.697 Vpp at ss_hot at the bottom of the band, 16 % over the row. The swing row at
-       ss_hot after extraction comes with the core.
+       model: 0.676 Vpp at ss_hot at the bottom of the band. The startup bench on the schematic of
+       the core gives 0.711 Vpp there, and tests/bench_compare.test holds it between 0.85 and 1.05
+       of (4/pi) I R. The row after extraction comes with the layout.
    * - 4
      - A pair of a quarter of the width still starts at ss_hot, so the start-up fault is not
        caught, and on a lossier tank a dead oscillator voids the run instead of failing it.
      - high
      - A run that never settles prints its run length as settle_ns. The binding row startup_gain
        holds the loop gain at 1.5 or more at every corner, with a second fault entry on it.
-     - The fault pair_width_quartered on spec:startup_settle and spec:startup_gain. It comes with
-       the core and is listed in signoff/pending.
+     - The faults pair_width_quartered_settle and pair_width_quartered_gain in signoff/dco.toml.
+       On the schematic the quartered pair gives a loop gain of 0.85 at ss_hot and never starts
+       there, so both entries catch it. tests/bench_known.test runs the benches on a dead stand-in
+       core, whose settle_ns is the run length.
    * - 5
      - Phase noise from an FFT needs 5 to 10 us at picosecond steps, 25 to 109 min for each corner,
        past the CI budget and the 30 minute run limit. trnoise does not repeat.
@@ -95,7 +98,7 @@ first review's, S1 to S3 the second's.
      - medium
      - The binding row device_voltage holds the pair's largest Vgd and Vds at 1.8 V. The load is
        AC-coupled, and off bank units hold their bottom plates at VDD.
-     - The device_voltage row at every corner. It comes with the core.
+     - The device_voltage row at every corner, 1.351 V at worst (ff_cold) on the schematic.
    * - 10
      - The CI shares did not close. On a stand-in of 277 transistors a 400 ns start-up took 261 s,
        so the plan's CI came to about 71 min against 60.
@@ -103,7 +106,8 @@ first review's, S1 to S3 the second's.
      - Short forms of the benches. The shares are reset once the first extracted core is timed,
        and CI prints the time of each part.
      - .ci/run prints the time of install, make, the unit tests and signoff, and signoff prints
-       each check's time. The bench shares are timed with the core.
+       each check's time. On the schematic of the core the startup bench takes 148 to 173 s a
+       corner and the other three benches 60 to 75 s together (doc/dco.md).
    * - S1
      - The tail copies one 25 uA diode 140 times, so the diode's mismatch passes whole into the
        tail. The case took a 1 um2 diode at a ratio sigma of 4.8 %, enough to take the swing under
@@ -115,8 +119,8 @@ first review's, S1 to S3 the second's.
      - high
      - The mirror keeps 3 sigma inside the swing and current margins and its copy in saturation at
        the lowest tail voltage. The smallest diode that does both is 8 by 2 um, whose gate node
-       needs about 0.3 us from 25 uA, so the bias runs before EN or the gate is pre-charged.
-       doc/dco.md states the rule. Own rows swing_mismatch (ss_hot) and current_mismatch (ff_cold)
+       needs about 0.3 us from 25 uA. The tail is therefore a second stage at twice IBIAS, whose
+       unit of 8 by 1 um drives the tail copy. doc/dco.md states the rule. Own rows swing_mismatch (ss_hot) and current_mismatch (ff_cold)
        hold the block over 30 mismatch samples.
      - benches/study/mirror_mismatch.tcl, 30 samples at ss_hot and ff_cold. The rows
        swing_mismatch and current_mismatch in signoff/dco.toml, listed as pending until the core
@@ -129,7 +133,7 @@ first review's, S1 to S3 the second's.
      - The start-up bench runs at both ends of the tuning range (coarse 0 with fine 0, and coarse
        31 with all 32 fine units on) and prints the least swing and the largest settling time,
        current and stress.
-     - The startup rows, listed as pending until the core exists. doc/dco.md states the rule.
+     - The startup bench (benches/startup.sp), two copies in one run. doc/dco.md states the rule.
    * - S3
      - A plain lef write obstructs only the metal that is drawn, so the router sees the spiral's
        opening and most of its field as free and may run wires or a closed power grid there.

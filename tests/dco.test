@@ -74,7 +74,7 @@ test dco-2.5 {band of the synthetic tank: top, bottom and the sense of the steps
 # HAND CALCULATION AT ONE OPERATING POINT
 # The committed pair at ss_hot and its tail, on a tank of 160 ohm (6.25 mS). From the gm/ID table at
 # the pair's current density: gm = gm/ID * ID and gds = gm / (gm/gds), so the loop gain is
-# gm / 2 / (6.25 mS + gds / 2). The pair's transistor-level gm sits lower than the table's because its
+# (gm - gds) / 2 / 6.25 mS. The pair's transistor-level gm sits lower than the table's because its
 # source rises to the tail node (body effect), so they agree within 15 %.
 proc committed {} {
     source [file join $::root design dco_sizes.tcl]
@@ -90,7 +90,7 @@ test dco-3.1 {loop gain at ss_hot by hand from the table against the sizing's tr
     set gm [expr {$gm_id * $current / 2.0}]
     set vgs [pespiral::gmid::vgs_for $table 0.15 0.6 $gm_id]
     set gds [expr {$gm / [dict get [pespiral::gmid::at $table 0.15 0.6 $vgs] gm_gds]}]
-    set hand [expr {$gm / 2.0 / (6.25e-3 + $gds / 2.0)}]
+    set hand [expr {($gm - $gds) / 2.0 / 6.25e-3}]
     set figures [lindex [pespiral::dco::pair_ac $tech $ss [list [list $w $current]] 2.3e9 [run_folder pair]] 0]
     set sized [pespiral::dco::loop_gain $figures 6.25e-3]
     puts [format "loop gain at ss_hot on 160 ohm: hand %.3f (gm/ID %.2f), sizing %.3f" $hand $gm_id $sized]

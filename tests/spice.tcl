@@ -23,3 +23,15 @@ proc printed {output name} {
     }
     return $value
 }
+
+# The groups of a sizes file, each a dict, read in a scope of their own
+proc sizes_groups {path} {
+    return [apply {{path} {
+        source $path
+        set groups {}
+        foreach group {spiral pair tail coarse fine fixed} {
+            dict set groups $group [set $group]
+        }
+        return $groups
+    }} $path]
+}

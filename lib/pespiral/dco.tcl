@@ -21,11 +21,16 @@ namespace eval pespiral::dco {
         pull_l 1.0
         diode_w 8.0
         diode_l 2.0
+        stage_fingers 2
+        pmirror_w 32.0
+        pmirror_l 1.0
+        unit_w 8.0
+        unit_l 1.0
         en_l 0.15
         en_drop 0.025
         wiring_shift 0.03
         mim_min 1.0
-        current_sigma3 0.038
+        current_sigma3 0.06
         core_um2 30000.0
         area_share 0.9
     }
@@ -386,9 +391,11 @@ proc pespiral::dco::capacitance_at {sweep f} {
 }
 
 # LOOP GAIN
-# gm / 2 against the tank's conductance and the pair's gds / 2, from one device at balance
+# The pair's negative conductance at balance, gm / 2 less gds / 2, against the tank's conductance:
+# what the fine bench measures as the real part of the tank's admittance with the tail biased and
+# off. It reaches 1 at the start-up threshold, as gm / 2 against G + gds / 2 does.
 proc pespiral::dco::loop_gain {pair g_tank} {
-    return [expr {[dict get $pair gm] / 2.0 / ($g_tank + [dict get $pair gds] / 2.0)}]
+    return [expr {-[dict get $pair g] / $g_tank}]
 }
 
 # WORST CORNER
@@ -642,7 +649,8 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     # The copy must give the tail current at ss_hot, where its drain sits lowest; the current row
     # is checked at ff_cold with the mirror's 3 sigma on top
     lassign [enable_width $tech $corner(ss_hot) $current [file join $work enable]] en_w en_nf en_drop
-    set copies [expr {int(ceil($current / [dict get $design ibias] - 1e-9))}]
+    set unit_current [expr {[dict get $design ibias] * [dict get $design stage_fingers]}]
+    set copies [expr {int(ceil($current / $unit_current - 1e-9))}]
     for {set i 0} {$i < 80} {incr i} {
         lassign [mirror $tech $corner(ss_hot) $copies $en_w $en_nf [dict get $pair(ss_hot) v_tail] \
             [file join $work mirror_ss_hot]] tail_ss
@@ -653,7 +661,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     }
     foreach name {tt ss_hot ff_cold} {
         lassign [mirror $tech $corner($name) $copies $en_w $en_nf [dict get $pair($name) v_tail] \
-            [file join $work mirror_$name]] tail($name) vdsat($name) drop($name)
+            [file join $work mirror_$name]] tail($name) vdsat($name) drop($name) bias($name)
     }
 
     # CHECKS AT EVERY CORNER
@@ -696,7 +704,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
 
     return [dict create targets $targets rows $rows spirals $spirals chosen $chosen model $model \
         en [list $en_w $en_nf $en_drop] copies $copies tail [array get tail] vdsat [array get vdsat] \
-        drop [array get drop] band [array get band] gain [array get gain] oscillation [array get oscillation] \
+        drop [array get drop] bias [array get bias] band [array get band] gain [array get gain] oscillation [array get oscillation] \
         q_tank $q_tank q_strapped $q_strapped q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
         units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] \
         fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] pair_w $pair_w current $current \
@@ -776,7 +784,7 @@ proc pespiral::dco::pair_width {gmid_dir tech corner current g_tank target dir} 
         set vgs [pespiral::gmid::vgs_for $table $l $drain $gm_id]
         set gm [expr {$gm_id * $id}]
         set gds [expr {$gm / [dict get [pespiral::gmid::at $table $l $drain $vgs] gm_gds]}]
-        return [expr {$gm / 2.0 / ($g_tank + $gds / 2.0)}]
+        return [expr {($gm - $gds) / 2.0 / $g_tank}]
     }}
     for {set pass 0} {$pass < 2} {incr pass} {
 
@@ -823,30 +831,46 @@ proc pespiral::dco::pair_width {gmid_dir tech corner current g_tank target dir} 
 }
 
 # MIRROR AND ENABLE
-# The enable switch sits in the copy's source, where its gate sees the whole supply and no body
-# effect. A replica of 1 / copies of it, always on, sits in the diode's source, so that both
-# sources rise alike and the ratio holds. Returns the copy's current, its vdsat and the drop
-# across the enable switch, with the copy's drain held at v_copy.
+# Two stages. The IBIAS diode's copy of stage_fingers fingers feeds a pfet_01v8_lvt mirror of 1:1,
+# whose output feeds an nfet unit diode of unit_w by unit_l; the tail copy is copies such units.
+# The second stage runs at stage_fingers times IBIAS, so that the tail copy's large gate is driven
+# from a stiffer node than the IBIAS diode and the tail recovers quickly when EN switches. The
+# enable switch sits in the copy's source, where its gate sees the whole supply and no body effect.
+# A replica of 1 / copies of it, always on, sits in the unit diode's source, so that both sources
+# rise alike and the ratio holds. Returns the copy's current, its vdsat, the drop across the enable
+# switch, with the copy's drain held at v_copy, and the current that the mirror's own branches draw
+# from VDD.
 proc pespiral::dco::mirror {tech corner copies en_w en_nf v_copy dir} {
     variable design
     dict with design {}
     set vdd [number [dict get $corner vdd]]
-    set replica [expr {max($pull_w, $en_w / $copies)}]
-    set lines [list "tail mirror" [header $tech $corner] "VDD vdd 0 $vdd" \
-        "IB vdd d dc [number $ibias]" [fet XD d d r 0 nfet_01v8_lvt $diode_w $diode_l 1] \
+    set replica [replica_width $en_w $copies]
+    set lines [list "tail mirror" [header $tech $corner] "VDD vdd 0 $vdd" "VI sup 0 $vdd" \
+        "IB sup d dc [number $ibias]" [fet XD d d 0 0 nfet_01v8_lvt $diode_w $diode_l 1] \
+        [fet XC pb d 0 0 nfet_01v8_lvt [expr {$diode_w * $stage_fingers}] $diode_l $stage_fingers] \
+        [fet XPD pb pb vdd vdd pfet_01v8_lvt $pmirror_w $pmirror_l 1] \
+        [fet XPC nb pb vdd vdd pfet_01v8_lvt $pmirror_w $pmirror_l 1] \
+        [fet XN nb nb r 0 nfet_01v8_lvt $unit_w $unit_l 1] \
         [fet XR r vdd 0 0 nfet_01v8_lvt $replica $en_l 1] \
-        [fet XT x d e 0 nfet_01v8_lvt [expr {$diode_w * $copies}] $diode_l $copies] \
+        [fet XT x nb e 0 nfet_01v8_lvt [expr {$unit_w * $copies}] $unit_l $copies] \
         [fet XE e vdd 0 0 nfet_01v8_lvt $en_w $en_l $en_nf] \
         "VX x 0 dc [number $v_copy]" ".control" "set num_threads=1" "op" "let tail = -i(vx)" \
-        "let vdsat = @m.xt.msky130_fd_pr__nfet_01v8_lvt\[vdsat\]" "let drop = v(e)" "print tail vdsat drop" \
-        ".endc" ".end"]
+        "let vdsat = @m.xt.msky130_fd_pr__nfet_01v8_lvt\[vdsat\]" "let drop = v(e)" "let bias = -i(vdd)" \
+        "print tail vdsat drop bias" ".endc" ".end"]
     lassign [pespiral::spice::run [join $lines \n] $dir [pespiral::spice::init $tech]] - values
-    foreach key {tail vdsat drop} {
+    foreach key {tail vdsat drop bias} {
         if {![dict exists $values $key]} {
             error "dco: ngspice printed no $key for the mirror"
         }
     }
-    return [list [dict get $values tail] [dict get $values vdsat] [dict get $values drop]]
+    return [list [dict get $values tail] [dict get $values vdsat] [dict get $values drop] [dict get $values bias]]
+}
+
+# Width of the enable switch's replica in the unit diode's source: 1 / copies of the switch, on
+# the 0.01 um grid and no narrower than the pull devices
+proc pespiral::dco::replica_width {en_w copies} {
+    variable design
+    return [expr {max([dict get $design pull_w], round($en_w / $copies / 0.01) * 0.01)}]
 }
 
 # The narrowest enable switch, in whole fingers, whose drop at the tail current stays within
@@ -907,11 +931,16 @@ proc pespiral::dco::sizes_text {result base} {
     lappend lines "" "# PAIR, each of the two nfet_01v8_lvt" \
         [format "dict set pair w %s" [number [dict get $result pair_w]]] \
         "dict set pair l $pair_l" "dict set pair nf $pair_nf"
-    lappend lines "" "# TAIL, nfet_01v8_lvt: the IBIAS diode, its copy and the enable switch" \
+    lappend lines "" "# TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit" \
+        "# diode (nfet_01v8_lvt), the tail copy of copies units and the enable switch" \
         [format "%-40s;# A at ss_hot" "dict set tail current [number [dict get $result current]]"] \
         "dict set tail ibias [number $ibias]" "dict set tail diode_w $diode_w" "dict set tail diode_l $diode_l" \
-        [format "%-40s;# fingers of the diode's size" "dict set tail copies [dict get $result copies]"] \
-        "dict set tail enable_w [number $en_w]" "dict set tail enable_l $en_l" "dict set tail enable_nf $en_nf"
+        [format "%-40s;# fingers of the diode's size" "dict set tail stage_fingers $stage_fingers"] \
+        "dict set tail pmirror_w $pmirror_w" "dict set tail pmirror_l $pmirror_l" \
+        "dict set tail unit_w $unit_w" "dict set tail unit_l $unit_l" \
+        [format "%-40s;# fingers of the unit's size" "dict set tail copies [dict get $result copies]"] \
+        "dict set tail enable_w [number $en_w]" "dict set tail enable_l $en_l" "dict set tail enable_nf $en_nf" \
+        [format "%-40s;# in the unit diode's source, always on" "dict set tail replica_w [number [replica_width $en_w [dict get $result copies]]]"]
     foreach {bank units s w note} [list coarse 31 $coarse_s $coarse_w "31 units, 2^k of them for bit k" \
             fine 32 $fine_s $fine_w "32 units, thermometer"] {
         lappend lines "" "# [string toupper $bank] BANK, $note" \
@@ -940,6 +969,7 @@ proc pespiral::dco::report_text {result} {
     array set corner [dict get $result corner]
     array set vdsat [dict get $result vdsat]
     array set drop [dict get $result drop]
+    array set bias [dict get $result bias]
     set targets [dict get $result targets]
     set rows [dict get $result rows]
     set chosen [dict get $result chosen]
@@ -1011,6 +1041,9 @@ proc pespiral::dco::report_text {result} {
         "The band comes from the spiral model's admittance (three-port, CT grounded) with the pair at balance, the bank" \
         "units above, [format %.0f [expr {[dict get $design route_F] * 1e15}]] fF of wiring and the next stage" \
         "([format %.0f [expr {[dict get $design load_side_F] * 1e15}]] fF and [format %.0f [expr {[dict get $design load_side_S] * 1e6}]] uS a side)." \
+        "The loop gain is the pair's negative conductance at balance (gm / 2 less gds / 2) against the tank's" \
+        "conductance, at the top and the bottom of the band, the lesser of the two; the fine bench measures" \
+        "the same ratio from the tank's admittance with the tail biased and off." \
         "The coarse rows are at fine code 16. The sizing aims [format %.0f [expr {[dict get $design f_margin] * 100}]] % inside the rows," \
         [format "at %.3f and %.3f GHz." [expr {[dict get $targets f_hi] / 1e9}] [expr {[dict get $targets f_lo] / 1e9}]] ""
     lappend lines "| corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | overlap (MHz) | loop gain | tail (mA) | swing (Vpp) | stress (V) |" \
@@ -1041,19 +1074,23 @@ proc pespiral::dco::report_text {result} {
         [number [dict get $result pair_w]] [dict get $design pair_l] [fingers [dict get $result pair_w] [dict get $design pair_finger]] \
         [expr {[dict get $pair(ss_hot) gm] * 1e3}] [expr {[dict get $pair(ss_hot) gds] * 1e3}] [dict get $pair(ss_hot) vgs] \
         [dict get $pair(ss_hot) v_tail]]
-    lappend lines [format "- Tail: %.3f mA at ss_hot from %d fingers of the %s by %s um IBIAS diode (ratio %d)." \
-        [expr {[dict get $result current] * 1e3}] [dict get $result copies] [dict get $design diode_w] [dict get $design diode_l] \
-        [dict get $result copies]]
-    lappend lines [format "- Enable switch: %s um by %s um (%d fingers) in the copy's source, %.1f mV at ss_hot, with a replica of 1 / %d of it, always on, in the diode's source." \
+    lappend lines [format "- Tail: %.3f mA at ss_hot. The %s by %s um IBIAS diode drives a copy of %d fingers into a 1:1 pfet_01v8_lvt mirror of %s by %s um, whose output biases a unit diode of %s by %s um; the tail copy is %d such units (ratio %d to IBIAS)." \
+        [expr {[dict get $result current] * 1e3}] [dict get $design diode_w] [dict get $design diode_l] \
+        [dict get $design stage_fingers] [dict get $design pmirror_w] [dict get $design pmirror_l] \
+        [dict get $design unit_w] [dict get $design unit_l] [dict get $result copies] \
+        [expr {[dict get $result copies] * [dict get $design stage_fingers]}]]
+    lappend lines "- The second stage runs at [dict get $design stage_fingers] times IBIAS so that the tail copy's gate is driven from a stiffer node than the IBIAS diode: the tail then settles within tens of nanoseconds when EN switches, where a single stage took hundreds."
+    lappend lines [format "- Enable switch: %s um by %s um (%d fingers) in the copy's source, %.1f mV at ss_hot, with a replica of 1 / %d of it, always on, in the unit diode's source." \
         [number $en_w] [dict get $design en_l] $en_nf [expr {$en_drop * 1e3}] [dict get $result copies]]
     foreach name {tt ss_hot ff_cold} {
         lappend lines [format "- %s: the copy gives %.3f mA with its drain at the tail node (%.3f V) and its source %.1f mV up, %.0f mV over its vdsat." $name \
             [expr {$tail($name) * 1e3}] [dict get $pair($name) v_tail] [expr {$drop($name) * 1e3}] \
             [expr {([dict get $pair($name) v_tail] - $drop($name) - $vdsat($name)) * 1e3}]]
     }
-    set worst_current [expr {$tail(ff_cold) * (1.0 + [dict get $design current_sigma3])}]
-    lappend lines [format "- Current row: %.3f mA at ff_cold with the mirror's 3 sigma (%.1f %%) added, against %.1f mA." \
-        [expr {$worst_current * 1e3}] [expr {[dict get $design current_sigma3] * 100}] [expr {[dict get $targets current] * 1e3}]] ""
+    set worst_current [expr {$tail(ff_cold) * (1.0 + [dict get $design current_sigma3]) + $bias(ff_cold)}]
+    lappend lines [format "- Current row: %.3f mA at ff_cold, the tail with the mirror's 3 sigma (%.1f %%) added and the mirror's own %.3f mA from VDD, against %.1f mA." \
+        [expr {$worst_current * 1e3}] [expr {[dict get $design current_sigma3] * 100}] [expr {$bias(ff_cold) * 1e3}] \
+        [expr {[dict get $targets current] * 1e3}]] ""
 
     # BUDGET
     set g_ss [dict get [point $tank(ss_hot) 31 32] g]
@@ -1088,7 +1125,7 @@ proc pespiral::dco::report_text {result} {
     lassign [apply $pick [lmap n $names {list $n $tail($n)}] greatest] current_corner current
     lassign [apply $pick [lmap n $names {list $n $gain($n)}] least] gain_corner least_gain
     lassign [apply $pick [lmap n $names {list $n [dict get $osc($n) stress]}] greatest] stress_corner stress
-    set worst_current [expr {$current * (1.0 + [dict get $design current_sigma3])}]
+    set worst_current [expr {$current * (1.0 + [dict get $design current_sigma3]) + $bias($current_corner)}]
 
     lappend lines "## Budget" "" \
         "The plan's first cut beside the tool's figures. The setting corner is the worst of tt, ss_hot and" \
@@ -1111,7 +1148,7 @@ proc pespiral::dco::report_text {result} {
         [expr {$overlap / 1e6}] [expr {[dict get $result dnl] * 100}] $overlap_corner [expr {$overlap / 1e6}]]
     lappend lines [format "| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | %.0f ss_hot (coarse 31), %.0f tt (16), %.0f ff_cold (0) | ss_hot | - |" \
         [expr {1.0 / $g_ss}] [expr {1.0 / $g_tt}] [expr {1.0 / $g_ff}]]
-    lappend lines [format "| tail current | 3.5 mA, 3.7 at most | %.3f mA, %.3f with 3 sigma | %s | %+.1f %% |" \
+    lappend lines [format "| tail current | 3.5 mA, 3.7 at most | %.3f mA, %.3f with 3 sigma and the mirror's branches | %s | %+.1f %% |" \
         [expr {$current * 1e3}] [expr {$worst_current * 1e3}] $current_corner [expr {(1.0 - $worst_current / [dict get $targets current]) * 100}]]
     lappend lines [format "| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | %.3f Vpp ss_hot, %.3f tt, %.3f ff_cold | %s | %+.1f %% |" \
         [dict get $osc(ss_hot) swing] [dict get $osc(tt) swing] [dict get $osc(ff_cold) swing] $swing_corner \

@@ -1,0 +1,146 @@
+DCO coarse bank: the oscillation at both ends of the band and the resonance of every coarse code
+
+VSUP sup 0 {vdd}
+VDD vdd 0 {vdd}
+IB sup ibias 25u
+VEN en 0 {vdd}
+X1 vdd 0 ibias en c4 c3 c2 c1 c0
++ f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ outp outn dco_core
+XL outp outn vdd 0 dco_spiral_3port
+IAC outn outp dc 0 ac 1
+IK outn outp pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
+XSP outp sup next_stage
+XSN outn sup next_stage
+
+* CODES, each bit its own source so that the control block can alter it
+VC4 c4 0 0
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VF31 f31 0 0
+VF30 f30 0 0
+VF29 f29 0 0
+VF28 f28 0 0
+VF27 f27 0 0
+VF26 f26 0 0
+VF25 f25 0 0
+VF24 f24 0 0
+VF23 f23 0 0
+VF22 f22 0 0
+VF21 f21 0 0
+VF20 f20 0 0
+VF19 f19 0 0
+VF18 f18 0 0
+VF17 f17 0 0
+VF16 f16 0 0
+VF15 f15 0 0
+VF14 f14 0 0
+VF13 f13 0 0
+VF12 f12 0 0
+VF11 f11 0 0
+VF10 f10 0 0
+VF9 f9 0 0
+VF8 f8 0 0
+VF7 f7 0 0
+VF6 f6 0 0
+VF5 f5 0 0
+VF4 f4 0 0
+VF3 f3 0 0
+VF2 f2 0 0
+VF1 f1 0 0
+VF0 f0 0 0
+
+* NEXT STAGE: a 100 fF MIM into a self-biased inverter of 4 um gates
+.subckt next_stage in vdd
+XCC in g sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP d g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RF g d 20k
+.ends next_stage
+
+* SWEEP AND TRANSIENTS
+* An analysis after a transient starts from the state that the transient left: an AC run there
+* found +15 mS at coarse 0 and fine 16 where a fresh one finds -9.9 mS (tt), and a second transient
+* began 9 MHz off. Each transient therefore follows a reset, which also drops the alters, so the
+* codes are set again after it.
+.control
+set num_threads=1
+save v(outp) v(outn)
+let vhi = @vsup[dc]
+set hi = "$&vhi"
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let cc = $c
+  let b4 = floor(cc / 16)
+  let b3 = floor(cc / 8) - 2 * floor(cc / 16)
+  let b2 = floor(cc / 4) - 2 * floor(cc / 8)
+  let b1 = floor(cc / 2) - 2 * floor(cc / 4)
+  let b0 = cc - 2 * floor(cc / 2)
+  let lv = b4 * $hi
+  alter vc4 dc = $&lv
+  let lv = b3 * $hi
+  alter vc3 dc = $&lv
+  let lv = b2 * $hi
+  alter vc2 dc = $&lv
+  let lv = b1 * $hi
+  alter vc1 dc = $&lv
+  let lv = b0 * $hi
+  alter vc0 dc = $&lv
+  foreach k 0 16 32
+    foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      if $j lt $k
+        alter vf$j dc = $hi
+      else
+        alter vf$j dc = 0
+      end
+    end
+    * Resonance at the zero of Im(1/Z), interpolated on a 5 MHz grid
+    ac lin 441 1.4e9 3.6e9
+    let y = 1 / (v(outp) - v(outn))
+    let b = imag(y)
+    let g = real(y)
+    meas ac fz when b=0 cross=1
+    meas ac gz find g at=fz
+    let fi = floor(fz / 1e6)
+    let fr = fz - fi * 1e6
+    echo "resonance $c $k $&fi $&fr $&gz"
+  end
+end
+* A 2 mA pulse of 0.3 ns puts the tank near its final swing. The frequency is taken over 16 cycles
+* after 20 ns, and the swing near 20 ns and near 30 ns, so that a ringing tank is not taken for an
+* oscillation.
+foreach c 31 0
+  reset
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    alter vf$j dc = $hi
+  end
+  let cc = $c
+  let b4 = floor(cc / 16)
+  let b3 = floor(cc / 8) - 2 * floor(cc / 16)
+  let b2 = floor(cc / 4) - 2 * floor(cc / 8)
+  let b1 = floor(cc / 2) - 2 * floor(cc / 4)
+  let b0 = cc - 2 * floor(cc / 2)
+  let lv = b4 * $hi
+  alter vc4 dc = $&lv
+  let lv = b3 * $hi
+  alter vc3 dc = $&lv
+  let lv = b2 * $hi
+  alter vc2 dc = $&lv
+  let lv = b1 * $hi
+  alter vc1 dc = $&lv
+  let lv = b0 * $hi
+  alter vc0 dc = $&lv
+  tran 5p 32n
+  let vd = v(outp) - v(outn)
+  meas tran ta when vd=0 rise=1 td=20n
+  meas tran tb when vd=0 rise=17 td=20n
+  meas tran va pp vd from=20n to=22n
+  meas tran vb pp vd from=29n to=31n
+  let fosc = 16 / (tb - ta)
+  let fi = floor(fosc / 1e6)
+  let fr = fosc - fi * 1e6
+  echo "oscillation $c 16 $&fi $&fr $&va $&vb"
+end
+.endc
+.end

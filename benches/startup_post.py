@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+import os
+import re
+import sys
+
+# Keep numpy to one BLAS thread. Its pool otherwise starts a spinning thread a core on import,
+# and nothing here needs it.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np
+
+COPIES = ["lo", "hi"]
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+NOISE_FLOOR = 1e-3  # V, peak of v(outp) - v(outn)
+MIN_CYCLES = 40
+MIN_SETTLED = 32
+FINAL_CYCLES = 16
+WINDOW = 8
+ENVELOPE_BAND = 0.05
+FREQUENCY_BAND = 2e6
+
+
+class Failure(Exception):
+    pass
+
+
+def vectors(tag):
+    return [f"v(outp_{tag})", f"v(outn_{tag})", f"v(x{tag}.tail)", f"i(vdd_{tag})"]
+
+
+def options(argv):
+    values = {"--en": None, "--file": "startup.txt"}
+    words = list(argv)
+    while words:
+        word = words.pop(0)
+        if word not in values or not words:
+            raise Failure(f"usage: startup_post.py --en SECONDS [--file NAME], not '{word}'")
+        values[word] = words.pop(0)
+    if values["--en"] is None:
+        raise Failure("--en SECONDS is required")
+    try:
+        en = float(values["--en"])
+    except ValueError:
+        raise Failure(f"--en is not a number: {values['--en']}") from None
+    if not np.isfinite(en):
+        raise Failure(f"--en is not a number: {values['--en']}")
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    return en, os.path.join(folder, values["--file"])
+
+
+# WRDATA TABLE
+def read_table(path):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise Failure(f"no waveform file {path}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise Failure(f"{path} is empty")
+    names = numbered[0][1]
+    wanted = [name for tag in COPIES for name in vectors(tag)]
+    for name in wanted:
+        count = names.count(name)
+        if count != 1:
+            raise Failure(f"{path} has {'no' if count == 0 else 'more than one'} vector {name}")
+
+    rows = []
+    for number, words in numbered[1:]:
+        if len(words) != len(names):
+            raise Failure(f"{path}:{number}: {len(words)} values in a row of {len(names)} vectors")
+        # float() takes underscores and words such as inf, which wrdata never prints
+        if not all(NUMBER.fullmatch(word) for word in words):
+            raise Failure(f"{path}:{number}: not a number in: {' '.join(words)}")
+        row = [float(word) for word in words]
+        if not all(np.isfinite(row)):
+            raise Failure(f"{path}:{number}: not a number in: {' '.join(words)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise Failure(f"{path} has fewer than two rows")
+
+    data = np.array(rows)
+    steps = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if steps.size:
+        raise Failure(f"{path}:{numbered[steps[0] + 2][0]}: time does not increase")
+    return data[:, 0], {name: data[:, names.index(name)] for name in wanted}
+
+
+# CYCLES
+# A crossing counts only once d has been below -floor and then rises above +floor, and the last
+# upward zero between the two is taken, so noise around zero never starts a cycle.
+def rising_crossings(t, d):
+    outside = np.flatnonzero(np.abs(d) > NOISE_FLOOR)
+    positive = d[outside] > 0
+    arrivals = outside[1:][positive[1:] & ~positive[:-1]]
+    upward = np.flatnonzero((d[:-1] <= 0) & (d[1:] > 0))
+    if arrivals.size == 0:
+        return np.empty(0, dtype=int), np.empty(0)
+    index = upward[np.searchsorted(upward, arrivals) - 1]
+    times = t[index] - d[index] * (t[index + 1] - t[index]) / (d[index + 1] - d[index])
+    return index, times
+
+
+def span_mean(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2.0 / (stop - start))
+
+
+def measure(t, waves, tag, en):
+    outp, outn, tail, supply = (waves[name] for name in vectors(tag))
+    d = outp - outn
+    index, crossings = rising_crossings(t, d)
+    cycles = max(crossings.size - 1, 0)
+    run = t[-1] - en
+
+    settled_from = None
+    if cycles >= MIN_CYCLES:
+        starts = index[:-1] + 1
+        stop = index[-1] + 1
+        envelope = (np.maximum.reduceat(d[:stop], starts) - np.minimum.reduceat(d[:stop], starts)) / 2.0
+        final_envelope = envelope[-FINAL_CYCLES:].mean()
+        final_frequency = FINAL_CYCLES / (crossings[-1] - crossings[-1 - FINAL_CYCLES])
+        windows = WINDOW / (crossings[WINDOW:] - crossings[:-WINDOW])
+
+        off_envelope = np.flatnonzero(np.abs(envelope - final_envelope) > ENVELOPE_BAND * final_envelope)
+        off_frequency = np.flatnonzero(np.abs(windows - final_frequency) > FREQUENCY_BAND)
+        first = max(off_envelope[-1] + 1 if off_envelope.size else 0,
+                    off_frequency[-1] + 1 if off_frequency.size else 0)
+        if cycles - first >= MIN_SETTLED:
+            settled_from = first
+
+    # An unsettled copy is judged on its last 16 cycles, and one with no cycle on the run after EN
+    if cycles > 0:
+        first = settled_from if settled_from is not None else max(cycles - FINAL_CYCLES, 0)
+        last = min(cycles, FINAL_CYCLES)
+        start, stop = crossings[first], crossings[-1]
+        frequency = last / (stop - crossings[-1 - last])
+    else:
+        start, stop = max(en, t[0]), t[-1]
+        frequency = 0.0
+    inside = (t >= start) & (t <= stop)
+
+    # Oscillation that was already steady at EN counts as settled at EN
+    settle = max(start - en, 0.0) if settled_from is not None else run
+    swing = float(d[inside].max() - d[inside].min()) if cycles > 0 else 0.0
+    stress = max(np.abs(d[inside]).max(), (outp - tail)[inside].max(), (outn - tail)[inside].max())
+    return {
+        "settle_ns": settle * 1e9,
+        "swing_vpp": swing,
+        "current_ma": -span_mean(t, supply, start, stop) * 1e3,
+        "stress_v": float(stress),
+        "freq_ghz": frequency / 1e9,
+    }
+
+
+def main(argv):
+    en, path = options(argv)
+    t, waves = read_table(path)
+    if not t[0] <= en < t[-1]:
+        raise Failure(f"--en {en:g} s lies outside the run, {t[0]:g} to {t[-1]:g} s")
+    figures = {tag: measure(t, waves, tag, en) for tag in COPIES}
+
+    lines = []
+    for tag in COPIES:
+        lines += [(f"{name}_{tag}", value) for name, value in figures[tag].items()]
+    lines += [
+        ("settle_ns", max(figures[tag]["settle_ns"] for tag in COPIES)),
+        ("swing_vpp", min(figures[tag]["swing_vpp"] for tag in COPIES)),
+        ("current_ma", max(figures[tag]["current_ma"] for tag in COPIES)),
+        ("stress_v", max(figures[tag]["stress_v"] for tag in COPIES)),
+    ]
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except Failure as failure:
+        print(f"startup_post: {failure}", file=sys.stderr)
+        sys.exit(1)

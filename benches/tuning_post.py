@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Figures of the coarse, fine and tank benches from the lines that their decks echo.
+
+The decks echo one line a run:
+
+    oscillation COARSE FINE MHZ HZ VA VB      transient frequency, and the swing near its start and end
+    resonance COARSE FINE MHZ HZ G            zero of Im(1/Z) with the tail biased, and Re(1/Z) there
+    loop COARSE FINE G_ON G_OFF               Re(1/Z) at that resonance with the tail on and off
+    tank COARSE FINE MHZ HZ G DBDF            zero of Im(1/Z) with the tail off, Re(1/Z) and dIm(1/Z)/df
+
+with the frequency split into whole MHz and the Hz left over, because ngspice's $& prints six
+digits. Usage: tuning_post.py coarse|fine|tank [--file NAME], reading run.log in $SIGNOFF_DIR (or
+the working folder). Every echoed line must parse, and every run that the mode needs must be
+there; anything else fails with a message and exit status 1.
+"""
+import math
+import os
+import re
+import sys
+
+# Values after the two codes, by the kind of line
+FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}
+COARSE_CODES = range(32)
+FINE_CODES = range(33)
+FINE_ENDS = (0, 31)
+TANK_FREQUENCY = 2.4e9
+# A ringing tank loses more than half its swing between 20 and 30 ns, and one that barely rings
+# keeps little of the pulse's
+SUSTAINED = 0.5
+MIN_SWING = 0.1
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class Failure(Exception):
+    pass
+
+
+def options(argv):
+    words = list(argv)
+    if not words or words[0] not in ("coarse", "fine", "tank"):
+        raise Failure("usage: tuning_post.py coarse|fine|tank [--file NAME]")
+    mode = words.pop(0)
+    name = "run.log"
+    while words:
+        word = words.pop(0)
+        if word != "--file" or not words:
+            raise Failure(f"usage: tuning_post.py coarse|fine|tank [--file NAME], not '{word}'")
+        name = words.pop(0)
+    folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    return mode, os.path.join(folder, name)
+
+
+def number(text, where):
+    # float() takes underscores and words such as inf, which ngspice never prints
+    if not NUMBER.fullmatch(text):
+        raise Failure(f"{where}: not a number: {text}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise Failure(f"{where}: not a number: {text}")
+    return value
+
+
+def code(text, codes, where):
+    if not text.isascii() or not text.isdigit():
+        raise Failure(f"{where}: not a code: {text}")
+    value = int(text)
+    if value not in codes:
+        raise Failure(f"{where}: code {value} out of range")
+    return value
+
+
+def read_lines(path):
+    """Each echoed record as {kind: {(coarse, fine): values}}; a record given twice fails."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise Failure(f"no log {path}") from None
+    records = {kind: {} for kind in FIELDS}
+    for count, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0] not in FIELDS:
+            continue
+        kind = words[0]
+        where = f"{path}:{count}"
+        if len(words) != 3 + FIELDS[kind]:
+            raise Failure(f"{where}: {kind} lines need {3 + FIELDS[kind]} fields: {line.strip()}")
+        key = (code(words[1], COARSE_CODES, where), code(words[2], FINE_CODES, where))
+        values = [number(word, where) for word in words[3:]]
+        if kind != "loop":
+            megahertz, hertz = values[0], values[1]
+            if megahertz != int(megahertz) or not 0 <= hertz < 1e6:
+                raise Failure(f"{where}: {megahertz:g} MHz and {hertz:g} Hz is no split frequency")
+            values = [megahertz * 1e6 + hertz] + values[2:]
+        if key in records[kind]:
+            raise Failure(f"{where}: {kind} of coarse {key[0]} and fine {key[1]} given twice")
+        records[kind][key] = values
+    return records
+
+
+def need(records, kind, key):
+    if key not in records[kind]:
+        raise Failure(f"no {kind} line for coarse {key[0]} and fine {key[1]}")
+    return records[kind][key]
+
+
+def least(pairs):
+    """The (where, value) of least value; the first of equals."""
+    best = None
+    for where, value in pairs:
+        if best is None or value < best[1]:
+            best = (where, value)
+    return best
+
+
+def greatest(pairs):
+    best = None
+    for where, value in pairs:
+        if best is None or value > best[1]:
+            best = (where, value)
+    return best
+
+
+def coarse(records):
+    for key in ((31, 16), (0, 16)):
+        start, end = need(records, "oscillation", key)[1:]
+        if not end >= SUSTAINED * start:
+            raise Failure(f"no sustained oscillation at coarse {key[0]}: the swing fell from "
+                          f"{start:g} to {end:g} V")
+        if not end >= MIN_SWING:
+            raise Failure(f"no sustained oscillation at coarse {key[0]}: a swing of {end:g} V near 30 ns")
+    f_low = need(records, "oscillation", (31, 16))[0]
+    f_high = need(records, "oscillation", (0, 16))[0]
+    freq = {key: need(records, "resonance", key)[0] for key in
+            [(c, k) for c in COARSE_CODES for k in (0, 16, 32)]}
+    ranges = [(c, freq[(c, 0)] - freq[(c, 32)]) for c in COARSE_CODES]
+    steps = [(c, freq[(c, 16)] - freq[(c + 1, 16)]) for c in COARSE_CODES if c + 1 in COARSE_CODES]
+    range_code, fine_range = least(ranges)
+    step_code, step = greatest(steps)
+    return [
+        ("fmin_ghz", f_low / 1e9),
+        ("fmax_ghz", f_high / 1e9),
+        ("overlap_mhz", (fine_range - step) / 1e6),
+        ("fine_range_min_mhz", fine_range / 1e6),
+        ("fine_range_min_code", range_code),
+        ("coarse_step_max_mhz", step / 1e6),
+        ("coarse_step_max_code", step_code),
+        ("ac_fmin_ghz", freq[(31, 16)] / 1e9),
+        ("ac_fmax_ghz", freq[(0, 16)] / 1e9),
+    ]
+
+
+def fine(records):
+    steps = []
+    for c in FINE_ENDS:
+        freq = [need(records, "resonance", (c, k))[0] for k in FINE_CODES]
+        steps += [((c, k), freq[k] - freq[k + 1]) for k in FINE_CODES if k + 1 in FINE_CODES]
+    gains = []
+    for c in FINE_ENDS:
+        g_on, g_off = need(records, "loop", (c, 16))
+        if g_off <= 0:
+            raise Failure(f"the tank with the tail off has no loss at coarse {c}: G = {g_off:g} S")
+        gains.append((c, (g_off - g_on) / g_off))
+    (least_code, least_step), (most_code, most_step) = least(steps), greatest(steps)
+    gain_code, gain = least(gains)
+    return [
+        ("step_min_mhz", least_step / 1e6),
+        ("step_max_mhz", most_step / 1e6),
+        ("monotonic", 1 if least_step > 0 else 0),
+        ("loop_gain", gain),
+        ("step_min_coarse", least_code[0]),
+        ("step_min_fine", least_code[1]),
+        ("step_max_coarse", most_code[0]),
+        ("step_max_fine", most_code[1]),
+        ("loop_gain_coarse", gain_code),
+    ]
+
+
+def tank(records):
+    rows = [(c, need(records, "tank", (c, 16))) for c in COARSE_CODES]
+    # The code nearest 2.4 GHz; of two as near, the lower code
+    c, (f0, g, slope) = min(rows, key=lambda row: (abs(row[1][0] - TANK_FREQUENCY), row[0]))
+    if g <= 0:
+        raise Failure(f"the tank at coarse {c} has no loss: G = {g:g} S")
+    if slope <= 0:
+        raise Failure(f"Im(1/Z) falls with frequency at coarse {c}: {slope:g} S/Hz")
+    return [("q", f0 * slope / (2.0 * g)), ("q_code", c), ("q_ghz", f0 / 1e9)]
+
+
+def main(argv):
+    mode, path = options(argv)
+    records = read_lines(path)
+    figures = {"coarse": coarse, "fine": fine, "tank": tank}[mode](records)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except Failure as failure:
+        print(f"tuning_post: {failure}", file=sys.stderr)
+        sys.exit(1)

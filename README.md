@@ -9,7 +9,7 @@ drawn by Magic from that description and judged by `signoff`.
 
 | command | does |
 |---|---|
-| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the spiral cell's schematic and its layout (Magic, .mag and GDS) into build/ from design/dco_sizes.tcl |
+| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the spiral cell's schematic and its layout (Magic, .mag and GDS), and the xschem netlists of dco_core and dco into build/ from design/dco_sizes.tcl |
 | `make test` | runs the unit tests and the spacing check (magic/spacing.tcl) on every layout in build/layout/, then `signoff run signoff/dco.toml` on what `make` built |
 
 `make test` needs `make` first; it runs it itself. .ci/run installs the Debian packages, then runs
@@ -46,7 +46,7 @@ parameter is refused with a message that names the parameter and the rule.
 
 ## Tools
 
-The project needs, on PATH: tclsh 8.6, make, patch, python3 with NumPy, Magic, Netgen, KLayout, ngspice and `signoff`,
+The project needs, on PATH: tclsh 8.6, make, patch, python3 with NumPy, xschem, Magic, Netgen, KLayout, ngspice and `signoff`,
 with the SKY130 PDK under `$PDK_ROOT` (default /opt/pdk, `$PDK` sky130A).
 
 `signoff` is the project's sign-off. Its configuration is signoff/dco.toml, which includes
@@ -58,8 +58,10 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | folder | holds |
 |---|---|
 | bin/ | the `pespiral` command |
-| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose |
+| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose, gmid, dco |
 | magic/ | Magic generators and the spacing check |
+| xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols, and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl |
+| benches/ | the DCO's startup, coarse, fine and tank decks with their post scripts (doc/dco.md) |
 | benches/gmid/ | the gm/ID sweep of the kit's low-Vt devices |
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
 | design/ | the sizes of the DCO, the sizing report and the choice of spiral |
