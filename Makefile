@@ -93,4 +93,14 @@ test: all unit spacing
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model choose gmid size spacing test clean
+.PHONY: all unit check-model choose gmid size spacing test clean crossings
+
+# The crossings of the specification's ranges, outside CI: the fine bench, the shortest that judges
+# binding rows, at each corner that signoff/crossings.toml adds
+CROSSINGS = ss_cold ff_hot_low tt_passive_high tt_passive_low
+
+# A corner that misses a row does not stop the others; the target fails at the end
+crossings: all
+	@status=0; for corner in $(CROSSINGS); do \
+		signoff sim signoff/crossings.toml fine --corner $$corner --schematic || status=1; \
+	done; exit $$status

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the coarse, fine and tank benches from the lines that their decks echo.
+"""Figures of the coarse, fine, finemc and tank benches from the lines that their decks echo.
 
 The decks echo one line a run:
 
@@ -9,7 +9,7 @@ The decks echo one line a run:
     tank COARSE FINE MHZ HZ G DBDF            zero of Im(1/Z) with the tail off, Re(1/Z) and dIm(1/Z)/df
 
 with the frequency split into whole MHz and the Hz left over, because ngspice's $& prints six
-digits. Usage: tuning_post.py coarse|fine|tank [--file NAME], reading run.log in $SIGNOFF_DIR (or
+digits. Usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], reading run.log in $SIGNOFF_DIR (or
 the working folder). Every echoed line must parse, and every run that the mode needs must be
 there; anything else fails with a message and exit status 1.
 """
@@ -23,6 +23,7 @@ FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}
 COARSE_CODES = range(32)
 FINE_CODES = range(33)
 FINE_ENDS = (0, 31)
+FINEMC_COARSE = 16
 TANK_FREQUENCY = 2.4e9
 # A ringing tank loses more than half its swing between 20 and 30 ns, and one that barely rings
 # keeps little of the pulse's
@@ -37,14 +38,14 @@ class Failure(Exception):
 
 def options(argv):
     words = list(argv)
-    if not words or words[0] not in ("coarse", "fine", "tank"):
-        raise Failure("usage: tuning_post.py coarse|fine|tank [--file NAME]")
+    if not words or words[0] not in ("coarse", "fine", "finemc", "tank"):
+        raise Failure("usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]")
     mode = words.pop(0)
     name = "run.log"
     while words:
         word = words.pop(0)
         if word != "--file" or not words:
-            raise Failure(f"usage: tuning_post.py coarse|fine|tank [--file NAME], not '{word}'")
+            raise Failure(f"usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], not '{word}'")
         name = words.pop(0)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     return mode, os.path.join(folder, name)
@@ -176,6 +177,19 @@ def fine(records):
     ]
 
 
+def finemc(records):
+    freq = [need(records, "resonance", (FINEMC_COARSE, k))[0] for k in FINE_CODES]
+    steps = [(k, freq[k] - freq[k + 1]) for k in FINE_CODES if k + 1 in FINE_CODES]
+    (least_code, least_step), (most_code, most_step) = least(steps), greatest(steps)
+    return [
+        ("monotonic", 1 if least_step > 0 else 0),
+        ("step_min_mhz", least_step / 1e6),
+        ("step_max_mhz", most_step / 1e6),
+        ("step_min_fine", least_code),
+        ("step_max_fine", most_code),
+    ]
+
+
 def tank(records):
     rows = [(c, need(records, "tank", (c, 16))) for c in COARSE_CODES]
     # The code nearest 2.4 GHz; of two as near, the lower code
@@ -190,7 +204,7 @@ def tank(records):
 def main(argv):
     mode, path = options(argv)
     records = read_lines(path)
-    figures = {"coarse": coarse, "fine": fine, "tank": tank}[mode](records)
+    figures = {"coarse": coarse, "fine": fine, "finemc": finemc, "tank": tank}[mode](records)
     for name, value in figures:
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

@@ -43,11 +43,11 @@ first review's, S1 to S3 the second's.
        0.584 Vpp against the 0.6 Vpp row. The plan's 0.74 Vpp came from (4/pi) I R.
      - high
      - The tank is budgeted at res high, 125 C and the lowest in-band frequency, and the swing is
-       taken from a transistor-level run with 15 % margin at ss_hot, raising the inductor Q before
-       the current.
+       taken from a transistor-level run with 10 % margin at ss_hot (15 % until the mismatch rows
+       were measured), raising the inductor Q before the current.
      - design/sizing.md (`make size`) takes the swing from transient runs of the pair on the spiral
-       model: 0.676 Vpp at ss_hot at the bottom of the band. The startup bench on the schematic of
-       the core gives 0.711 Vpp there, and tests/bench_compare.test holds it between 0.85 and 1.05
+       model: 0.672 Vpp at ss_hot at the bottom of the band. The startup bench on the schematic of
+       the core gives 0.704 Vpp there, and tests/bench_compare.test holds it between 0.85 and 1.05
        of (4/pi) I R. The row after extraction comes with the layout.
    * - 4
      - A pair of a quarter of the width still starts at ss_hot, so the start-up fault is not
@@ -56,7 +56,7 @@ first review's, S1 to S3 the second's.
      - A run that never settles prints its run length as settle_ns. The binding row startup_gain
        holds the loop gain at 1.5 or more at every corner, with a second fault entry on it.
      - The faults pair_width_quartered_settle and pair_width_quartered_gain in signoff/dco.toml.
-       On the schematic the quartered pair gives a loop gain of 0.85 at ss_hot and never starts
+       On the schematic the quartered pair gives a loop gain of 0.92 at ss_hot and never starts
        there, so both entries catch it. tests/bench_known.test runs the benches on a dead stand-in
        core, whose settle_ns is the run length.
    * - 5
@@ -65,7 +65,9 @@ first review's, S1 to S3 the second's.
      - high
      - The noise row is measured at tt only, with the reason in the limits. The bench raises the
        trnoise densities by a stated factor and fits the phase diffusion over about 300 cycles.
-     - The noise bench at tt and a hand Leeson figure in the datasheet. Both come with the core.
+     - benches/noise.sp at tt: -112.5 dBc/Hz on the schematic, 1.4 dB above the Leeson figure that
+       the bench prints beside it. tests/noise_post.test holds the estimator within 3 dB of the
+       formula on an LC tank with a noisy resistor.
    * - 6
      - A closed 2 um met1 ring round the spiral is a shorted turn that reflects 1.37 ohm (24 % of
        Rs) at 2.4 GHz, and nothing in sign-off sees it.
@@ -98,7 +100,7 @@ first review's, S1 to S3 the second's.
      - medium
      - The binding row device_voltage holds the pair's largest Vgd and Vds at 1.8 V. The load is
        AC-coupled, and off bank units hold their bottom plates at VDD.
-     - The device_voltage row at every corner, 1.351 V at worst (ff_cold) on the schematic.
+     - The device_voltage row at every corner, 1.327 V at worst (ff_cold) on the schematic.
    * - 10
      - The CI shares did not close. On a stand-in of 277 transistors a 400 ns start-up took 261 s,
        so the plan's CI came to about 71 min against 60.
@@ -123,8 +125,9 @@ first review's, S1 to S3 the second's.
        unit of 8 by 1 um drives the tail copy. doc/dco.md states the rule. Own rows swing_mismatch (ss_hot) and current_mismatch (ff_cold)
        hold the block over 30 mismatch samples.
      - benches/study/mirror_mismatch.tcl, 30 samples at ss_hot and ff_cold. The rows
-       swing_mismatch and current_mismatch in signoff/dco.toml, listed as pending until the core
-       and its startupmc bench exist.
+       swing_mismatch and current_mismatch, measured by benches/startupmc.sp: on the schematic
+       at least 0.680 Vpp at ss_hot and at most 3.899 mA at ff_cold over 30 samples. doc/dco.md
+       gives the runs that set the pfet mirror at 32 by 2 um.
    * - S2
      - The start-up bench names no tuning code. Swing is least at the low band edge and stress is
        greatest at the high one, so a bench at coarse code 0 passes a swing of 0.70 Vpp that is

@@ -119,6 +119,16 @@ test dco-3.2 {swing at ss_hot against (4 / pi) I R} -body {
     list [expr {$ratio > 0.7}] [expr {$ratio <= 1.0}]
 } -result {1 1}
 
+# REPLICA
+# Tcl divides integers as integers, and a sizes file writes a whole width without a point
+test dco-3.3 {the replica of a 280 um switch over 79 copies, given as integers} -body {
+    pespiral::dco::replica_width 280 79
+} -result 3.54
+
+test dco-3.4 {a replica no narrower than the pull devices} -body {
+    pespiral::dco::replica_width 28.0 79
+} -result 0.42
+
 # BAD INPUT
 test dco-4.1 {a sizing without gm/ID tables} -body {
     pespiral::dco::size $limits [file join $root build no_gmid] $tech {} {{3} {12} {240}} [run_folder none]

@@ -33,5 +33,11 @@ test spice-1.5 {a measure's value is read and its time left aside} -body {
     format %.3f [dict get $values top]
 } -result 1.000
 
+test spice-1.6 {a measure over a window is read and its window left aside} -body {
+    lassign [pespiral::spice::run [join {"ramp" "V1 a 0 pwl(0 0 1n 1)" "R1 a 0 1k" ".control" "tran 10p 1n" \
+        "meas tran mean avg v(a) from=0.5n to=1n" ".endc" ".end"} \n] [run_folder window]] - values
+    expr {abs([dict get $values mean] - 0.75) < 0.005}
+} -result 1
+
 remove_run_folders
 cleanupTests

@@ -369,19 +369,19 @@ test tuning-7.7 {a negative dB/df in the chosen tank line} -body {
 # MODES AND OPTIONS
 test tuning-8.1 {an unknown mode} -body {
     post [file join $cases coarse_lc] medium
-} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|tank [--file NAME]}}
+} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]}}
 
 test tuning-8.2 {no mode} -body {
     post [file join $cases coarse_lc]
-} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|tank [--file NAME]}}
+} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]}}
 
 test tuning-8.3 {an unknown option} -body {
     post [file join $cases coarse_lc] coarse --fil run.log
-} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|tank [--file NAME], not '--fil'}}
+} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], not '--fil'}}
 
 test tuning-8.4 {--file without a name} -body {
     post [file join $cases coarse_lc] coarse --file
-} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|tank [--file NAME], not '--file'}}
+} -result {1 {tuning_post: usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], not '--file'}}
 
 test tuning-8.5 {a named file in the current folder without SIGNOFF_DIR} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
@@ -442,6 +442,24 @@ test tuning-9.10 {a swing of 0.099 V near 30 ns} -body {
 test tuning-9.11 {a swing of 0.1 V near 30 ns is enough} -body {
     lindex [broken_post faint_enough coarse_lc "oscillation 31 16" {{oscillation 31 16 2024 39642 0.12 0.1}} coarse] 0
 } -result 0
+
+# FINEMC
+test tuning-10.1 {finemc on the LC band: least and greatest step at coarse 16} -body {
+    pick finemc_lc monotonic step_min_mhz step_max_mhz step_min_fine step_max_fine
+} -match within -result [list {1 0} [mhz [expr {[lc 16 31] - [lc 16 32]}] 0.002] \
+    [mhz [expr {[lc 16 0] - [lc 16 1]}] 0.002] {31 0} {0 0}]
+
+test tuning-10.2 {a sample whose step reverses at one code prints monotonic = 0} -body {
+    pick finemc_reversed monotonic step_min_mhz step_min_fine
+} -match within -result {{0 0} {-0.3 0.000001} {20 0}}
+
+test tuning-10.3 {a finemc log without fine code 7} -body {
+    broken_post finemc_gap finemc_lc "resonance 16 7" {} finemc
+} -result {1 {tuning_post: no resonance line for coarse 16 and fine 7}}
+
+test tuning-10.4 {a fine log given to finemc has no coarse 16} -body {
+    post [file join $cases fine_lc] finemc
+} -result {1 {tuning_post: no resonance line for coarse 16 and fine 0}}
 
 remove_run_folders
 cleanupTests

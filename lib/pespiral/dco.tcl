@@ -3,7 +3,7 @@ namespace eval pespiral::dco {
     variable design {
         ibias 25e-6
         f_margin 0.04
-        swing_margin 1.15
+        swing_margin 1.10
         loop_gain 1.65
         unit_q 40.0
         unit_q_hz 2.5e9
@@ -23,7 +23,7 @@ namespace eval pespiral::dco {
         diode_l 2.0
         stage_fingers 2
         pmirror_w 32.0
-        pmirror_l 1.0
+        pmirror_l 2.0
         unit_w 8.0
         unit_l 1.0
         en_l 0.15
@@ -297,7 +297,8 @@ proc pespiral::dco::swing {model tech corner w currents c_rest g_rest f0 stop wi
             "meas tran lo$j min d$j from=$from to=[number $stop]" \
             "let gd$j = v(n$j) - v(p$j)" "meas tran vgd$j max gd$j from=$from to=[number $stop]" \
             "let ds$j = v(p$j) - v(t$j)" "meas tran vds$j max ds$j from=$from to=[number $stop]" \
-            "meas tran tlo$j when d$j=0 rise=1 td=$from" "meas tran tfi$j when d$j=0 rise=11 td=$from"
+            "meas tran tlo$j when d$j=0 rise=1 td=$from" "meas tran tfi$j when d$j=0 rise=11 td=$from" \
+            "meas tran vt$j avg v(t$j) from=$from to=[number $stop]"
     }
     lappend lines ".endc" ".end"
     lassign [pespiral::spice::run [join $lines \n] $dir [pespiral::spice::init $tech]] - values
@@ -305,14 +306,14 @@ proc pespiral::dco::swing {model tech corner w currents c_rest g_rest f0 stop wi
     set i 0
     foreach current $currents {
         incr i
-        foreach key [list hi$i lo$i vgd$i vds$i tlo$i tfi$i] {
+        foreach key [list hi$i lo$i vgd$i vds$i tlo$i tfi$i vt$i] {
             if {![dict exists $values $key]} {
                 error "dco: ngspice printed no $key for the swing run at [number $current] A"
             }
         }
         lappend out [dict create current $current swing [expr {[dict get $values hi$i] - [dict get $values lo$i]}] \
             stress [expr {max([dict get $values vgd$i], [dict get $values vds$i])}] \
-            f [expr {10.0 / ([dict get $values tfi$i] - [dict get $values tlo$i])}]]
+            f [expr {10.0 / ([dict get $values tfi$i] - [dict get $values tlo$i])}] v_tail [dict get $values vt$i]]
     }
     return $out
 }
@@ -626,6 +627,8 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
             [expr {$pass + 1}] $pair_w [expr {$current * 1e3}] [dict get $pair(ss_hot) v_tail] \
             [expr {[dict get $bottom f] / 1e9}] [expr {$needed * 1e3}]]
         puts stderr "size: [lindex $log end]"
+        set v_osc [interpolate [lmap run $runs {list [dict get $run swing] [dict get $run v_tail]}] \
+            [dict get $targets swing]]
         set done [expr {abs($needed / $current - 1.0) < 0.015}]
         set current [expr {$done ? $needed : ($needed + $current) / 2.0}]
         if {$done} {
@@ -647,12 +650,13 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
 
     # ENABLE AND MIRROR
     # The copy must give the tail current at ss_hot, where its drain sits lowest; the current row
-    # is checked at ff_cold with the mirror's 3 sigma on top
+    # is checked at ff_cold with the mirror's 3 sigma on top. The copy's drain is held at the mean
+    # of the tail node in oscillation, which lies above its voltage at balance.
     lassign [enable_width $tech $corner(ss_hot) $current [file join $work enable]] en_w en_nf en_drop
     set unit_current [expr {[dict get $design ibias] * [dict get $design stage_fingers]}]
     set copies [expr {int(ceil($current / $unit_current - 1e-9))}]
     for {set i 0} {$i < 80} {incr i} {
-        lassign [mirror $tech $corner(ss_hot) $copies $en_w $en_nf [dict get $pair(ss_hot) v_tail] \
+        lassign [mirror $tech $corner(ss_hot) $copies $en_w $en_nf $v_osc \
             [file join $work mirror_ss_hot]] tail_ss
         if {$tail_ss >= $current} {
             break
@@ -662,6 +666,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     foreach name {tt ss_hot ff_cold} {
         lassign [mirror $tech $corner($name) $copies $en_w $en_nf [dict get $pair($name) v_tail] \
             [file join $work mirror_$name]] tail($name) vdsat($name) drop($name) bias($name)
+        set vcopy($name) [dict get $pair($name) v_tail]
     }
 
     # CHECKS AT EVERY CORNER
@@ -673,13 +678,21 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     }
 
     # Swing and stress at the bottom of the band at ss_hot and at the top at ff_cold, each with
-    # the tail that the mirror gives there
+    # the tail that the mirror gives there. A first run with the mirror's tail at balance gives the
+    # tail node's mean in oscillation, where the mirror is read again for the second.
     foreach {name code fine} {ss_hot 31 32 ff_cold 0 0 tt 16 16} {
         set at [point $tank($name) $code $fine]
         set c_rest [expr {[capacitance_at $sweep($name) [dict get $at f]] - [dict get $pair($name) c]}]
         set g_rest [expr {[dict get $at g] - [conductance $sweep($name) [dict get $at f]]}]
-        set oscillation($name) [lindex [swing $model $tech $corner($name) $pair_w [list $tail($name)] $c_rest $g_rest \
-            [dict get $at f] 60e-9 10e-9 [file join $work check_$name]] 0]
+        foreach pass {1 2} {
+            set oscillation($name) [lindex [swing $model $tech $corner($name) $pair_w [list $tail($name)] $c_rest $g_rest \
+                [dict get $at f] 60e-9 10e-9 [file join $work check_$name]] 0]
+            if {$pass == 1} {
+                set vcopy($name) [dict get $oscillation($name) v_tail]
+                lassign [mirror $tech $corner($name) $copies $en_w $en_nf $vcopy($name) \
+                    [file join $work mirror_$name]] tail($name) vdsat($name) drop($name) bias($name)
+            }
+        }
         dict set oscillation($name) f_ac [dict get $at f]
     }
 
@@ -704,7 +717,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
 
     return [dict create targets $targets rows $rows spirals $spirals chosen $chosen model $model \
         en [list $en_w $en_nf $en_drop] copies $copies tail [array get tail] vdsat [array get vdsat] \
-        drop [array get drop] bias [array get bias] band [array get band] gain [array get gain] oscillation [array get oscillation] \
+        drop [array get drop] bias [array get bias] vcopy [array get vcopy] band [array get band] gain [array get gain] oscillation [array get oscillation] \
         q_tank $q_tank q_strapped $q_strapped q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
         units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] \
         fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] pair_w $pair_w current $current \
@@ -870,7 +883,7 @@ proc pespiral::dco::mirror {tech corner copies en_w en_nf v_copy dir} {
 # the 0.01 um grid and no narrower than the pull devices
 proc pespiral::dco::replica_width {en_w copies} {
     variable design
-    return [expr {max([dict get $design pull_w], round($en_w / $copies / 0.01) * 0.01)}]
+    return [expr {max([dict get $design pull_w], round(double($en_w) / $copies / 0.01) * 0.01)}]
 }
 
 # The narrowest enable switch, in whole fingers, whose drop at the tail current stays within
@@ -970,6 +983,7 @@ proc pespiral::dco::report_text {result} {
     array set vdsat [dict get $result vdsat]
     array set drop [dict get $result drop]
     array set bias [dict get $result bias]
+    array set vcopy [dict get $result vcopy]
     set targets [dict get $result targets]
     set rows [dict get $result rows]
     set chosen [dict get $result chosen]
@@ -1067,6 +1081,8 @@ proc pespiral::dco::report_text {result} {
     # PAIR AND TAIL
     lassign [dict get $result en] en_w en_nf en_drop
     lappend lines "## Pair, tail and mirror" ""
+    lappend lines "The tail is sized for [format %.3f [dict get $targets swing]] Vpp at the bottom of the band at ss_hot, [format %.0f [expr {([dict get $design swing_margin] - 1.0) * 100}]] % over the" \
+        "swing row. doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes." ""
     foreach line [dict get $result log] {
         lappend lines "- $line"
     }
@@ -1083,9 +1099,9 @@ proc pespiral::dco::report_text {result} {
     lappend lines [format "- Enable switch: %s um by %s um (%d fingers) in the copy's source, %.1f mV at ss_hot, with a replica of 1 / %d of it, always on, in the unit diode's source." \
         [number $en_w] [dict get $design en_l] $en_nf [expr {$en_drop * 1e3}] [dict get $result copies]]
     foreach name {tt ss_hot ff_cold} {
-        lappend lines [format "- %s: the copy gives %.3f mA with its drain at the tail node (%.3f V) and its source %.1f mV up, %.0f mV over its vdsat." $name \
-            [expr {$tail($name) * 1e3}] [dict get $pair($name) v_tail] [expr {$drop($name) * 1e3}] \
-            [expr {([dict get $pair($name) v_tail] - $drop($name) - $vdsat($name)) * 1e3}]]
+        lappend lines [format "- %s: the copy gives %.3f mA with its drain at the tail node's mean in oscillation (%.3f V, %.3f V at balance) and its source %.1f mV up, %.0f mV over its vdsat." $name \
+            [expr {$tail($name) * 1e3}] $vcopy($name) [dict get $pair($name) v_tail] [expr {$drop($name) * 1e3}] \
+            [expr {($vcopy($name) - $drop($name) - $vdsat($name)) * 1e3}]]
     }
     set worst_current [expr {$tail(ff_cold) * (1.0 + [dict get $design current_sigma3]) + $bias(ff_cold)}]
     lappend lines [format "- Current row: %.3f mA at ff_cold, the tail with the mirror's 3 sigma (%.1f %%) added and the mirror's own %.3f mA from VDD, against %.1f mA." \

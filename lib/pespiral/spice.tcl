@@ -34,8 +34,8 @@ proc pespiral::spice::run {deck dir {init ""}} {
     }
     set values {}
     foreach line [split $output \n] {
-        # a measure adds "at= time" after its value
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$} $line -> name value]
+        # a measure adds "at= time", or "from= time to= time", after its value
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)(?:\s+at=\s*\S+|\s+from=\s*\S+\s+to=\s*\S+)?\s*$} $line -> name value]
                 && [string is double -strict $value]} {
             dict set values $name $value
         }

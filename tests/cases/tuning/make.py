@@ -108,6 +108,15 @@ def tank_log(rows):
     return lines + ["Note: Simulation executed from .control section "]
 
 
+def finemc_log(resonance):
+    lines = list(HEADER)
+    for k in FINE_CODES:
+        f = resonance(16, k)
+        lines += analysis([("fz", f), ("gz", -9.9e-3)])
+        lines.append(record("resonance", 16, k, split(f), "-0.0099"))
+    return lines + ["Note: Simulation executed from .control section "]
+
+
 # STRAIGHT BANDS
 # Coarse: 3000 MHz less 30 MHz a coarse code and 1.5 MHz a fine code, with some points moved by
 # whole MHz
@@ -159,6 +168,10 @@ CASES = {
     "coarse_falling_31": straight_coarse({}, {31: (1.2, 0.588), 0: (2.0, 1.0)}),
     "coarse_falling_0": straight_coarse({}, {31: (1.2, 0.6), 0: (2.0, 0.98)}),
     "coarse_ringing": straight_coarse({}, {31: (0.0128, 0.000128), 0: (0.0064, 0.000064)}),
+    # One mismatch sample at coarse 16: the LC band, and 2400 MHz falling 2 MHz a code but rising
+    # 0.3 MHz from fine 20 to 21
+    "finemc_lc": finemc_log(lc),
+    "finemc_reversed": finemc_log(lambda c, k: 2400e6 - 2e6 * k + (2.3e6 if k >= 21 else 0)),
 }
 
 if __name__ == "__main__":

@@ -1,0 +1,93 @@
+DCO fine bank at coarse code 16, for mismatch samples: the resonance of every fine code
+
+VSUP sup 0 {vdd}
+VDD vdd 0 {vdd}
+IB sup ibias 25u
+VEN en 0 {vdd}
+X1 vdd 0 ibias en c4 c3 c2 c1 c0
++ f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ outp outn dco_core
+XL outp outn vdd 0 dco_spiral_3port
+IAC outn outp dc 0 ac 1
+XSP outp sup next_stage
+XSN outn sup next_stage
+
+* CODES, each bit its own source so that the control block can alter it
+VC4 c4 0 0
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VF31 f31 0 0
+VF30 f30 0 0
+VF29 f29 0 0
+VF28 f28 0 0
+VF27 f27 0 0
+VF26 f26 0 0
+VF25 f25 0 0
+VF24 f24 0 0
+VF23 f23 0 0
+VF22 f22 0 0
+VF21 f21 0 0
+VF20 f20 0 0
+VF19 f19 0 0
+VF18 f18 0 0
+VF17 f17 0 0
+VF16 f16 0 0
+VF15 f15 0 0
+VF14 f14 0 0
+VF13 f13 0 0
+VF12 f12 0 0
+VF11 f11 0 0
+VF10 f10 0 0
+VF9 f9 0 0
+VF8 f8 0 0
+VF7 f7 0 0
+VF6 f6 0 0
+VF5 f5 0 0
+VF4 f4 0 0
+VF3 f3 0 0
+VF2 f2 0 0
+VF1 f1 0 0
+VF0 f0 0 0
+
+* NEXT STAGE: a 100 fF MIM into a self-biased inverter of 4 um gates
+.subckt next_stage in vdd
+XCC in g sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP d g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RF g d 20k
+.ends next_stage
+
+* SWEEP
+* A whole sweep finds the resonance at fine 0; each later code is found on a 0.25 MHz grid from
+* 10 MHz under the last resonance to 5 MHz over it
+.control
+set num_threads=1
+save v(outp) v(outn)
+let vhi = @vsup[dc]
+set hi = "$&vhi"
+alter vc4 dc = $hi
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
+  if $k eq 0
+    ac lin 441 1.4e9 3.6e9
+  else
+    let kk = $k - 1
+    alter vf$&kk dc = $hi
+    ac lin 61 $flow $fhigh
+  end
+  let y = 1 / (v(outp) - v(outn))
+  let b = imag(y)
+  let g = real(y)
+  meas ac fz when b=0 cross=1
+  meas ac gz find g at=fz
+  let fi = floor(fz / 1e6)
+  let fr = fz - fi * 1e6
+  echo "resonance 16 $k $&fi $&fr $&gz"
+  let flo = fz - 10e6
+  let fhi = fz + 5e6
+  set flow = "$&flo"
+  set fhigh = "$&fhi"
+end
+.endc
+.end

@@ -1,0 +1,144 @@
+DCO phase noise at coarse 16 and fine 16, from trnoise sources sized by .noise
+
+VSUP sup 0 {vdd}
+VDD vdd 0 {vdd}
+IB sup ibias 25u
+VEN en 0 {vdd}
+X1 vdd 0 ibias en c4 c3 c2 c1 c0
++ f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ outp outn dco_core
+XL outp outn vdd 0 dco_spiral_3port
+IAC outn outp dc 0 ac 1
+IK outn outp pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
+XSP outp sup next_stage
+XSN outn sup next_stage
+BTEMP celsius 0 v = temper
+
+* NOISE SOURCES
+* Each stays silent until the control block sizes it, and serves .noise as the probe at its own
+* nodes: the drain of either device of the pair, the drain of the tail and the tank.
+INA outp x1.tail dc 0 ac 0 trnoise(0 10p 0 0)
+INB outn x1.tail dc 0 ac 0 trnoise(0 10p 0 0)
+INT x1.tail x1.enabled dc 0 ac 0 trnoise(0 10p 0 0)
+INK outn outp dc 0 ac 0 trnoise(0 10p 0 0)
+
+* CODES, coarse 16 and fine 16
+VC4 c4 0 {vdd}
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VF31 f31 0 0
+VF30 f30 0 0
+VF29 f29 0 0
+VF28 f28 0 0
+VF27 f27 0 0
+VF26 f26 0 0
+VF25 f25 0 0
+VF24 f24 0 0
+VF23 f23 0 0
+VF22 f22 0 0
+VF21 f21 0 0
+VF20 f20 0 0
+VF19 f19 0 0
+VF18 f18 0 0
+VF17 f17 0 0
+VF16 f16 0 0
+VF15 f15 0 {vdd}
+VF14 f14 0 {vdd}
+VF13 f13 0 {vdd}
+VF12 f12 0 {vdd}
+VF11 f11 0 {vdd}
+VF10 f10 0 {vdd}
+VF9 f9 0 {vdd}
+VF8 f8 0 {vdd}
+VF7 f7 0 {vdd}
+VF6 f6 0 {vdd}
+VF5 f5 0 {vdd}
+VF4 f4 0 {vdd}
+VF3 f3 0 {vdd}
+VF2 f2 0 {vdd}
+VF1 f1 0 {vdd}
+VF0 f0 0 {vdd}
+
+* NEXT STAGE: a 100 fF MIM into a self-biased inverter of 4 um gates
+.subckt next_stage in vdd
+XCC in g sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP d g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RF g d 20k
+.ends next_stage
+
+* ANALYSES
+* The transient comes last, because an analysis after a transient starts from the state that the
+* transient left. Nothing here follows it, so no reset is needed.
+.control
+set num_threads=1
+let vhi = @vsup[dc]
+set hi = "$&vhi"
+
+* TANK with the tail off: resonance, loss and slope of Im(1/Z)
+alter ven dc = 0
+ac lin 441 1.4e9 3.6e9
+let y = 1 / (v(outp) - v(outn))
+let b = imag(y)
+let g = real(y)
+let db = deriv(b)
+meas ac fz when b=0 cross=1
+meas ac gz find g at=fz
+meas ac dz find db at=fz
+let fi = floor(fz / 1e6)
+let fr = fz - fi * 1e6
+echo "tank $&fi $&fr $&gz $&dz"
+set fn = "$&fz"
+set gt = "$&gz"
+alter ven dc = $hi
+
+* DENSITIES
+* The thermal drain noise (id) of each device at the operating point, referred to its own nodes
+* through the probe there: S = (onoise of the device * inoise / onoise)^2.
+op
+let kelvin = v(celsius) + 273.15
+set kelvin = "$&kelvin"
+noise v(outp, outn) ina lin 1 $fn $fn 1
+let s = (onoise.m.x1.xma.msky130_fd_pr__nfet_01v8_lvt.id * inoise_spectrum / onoise_spectrum)^2
+set sa = "$&s"
+noise v(outp, outn) inb lin 1 $fn $fn 1
+let s = (onoise.m.x1.xmb.msky130_fd_pr__nfet_01v8_lvt.id * inoise_spectrum / onoise_spectrum)^2
+set sb = "$&s"
+noise v(x1.tail, x1.enabled) int lin 1 $fn $fn 1
+let s = (onoise.m.x1.xmt.msky130_fd_pr__nfet_01v8_lvt.id * inoise_spectrum / onoise_spectrum)^2
+set st = "$&s"
+* The spiral's series resistances follow temper, so ngspice turns them into behavioural sources,
+* which .noise takes as noiseless. The tank therefore gets 4 k T G of its loss with the tail off.
+let s = 4 * 1.380649e-23 * $kelvin * $gt
+set sk = "$&s"
+echo "density pair_a $sa"
+echo "density pair_b $sb"
+echo "density tail $st"
+echo "density tank $sk"
+
+* TRANSIENT
+* A trnoise source of rms NA and step NT has the one-sided density 2 NA^2 NT well below 1 / NT.
+* Every density is raised by the factor, which lifts the phase diffusion 33 dB above the numerical
+* floor of a run with every source at 1e-12 of its density. trnoise takes no seed, so no two runs
+* repeat.
+let factor = 100
+let step = 10e-12
+echo "sources $&factor $kelvin"
+let na = sqrt(factor * $sa / (2 * step))
+alter @ina[trnoise] = [ $&na $&step 0 0 ]
+let na = sqrt(factor * $sb / (2 * step))
+alter @inb[trnoise] = [ $&na $&step 0 0 ]
+let na = sqrt(factor * $st / (2 * step))
+alter @int[trnoise] = [ $&na $&step 0 0 ]
+let na = sqrt(factor * $sk / (2 * step))
+alter @ink[trnoise] = [ $&na $&step 0 0 ]
+* The 2 mA pulse puts the tank near its final swing. From 30 ns on, 160 ns holds about 314 cycles.
+save v(outp) v(outn)
+tran 5p 160n
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,32 @@
+DCO at the bottom of the band, for mismatch samples: swing and current in steady oscillation
+* Coarse 31 and fine 32 with EN high from the start; the swing and the supply current are taken from
+* 22 to 32 ns.
+
+VSUP sup 0 {vdd}
+VDD_lo vdd_lo 0 {vdd}
+IB_lo sup ibias_lo 25u
+Xlo vdd_lo 0 ibias_lo sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup
++ outp_lo outn_lo dco_core
+XLlo outp_lo outn_lo vdd_lo 0 dco_spiral_3port
+* A 2 mA pulse of 0.3 ns puts the tank near its final swing
+IK_lo outn_lo outp_lo pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
+XCCp_lo outp_lo inp_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMNp_lo ldp_lo inp_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPp_lo ldp_lo inp_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RFp_lo inp_lo ldp_lo 20k
+XCCn_lo outn_lo inn_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
+XMNn_lo ldn_lo inn_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPn_lo ldn_lo inn_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+RFn_lo inn_lo ldn_lo 20k
+
+.save v(outp_lo) v(outn_lo) i(vdd_lo)
+.control
+set num_threads=1
+tran 10p 32n
+let vd = v(outp_lo) - v(outn_lo)
+meas tran swing_vpp pp vd from=22n to=32n
+meas tran supply avg i(vdd_lo) from=22n to=32n
+let current_ma = -supply * 1e3
+print current_ma
+.endc
+.end

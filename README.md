@@ -37,6 +37,10 @@ on our own coils at each spacing, and prints the differential resonance and K ov
 compares a symmetric spiral with a series pair for a target L and frequency (`make choose` writes
 design/spiral_choice.md). doc/series_pair.md describes both.
 
+`make crossings` runs the fine bench, outside CI, at the corners that signoff/crossings.toml adds to
+the specification's: ss at -40 C, ff at 125 C and 1.14 V, and tt transistors with the passives at
+either end.
+
 `make size` sizes the DCO from the locked limits, the gm/ID tables of nfet_01v8_lvt and
 pfet_01v8_lvt (`make gmid`, into build/gmid/) and the spiral model, and rewrites
 design/dco_sizes.tcl and design/sizing.md. `make` never runs it, so the sizes are committed.
@@ -61,7 +65,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose, gmid, dco |
 | magic/ | Magic generators and the spacing check |
 | xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols, and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl |
-| benches/ | the DCO's startup, coarse, fine and tank decks with their post scripts (doc/dco.md) |
+| benches/ | the DCO's startup, coarse, fine, tank and noise decks and the mismatch decks finemc and startupmc, with their post scripts (doc/dco.md) |
 | benches/gmid/ | the gm/ID sweep of the kit's low-Vt devices |
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
 | design/ | the sizes of the DCO, the sizing report and the choice of spiral |

@@ -22,17 +22,18 @@ the core's schematic to every row.
 ## Bias mirror
 
 The IBIAS diode (8 by 2 um) drives a copy of two fingers into a 1:1 pfet_01v8_lvt mirror of 32 by
-1 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 77 such units. The
-enable switch sits in the copy's source, and a replica of 1/77 of it, always on, sits in the unit
-diode's source. The tail comes out at 3.59 mA at ss_hot, 3.63 at tt and 3.67 at ff_cold (sizing).
+2 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 76 such units. The
+enable switch sits in the copy's source, and a replica of 1/76 of it, always on, sits in the unit
+diode's source. The sizing reads the copy with its drain at the tail node's mean in oscillation,
+which lies 35 to 152 mV above its voltage at balance: 3.52 mA at ss_hot, 3.62 at tt and 3.66 at
+ff_cold (design/sizing.md).
 
 We first drew a single stage: the tail copied the IBIAS diode 145 times. Its gate then held about
 19 pF on a 25 uA diode, and in start-up runs the tail recovered from the EN step in 100 to 400 ns,
 with EN either in the copy's source (a slow ramp) or in its drain (a 7 mA overshoot). With the second
-stage at twice IBIAS and a unit of half the length, the start-up bench settles within 60 ns at every
-corner. The pfet mirror must be wide. At 8 by 1 um it passed 89 uA of its 100 uA at ss_hot, and the tail
-of 72 units spread by 9 % over the corners, against 0.4 % at 32 by 1 um (the sizing's mirror deck
-run at each width).
+stage at twice IBIAS, the start-up bench settles within 60 ns at every corner. The pfet mirror must
+be wide. At 8 by 1 um it passed 89 uA of its 100 uA at ss_hot, and the tail of 72 units spread by 9 %
+over the corners, against 0.4 % at 32 by 1 um (the sizing's mirror deck run at each width).
 
 The mirror is sized to three rules:
 
@@ -41,10 +42,35 @@ The mirror is sized to three rules:
 - the copy stays in saturation at the lowest tail-node voltage of the oscillation, so that its mean
   ratio holds.
 
-The sizing allows 6 % for the mirror's 3 sigma. A mismatch study on the kit's own models
-(benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the copy's drain at 0.3 V) was
-run on the single stage, and its figures below are that stage's. At 25 uA the diode sits in strong
-inversion (gm/ID of 3 to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W.
+The startupmc bench holds the first two over 30 mismatch samples with fixed seeds, as the rows
+current_mismatch (ff_cold) and swing_mismatch (ss_hot). Its first run, on the mirror of 32 by 1 um
+and 8 by 1 um units with the tail sized for 0.69 Vpp (15 % over the row), gave a current of 3.65 to
+3.99 mA at ff_cold with a sigma of 0.097 mA, 0.2 % inside the row. We then changed one size at a time
+on that design, with its 77 units, and ran the same 30 samples at ff_cold.
+
+| change | current at ff_cold (mA) | sigma (mA) |
+|---|---|---|
+| none | 3.647 to 3.991 | 0.097 |
+| pfet mirror 32 by 2 um | 3.649 to 3.949 | 0.078 |
+| pfet mirror 64 by 2 um | 3.696 to 3.998 | 0.079 |
+| pfet mirror 32 by 4 um | 3.610 to 3.888 | 0.074 |
+| unit 16 by 1 um | 3.754 to 4.079 | 0.093 |
+| pfet 32 by 2 um, IBIAS diode 16 by 2 um | 3.657 to 3.951 | 0.077 |
+| pfet 32 by 2 um, unit 8 by 2 um | 3.703 to 3.937 | 0.059 |
+| pfet 32 by 2 um, unit 16 by 2 um, 79 units | 3.867 to 4.106 | 0.061 |
+
+The pfet mirror and the unit's length carry the spread; the unit's width and the IBIAS diode hardly
+do. A longer or larger unit, however, loads the node that drives the tail copy: with 16 by 2 um
+units the start-up bench settled in 180 to 199 ns over seven corners, against 54 to 58 ns with
+8 by 1 um. We kept the
+unit of 8 by 1 um and took the pfet mirror of 32 by 2 um. The sizing now aims 10 % over the swing
+row instead of 15 %, because the mismatch rows, now measured, take the place of the rest of that
+margin. Over 30 samples the current at ff_cold is then at most 3.899 mA and the swing at ss_hot at
+least 0.680 Vpp (signoff run on the schematic).
+
+The study of the single stage (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the
+copy's drain at 0.3 V) set the IBIAS diode. At 25 uA the diode sits in strong inversion (gm/ID of 3
+to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W.
 
 | diode W x L (um) | corner | mean ratio | 3 sigma | gate node | charge over 0.6 V |
 |---|---|---|---|---|---|
@@ -54,10 +80,6 @@ inversion (gm/ID of 3 to 5 at 1 by 1 um), so the ratio error falls as 1/L and ha
 | 4 x 2 | ff_cold | 134.7 | 4.6 % | 6.4 pF | 154 ns |
 | 8 x 2 | ss_hot | 133.3 | 2.5 % | 12.1 pF | 291 ns |
 | 8 x 2 | ff_cold | 133.9 | 3.8 % | 12.6 pF | 301 ns |
-
-In the two-stage mirror the unit diode of 8 by 1 um carries the largest share of the error. The
-rows swing_mismatch and current_mismatch hold the block over 30 mismatch samples with fixed seeds,
-and their benches will give the two-stage figure.
 
 ## Benches
 
@@ -72,9 +94,13 @@ are sources of their own, which the control blocks alter.
 | coarse | AC at every coarse code with fine 0, 16 and 32, then two transients of 32 ns at 5 ps | fmin_ghz, fmax_ghz, overlap_mhz | 43 to 52 s |
 | fine | AC at every fine code, coarse 0 and 31; Re(1/Z) with the tail on and off | step_min_mhz, step_max_mhz, monotonic, loop_gain | 11 to 15 s |
 | tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 6 to 8 s |
+| finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | about 2 s a sample, 30 samples at tt |
+| startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | about 8 s a sample, 30 at ss_hot and 30 at ff_cold |
+| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trnoise sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | about 200 s, tt only |
 
-The times come from a whole signoff run of this design on the schematic, the corners and benches
-run side by side on an 8-core machine, one ngspice thread a run. The
+The times of the first four come from a whole signoff run on the schematic of the mirror with
+8 by 1 um units and the pfet mirror of 32 by 1 um, the corners and benches side by side on an 8-core
+machine, one ngspice thread a run. Those of the last three are CPU time from `signoff sim` runs. The
 AC benches take the resonance as the zero of Im(1/Z) across OUTP and OUTN, interpolated on a 5 MHz
 grid from 1.4 to 3.6 GHz, and benches/tuning_post.py turns the lines that they echo into figures.
 The loop gain is (G_off - G_on) / G_off at the resonance with the tail on, at fine 16 of coarse 0
@@ -111,22 +137,95 @@ is met at all three corners.
 
 | row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 58.2 | 57.3 | 53.8 | +70.9 % (tt) |
-| startup_gain | at least 1.5 | 3.105 | 1.659 | 4.953 | +10.6 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1336 | 1.9606 | 2.2782 | +0.9 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8606 | 2.7440 | 2.9541 | +9.8 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 15.3 | 18.7 | 12.2 | +12.2 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.559 | 1.693 | 1.425 | +185.0 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 4.146 | 4.768 | 3.549 | +4.6 % (ss_hot) |
+| startup_settle | at most 200 ns | 58.1 | 56.1 | 53.8 | +70.9 % (tt) |
+| startup_gain | at least 1.5 | 3.205 | 1.699 | 5.097 | +13.3 % (ss_hot) |
+| coarse_fmin | at most 2.30 GHz | 2.1459 | 1.9724 | 2.2890 | +0.5 % (ff_cold) |
+| coarse_fmax | at least 2.50 GHz | 2.8650 | 2.7530 | 2.9536 | +10.1 % (ss_hot) |
+| coarse_overlap | at least 0 MHz | 16.6 | 19.9 | 13.4 | +13.4 MHz (ff_cold) |
+| fine_step_min | at least 0.5 MHz | 1.576 | 1.715 | 1.441 | +188.2 % (ff_cold) |
+| fine_step_max | at most 5 MHz | 4.151 | 4.789 | 3.544 | +4.2 % (ss_hot) |
 | fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 3.777 | 3.740 | 3.825 | +4.4 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.279 | 0.711 | 1.841 | +18.4 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.143 | 0.952 | 1.351 | +24.9 % (ff_cold) |
+| core_current | at most 4 mA | 3.716 | 3.644 | 3.756 | +6.1 % (ff_cold) |
+| swing | at least 0.6 Vpp | 1.274 | 0.704 | 1.824 | +17.3 % (ss_hot) |
+| device_voltage | at most 1.8 V | 1.126 | 0.933 | 1.327 | +26.3 % (ff_cold) |
 
-The thinnest margin is coarse_fmin at ff_cold, 0.9 %. The sizing aimed 4 % inside the row at the
+Over 30 mismatch samples the fine code stays monotonic at tt with a least step of 2.225 MHz at
+coarse 16 (finemc), the swing at ss_hot is at least 0.680 Vpp (+13.3 %) and the current at ff_cold
+at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -112.5 dBc/Hz, and
+the tank_q stretch row is missed: 4.36 at ss_hot, 5.99 at tt and 7.49 at ff_cold.
+
+The thinnest margin is coarse_fmin at ff_cold, 0.5 %. The sizing aimed 4 % inside the row at the
 AC resonance, and the oscillation lies about 2 % above it, with the bench's load and wiring besides.
 The layout's wiring capacitance will lower the band, which widens that margin and narrows the one of
-coarse_fmax. The tank_q stretch row is missed: 4.34 at ss_hot, 6.01 at tt and 7.47 at ff_cold.
+coarse_fmax.
+
+## Phase noise
+
+The noise bench runs one copy of the core at coarse 16 and fine 16, loaded as the other benches. An
+AC run with the tail off gives the resonance, G = Re(1/Z) and the slope of Im(1/Z), as in the tank
+bench. Three .noise runs at that frequency give the thermal drain noise of each device of the pair
+and of the tail, each referred to the device's own nodes through a current source placed there. The
+same sources carry that noise in the transient. The spiral model's series resistors follow the
+temperature, so ngspice makes them behavioural sources, which .noise takes as noiseless. The tank's
+noise is therefore taken as 4kTG of its loss with the tail off.
+
+Four trnoise current sources carry these densities, each raised by a factor of 100, through a
+transient of 160 ns at 5 ps that starts near the final swing. benches/noise_post.py takes the
+rising zero crossings of v(OUTP) - v(OUTN) from 30 ns on, about 315 cycles. For white noise the
+crossing times wander as sigma_t^2 = c t, and L(df) = 10 log10(f0^2 c / df^2). We estimate c T0 as
+the period variance plus twice the lag-1 covariance, after a linear trend is removed, so white
+timing noise on each crossing cancels. The factor is then taken off (20 dB). A run with every
+source at 1e-12 of its density diffused at the equivalent of -126.3 dBc/Hz, 33 dB under the run at
+100 before its factor is taken off, and a run at a factor of 10 read within 0.34 dB of the run at
+100 (both on an earlier netlist of the core). trnoise takes no seed here, so no two runs repeat; at
+315 cycles the estimate of c spreads by about 15 % (0.65 dB) from run to run.
+
+The Leeson figure is 10 log10(2 F k T / P_sig (f0 / (2 Q df))^2), with Q the loaded Q of the tail-off
+AC run, P_sig = A^2 G / 2 from the measured swing, and F = 1 + (S_A + S_B + S_T) / (4 S_tank). A
+drain source of the pair reaches the tank at a quarter of its density at balance, and so does the
+tail's once the pair commutates it.
+
+| figure | tt |
+|---|---|
+| pn_1mhz_dbc | -112.5 dBc/Hz |
+| leeson_1mhz_dbc | -113.9 dBc/Hz |
+| oscillation | 2.433 GHz, 1.638 Vpp |
+| noise factor F | 12.8 |
+| loaded Q | 6.03 |
+
+These come from the signoff run of the design on the schematic. The bench reads 1.4 dB above
+Leeson. Its sources are stationary at the densities of the balanced point, while a device of the
+pair is noisy only while it conducts, so the pair's share is overstated and the figure errs on the
+safe side. tests/noise_post.test holds the estimator to a known answer: an LC tank of 2 nH and
+2.2 pF with 300 ohm across, held by a tanh negative conductance, whose only noise is the
+resistor's. The formula gives -122.76 dBc/Hz, and ten runs of the test deck read -122.83 dBc/Hz on
+average with a spread of 0.29 dB.
+
+## Crossings
+
+signoff/crossings.toml includes the block's configuration and adds four corners: ss_cold (ss, 1.14 V,
+-40 C, passives high), ff_hot_low (ff, 1.14 V, 125 C, passives low) and tt transistors at 1.2 V and
+27 C with the passives high (tt_passive_high) and low (tt_passive_low). `make crossings` runs the
+fine bench there, outside CI. The fine, coarse and startup benches were run once at all seven
+corners (`signoff sim signoff/crossings.toml BENCH --schematic`).
+
+| row | limit | worst crossing | figure | margin |
+|---|---|---|---|---|
+| startup_settle | at most 200 ns | ss_cold | 76.7 ns | +61.7 % |
+| startup_gain | at least 1.5 | tt_passive_high | 2.609 | +73.9 % |
+| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2918 GHz | +0.4 % |
+| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7807 GHz | +11.2 % |
+| coarse_overlap | at least 0 MHz | ff_hot_low | 13.4 MHz | +13.4 MHz |
+| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.408 MHz | +181.6 % |
+| fine_step_max | at most 5 MHz | tt_passive_high | 5.003 MHz | -0.1 % |
+| fine_monotonic | at least 1 | ss_cold | 1 | met |
+| core_current | at most 4 mA | ff_hot_low | 3.766 mA | +5.9 % |
+| swing | at least 0.6 Vpp | tt_passive_high | 0.988 Vpp | +64.7 % |
+| device_voltage | at most 1.8 V | tt_passive_low | 1.240 V | +31.1 % |
+
+fine_step_max misses at tt_passive_high by 0.06 %: the top of the band lies higher there than at
+ss_hot, and the fine MIM is at its largest. The fine unit is sized at the three sign-off corners
+only, so the miss is listed in signoff/pending.
 
 ## LEF of the top cell
 
