@@ -1,17 +1,14 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import sys
 
-# Keep numpy to one BLAS thread. Its pool otherwise starts a spinning thread a core on import,
-# and nothing here needs it.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+# Before numpy, which waveform keeps to one BLAS thread
+import waveform
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
 OFFSET = 1e6  # Hz
-NOISE_FLOOR = 1e-3  # V, peak of v(outp) - v(outn)
 MIN_CYCLES = 250
 EDGE_CYCLES = 16
 SUSTAINED = 0.5
@@ -19,11 +16,8 @@ MIN_SHARE = 0.5
 DENSITIES = ("pair_a", "pair_b", "tail", "tank")
 VECTORS = ("v(outp)", "v(outn)")
 USAGE = "usage: noise_post.py --from SECONDS [--file NAME] [--log NAME]"
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-class Failure(Exception):
-    pass
+NUMBER = waveform.NUMBER
+Failure = waveform.Failure
 
 
 def options(argv):
@@ -121,47 +115,11 @@ def read_log(path):
 
 # WRDATA TABLE
 def read_table(path):
-    numbered = [(count, line.split()) for count, line in enumerate(read_text(path, "waveform file"), start=1)
-                if line.strip()]
-    if not numbered:
-        raise Failure(f"{path} is empty")
-    names = numbered[0][1]
-    for name in VECTORS:
-        if names.count(name) != 1:
-            raise Failure(f"{path} has {'no' if name not in names else 'more than one'} vector {name}")
-
-    rows = []
-    for count, words in numbered[1:]:
-        if len(words) != len(names):
-            raise Failure(f"{path}:{count}: {len(words)} values in a row of {len(names)} vectors")
-        if not all(NUMBER.fullmatch(word) for word in words):
-            raise Failure(f"{path}:{count}: not a number in: {' '.join(words)}")
-        row = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in row):
-            raise Failure(f"{path}:{count}: not a number in: {' '.join(words)}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise Failure(f"{path} has fewer than two rows")
-
-    data = np.array(rows)
-    steps = np.flatnonzero(np.diff(data[:, 0]) <= 0)
-    if steps.size:
-        raise Failure(f"{path}:{numbered[steps[0] + 2][0]}: time does not increase")
-    return data[:, 0], data[:, names.index(VECTORS[0])] - data[:, names.index(VECTORS[1])]
+    t, waves = waveform.read_table(path, VECTORS)
+    return t, waves[VECTORS[0]] - waves[VECTORS[1]]
 
 
-# CROSSINGS
-# A crossing counts only once d has been below -floor and then rises above +floor, and the last
-# upward zero between the two is taken, so noise around zero never starts a cycle.
-def rising_crossings(t, d):
-    outside = np.flatnonzero(np.abs(d) > NOISE_FLOOR)
-    positive = d[outside] > 0
-    arrivals = outside[1:][positive[1:] & ~positive[:-1]]
-    upward = np.flatnonzero((d[:-1] <= 0) & (d[1:] > 0))
-    if arrivals.size == 0:
-        return np.empty(0, dtype=int), np.empty(0)
-    index = upward[np.searchsorted(upward, arrivals) - 1]
-    return index, t[index] - d[index] * (t[index + 1] - t[index]) / (d[index + 1] - d[index])
+rising_crossings = waveform.rising_crossings
 
 
 # PHASE DIFFUSION

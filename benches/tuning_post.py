@@ -15,8 +15,9 @@ there; anything else fails with a message and exit status 1.
 """
 import math
 import os
-import re
 import sys
+
+from waveform import NUMBER, Failure
 
 # Values after the two codes, by the kind of line
 FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}
@@ -29,11 +30,6 @@ TANK_FREQUENCY = 2.4e9
 # keeps little of the pulse's
 SUSTAINED = 0.5
 MIN_SWING = 0.1
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-
-
-class Failure(Exception):
-    pass
 
 
 def options(argv):

@@ -1,0 +1,67 @@
+import re
+
+# Keep numpy to one BLAS thread. Its pool otherwise starts a spinning thread a core on import,
+# and nothing here needs it.
+import os
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np
+
+NOISE_FLOOR = 1e-3  # V, peak of v(outp) - v(outn)
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+class Failure(Exception):
+    pass
+
+
+# WRDATA TABLE
+# Returns the time and each wanted vector, by name
+def read_table(path, wanted):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = handle.read().splitlines()
+    except OSError:
+        raise Failure(f"no waveform file {path}") from None
+
+    numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not numbered:
+        raise Failure(f"{path} is empty")
+    names = numbered[0][1]
+    for name in wanted:
+        count = names.count(name)
+        if count != 1:
+            raise Failure(f"{path} has {'no' if count == 0 else 'more than one'} vector {name}")
+
+    rows = []
+    for number, words in numbered[1:]:
+        if len(words) != len(names):
+            raise Failure(f"{path}:{number}: {len(words)} values in a row of {len(names)} vectors")
+        # float() takes underscores and words such as inf, which wrdata never prints
+        if not all(NUMBER.fullmatch(word) for word in words):
+            raise Failure(f"{path}:{number}: not a number in: {' '.join(words)}")
+        row = [float(word) for word in words]
+        if not all(np.isfinite(row)):
+            raise Failure(f"{path}:{number}: not a number in: {' '.join(words)}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise Failure(f"{path} has fewer than two rows")
+
+    data = np.array(rows)
+    steps = np.flatnonzero(np.diff(data[:, 0]) <= 0)
+    if steps.size:
+        raise Failure(f"{path}:{numbered[steps[0] + 2][0]}: time does not increase")
+    return data[:, 0], {name: data[:, names.index(name)] for name in wanted}
+
+
+# CROSSINGS
+# A crossing counts only once d has been below -floor and then rises above +floor, and the last
+# upward zero between the two is taken, so noise around zero never starts a cycle.
+def rising_crossings(t, d):
+    outside = np.flatnonzero(np.abs(d) > NOISE_FLOOR)
+    positive = d[outside] > 0
+    arrivals = outside[1:][positive[1:] & ~positive[:-1]]
+    upward = np.flatnonzero((d[:-1] <= 0) & (d[1:] > 0))
+    if arrivals.size == 0:
+        return np.empty(0, dtype=int), np.empty(0)
+    index = upward[np.searchsorted(upward, arrivals) - 1]
+    return index, t[index] - d[index] * (t[index + 1] - t[index]) / (d[index + 1] - d[index])

@@ -124,11 +124,14 @@ length after EN, 225 ns, which fails the 200 ns row.
 ## Small-signal and large-signal frequency
 
 tests/bench_compare.test runs coarse code 16 at tt by AC and by transient (5 ps steps, 40 cycles
-from 28 ns). The fine step from 15 to 16 is 2.320 MHz by AC and 2.445 MHz by transient, and at fine
-16 the oscillation lies at 2.4209 GHz against a resonance of 2.3703 GHz, 2.13 % above it (the plan's
-review saw 2.6 %). On the stand-in cores of tests/bench_known.test a transient reads low by
-the trapezoid's step error, (wh)^2/12: 0.07 % at 5 ps and 0.28 % at 10 ps. The coarse rows take the
-transient frequency, and the fine rows the AC steps, which the transient confirms within 6 %.
+from 28 ns). The fine step from 15 to 16 is 2.338 MHz by AC and 2.466 MHz by transient, and at fine
+16 the oscillation lies at 2.4318 GHz against a resonance of 2.3772 GHz, 2.30 % above it (the plan's
+review saw 2.6 %). On the stand-in cores of tests/bench_known.test a transient reads low by the
+trapezoid's step error, (wh)^2/12: 0.07 % at 5 ps and 0.28 % at 10 ps. The coarse rows take the
+transient frequency, and the fine rows the AC steps, which the transient confirms within 6 %. The
+same test holds the startup bench's swing at ss_hot, 0.7036 Vpp, against (4/pi) I R = 0.7214 Vpp
+(3.519 mA on 161 ohm), and its current, 3.609 mA, against the tail and the mirror's two 50 uA
+branches, 3.619 mA.
 
 ## Rows on the schematic
 
