@@ -1,4 +1,4 @@
-DCO phase noise at coarse 16 and fine 16, from trnoise sources sized by .noise
+DCO phase noise at coarse 16 and fine 16, from random sources sized by .noise
 
 VSUP sup 0 {vdd}
 VDD vdd 0 {vdd}
@@ -16,11 +16,13 @@ BTEMP celsius 0 v = temper
 
 * NOISE SOURCES
 * Each stays silent until the control block sizes it, and serves .noise as the probe at its own
-* nodes: the drain of either device of the pair, the drain of the tail and the tank.
-INA outp x1.tail dc 0 ac 0 trnoise(0 10p 0 0)
-INB outn x1.tail dc 0 ac 0 trnoise(0 10p 0 0)
-INT x1.tail x1.enabled dc 0 ac 0 trnoise(0 10p 0 0)
-INK outn outp dc 0 ac 0 trnoise(0 10p 0 0)
+* nodes: the drain of either device of the pair, the drain of the tail and the tank. Each holds a
+* Gaussian value for one step. trrandom draws from the generator that the seed option of signoff's
+* header starts, so a run repeats; trnoise does not follow the seed.
+INA outp x1.tail dc 0 ac 0 trrandom(2 10p 0 0 0)
+INB outn x1.tail dc 0 ac 0 trrandom(2 10p 0 0 0)
+INT x1.tail x1.enabled dc 0 ac 0 trrandom(2 10p 0 0 0)
+INK outn outp dc 0 ac 0 trrandom(2 10p 0 0 0)
 
 * CODES, coarse 16 and fine 16
 VC4 c4 0 {vdd}
@@ -119,21 +121,21 @@ echo "density tail $st"
 echo "density tank $sk"
 
 * TRANSIENT
-* A trnoise source of rms NA and step NT has the one-sided density 2 NA^2 NT well below 1 / NT.
-* Every density is raised by the factor, which lifts the phase diffusion 33 dB above the numerical
-* floor of a run with every source at 1e-12 of its density. trnoise takes no seed, so no two runs
-* repeat.
+* A source that holds a Gaussian value of rms NA for each step NT has the one-sided density
+* 2 NA^2 NT sinc^2(pi f NT), 0.2 % under 2 NA^2 NT at 2.4 GHz for a step of 10 ps. Every density is
+* raised by the factor, which lifts the phase diffusion 33 dB above the numerical floor of a run
+* with every source at 1e-12 of its density.
 let factor = 100
 let step = 10e-12
 echo "sources $&factor $kelvin"
 let na = sqrt(factor * $sa / (2 * step))
-alter @ina[trnoise] = [ $&na $&step 0 0 ]
+alter @ina[trrandom] = [ 2 $&step 0 $&na 0 ]
 let na = sqrt(factor * $sb / (2 * step))
-alter @inb[trnoise] = [ $&na $&step 0 0 ]
+alter @inb[trrandom] = [ 2 $&step 0 $&na 0 ]
 let na = sqrt(factor * $st / (2 * step))
-alter @int[trnoise] = [ $&na $&step 0 0 ]
+alter @int[trrandom] = [ 2 $&step 0 $&na 0 ]
 let na = sqrt(factor * $sk / (2 * step))
-alter @ink[trnoise] = [ $&na $&step 0 0 ]
+alter @ink[trrandom] = [ 2 $&step 0 $&na 0 ]
 * The 2 mA pulse puts the tank near its final swing. From 30 ns on, 160 ns holds about 314 cycles.
 save v(outp) v(outn)
 tran 5p 160n

@@ -57,7 +57,7 @@ def read_text(path, what):
 # tank MHZ HZ G DBDF     resonance with the tail off, split as whole MHz and the Hz left over,
 #                        with Re(1/Z) and dIm(1/Z)/df there
 # density NAME VALUE     one-sided current noise density in A^2/Hz
-# sources FACTOR KELVIN  the factor on every trnoise density, and the bench temperature
+# sources FACTOR KELVIN  the factor on every source density, and the bench temperature
 def read_log(path):
     records = {"tank": None, "sources": None, "density": {}}
     for count, line in enumerate(read_text(path, "log"), start=1):

@@ -64,10 +64,12 @@ first review's, S1 to S3 the second's.
        past the CI budget and the 30 minute run limit. trnoise does not repeat.
      - high
      - The noise row is measured at tt only, with the reason in the limits. The bench raises the
-       trnoise densities by a stated factor and fits the phase diffusion over about 300 cycles.
-     - benches/noise.sp at tt: -112.5 dBc/Hz on the schematic, 1.4 dB above the Leeson figure that
-       the bench prints beside it. tests/noise_post.test holds the estimator within 3 dB of the
-       formula on an LC tank with a noisy resistor.
+       device densities by a stated factor in trrandom sources, which follow the seed, and fits
+       the phase diffusion over about 300 cycles.
+     - benches/noise.sp at tt: -114.0 dBc/Hz on the schematic at seed 1, 0.1 dB under the Leeson
+       figure that the bench prints beside it; -113.5 dBc/Hz on the mean of seeds 1 to 8.
+       tests/noise_post.test holds the estimator within 3 dB of the formula on an LC tank with a
+       noisy resistor.
    * - 6
      - A closed 2 um met1 ring round the spiral is a shorted turn that reflects 1.37 ohm (24 % of
        Rs) at 2.4 GHz, and nothing in sign-off sees it.

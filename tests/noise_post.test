@@ -147,7 +147,8 @@ proc pick_lc {args} {
     return [lmap name $args {dict get $values $name}]
 }
 
-# trnoise takes no seed, so each run differs, by about 0.3 dB rms at the 1006 cycles of this deck
+# The deck's seed fixes its noise. Over the seeds 1 to 10 the figure spreads by 0.33 dB rms at the
+# 1006 cycles of this deck.
 test noise-1.1 {the phase noise of the LC tank lies within 3 dB of the formula} -body {
     pick_lc pn_1mhz_dbc
 } -match within -result [list [list $diffusion 3]]
@@ -174,6 +175,13 @@ test noise-1.3 {device densities raise the Leeson figure by 10 log10(F)} -body {
     list [expr {[dict get $values leeson_1mhz_dbc] - $leeson}] [expr {[dict get $values pn_1mhz_dbc] - $measured}] \
         [dict get $values noise_factor]
 } -match within -result {{3.0103 0.002} {0 0} {2 0}}
+
+# The sources draw from the seeded generator, so a second run of the same deck repeats every figure
+test noise-1.4 {a second run of the LC deck prints the same figures} -body {
+    set again [run_folder lc_again]
+    write_file [file join $again run.log] [lindex [pespiral::spice::run $deck $again] 0]
+    expr {[figures $again --from 10e-9] eq [figures $lc --from 10e-9]}
+} -result 1
 
 # SYNTHETIC WALKS
 # make.py draws periods of 1 / 2.4 GHz with a random walk of c = 1e-9 * 1e12 / 2.4e9^2 s, which

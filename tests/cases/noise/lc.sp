@@ -10,9 +10,11 @@ BPAIR outp outn i = -10m * 0.1 * tanh(v(outp, outn) / 0.1) * v(en)
 VEN en 0 1
 IAC outn outp dc 0 ac 1
 IK outn outp pwl(0 0 0.1n 1m 0.3n 1m 0.4n 0)
-INK outn outp dc 0 ac 0 trnoise(0 10p 0 0)
+INK outn outp dc 0 ac 0 trrandom(2 10p 0 0 0)
 BTEMP celsius 0 v = temper
 .temp 27
+* trrandom draws from the generator that this seed starts, so a run repeats
+.options seed=1
 
 .control
 set num_threads=1
@@ -49,7 +51,7 @@ let factor = 100
 let step = 10e-12
 echo "sources $&factor $kelvin"
 let na = sqrt(factor * $sk / (2 * step))
-alter @ink[trnoise] = [ $&na $&step 0 0 ]
+alter @ink[trrandom] = [ 2 $&step 0 $&na 0 ]
 save v(outp) v(outn)
 tran 5p 430n
 set wr_singlescale

@@ -96,7 +96,7 @@ are sources of their own, which the control blocks alter.
 | tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 6 to 8 s |
 | finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | about 2 s a sample, 30 samples at tt |
 | startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | about 8 s a sample, 30 at ss_hot and 30 at ff_cold |
-| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trnoise sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | about 200 s, tt only |
+| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | about 200 s, tt only |
 
 The times of the first four come from a whole signoff run on the schematic of the mirror with
 8 by 1 um units and the pfet mirror of 32 by 1 um, the corners and benches side by side on an 8-core
@@ -154,7 +154,7 @@ is met at all three corners.
 
 Over 30 mismatch samples the fine code stays monotonic at tt with a least step of 2.225 MHz at
 coarse 16 (finemc), the swing at ss_hot is at least 0.680 Vpp (+13.3 %) and the current at ff_cold
-at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -112.5 dBc/Hz, and
+at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -114.0 dBc/Hz, and
 the tank_q stretch row is missed: 4.36 at ss_hot, 5.99 at tt and 7.49 at ff_cold.
 
 The thinnest margin is coarse_fmin at ff_cold, 0.5 %. The sizing aimed 4 % inside the row at the
@@ -172,16 +172,20 @@ same sources carry that noise in the transient. The spiral model's series resist
 temperature, so ngspice makes them behavioural sources, which .noise takes as noiseless. The tank's
 noise is therefore taken as 4kTG of its loss with the tail off.
 
-Four trnoise current sources carry these densities, each raised by a factor of 100, through a
-transient of 160 ns at 5 ps that starts near the final swing. benches/noise_post.py takes the
+Four trrandom current sources carry these densities, each raised by a factor of 100, through a
+transient of 160 ns at 5 ps that starts near the final swing. Each holds a Gaussian value for 10 ps,
+whose one-sided density 2 NA^2 NT sinc^2(pi f NT) lies 0.2 % under 2 NA^2 NT at 2.4 GHz. benches/noise_post.py takes the
 rising zero crossings of v(OUTP) - v(OUTN) from 30 ns on, about 315 cycles. For white noise the
 crossing times wander as sigma_t^2 = c t, and L(df) = 10 log10(f0^2 c / df^2). We estimate c T0 as
 the period variance plus twice the lag-1 covariance, after a linear trend is removed, so white
 timing noise on each crossing cancels. The factor is then taken off (20 dB). A run with every
 source at 1e-12 of its density diffused at the equivalent of -126.3 dBc/Hz, 33 dB under the run at
 100 before its factor is taken off, and a run at a factor of 10 read within 0.34 dB of the run at
-100 (both on an earlier netlist of the core). trnoise takes no seed here, so no two runs repeat; at
-315 cycles the estimate of c spreads by about 15 % (0.65 dB) from run to run.
+100 (both on an earlier netlist of the core, with trnoise sources). trrandom draws from the generator
+that the seed in signoff's header starts, so a run repeats to the last digit; trnoise, used before,
+does not follow the seed. Over the seeds 1 to 8 (the deck of the signoff run, with its seed line
+changed) the bench read -114.0, -113.5, -113.8, -111.8, -113.9, -114.3, -112.8 and -114.3 dBc/Hz:
+a mean of -113.5 dBc/Hz and a standard deviation of 0.85 dB at 315 cycles.
 
 The Leeson figure is 10 log10(2 F k T / P_sig (f0 / (2 Q df))^2), with Q the loaded Q of the tail-off
 AC run, P_sig = A^2 G / 2 from the measured swing, and F = 1 + (S_A + S_B + S_T) / (4 S_tank). A
@@ -190,19 +194,21 @@ tail's once the pair commutates it.
 
 | figure | tt |
 |---|---|
-| pn_1mhz_dbc | -112.5 dBc/Hz |
+| pn_1mhz_dbc | -114.0 dBc/Hz |
 | leeson_1mhz_dbc | -113.9 dBc/Hz |
 | oscillation | 2.433 GHz, 1.638 Vpp |
 | noise factor F | 12.8 |
 | loaded Q | 6.03 |
 
-These come from the signoff run of the design on the schematic. The bench reads 1.4 dB above
-Leeson. Its sources are stationary at the densities of the balanced point, while a device of the
-pair is noisy only while it conducts, so the pair's share is overstated and the figure errs on the
-safe side. tests/noise_post.test holds the estimator to a known answer: an LC tank of 2 nH and
-2.2 pF with 300 ohm across, held by a tanh negative conductance, whose only noise is the
-resistor's. The formula gives -122.76 dBc/Hz, and ten runs of the test deck read -122.83 dBc/Hz on
-average with a spread of 0.29 dB.
+These come from `signoff sim signoff/dco.toml noise --corner tt --schematic`, with seed 1 as in the
+signoff run. The bench reads 0.1 dB under Leeson at seed 1, and 0.3 dB above it on the mean of the
+seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
+the pair is noisy only while it conducts, so the pair's share is overstated in both figures, which
+err on the safe side. tests/noise_post.test holds the estimator to a known answer: an LC tank of
+2 nH and 2.2 pF with 300 ohm across, held by a tanh negative conductance, whose only noise is the
+resistor's. The formula gives -122.76 dBc/Hz. The test deck reads -123.04 dBc/Hz at its seed 1, and
+over the seeds 1 to 10 a mean of -122.89 dBc/Hz with a standard deviation of 0.33 dB (ngspice on
+tests/cases/noise/lc.sp with its seed line changed, then benches/noise_post.py).
 
 ## Crossings
 
