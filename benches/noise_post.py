@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import sys
 
 # Before numpy, which waveform keeps to one BLAS thread
 import waveform
@@ -16,41 +15,18 @@ MIN_SHARE = 0.5
 DENSITIES = ("pair_a", "pair_b", "tail", "tank")
 VECTORS = ("v(outp)", "v(outn)")
 USAGE = "usage: noise_post.py --from SECONDS [--file NAME] [--log NAME]"
-NUMBER = waveform.NUMBER
 Failure = waveform.Failure
+number = waveform.number
+read_text = waveform.read_text
 
 
 def options(argv):
-    values = {"--from": None, "--file": "noise.txt", "--log": "run.log"}
-    words = list(argv)
-    while words:
-        word = words.pop(0)
-        if word not in values or not words:
-            raise Failure(f"{USAGE}, not '{word}'")
-        values[word] = words.pop(0)
+    values = waveform.flags(argv, {"--from": None, "--file": "noise.txt", "--log": "run.log"}, USAGE)
     if values["--from"] is None:
         raise Failure(f"--from SECONDS is required ({USAGE})")
     start = number(values["--from"], "--from")
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     return start, os.path.join(folder, values["--file"]), os.path.join(folder, values["--log"])
-
-
-def number(text, where):
-    # float() takes underscores and words such as inf, which ngspice never prints
-    if not NUMBER.fullmatch(text):
-        raise Failure(f"{where}: not a number: {text}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise Failure(f"{where}: not a number: {text}")
-    return value
-
-
-def read_text(path, what):
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            return handle.read().splitlines()
-    except OSError:
-        raise Failure(f"no {what} {path}") from None
 
 
 # ECHOED RECORDS
@@ -199,13 +175,8 @@ def main(argv):
         ("q", q),
         ("factor", factor),
     ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    waveform.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except Failure as failure:
-        print(f"noise_post: {failure}", file=sys.stderr)
-        sys.exit(1)
+    waveform.run("noise_post", main)

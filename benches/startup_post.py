@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import sys
 
 # Before numpy, which waveform keeps to one BLAS thread
 import waveform
@@ -24,13 +23,8 @@ def vectors(tag):
 
 
 def options(argv):
-    values = {"--en": None, "--file": "startup.txt"}
-    words = list(argv)
-    while words:
-        word = words.pop(0)
-        if word not in values or not words:
-            raise Failure(f"usage: startup_post.py --en SECONDS [--file NAME], not '{word}'")
-        values[word] = words.pop(0)
+    values = waveform.flags(argv, {"--en": None, "--file": "startup.txt"},
+                            "usage: startup_post.py --en SECONDS [--file NAME]")
     if values["--en"] is None:
         raise Failure("--en SECONDS is required")
     try:
@@ -119,13 +113,8 @@ def main(argv):
         ("current_ma", max(figures[tag]["current_ma"] for tag in COPIES)),
         ("stress_v", max(figures[tag]["stress_v"] for tag in COPIES)),
     ]
-    for name, value in lines:
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures(lines)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except Failure as failure:
-        print(f"startup_post: {failure}", file=sys.stderr)
-        sys.exit(1)
+    waveform.run("startup_post", main)

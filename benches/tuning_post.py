@@ -13,12 +13,12 @@ digits. Usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], reading run
 the working folder). Every echoed line must parse, and every run that the mode needs must be
 there; anything else fails with a message and exit status 1.
 """
-import math
 import os
-import sys
 
-from waveform import NUMBER, Failure
+import waveform
+from waveform import Failure, number
 
+USAGE = "usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]"
 # Values after the two codes, by the kind of line
 FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}
 COARSE_CODES = range(32)
@@ -33,28 +33,11 @@ MIN_SWING = 0.1
 
 
 def options(argv):
-    words = list(argv)
-    if not words or words[0] not in ("coarse", "fine", "finemc", "tank"):
-        raise Failure("usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]")
-    mode = words.pop(0)
-    name = "run.log"
-    while words:
-        word = words.pop(0)
-        if word != "--file" or not words:
-            raise Failure(f"usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], not '{word}'")
-        name = words.pop(0)
+    if not argv or argv[0] not in ("coarse", "fine", "finemc", "tank"):
+        raise Failure(USAGE)
+    values = waveform.flags(argv[1:], {"--file": "run.log"}, USAGE)
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
-    return mode, os.path.join(folder, name)
-
-
-def number(text, where):
-    # float() takes underscores and words such as inf, which ngspice never prints
-    if not NUMBER.fullmatch(text):
-        raise Failure(f"{where}: not a number: {text}")
-    value = float(text)
-    if not math.isfinite(value):
-        raise Failure(f"{where}: not a number: {text}")
-    return value
+    return argv[0], os.path.join(folder, values["--file"])
 
 
 def code(text, codes, where):
@@ -68,13 +51,8 @@ def code(text, codes, where):
 
 def read_lines(path):
     """Each echoed record as {kind: {(coarse, fine): values}}; a record given twice fails."""
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError:
-        raise Failure(f"no log {path}") from None
     records = {kind: {} for kind in FIELDS}
-    for count, line in enumerate(lines, start=1):
+    for count, line in enumerate(waveform.read_text(path, "log"), start=1):
         words = line.split()
         if not words or words[0] not in FIELDS:
             continue
@@ -201,13 +179,8 @@ def main(argv):
     mode, path = options(argv)
     records = read_lines(path)
     figures = {"coarse": coarse, "fine": fine, "finemc": finemc, "tank": tank}[mode](records)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    waveform.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except Failure as failure:
-        print(f"tuning_post: {failure}", file=sys.stderr)
-        sys.exit(1)
+    waveform.run("tuning_post", main)

@@ -1,4 +1,8 @@
+# Shared pieces of the bench post scripts: flags, numbers, text and wrdata files, rising crossings
+# and the printed figures. A Failure is a message for the script to print before it exits with 1.
+import math
 import re
+import sys
 
 # Keep numpy to one BLAS thread. Its pool otherwise starts a spinning thread a core on import,
 # and nothing here needs it.
@@ -14,15 +18,56 @@ class Failure(Exception):
     pass
 
 
+# COMMAND LINE AND OUTPUT
+# Fills a copy of the defaults from --NAME VALUE pairs; an unknown flag or a missing value fails
+def flags(argv, defaults, usage):
+    values = dict(defaults)
+    words = list(argv)
+    while words:
+        word = words.pop(0)
+        if word not in values or not words:
+            raise Failure(f"{usage}, not '{word}'")
+        values[word] = words.pop(0)
+    return values
+
+
+def number(text, where):
+    # float() takes underscores and words such as inf, which ngspice never prints
+    if not NUMBER.fullmatch(text):
+        raise Failure(f"{where}: not a number: {text}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise Failure(f"{where}: not a number: {text}")
+    return value
+
+
+def read_text(path, what):
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            return handle.read().splitlines()
+    except OSError:
+        raise Failure(f"no {what} {path}") from None
+
+
+# Each figure as "name = value", six digits for a float
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+# Runs main on the arguments; a Failure is printed under the script's name with exit status 1
+def run(name, main):
+    try:
+        main(sys.argv[1:])
+    except Failure as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(1)
+
+
 # WRDATA TABLE
 # Returns the time and each wanted vector, by name
 def read_table(path, wanted):
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError:
-        raise Failure(f"no waveform file {path}") from None
-
+    lines = read_text(path, "waveform file")
     numbered = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
     if not numbered:
         raise Failure(f"{path} is empty")
