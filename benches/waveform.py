@@ -1,5 +1,3 @@
-# Shared pieces of the bench post scripts: flags, numbers, text and wrdata files, rising crossings
-# and the printed figures. A Failure is a message for the script to print before it exits with 1.
 import math
 import re
 import sys

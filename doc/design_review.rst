@@ -124,8 +124,9 @@ first review's, S1 to S3 the second's.
      - The mirror keeps 3 sigma inside the swing and current margins and its copy in saturation at
        the lowest tail voltage. The smallest diode that does both is 8 by 2 um, whose gate node
        needs about 0.3 us from 25 uA. The tail is therefore a second stage at twice IBIAS, whose
-       unit of 8 by 1 um drives the tail copy. doc/dco.md states the rule. Own rows swing_mismatch (ss_hot) and current_mismatch (ff_cold)
-       hold the block over 30 mismatch samples.
+       unit of 8 by 1 um drives the tail copy. doc/dco.md states the rule. Own rows
+       swing_mismatch (ss_hot) and current_mismatch (ff_cold) hold the block over 30 mismatch
+       samples.
      - benches/study/mirror_mismatch.tcl, 30 samples at ss_hot and ff_cold. The rows
        swing_mismatch and current_mismatch, measured by benches/startupmc.sp: on the schematic
        at least 0.680 Vpp at ss_hot and at most 3.899 mA at ff_cold over 30 samples. doc/dco.md

@@ -152,9 +152,10 @@ is met at all three corners.
 | swing | at least 0.6 Vpp | 1.274 | 0.704 | 1.824 | +17.3 % (ss_hot) |
 | device_voltage | at most 1.8 V | 1.126 | 0.933 | 1.327 | +26.3 % (ff_cold) |
 
-Over 30 mismatch samples the fine code stays monotonic at tt with a least step of 2.225 MHz at
-coarse 16 (finemc), the swing at ss_hot is at least 0.680 Vpp (+13.3 %) and the current at ff_cold
-at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -114.0 dBc/Hz, and
+Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.225 MHz
+at coarse 16, from fine 31 to 32, and the own row fine_step_min_mismatch holds it to the 0.5 MHz of
+fine_step_min. Over 30 samples the swing at ss_hot is at least 0.680 Vpp (+13.3 %) and the current
+at ff_cold at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -114.0 dBc/Hz, and
 the tank_q stretch row is missed: 4.36 at ss_hot, 5.99 at tt and 7.49 at ff_cold.
 
 The thinnest margin is coarse_fmin at ff_cold, 0.5 %. The sizing aimed 4 % inside the row at the
