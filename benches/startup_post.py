@@ -27,12 +27,7 @@ def options(argv):
                             "usage: startup_post.py --en SECONDS [--file NAME]")
     if values["--en"] is None:
         raise Failure("--en SECONDS is required")
-    try:
-        en = float(values["--en"])
-    except ValueError:
-        raise Failure(f"--en is not a number: {values['--en']}") from None
-    if not np.isfinite(en):
-        raise Failure(f"--en is not a number: {values['--en']}")
+    en = waveform.number(values["--en"], "--en")
     folder = os.environ.get("SIGNOFF_DIR") or os.getcwd()
     return en, os.path.join(folder, values["--file"])
 

@@ -269,12 +269,16 @@ test startup-4.13 {no EN time} -body {
 
 test startup-4.14 {an EN time that is not a number} -body {
     post [write_table word_en $small] --en 5ns
-} -result {1 {startup_post: --en is not a number: 5ns}}
+} -result {1 {startup_post: --en: not a number: 5ns}}
 
 # Python's float() takes underscores, which wrdata never prints
 test startup-4.15 {a value with an underscore in it} -body {
     post [write_table underscore [string map {"6e-9 1.2" "6e-9 1_2"} $small]] --en 5e-9
 } -match glob -result {1 {startup_post: *startup.txt:4: not a number in: 6e-9 1_2 *}}
+
+test startup-4.16 {an EN time with an underscore in it} -body {
+    post [write_table underscore_en $small] --en 5_0e-10
+} -result {1 {startup_post: --en: not a number: 5_0e-10}}
 
 remove_run_folders
 cleanupTests
