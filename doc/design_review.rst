@@ -111,7 +111,10 @@ first review's, S1 to S3 the second's.
        and CI prints the time of each part.
      - .ci/run prints the time of install, make, the unit tests and signoff, and signoff prints
        each check's time. On the schematic of the core the startup bench takes 148 to 173 s a
-       corner and the other three benches 60 to 75 s together (doc/dco.md).
+       corner and the other three benches 60 to 75 s together (doc/dco.md). A CI run on a clean
+       clone of commit e41b4ca, held to two cores, took 19 min 27 s: 363 s of unit tests, 113 s
+       of drc, lvs and pex, 496 s of spec with the mismatch samples and the noise bench, and
+       283 s of faults.
    * - S1
      - The tail copies one 25 uA diode 140 times, so the diode's mismatch passes whole into the
        tail. The case took a 1 um2 diode at a ratio sigma of 4.8 %, enough to take the swing under
