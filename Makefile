@@ -66,12 +66,16 @@ build/gmid/stamp: $(wildcard benches/gmid/*.tcl) lib/pespiral/gmid.tcl \
 # The sizing rewrites the committed sizes and report; make never runs it
 size: gmid
 	@start=$$(date +%s); bin/pespiral size -limits signoff/dco.limits.toml -gmid build/gmid -sizes $(SIZES) \
-		-o $(SIZES) -report design/sizing.md -work build/size; status=$$?; \
+		-crossings signoff/crossings.toml -o $(SIZES) -report design/sizing.md -work build/size; status=$$?; \
 		echo "time: size $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The spiral model's own tests, which the fault cox_csub_swapped must fail
 check-model:
 	@tclsh tests/all.tcl -files "parasitics loss quality pimodel"
+
+# The series R of the model against our own filament solve, with the solve's own checks
+filament:
+	@tclsh tests/all.tcl -files "peec filament"
 
 # The spacing and guard-ring check of every layout in build/layout. Magic exits 0 after a script
 # error, so a layout passes only on exit status 0 with the check's PASS line last in its log.
@@ -93,7 +97,7 @@ test: all unit spacing
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model choose gmid size spacing test clean crossings
+.PHONY: all unit check-model filament choose gmid size spacing test clean crossings
 
 # The crossings of the specification's ranges, outside CI: the fine bench, the shortest that judges
 # binding rows, at each corner that signoff/crossings.toml adds

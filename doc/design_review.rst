@@ -4,7 +4,7 @@ Design review
 The plan of the DCO was reviewed before any design work, and a second review of the plan and the
 specification followed. This table holds every finding, the fix that the design took, and the test
 or run that covers it. A row whose test comes with a later part says so. Findings 1 to 10 are the
-first review's, S1 to S3 the second's.
+first review's, S1 to S3 the second's, and 11 onward those of the review of the layout plan.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,41 @@ first review's, S1 to S3 the second's.
        showed that lef write -hide is not enough on its own (see doc/dco.md), so the field is
        also drawn with Magic's obstruction layers.
      - pespiral:view:dco_lef in signoff/pending until the top cell exists.
+   * - 11
+     - The fine MIM was sized at 1.9 um, under the 2.00 um least side of the kit's Magic generator
+       for cap_mim_m3_1, which raises a smaller side with only a note. The drawn unit would not
+       match its schematic, and at 2.0 um the fine step grows by about 13 %.
+     - high
+     - The sizing reads the least and greatest side from the generator's defaults
+       (pespiral::tech::mim_sides) and never writes a side outside them. A unit that would need a
+       smaller MIM keeps the least side and widens its switch, whose junctions raise the
+       off-capacitance and lower the step. The fine unit is now 2.0 um with a 13.89 um switch.
+     - tests/tech.test reads the sides from the kit and refuses a script without lmin, a garbled
+       side and a script of another device. tests/dco.test sizes a fine unit for a 3.2 fF step at
+       ss_hot, which keeps 2.0 um (and 2.5 um when that is the least side) with a wider switch, and
+       refuses a 1 fF step. lvs of the fine unit comes with the bank's layout.
+   * - 12
+     - Both tank rails carry the full tank current. 100 um of a pair of 10 um met4 rails is
+       0.94 ohm at tt and about 1.4 ohm at ss_hot, 10 to 15 % of the spiral's resistance, and
+       Magic extracts every corner at the nominal met4 sheet.
+     - high
+     - The sizing places a rail in series with P and with N in every run: 100 um of 20 um met4,
+       taken whole, at the corner's kit sheet and temperature terms (0.228 ohm at tt, 0.349 ohm at
+       ss_hot and 0.148 ohm at ff_cold a rail). design/sizing.md states the budget, which the core's
+       layout must meet. The extracted rails and the "rc" comparison come with the core's layout.
+     - tests/dco.test holds one rail at tt and ss_hot to a hand value. The rows after extraction
+       come with the core's layout.
+   * - 16
+     - Our own filament solve put the model's series R at 2.4 GHz 8 % high at tt, 2 % at ss_hot and
+       29 % at ff_cold, with the eddy term near twice the whole excess over DC. The eddy term was
+       held only to a hand calculation of its own formula.
+     - medium
+     - tests/peec.py is the project's filament solve, the second simulation of the series R. It
+       showed that equation 7 holds at 0.3 GHz, so the factor of 2 in equation 8 stands, and that
+       the gap was the eddy loop's own inductance. Each turn's eddy power is now divided by
+       1 + (f / fc)^2 with fc = 4 rho / (3 mu0 t w), 2.41 GHz for 12 um of met5 at tt
+       (doc/spiral_model.md).
+     - tests/filament.test compares three spirals at three corners and 1, 2.4 and 5 GHz within
+       10 %: every point at 1 and 2.4 GHz lies within 4 %, and two points at 5 GHz and ff_cold
+       (-12.05 % and -11.77 %) are listed in signoff/pending. tests/peec.test holds the solve to a
+       round wire's exact skin ratio and to its own mesh doubled.

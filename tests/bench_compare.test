@@ -49,15 +49,17 @@ proc figure {output name} {
     return $value
 }
 
-# A figure of design/sizing.md's budget table: the first number after the corner's name in the row
+# A figure of design/sizing.md's budget table: the first number after the corner's name in the row,
+# or with name "open" the figure at ss_hot without the rails, which the benches of the schematic lack
 proc budget {quantity name} {
+    set pattern [expr {$name eq "open" ? {([0-9.]+) at ss_hot without the rails} : "(\[0-9.]+) $name"}]
     set chan [open [file join $::root design sizing.md] r]
     set text [read $chan]
     close $chan
     foreach line [split $text \n] {
         if {[string match "| $quantity |*" $line]} {
             set cells [split $line |]
-            if {[regexp "(\[0-9.]+) $name" [lindex $cells 3] -> value]} {
+            if {[regexp $pattern [lindex $cells 3] -> value]} {
                 return $value
             }
         }
@@ -99,8 +101,8 @@ set ::env(SIGNOFF_DIR) $fine
 set figures [exec python3 [file join $root benches tuning_post.py] fine]
 unset ::env(SIGNOFF_DIR)
 set gain [figure $figures loop_gain]
-set sized [budget "small-signal loop gain" ss_hot]
-puts [format "ss_hot: loop gain %.3f from the fine bench, %.2f in design/sizing.md" $gain $sized]
+set sized [budget "small-signal loop gain" open]
+puts [format "ss_hot: loop gain %.3f from the fine bench, %.2f in design/sizing.md without the rails" $gain $sized]
 
 test compare-2.1 {the fine bench's loop gain at ss_hot is the sizing's within 5 %} -body {
     expr {abs($gain / $sized - 1.0) < 0.05}
@@ -123,7 +125,7 @@ close $chan
 if {![regexp -line {^- ss_hot: the copy gives ([0-9.]+) mA} $report -> tail_ma]} {
     error "design/sizing.md gives no tail current at ss_hot"
 }
-set r_tank [budget "tank R, differential" ss_hot]
+set r_tank [budget "tank R, differential" open]
 set swing_hand [expr {4.0 / acos(-1) * $tail_ma * 1e-3 * $r_tank}]
 set current_hand [expr {$tail_ma + 2.0 * [dict get $sized tail ibias] * [dict get $sized tail stage_fingers] * 1e3}]
 set swing [figure $figures swing_vpp_lo]

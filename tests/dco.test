@@ -143,13 +143,59 @@ test dco-4.3 {a corner that the specification does not have} -body {
     pespiral::dco::corner $corners slow_cold
 } -returnCodes error -result "dco: no corner named slow_cold in the specification"
 
+# UNITS AT THE LEAST MIM SIDE
+# A 3.2 fF step at ss_hot would take a fine unit of about 1.8 um at the Q rule's switch. The kit's
+# generator draws nothing under 2 um, so the unit keeps 2 um and widens its switch instead.
+proc least_setup {least} {
+    set unit_tech $::tech
+    dict set unit_tech mim [dict create least $least most 30.0]
+    set ss [pespiral::dco::corner $::corners ss_hot]
+    lassign [lindex [pespiral::dco::units $unit_tech $ss {{6.0 60.0}} 2.5e9 [run_folder reference]] 0] c_on g_on
+    set reference [list 6.0 60.0 $c_on [expr {2.0 * acos(-1) * 2.5e9 * $c_on / $g_on}]]
+    return [list $unit_tech $ss $reference]
+}
+
+test dco-6.1 {a fine unit that would need a MIM under the least side keeps the least side} -body {
+    lassign [least_setup 2.0] unit_tech ss reference
+    lassign [pespiral::dco::pick_unit $unit_tech $ss $reference 3.2e-15 step fine [run_folder least]] side width figures
+    lassign $figures c_on - c_off
+    set step [expr {$c_on - $c_off}]
+    puts [format "least-side fine unit: %s um with a %s um switch, step %.4f fF" $side $width [expr {$step * 1e15}]]
+    list $side [expr {$width > [pespiral::dco::switch_width $reference 2.0]}] [expr {$step <= 3.2e-15}] \
+        [expr {$step >= 0.98 * 3.2e-15}]
+} -result {2.0 1 1 1}
+
+test dco-6.2 {a least side of 2.5 um is kept as well} -body {
+    lassign [least_setup 2.5] unit_tech ss reference
+    lindex [pespiral::dco::pick_unit $unit_tech $ss $reference 3.2e-15 step fine [run_folder least25]] 0
+} -result 2.5
+
+test dco-6.3 {a step that no switch brings down at the least side} -body {
+    lassign [least_setup 2.0] unit_tech ss reference
+    pespiral::dco::pick_unit $unit_tech $ss $reference 1e-15 step fine [run_folder least_none]
+} -returnCodes error -match glob -result "dco: no fine unit at the kit's least MIM side of 2 um brings the step down to 1 fF; *"
+
+test dco-6.4 {a unit picked without the kit's MIM sides} -body {
+    pespiral::dco::pick_unit $tech [pespiral::dco::corner $corners ss_hot] {6.0 60.0 4.3e-14 48.0} 3.2e-15 \
+        step fine [run_folder no_sides]
+} -returnCodes error -result "dco: the tech figures hold no least MIM side; the sizing reads it from the kit's generator"
+
+# RAILS
+# 100 um of a 20 um met4 rail is 5 squares: at tt 5 * 0.046 * (1 + 3.424e-3 * (27 - 30)
+# - 7.739e-7 * 9) = 0.22764 ohm before the skin factor of 0.845 um met4, which adds under 0.02 % at
+# 2.4 GHz. At ss_hot 5 * 0.053 * (1 + 3.424e-3 * 95 - 7.739e-7 * 9025) = 0.34935 ohm.
+test dco-7.1 {one tank rail at tt and ss_hot against the hand values} -body {
+    list [format %.4f [pespiral::dco::rail $tech [pespiral::dco::corner $corners tt] 2.4e9]] \
+        [format %.4f [pespiral::dco::rail $tech [pespiral::dco::corner $corners ss_hot] 2.4e9]]
+} -result {0.2277 0.3494}
+
 # THE COMMITTED SIZES
 # The sizing is a fixed sequence of ngspice runs, so a run now must write the committed files again
 test dco-5.1 {the sizing run again writes the committed sizes and report} -body {
     set out [run_folder size]
     file mkdir $out
     set status [catch {exec [info nameofexecutable] [file join $root bin pespiral] size -limits $limits -gmid $gmid \
-        -sizes [file join $root design dco_sizes.tcl] -o [file join $out sizes.tcl] -report [file join $out sizing.md] \
+        -sizes [file join $root design dco_sizes.tcl] -crossings [file join $root signoff crossings.toml] -o [file join $out sizes.tcl] -report [file join $out sizing.md] \
         -work [file join $out work] 2>@1} output]
     set same {}
     foreach {made committed} [list sizes.tcl design/dco_sizes.tcl sizing.md design/sizing.md] {

@@ -54,10 +54,30 @@ test loss-1.4 {the series and the closed form meet at x = 0.01} -body {
 # One turn of d = 55 um: B = 1e-7 / 55e-6 * (sqrt(5) / 2 + sqrt(2) / 4) = 2.67561e-3 T for 1 A
 #   Pe = (pi * 10e-6 * 2.4e9 * B)^2 / (6 * 3.42860e-8) = 1.97834e11 W/m3
 #   volume 438 * 10 * 1.26 um3 = 5.5188e-15 m3, so Pa = 1.09180e-3 W and R = 2 Pa = 2.18362e-3 ohm
+# The corner of a 10 um strip: fc = 4 * 3.42860e-8 / (3 * 4e-7 pi * 1.26e-6 * 10e-6) = 2.88719 GHz,
+# so (f / fc)^2 = 0.690991 and the eddy resistance is 2.18362e-3 / 1.690991 = 1.29133e-3 ohm.
 test loss-2.1 {eddy resistance of the single turn at 2.4 GHz} -body {
     set geometry [loop]
     pespiral::loss::eddy $geometry [pespiral::geometry::path $geometry] $tech 2.4e9 nom 27
-} -match near -result {2.18362e-3 0.002}
+} -match near -result {1.29133e-3 0.002}
+
+test loss-2.5 {equation 7 and the corner frequency of the single turn, each part} -body {
+    set geometry [loop]
+    lassign [lindex [pespiral::loss::eddy_parts $geometry [pespiral::geometry::path $geometry] $tech 2.4e9 nom 27] 0] r fc
+    list [format %.5e $r] [expr {abs($fc / 2.88719e9 - 1.0) < 1e-5}]
+} -result {2.18362e-03 1}
+
+test loss-2.6 {at the corner frequency the eddy resistance is half of equation 7} -body {
+    set geometry [loop]
+    set path [pespiral::geometry::path $geometry]
+    set fc [lindex [pespiral::loss::eddy_parts $geometry $path $tech 1e9 nom 27] 0 1]
+    set full [lindex [pespiral::loss::eddy_parts $geometry $path $tech $fc nom 27] 0 0]
+    format %.6f [expr {[pespiral::loss::eddy $geometry $path $tech $fc nom 27] / $full}]
+} -result 0.500000
+
+test loss-2.7 {the corner frequency is refused a strip of no width} -body {
+    pespiral::loss::corner_frequency 0 1.26 3.4e-8
+} -returnCodes error -result "loss: eddy corner needs a positive width, thickness and rho"
 
 # Turns at d = 40 and 55 um. The outer turn sees the inner one through equation 11:
 #   -hypot(40, 15) / (40 * 15) + hypot(40, 95) / (40 * 95) + sqrt(2) 55 / (55^2 - 40^2)
@@ -71,15 +91,16 @@ test loss-2.3 {field of unequal turns does not depend on the order of the list} 
     expr {[pespiral::loss::field {40 55} 0] == [pespiral::loss::field {55 40} 1]}
 } -result 0
 
-test loss-2.4 {eddy resistance grows as f squared and falls as 1/rho} -body {
+test loss-2.4 {equation 7 grows as f squared and falls as 1/rho, its corner rises as rho} -body {
     source [file join $root tests cases first_cut_sizes.tcl]
     set geometry [pespiral::geometry::build $spiral $tech]
     set path [pespiral::geometry::path $geometry]
-    set base [pespiral::loss::eddy $geometry $path $tech 1e9 nom 30]
-    set double [pespiral::loss::eddy $geometry $path $tech 2e9 nom 30]
-    set high [pespiral::loss::eddy $geometry $path $tech 1e9 high 30]
-    list [format %.6f [expr {$double / $base}]] [format %.6f [expr {$high / $base * 0.032 / 0.0275}]]
-} -result {4.000000 1.000000}
+    lassign [lindex [pespiral::loss::eddy_parts $geometry $path $tech 1e9 nom 30] 0] base fc_base
+    lassign [lindex [pespiral::loss::eddy_parts $geometry $path $tech 2e9 nom 30] 0] double
+    lassign [lindex [pespiral::loss::eddy_parts $geometry $path $tech 1e9 high 30] 0] high fc_high
+    list [format %.6f [expr {$double / $base}]] [format %.6f [expr {$high / $base * 0.032 / 0.0275}]] \
+        [format %.6f [expr {$fc_high / $fc_base * 0.0275 / 0.032}]]
+} -result {4.000000 1.000000 1.000000}
 
 # BAD INPUT
 test loss-3.1 {unknown resistor corner} -body {
@@ -97,12 +118,14 @@ test loss-3.2 {negative frequency} -body {
 #   met5 0.032 * (1 + 95 * 3.5e-3 - 9025 * 7.5e-7)       = 0.0424234 ohm/sq, skin 1.000440
 #   met4 0.053 * (1 + 95 * 3.424e-3 - 9025 * 7.739e-7)   = 0.0698697 ohm/sq, skin 1.000073
 #   43.8 * 0.0424234 * 1.000440 + 1.5 * 0.0698697 * 1.000073 = 1.858962 + 0.104812
-#   eddy 2.1838e-3 ohm at tref scaled by 0.0275 / 0.0424234: 0.001401
-#   total 1.96518 ohm
+#   eddy at tref: equation 7 gives 2.16068e-3 ohm and fc 2.91784 GHz. With k = 0.0275 / 0.0424234
+#   = 0.648227 and f / fc = 0.822526 at tref: 2.16068e-3 k / (1 + (0.822526 k)^2) = 0.001091
+#   total 1.96486 ohm
 # ff_cold, res low and -40 C (-70 C from tref):
 #   met5 0.022 * (1 - 70 * 3.5e-3 - 4900 * 7.5e-7)       = 0.0165292 ohm/sq, skin 1.002894
 #   met4 0.039 * (1 - 70 * 3.424e-3 - 4900 * 7.739e-7)   = 0.0295046 ohm/sq, skin 1.000409
-#   0.726072 + 0.044275 + eddy 0.003595 = 0.77394 ohm
+#   k = 0.0275 / 0.0165292 = 1.663722, eddy 2.16068e-3 k / (1 + (0.822526 k)^2) = 0.001251
+#   0.726072 + 0.044275 + 0.001251 = 0.77160 ohm
 proc corner_series {res temp} {
     set geometry [loop]
     set model [pespiral::quality::prepare $geometry $::tech]
@@ -116,22 +139,22 @@ proc corner_series {res temp} {
 
 test loss-4.1 {series R of the emitted model at ss_hot in ngspice} -body {
     set value [corner_series high 125]
-    puts [format "ss_hot: ngspice %.5f ohm, hand 1.96518 ohm" $value]
+    puts [format "ss_hot: ngspice %.5f ohm, hand 1.96486 ohm" $value]
     set value
-} -match near -result {1.96518 0.002}
+} -match near -result {1.96486 0.002}
 
 test loss-4.2 {series R of the emitted model at ff_cold in ngspice} -body {
     set value [corner_series low -40]
-    puts [format "ff_cold: ngspice %.5f ohm, hand 0.77394 ohm" $value]
+    puts [format "ff_cold: ngspice %.5f ohm, hand 0.77160 ohm" $value]
     set value
-} -match near -result {0.77394 0.002}
+} -match near -result {0.77160 0.002}
 
 test loss-4.3 {the tool's own series R at the two corners agrees with the hand values} -body {
     set geometry [loop]
     set model [pespiral::quality::prepare $geometry $tech]
     list [format %.4f [dict get [pespiral::quality::at $model 2.4e9 high 125] rs]] \
         [format %.4f [dict get [pespiral::quality::at $model 2.4e9 low -40] rs]]
-} -result {1.9652 0.7739}
+} -result {1.9649 0.7716}
 
 remove_run_folders
 cleanupTests

@@ -81,6 +81,31 @@ test tech-3.2 {garbled met5 sheet resistance} -body {
     pespiral::tech::load -models [file join $cases models_garbled]
 } -returnCodes error -match glob -result "tech: sw_sky130_fd_pr__res_generic_m5_rs is not a number: '0.0045x'"
 
+# MIM SIDES
+test tech-5.1 {least and greatest MIM side from the kit's device generator} -body {
+    pespiral::tech::mim_sides
+} -result {least 2.0 most 30.0}
+
+test tech-5.2 {unequal least and greatest sides take the larger least and the smaller greatest} -body {
+    pespiral::tech::mim_sides [file join $cases mim unequal.tcl]
+} -result {least 2.5 most 24.0}
+
+test tech-5.3 {generator defaults without lmin} -body {
+    pespiral::tech::mim_sides [file join $cases mim no_lmin.tcl]
+} -returnCodes error -match glob -result "tech: defaults of sky130_fd_pr__cap_mim_m3_1 in *no_lmin.tcl have no lmin"
+
+test tech-5.4 {a garbled least side} -body {
+    pespiral::tech::mim_sides [file join $cases mim garbled.tcl]
+} -returnCodes error -result "tech: lmin of sky130_fd_pr__cap_mim_m3_1 is not a number: '2.0.0'"
+
+test tech-5.5 {a script with the defaults of another device only} -body {
+    pespiral::tech::mim_sides [file join $cases mim other_device.tcl]
+} -returnCodes error -match glob -result "tech: no defaults of sky130_fd_pr__cap_mim_m3_1 in *other_device.tcl"
+
+test tech-5.6 {a missing generator script} -body {
+    pespiral::tech::mim_sides [file join $cases mim no_such.tcl]
+} -returnCodes error -match glob -result "tech: Magic device generator script not found: *no_such.tcl"
+
 # ENVIRONMENT
 test tech-4.1 {PDK_ROOT unset} -setup {
     set saved $::env(PDK_ROOT)

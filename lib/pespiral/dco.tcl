@@ -8,11 +8,14 @@ namespace eval pespiral::dco {
         unit_q 40.0
         unit_q_hz 2.5e9
         route_F 60e-15
+        rail_um 100.0
+        rail_w 20.0
         load_side_F 19e-15
         load_side_S 2e-4
         fine_low_hz 1.1e6
         dnl_margin 1.3
         step_margin 1.1
+        step_margin_bare 1.03
         pair_l 0.15
         pair_finger 5.0
         switch_l 0.15
@@ -29,7 +32,6 @@ namespace eval pespiral::dco {
         en_l 0.15
         en_drop 0.025
         wiring_shift 0.03
-        mim_min 1.0
         current_sigma3 0.06
         core_um2 30000.0
         area_share 0.9
@@ -166,12 +168,34 @@ proc pespiral::dco::units {tech corner units f dir} {
 }
 
 # SPIRAL
-# Differential admittance of the three-port spiral model with CT and the substrate grounded, at
-# each frequency, from one AC run. Returns a list of {f g b}.
-proc pespiral::dco::spiral_sweep {model corner f0 freqs dir} {
+# Resistance of one tank rail at a corner: rail_um of met4 rail_w wide from the spiral's pin to the
+# far end of the banks, taken whole although the bank's capacitance hangs along it
+proc pespiral::dco::rail {tech corner f} {
+    variable design
+    set rsh [pespiral::loss::sheet $tech met4 [dict get $corner res] [dict get $corner temp]]
+    set t [pespiral::tech::layer $tech met4 thickness_um]
+    set skin [pespiral::loss::skin $t [expr {$rsh * $t * 1e-6}] $f]
+    return [expr {[dict get $design rail_um] / [dict get $design rail_w] * $rsh * $skin}]
+}
+
+# The spiral model as the tank sees it: a rail in series with P and with N, or the bare model
+proc pespiral::dco::tank_spiral {model corner f0 {rails 1}} {
+    if {!$rails} {
+        return [pespiral::pimodel::three_port $model tank_spiral $f0 "the sizing"]
+    }
+    set tech [dict get $model tech]
+    set r [number [rail $tech $corner $f0]]
+    return [join [list [pespiral::pimodel::three_port $model tank_winding $f0 "the sizing"] \
+        ".subckt tank_spiral P N CT SUB" "RRP P PW $r" "RRN N NW $r" "XW PW NW CT SUB tank_winding" \
+        ".ends tank_spiral"] \n]
+}
+
+# Differential admittance of the three-port spiral model and its rails with CT and the substrate
+# grounded, at each frequency, from one AC run. Returns a list of {f g b}.
+proc pespiral::dco::spiral_sweep {model corner f0 freqs dir {rails 1}} {
     set tech [dict get $model tech]
     set lines [list "spiral admittance" [pespiral::spice::kit_header $tech [dict get $corner res]] \
-        ".temp [dict get $corner temp]" [pespiral::pimodel::three_port $model tank_spiral $f0 "the sizing"] \
+        ".temp [dict get $corner temp]" [tank_spiral $model $corner $f0 $rails] \
         "X1 p n 0 0 tank_spiral" "I1 n p dc 0 ac 1" ".control" "set num_threads=1"]
     set i 0
     foreach f $freqs {
@@ -279,7 +303,7 @@ proc pespiral::dco::swing {model tech corner w currents c_rest g_rest f0 stop wi
     set vdd [dict get $corner vdd]
     set nf [fingers $w [dict get $design pair_finger]]
     set lines [list "pair on the spiral" [header $tech $corner] \
-        [pespiral::pimodel::three_port $model tank_spiral $f0 "the sizing"] "VDD vdd 0 [number $vdd]"]
+        [tank_spiral $model $corner $f0] "VDD vdd 0 [number $vdd]"]
     set i 0
     foreach current $currents {
         incr i
@@ -450,6 +474,14 @@ proc pespiral::dco::switch_width {reference s} {
     return [expr {max([dict get $design pull_w], ceil($w / 0.01) * 0.01)}]
 }
 
+# Least or greatest MIM side that the kit's generator draws, as the sizing read it into tech
+proc pespiral::dco::mim_side {tech which} {
+    if {![dict exists $tech mim $which]} {
+        error "dco: the tech figures hold no $which MIM side; the sizing reads it from the kit's generator"
+    }
+    return [dict get $tech mim $which]
+}
+
 # The smallest unit, its MIM side on a 0.05 um step, whose on-capacitance (measure on) or step
 # between on and off (measure step) reaches target at the given corner, with the narrowest switch
 # of those tried that reaches the design's Q there. Small units lose Q to the pull devices and the
@@ -458,12 +490,14 @@ proc pespiral::dco::pick_unit {tech corner reference target measure what dir} {
     variable design
     set f [dict get $design unit_q_hz]
     lassign $reference s_ref w_ref c_ref
+    set least [mim_side $tech least]
+    set most [mim_side $tech most]
     set tried 0
 
     # Start a little under the side at which the reference's on-capacitance scales to the target
     set start [expr {($s_ref + 0.15) * sqrt(0.8 * $target / $c_ref) - 0.15}]
-    set start [expr {max([dict get $design mim_min], floor($start / 0.05) * 0.05)}]
-    for {set s $start} {$s <= 30.0 && $tried < 40} {set s [expr {$s + 0.05}]} {
+    set start [expr {max($least, floor($start / 0.05) * 0.05)}]
+    for {set s $start} {$s <= $most && $tried < 40} {set s [expr {$s + 0.05}]} {
         set s [expr {round($s / 0.005) * 0.005}]
         incr tried
         set first [switch_width $reference $s]
@@ -476,6 +510,9 @@ proc pespiral::dco::pick_unit {tech corner reference target measure what dir} {
             }
             set value [expr {$measure eq "on" ? $c_on : $c_on - $c_off}]
             if {$value >= $target} {
+                if {$tried == 1 && $s <= $least && $value > $target} {
+                    return [least_unit $tech $corner $candidate $target $measure $what [file join $dir least]]
+                }
                 return [list {*}$candidate $figures]
             }
             break
@@ -484,12 +521,67 @@ proc pespiral::dco::pick_unit {tech corner reference target measure what dir} {
     error "dco: no $what unit up to a MIM of [number $s] um reaches [number [expr {$target * 1e15}]] fF at Q [dict get $design unit_q]"
 }
 
+# A unit at the least MIM side whose step is still above target. The side cannot shrink, so the
+# switch is widened instead: its junctions raise the off-capacitance and so lower the step. The
+# narrowest switch whose step falls to the target is kept.
+proc pespiral::dco::least_unit {tech corner unit target measure what dir} {
+    variable design
+    lassign $unit s w
+    set least [mim_side $tech least]
+    if {$measure ne "step"} {
+        error [format "dco: the %s unit would need a MIM under the kit's least side of %s um to bring its on-capacitance down to %s fF" \
+            $what [number $least] [number [expr {$target * 1e15}]]]
+    }
+    set f [dict get $design unit_q_hz]
+    set widths [lmap k {1.0 1.15 1.3 1.5 1.75 2.0 2.3 2.65 3.0 3.5 4.0 4.6 5.3 6.1 7.0 8.0} {
+        expr {ceil($w * $k / 0.01) * 0.01}
+    }]
+    set candidates [lmap width $widths {list $s $width}]
+    set low {}
+    foreach candidate $candidates figures [units $tech $corner $candidates $f [file join $dir sweep]] {
+        lassign $figures c_on - c_off
+        set step [expr {$c_on - $c_off}]
+        if {$step > $target} {
+            set low [list [lindex $candidate 1] $step]
+            continue
+        }
+        set high [list [lindex $candidate 1] $step $figures]
+        if {$low eq {}} {
+            return [list {*}$candidate $figures]
+        }
+
+        # The step falls smoothly with the width, so a few secant runs between the last two widths
+        # land within half a percent under the target
+        for {set run 0} {$run < 4 && [lindex $high 1] < 0.995 * $target} {incr run} {
+            lassign $low w1 step1
+            lassign $high w2 step2
+            set between [expr {ceil(($w1 + ($w2 - $w1) * ($step1 - $target) / ($step1 - $step2)) / 0.01) * 0.01}]
+            if {$between <= $w1 || $between >= $w2} {
+                break
+            }
+            set figures [lindex [units $tech $corner [list [list $s $between]] $f [file join $dir secant$run]] 0]
+            lassign $figures c_on - c_off
+            if {$c_on - $c_off <= $target} {
+                set high [list $between [expr {$c_on - $c_off}] $figures]
+            } else {
+                set low [list $between [expr {$c_on - $c_off}]]
+            }
+        }
+        return [list $s [lindex $high 0] [lindex $high 2]]
+    }
+    error [format "dco: no %s unit at the kit's least MIM side of %s um brings the step down to %s fF; a switch of %s um still gives %s fF" \
+        $what [number $least] [number [expr {$target * 1e15}]] [number [lindex $widths end]] [number [expr {$step * 1e15}]]]
+}
+
 # The tank of one corner for the band and loop-gain figures
-proc pespiral::dco::state {sweep pair coarse fine {extra {0.0 0.0}}} {
+proc pespiral::dco::state {sweep pair coarse fine {extra {0.0 0.0}} {route ""}} {
     variable design
     lassign $extra c_extra g_extra
+    if {$route eq ""} {
+        set route [dict get $design route_F]
+    }
     return [dict create sweep $sweep coarse $coarse fine_unit $fine \
-        c_fix [expr {[dict get $pair c] + [dict get $design load_side_F] / 2.0 + [dict get $design route_F] + $c_extra}] \
+        c_fix [expr {[dict get $pair c] + [dict get $design load_side_F] / 2.0 + $route + $c_extra}] \
         g_fix [expr {[dict get $design load_side_S] / 2.0 + $g_extra}]]
 }
 
@@ -530,8 +622,9 @@ proc pespiral::dco::tail_for_swing {model tech corner w c_rest g_rest g_total f0
 # The whole sizing. Base holds the spiral's fixed drawing figures (spacing, markers, tap, guard
 # ring); the candidates are lists of turns, widths and outer sizes. Returns a dict of every size and
 # figure that the sizes file and the report need.
-proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
+proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {}}} {
     variable design
+    dict set tech mim [pespiral::tech::mim_sides]
     set corners [pespiral::corners::read $limits]
     set rows [pespiral::corners::specs $limits]
     set targets [targets $rows]
@@ -592,7 +685,18 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     puts stderr [format "size: spiral of %s turns, %s um wide, outer %s um: L %.3f nH, tank %.1f ohm at ss_hot" \
         [dict get $chosen params turns] [dict get $chosen params width] [dict get $chosen params outer] \
         [dict get $chosen L_nH] [dict get $chosen r_tank]]
-    foreach name {tt ss_hot ff_cold} {
+
+    # The crossings judge the fine step and the overlap only; the bank is solved at the three corners
+    set checks {tt ss_hot ff_cold}
+    foreach item $crossings {
+        set name [dict get $item name]
+        if {$name in $checks} {
+            error "dco: crossing $name repeats a corner of the specification"
+        }
+        set corner($name) $item
+        lappend checks $name
+    }
+    foreach name $checks {
         set sweep($name) [spiral_sweep $model $corner($name) [dict get $targets f_lo] $freqs [file join $work sweep_$name]]
     }
 
@@ -604,7 +708,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     set current 3.5e-3
     set pair_w 100.0
     for {set pass 0} {$pass < 6} {incr pass} {
-        foreach name {tt ss_hot ff_cold} {
+        foreach name $checks {
             set pair($name) [lindex [pair_ac $tech $corner($name) [list [list $pair_w $current]] 2.3e9 \
                 [file join $work pair_$name]] 0]
         }
@@ -635,7 +739,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
             break
         }
     }
-    foreach name {tt ss_hot ff_cold} {
+    foreach name $checks {
         set pair($name) [lindex [pair_ac $tech $corner($name) [list [list $pair_w $current]] 2.3e9 \
             [file join $work pair_$name]] 0]
     }
@@ -644,9 +748,10 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     array set tank [dict get $bank tank]
     lassign [dict get $bank fine] fine_s fine_w
     lassign [dict get $bank coarse] coarse_s coarse_w
-    foreach name {tt ss_hot ff_cold} {
+    foreach name $checks {
         set unit_figures($name) [list [dict get $tank($name) coarse] [dict get $tank($name) fine_unit]]
     }
+    array set bare [dict get $bank bare]
 
     # ENABLE AND MIRROR
     # The copy must give the tail current at ss_hot, where its drain sits lowest; the current row
@@ -670,12 +775,19 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
     }
 
     # CHECKS AT EVERY CORNER
-    foreach name {tt ss_hot ff_cold} {
+    foreach name $checks {
         set band($name) [band $tank($name)]
         set top [point $tank($name) 0 16]
         set low [point $tank($name) 31 16]
         set gain($name) [expr {min([loop_gain $pair($name) [dict get $top g]], [loop_gain $pair($name) [dict get $low g]])}]
     }
+
+    # The benches of the schematic carry no rails, so the tank at ss_hot is also read without them
+    set open [dict replace $tank(ss_hot) sweep [spiral_sweep $model $corner(ss_hot) [dict get $targets f_lo] $freqs \
+        [file join $work sweep_open] 0]]
+    set open_figures [dict create g [dict get [point $open 31 32] g] \
+        gain [expr {min([loop_gain $pair(ss_hot) [dict get [point $open 0 16] g]], \
+            [loop_gain $pair(ss_hot) [dict get [point $open 31 16] g]])}]]
 
     # Swing and stress at the bottom of the band at ss_hot and at the top at ff_cold, each with
     # the tail that the mirror gives there. A first run with the mirror's tail at balance gives the
@@ -719,8 +831,10 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work} {
         en [list $en_w $en_nf $en_drop] copies $copies tail [array get tail] vdsat [array get vdsat] \
         drop [array get drop] bias [array get bias] vcopy [array get vcopy] band [array get band] gain [array get gain] oscillation [array get oscillation] \
         q_tank $q_tank q_strapped $q_strapped q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
-        units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] \
+        units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] dnl_corner [dict get $bank dnl_corner] \
         fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] pair_w $pair_w current $current \
+        checks $checks bare [array get bare] mim [dict get $tech mim] open $open_figures \
+        rails [lmap name $checks {list $name [rail $tech $corner($name) 2.4e9]}] \
         log $log tank [array get tank] pair [array get pair] sweep [array get sweep] corner [array get corner]]
 }
 
@@ -1029,7 +1143,11 @@ proc pespiral::dco::report_text {result} {
         "Each unit is a MIM of the given side on each tank node, the bottom plates joined by an" \
         "nfet_01v8_lvt switch, with pfet_01v8 pull-ups and nfet_01v8 pull-downs of" \
         "[dict get $design pull_w] by [dict get $design pull_l] um. The switch is sized for Q [dict get $design unit_q] at" \
-        "[format %g [expr {[dict get $design unit_q_hz] / 1e9}]] GHz at ss_hot. The figures are differential, from AC runs of one unit." ""
+        "[format %g [expr {[dict get $design unit_q_hz] / 1e9}]] GHz at ss_hot. The figures are differential, from AC runs of one unit." "" \
+        "No MIM side is under [number [dict get $result mim least]] um, the least side of the kit's Magic generator for" \
+        "cap_mim_m3_1, which raises a smaller side with only a note. Where a unit of that side would step" \
+        "more than the bank needs, the side stays and the switch is widened past the Q rule: its junctions" \
+        "raise the off-capacitance and so lower the step." ""
     lappend lines "| unit | MIM side (um) | switch (um) | corner | C on (fF) | Q on | C off (fF) | step (fF) |" \
         "|---|---|---|---|---|---|---|---|"
     foreach name {tt ss_hot ff_cold} {
@@ -1055,6 +1173,11 @@ proc pespiral::dco::report_text {result} {
         "The band comes from the spiral model's admittance (three-port, CT grounded) with the pair at balance, the bank" \
         "units above, [format %.0f [expr {[dict get $design route_F] * 1e15}]] fF of wiring and the next stage" \
         "([format %.0f [expr {[dict get $design load_side_F] * 1e15}]] fF and [format %.0f [expr {[dict get $design load_side_S] * 1e6}]] uS a side)." \
+        [format "Each tank rail is budgeted as %.0f um of %.0f um met4 from the spiral's pin to the far end of the banks, taken" \
+            [dict get $design rail_um] [dict get $design rail_w]] \
+        [format "whole, at the kit's met4 sheet and temperature terms: %s ohm a rail. The rails sit in series with" \
+            [join [lmap item [lrange [dict get $result rails] 0 2] {format "%.3f at %s" [lindex $item 1] [lindex $item 0]}] ", "]] \
+        "P and N in every run of the sizing, so the core's layout must keep each rail at or under that figure." \
         "The loop gain is the pair's negative conductance at balance (gm / 2 less gds / 2) against the tank's" \
         "conductance, at the top and the bottom of the band, the lesser of the two; the fine bench measures" \
         "the same ratio from the tank's admittance with the tail biased and off." \
@@ -1068,6 +1191,23 @@ proc pespiral::dco::report_text {result} {
             [expr {[dict get $band($name) step_min] / 1e6}] [expr {[dict get $band($name) step_max] / 1e6}] \
             [expr {[dict get $band($name) overlap] / 1e6}] $gain($name) [expr {$tail($name) * 1e3}] \
             [dict get $osc($name) swing] [dict get $osc($name) stress]]
+    }
+    array set bare [dict get $result bare]
+    lappend lines "" "The fine step and the overlap are also held at the crossings of signoff/crossings.toml, and the" \
+        "step's ceiling without any wiring, where the benches of the schematic stand: the step at most" \
+        [format "%.3f MHz with the wiring allowance (%.0f %% under the row) and %.3f MHz without it (%.0f %% under)." \
+            [expr {[dict get $targets step_max] / [dict get $design step_margin] / 1e6}] \
+            [expr {(1.0 - 1.0 / [dict get $design step_margin]) * 100}] \
+            [expr {[dict get $targets step_max] / [dict get $design step_margin_bare] / 1e6}] \
+            [expr {(1.0 - 1.0 / [dict get $design step_margin_bare]) * 100}]] \
+        "Each corner's fine range must cover its own largest coarse step, as the overlap row asks." "" \
+        "| corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | fine step without wiring (MHz) | overlap (MHz) |" \
+        "|---|---|---|---|---|---|"
+    foreach name [dict get $result checks] {
+        lappend lines [format "| %s | %.4f | %.4f | %.3f to %.3f | %.3f | %.1f |" $name \
+            [expr {[dict get $band($name) fmax] / 1e9}] [expr {[dict get $band($name) fmin] / 1e9}] \
+            [expr {[dict get $band($name) step_min] / 1e6}] [expr {[dict get $band($name) step_max] / 1e6}] \
+            [expr {[dict get $bare($name) step_max] / 1e6}] [expr {[dict get $band($name) overlap] / 1e6}]]
     }
     lappend lines "" "Swing and stress come from transient runs of the pair with the mirror's tail at that corner on" \
         "the spiral model, the rest of the tank ideal: ss_hot at coarse 31 and fine 32, ff_cold at coarse 0 and" \
@@ -1149,6 +1289,9 @@ proc pespiral::dco::report_text {result} {
     lappend lines "| quantity | first cut | tool | setting corner | margin to the row |" "|---|---|---|---|---|"
     lappend lines [format "| L, differential | 3.0 nH | %.3f nH | - | - |" [expr {$L * 1e9}]]
     lappend lines [format "| inductor series R at 2.4 GHz | 6.5 ohm tt, 8.6 to 10 ss_hot, 3.9 ff_cold | %.2f tt, %.2f ss_hot, %.2f ff_cold | ss_hot | - |" $rs_tt $rs_ss $rs_ff]
+    array set rail [concat {*}[dict get $result rails]]
+    lappend lines [format "| tank rails at 2.4 GHz, each | 0.47 ohm tt (100 um of 10 um met4) | %.3f tt, %.3f ss_hot, %.3f ff_cold (%.0f um of %.0f um met4) | ss_hot | - |" \
+        $rail(tt) $rail(ss_hot) $rail(ff_cold) [dict get $design rail_um] [dict get $design rail_w]]
     lappend lines [format "| tank C, differential | 1.16 to 1.88 pF | %.3f to %.3f pF at tt | tt | - |" \
         [expr {(1.0 / ((2.0 * acos(-1) * [dict get $band(tt) fmax]) ** 2 * $L)) * 1e12}] \
         [expr {(1.0 / ((2.0 * acos(-1) * [dict get $band(tt) fmin]) ** 2 * $L)) * 1e12}]]
@@ -1160,17 +1303,17 @@ proc pespiral::dco::report_text {result} {
     lappend lines [format "| fine step | 2.45 fF, 1.4 to 2.9 MHz | %.2f fF at tt, %.3f to %.3f MHz | %s (least), %s (greatest) | %+.0f %% (least), %+.0f %% (greatest) |" \
         [expr {($cf_on - $cf_off) * 1e15}] [expr {$least_step / 1e6}] [expr {$most_step / 1e6}] $least_step_corner $most_step_corner \
         [expr {($least_step / [dict get $targets step_min] - 1.0) * 100}] [expr {(1.0 - $most_step / [dict get $targets step_max]) * 100}]]
-    lappend lines [format "| overlap of fine range and coarse step | above 0 with 30 %% DNL | %.1f MHz, the least fine range %.0f %% over the largest coarse step | %s | %.1f MHz over 0 |" \
-        [expr {$overlap / 1e6}] [expr {[dict get $result dnl] * 100}] $overlap_corner [expr {$overlap / 1e6}]]
-    lappend lines [format "| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | %.0f ss_hot (coarse 31), %.0f tt (16), %.0f ff_cold (0) | ss_hot | - |" \
-        [expr {1.0 / $g_ss}] [expr {1.0 / $g_tt}] [expr {1.0 / $g_ff}]]
+    lappend lines [format "| overlap of fine range and coarse step | above 0 with 30 %% DNL | %.1f MHz; at %s the fine range is %.0f %% over the largest coarse step | %s | %.1f MHz over 0 |" \
+        [expr {$overlap / 1e6}] [dict get $result dnl_corner] [expr {[dict get $result dnl] * 100}] $overlap_corner [expr {$overlap / 1e6}]]
+    lappend lines [format "| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | %.0f ss_hot (coarse 31), %.0f tt (16), %.0f ff_cold (0); %.0f at ss_hot without the rails | ss_hot | - |" \
+        [expr {1.0 / $g_ss}] [expr {1.0 / $g_tt}] [expr {1.0 / $g_ff}] [expr {1.0 / [dict get $result open g]}]]
     lappend lines [format "| tail current | 3.5 mA, 3.7 at most | %.3f mA, %.3f with 3 sigma and the mirror's branches | %s | %+.1f %% |" \
         [expr {$current * 1e3}] [expr {$worst_current * 1e3}] $current_corner [expr {(1.0 - $worst_current / [dict get $targets current]) * 100}]]
     lappend lines [format "| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | %.3f Vpp ss_hot, %.3f tt, %.3f ff_cold | %s | %+.1f %% |" \
         [dict get $osc(ss_hot) swing] [dict get $osc(tt) swing] [dict get $osc(ff_cold) swing] $swing_corner \
         [expr {($swing / [pespiral::corners::limit $rows swing min] - 1.0) * 100}]]
-    lappend lines [format "| small-signal loop gain | at least 1.65 ss_hot | %.2f ss_hot, %.2f tt, %.2f ff_cold | %s | %+.0f %% |" \
-        $gain(ss_hot) $gain(tt) $gain(ff_cold) $gain_corner [expr {($least_gain / [pespiral::corners::limit $rows startup_gain min] - 1.0) * 100}]]
+    lappend lines [format "| small-signal loop gain | at least 1.65 ss_hot | %.2f ss_hot, %.2f tt, %.2f ff_cold; %.2f at ss_hot without the rails | %s | %+.0f %% |" \
+        $gain(ss_hot) $gain(tt) $gain(ff_cold) [dict get $result open gain] $gain_corner [expr {($least_gain / [pespiral::corners::limit $rows startup_gain min] - 1.0) * 100}]]
     lappend lines [format "| start-up | under 50 ns ss_hot | %.1f ns from the thermal level | ss_hot | - |" [expr {$start * 1e9}]]
     lappend lines [format "| device voltage | at most 1.4 V ff_cold | %.3f V | %s | %+.0f %% |" $stress $stress_corner \
         [expr {(1.0 - $stress / [dict get $targets stress]) * 100}]]
@@ -1186,11 +1329,15 @@ proc pespiral::dco::report_text {result} {
     lappend lines "" "## Differences from the first cut" ""
     set eddy_ff [dict get [pespiral::quality::at $model 2.4e9 low -40] rs_eddy]
     set notes [list \
-        [expr {abs($rs_ff / 3.9 - 1.0)}] [format "The series R at ff_cold is %.2f ohm against 3.9. Its eddy part (%.2f ohm) grows as 1/rho, so it is largest where the metal is least resistive; the first cut scaled the whole resistance with the sheet." $rs_ff $eddy_ff] \
-        [expr {abs(($cf_on - $cf_off) * 1e15 / 2.45 - 1.0)}] [format "The fine unit is %.2f fF against 2.45 fF. It is grown until the least fine range covers the largest coarse step with the 30 %% DNL margin, and the small MIM's corner spread widens the range of steps." [expr {($cf_on - $cf_off) * 1e15}]] \
-        [expr {abs(1.0 / $g_ff / 520.0 - 1.0)}] [format "The tank R at ff_cold is %.0f ohm against 520. The tool's spiral has more eddy loss at ff_cold, and the bank's off units and the next stage load the tank." [expr {1.0 / $g_ff}]] \
-        [expr {abs([dict get $osc(ff_cold) swing] / 2.3 - 1.0)}] [format "The swing at ff_cold is %.3f Vpp against up to 2.3. The tail is set by the swing at ss_hot and is smaller than the first cut's, and the tank at ff_cold is less resistive." [dict get $osc(ff_cold) swing]] \
-        [expr {abs($stress / 1.4 - 1.0)}] [format "The stress is %.3f V against 1.4 V, from the smaller swing at ff_cold." $stress] \
+        [expr {abs($rs_ff / 3.9 - 1.0)}] [format "The series R at ff_cold is %.2f ohm against 3.9. Its eddy part (%.2f ohm) would grow as 1/rho, but at ff_cold the eddy loop's own inductance holds it back above about 1.5 GHz; the first cut scaled the whole resistance with the sheet." $rs_ff $eddy_ff] \
+        [expr {abs(($cf_on - $cf_off) * 1e15 / 2.45 - 1.0)}] [format "The fine unit steps %.2f fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below." [expr {($cf_on - $cf_off) * 1e15}]] \
+        [expr {abs(1.0 / $g_ff / 520.0 - 1.0)}] [format "The tank R at ff_cold is %.0f ohm against 520. %s" [expr {1.0 / $g_ff}] \
+            [expr {1.0 / $g_ff > 520.0 ? "The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho."
+                : "The bank's off units and the next stage load the tank."}]] \
+        [expr {abs([dict get $osc(ff_cold) swing] / 2.3 - 1.0)}] [format "The swing at ff_cold is %.3f Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is %s resistive than the first cut's." \
+            [dict get $osc(ff_cold) swing] [expr {1.0 / $g_ff > 520.0 ? "more" : "less"}]] \
+        [expr {abs($stress / 1.4 - 1.0)}] [format "The stress is %.3f V against 1.4 V, from the %s swing at ff_cold." $stress \
+            [expr {[dict get $osc(ff_cold) swing] > 2.3 ? "larger" : "smaller"}]] \
         [expr {abs($area / 93000.0 - 1.0)}] [format "The area is %.4f mm2 against 0.093. The chosen spiral (%s turns of %s um, outer %s um) gives the highest tank resistance of the candidates within %.0f %% of the area row, and a higher resistance lowers the tail." \
             [expr {$area * 1e-6}] [dict get $params turns] [dict get $params width] [dict get $params outer] [expr {[dict get $design area_share] * 100}]]]
     set count 0
@@ -1227,8 +1374,8 @@ proc pespiral::dco::bank {tech corners sweeps pairs targets reference dir} {
     set f_unit [dict get $design unit_q_hz]
     set f_hi [dict get $targets f_hi]
     set f_lo [dict get $targets f_lo]
-    set names {tt ss_hot ff_cold}
-    foreach name $names {
+    set checks [dict keys $corners]
+    foreach name $checks {
         set corner($name) [dict get $corners $name]
         set sweep($name) [dict get $sweeps $name]
         set fix($name) [expr {[dict get $pairs $name c] + [dict get $design load_side_F] / 2.0 + [dict get $design route_F]}]
@@ -1237,11 +1384,18 @@ proc pespiral::dco::bank {tech corners sweeps pairs targets reference dir} {
     set bottom [capacitance_at $sweep(ff_cold) $f_lo]
     set delta_fine [expr {2.0 * [capacitance_at $sweep(ss_hot) $f_lo] * [dict get $design fine_low_hz] / $f_lo}]
 
+    # A unit of the kit's least MIM side with the Q rule's switch is the smallest that needs no wider
+    # switch, so the fine step starts from it where the estimate lies below
+    set least [mim_side $tech least]
+    lassign [lindex [units $tech $corner(ss_hot) [list [list $least [switch_width [dict get $reference unit] $least]]] \
+        $f_unit [file join $dir natural]] 0] c_on - c_off
+    set delta_fine [expr {max($delta_fine, $c_on - $c_off)}]
+
     for {set pass 0} {$pass < 8} {incr pass} {
 
         # FINE UNIT
         lassign [pick_unit $tech $corner(ss_hot) [dict get $reference unit] $delta_fine step fine [file join $dir fine]] fine_s fine_w
-        foreach name $names {
+        foreach name $checks {
             set fine($name) [lindex [units $tech $corner($name) [list [list $fine_s $fine_w]] $f_unit \
                 [file join $dir fine_$name]] 0]
             lassign $fine($name) c_on - c_off
@@ -1268,52 +1422,64 @@ proc pespiral::dco::bank {tech corners sweeps pairs targets reference dir} {
         }
         lassign [pick_unit $tech $corner(ss_hot) [dict get $reference unit] [expr {$lsb * $e_ss}] on coarse \
             [file join $dir coarse]] coarse_s coarse_w
-        foreach name $names {
+        foreach name $checks {
             set coarse($name) [lindex [units $tech $corner($name) [list [list $coarse_s $coarse_w]] $f_unit \
                 [file join $dir coarse_$name]] 0]
         }
 
         # The fixed capacitor: two MIMs of the side whose series capacitance is the extra at tt
         set fixed_s 0.0
-        foreach name $names {
+        foreach name $checks {
             set held($name) {0.0 0.0}
         }
         if {$extra > 0} {
-            set fixed_s [expr {max([dict get $design mim_min], round((sqrt(2.0 * $extra / 2e-15) - 0.15) / 0.005) * 0.005)}]
-            foreach name $names {
+            set fixed_s [expr {max([mim_side $tech least], round((sqrt(2.0 * $extra / 2e-15) - 0.15) / 0.005) * 0.005)}]
+            if {$fixed_s > [mim_side $tech most]} {
+                error "dco: the fixed capacitor needs MIMs of [number $fixed_s] um, over the kit's greatest side of [number [mim_side $tech most]] um"
+            }
+            foreach name $checks {
                 set held($name) [lindex [fixed $tech $corner($name) [list $fixed_s] $f_unit [file join $dir fixed_$name]] 0]
             }
         }
 
         # BAND
-        foreach name $names {
+        # The wiring is not known before the layout, so the fine step's ceiling holds with none of
+        # the allowance as well, where the step is greatest
+        foreach name $checks {
             set tank($name) [state $sweep($name) [dict get $pairs $name] $coarse($name) $fine($name) $held($name)]
             set band($name) [band $tank($name)]
+            set bare($name) [band [state $sweep($name) [dict get $pairs $name] $coarse($name) $fine($name) $held($name) 0.0]]
         }
-        set steps {}
-        set ranges {}
-        foreach name $names {
+        # Each corner's fine range must cover its own largest coarse step, as the overlap row asks
+        set short 0.0
+        set dnl {}
+        foreach name $checks {
             set coarse_step [expr {[dict get [point $tank($name) 0 16] f] - [dict get [point $tank($name) 1 16] f]}]
-            lappend steps $coarse_step
-            lappend ranges [expr {[dict get [point $tank($name) 31 0] f] - [dict get [point $tank($name) 31 32] f]}]
+            set range [expr {[dict get [point $tank($name) 31 0] f] - [dict get [point $tank($name) 31 32] f]}]
+            set short [expr {max($short, [dict get $design dnl_margin] * $coarse_step / $range)}]
+            lappend dnl [list $name [expr {$range / $coarse_step - 1.0}]]
         }
-        set need [expr {[dict get $design dnl_margin] * [tcl::mathfunc::max {*}$steps]}]
-        set have [tcl::mathfunc::min {*}$ranges]
-        set most [tcl::mathfunc::max {*}[lmap name $names {dict get $band($name) step_max}]]
-        set least [tcl::mathfunc::min {*}[lmap name $names {dict get $band($name) step_min}]]
+
+        # The step's ceiling holds with the sizing's margin at the wiring allowance, and with a
+        # smaller one without wiring, where the benches of the schematic stand
         set cap [expr {[dict get $targets step_max] / [dict get $design step_margin]}]
+        set cap_bare [expr {[dict get $targets step_max] / [dict get $design step_margin_bare]}]
+        set most [tcl::mathfunc::max {*}[lmap name $checks {dict get $band($name) step_max}]]
+        set most_bare [tcl::mathfunc::max {*}[lmap name $checks {dict get $bare($name) step_max}]]
+        set excess [expr {max($most / $cap, $most_bare / $cap_bare)}]
+        set least [tcl::mathfunc::min {*}[lmap name $checks {dict get $band($name) step_min}]]
         set floor [expr {[dict get $targets step_min] * [dict get $design step_margin]}]
-        if {$most > $cap} {
-            if {$least * $cap / $most < $floor} {
+        if {$excess > 1.0} {
+            if {$least / $excess < $floor} {
                 break
             }
-            set delta_fine [expr {$delta_fine * $cap / $most * 0.98}]
+            set delta_fine [expr {$delta_fine / $excess * 0.98}]
             continue
         }
-        if {$have >= $need} {
+        if {$short <= 1.0} {
             break
         }
-        set grow [expr {min($need / $have * 1.02, $cap / $most * 0.98)}]
+        set grow [expr {min($short * 1.02, 0.98 / $excess)}]
         if {$grow <= 1.001} {
             break
         }
@@ -1321,16 +1487,16 @@ proc pespiral::dco::bank {tech corners sweeps pairs targets reference dir} {
     }
 
     # The fine step's ceiling comes first; the DNL margin takes what is left above no gap
-    set coarse_step [tcl::mathfunc::max {*}$steps]
-    if {$have < $coarse_step} {
-        error [format "dco: the fine range %.1f MHz does not cover the coarse step %.1f MHz" \
-            [expr {$have / 1e6}] [expr {$coarse_step / 1e6}]]
+    lassign [worst $dnl least] gap_corner least_dnl
+    if {$least_dnl < 0.0} {
+        error [format "dco: the fine range at %s falls %.1f %% short of the largest coarse step" $gap_corner [expr {-100.0 * $least_dnl}]]
     }
-    if {$most > $cap || $least < $floor} {
-        error [format "dco: the fine step runs from %.2f to %.2f MHz, outside %.2f to %.2f MHz" \
-            [expr {$least / 1e6}] [expr {$most / 1e6}] [expr {$floor / 1e6}] [expr {$cap / 1e6}]]
+    if {$excess > 1.0 || $least < $floor} {
+        error [format "dco: the fine step runs from %.2f to %.2f MHz and to %.2f MHz without wiring, outside %.2f to %.2f and %.2f MHz" \
+            [expr {$least / 1e6}] [expr {$most / 1e6}] [expr {$most_bare / 1e6}] [expr {$floor / 1e6}] [expr {$cap / 1e6}] \
+            [expr {$cap_bare / 1e6}]]
     }
     return [dict create fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] fixed $fixed_s \
-        extra [array get held] tank [array get tank] band [array get band] lsb $lsb extra_F $extra \
-        dnl [expr {$have / $coarse_step - 1.0}]]
+        extra [array get held] tank [array get tank] band [array get band] bare [array get bare] lsb $lsb extra_F $extra \
+        dnl $least_dnl dnl_corner $gap_corner]
 }

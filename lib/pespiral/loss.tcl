@@ -123,14 +123,28 @@ proc pespiral::loss::field {ds n} {
     return [expr {$scale * $b}]
 }
 
-# Eddy resistance of the winding in ohm (equations 7 and 8). Equation 7 gives the mean power for a
-# field of peak B, so with B from a current of amplitude I the resistance is 2 Pa / I^2.
-proc pespiral::loss::eddy {geometry records tech f corner temp} {
+# Frequency at which a strip's eddy loop is as reactive as it is resistive. The eddy current of
+# equation 7 runs along the strip, one way on each side of its centre line, with a sheet density
+# that rises linearly across the width w. That loop has a resistance of w^3 / (12 sigma t) and an
+# inductance of mu0 w^4 / (32 pi) per unit length (the double integral of x x' ln|x - x'| over the
+# width is -w^4 / 16), so fc = 4 rho / (3 mu0 t w).
+proc pespiral::loss::corner_frequency {width_um thickness_um rho} {
+    variable mu0
+    if {$width_um <= 0 || $thickness_um <= 0 || $rho <= 0} {
+        error "loss: eddy corner needs a positive width, thickness and rho"
+    }
+    return [expr {4.0 * $rho / (3.0 * $mu0 * $thickness_um * 1e-6 * $width_um * 1e-6)}]
+}
+
+# Parts of the eddy resistance, one for each width of met5 turn, as {r fc}: r is equations 7 and 8
+# at f, fc the corner frequency of that width. Equation 7 gives the mean power for a field of peak
+# B, so with B from a current of amplitude I the resistance is 2 Pa / I^2.
+proc pespiral::loss::eddy_parts {geometry records tech f corner temp} {
     variable pi
     set rsh [sheet $tech met5 $corner $temp]
     set t [pespiral::tech::layer $tech met5 thickness_um]
     set rho [expr {$rsh * $t * 1e-6}]
-    set power 0.0
+    set parts {}
     dict for {coil list} [turns $geometry $records] {
         set ds [lmap item $list {lindex $item 0}]
         for {set n 0} {$n < [llength $list]} {incr n} {
@@ -140,8 +154,26 @@ proc pespiral::loss::eddy {geometry records tech f corner temp} {
             }
             set b [field $ds $n]
             set volume [expr {$area * $t * 1e-18}]
-            set power [expr {$power + ($pi * $width * 1e-6 * $f * $b) ** 2 / (6.0 * $rho) * $volume}]
+            set power [expr {($pi * $width * 1e-6 * $f * $b) ** 2 / (6.0 * $rho) * $volume}]
+            set key [format %.6f $width]
+            dict set parts $key [expr {([dict exists $parts $key] ? [dict get $parts $key] : 0.0) + 2.0 * $power}]
         }
     }
-    return [expr {2.0 * $power}]
+    set out {}
+    dict for {width r} $parts {
+        lappend out [list $r [corner_frequency $width $t $rho]]
+    }
+    return $out
+}
+
+# Eddy resistance of the winding in ohm. Equation 7 holds while the eddy current is set by the
+# strip's resistance alone. Near fc the loop's own inductance holds the current back, so each part
+# is divided by 1 + (f / fc)^2, the response of a loop of that resistance and inductance.
+proc pespiral::loss::eddy {geometry records tech f corner temp} {
+    set total 0.0
+    foreach part [eddy_parts $geometry $records $tech $f $corner $temp] {
+        lassign $part r fc
+        set total [expr {$total + $r / (1.0 + ($f / $fc) ** 2)}]
+    }
+    return $total
 }

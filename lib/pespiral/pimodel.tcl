@@ -25,7 +25,8 @@ proc pespiral::pimodel::functions {f} {
         ".param f0=[number $f]" \
         ".func pespiral_sheet(rs, tc1, tc2, dt) {rs*(1 + tc1*dt + tc2*dt*dt)}" \
         ".func pespiral_x(rho, t) {t/(2*sqrt(rho/(3.141592653589793*f0*1.2566370614359173e-06)))}" \
-        ".func pespiral_skin(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}"]
+        ".func pespiral_skin(x) {x*(sinh(2*x) + sin(2*x))/(cosh(2*x) - cos(2*x))}" \
+        ".func pespiral_eddy(r, q, k) {r*k/(1 + q*q*k*k)}"]
 }
 
 # The kit's sheet resistance of a layer at the bench temperature, as an expression
@@ -52,10 +53,19 @@ proc pespiral::pimodel::resistors {model records tag a b f} {
         set node $next
     }
 
-    # Eddy part at the kit's nominal sheet and tref, scaled as 1/rho
+    # Eddy part at the kit's nominal sheet and tref. With k = rho_nom / rho, equation 7 scales as k
+    # and f / fc as k too.
     set figures [dict get $tech met5]
-    set eddy [pespiral::loss::eddy [dict get $model geometry] $records $tech $f nom [dict get $figures tref]]
-    lappend lines "RE$tag $node $b \{[number $eddy]*[number [dict get $figures rsh_nom]]/[sheet $tech met5]\}"
+    set k "[number [dict get $figures rsh_nom]]/[sheet $tech met5]"
+    set terms {}
+    foreach part [pespiral::loss::eddy_parts [dict get $model geometry] $records $tech $f nom [dict get $figures tref]] {
+        lassign $part r fc
+        lappend terms "pespiral_eddy([number $r], [number [expr {$f / $fc}]], $k)"
+    }
+    if {$terms eq {}} {
+        set terms 0
+    }
+    lappend lines "RE$tag $node $b \{[join $terms " + "]\}"
     return $lines
 }
 
@@ -85,7 +95,8 @@ proc pespiral::pimodel::header {kind name f source} {
         "* $name: $kind model at [number [expr {$f / 1e9}]] GHz, written by pespiral model from $source" \
         "* L, K, Cs, Cox, Csub and Rsub stay fixed over corners and temperature. The met5 and met4 line" \
         "* resistances follow the kit's sheet parameters with its tc1, tc2 and tref at the bench" \
-        "* temperature, and the eddy resistance scales as 1/rho of met5. The series R holds at f0 only."]
+        "* temperature. The eddy resistance scales as 1/rho of met5 well below its corner frequency, which" \
+        "* moves with rho. The series R holds at f0 only."]
 }
 
 # Two-port pi model between P and N, substrate node SUB

@@ -247,3 +247,36 @@ proc pespiral::tech::layer {tech layer key} {
 proc pespiral::tech::rule {tech name} {
     return [dict get $tech rules $name]
 }
+
+# Least and greatest side of a MIM, from the defaults of the kit's Magic device generator. The
+# generator raises a side under wmin or lmin with only a note, so the sizing must never write one.
+proc pespiral::tech::mim_sides {{path ""} {device sky130_fd_pr__cap_mim_m3_1}} {
+    if {$path eq ""} {
+        set path [file join [pdk_dir] magic $::env(PDK).tcl]
+    }
+    set text [read_file $path "Magic device generator script"]
+    # The body's braces are written as \u007b and \u007d to keep this procedure's own braces balanced
+    set pattern [string map [list DEVICE $device] \
+        {proc\s+\S*::DEVICE_defaults\s*\u007b\s*\u007d\s*\u007b\s*return\s*\u007b([^\u007d]*)\u007d}]
+    if {![regexp $pattern $text -> body]} {
+        error "tech: no defaults of $device in $path"
+    }
+    set words [regexp -all -inline {\S+} [string map {\\ " "} $body]]
+    if {[llength $words] % 2} {
+        error "tech: defaults of $device in $path do not pair names with values"
+    }
+    set out {}
+    foreach key {wmin lmin wmax lmax} {
+        set at [lsearch -exact $words $key]
+        if {$at < 0 || $at % 2} {
+            error "tech: defaults of $device in $path have no $key"
+        }
+        set value [number [lindex $words $at+1] "$key of $device"]
+        if {$value <= 0} {
+            error "tech: $key of $device in $path is not positive: $value"
+        }
+        dict set out $key $value
+    }
+    return [dict create least [expr {max([dict get $out wmin], [dict get $out lmin])}] \
+        most [expr {min([dict get $out wmax], [dict get $out lmax])}]]
+}

@@ -1,0 +1,380 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import sys
+
+# Keep numpy's BLAS to one thread, so that parallel test workers share the machine fairly
+for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
+from neumann import (NUMBER, InputError, Parser, layer_stack, positive_integer,  # noqa: E402
+                     read_path, read_text)
+
+MU0_OVER_4PI = 1e-4  # nH per um
+CORNERS = ("nom", "high", "low")
+KIT_LAYERS = {"met5": "m5", "met4": "m4"}
+GRADING = 0.8  # share of the cosine in the cell spacing, the rest uniform
+NEAR = 10.0  # exact mean distance below this many cell sizes, centre distance beyond
+CHUNK = 512  # rows of the inductance matrix filled at a time
+
+
+# KIT RESISTOR MODELS
+def sheet_resistance(folder, corner):
+    # Ohm per square at tref, base plus the corner delta (corner_factor is 1 in the corner files)
+    path = os.path.join(folder, f"parameters_res_{corner}.spice")
+    values = {}
+    for number, line in enumerate(read_text(path, "resistor parameters"), start=1):
+        text = line.strip()
+        found = re.match(r"^\.param\s+sw_sky130_fd_pr__res_generic_(m[45])_rs\s*=(.*)$", text)
+        if not found or found.group(1) in values:
+            continue
+
+        # The m4 line goes on with a Monte Carlo term after the braces, which is left out
+        value = re.match(r"^\s*\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}\s*(\+.*)?$",
+                         found.group(2))
+        if not value or not (NUMBER.match(value.group(1)) and NUMBER.match(value.group(2))):
+            raise InputError(f"{path}:{number}: garbled sheet resistance: {text}")
+        values[found.group(1)] = float(value.group(1)) + float(value.group(2))
+    result = {}
+    for layer, name in KIT_LAYERS.items():
+        key = f"sw_sky130_fd_pr__res_generic_{name}_rs"
+        if name not in values:
+            raise InputError(f"{path}: no {key}")
+        result[layer] = values[name]
+    return result
+
+
+def temperature_terms(folder):
+    # tc1, tc2 and tref of each layer's res_generic model
+    path = os.path.join(folder, "models_resistors.spice")
+    values = {}
+    for number, line in enumerate(read_text(path, "resistor models"), start=1):
+        text = line.strip()
+        where = f"{path}:{number}"
+        found = re.match(r"^\.param\s+(tc[12]sky130_fd_pr__res_generic_m[45])\s*=\s*(.*)$", text)
+        if found:
+            if not NUMBER.match(found.group(2)):
+                raise InputError(f"{where}: garbled temperature coefficient: {text}")
+            values.setdefault(found.group(1), float(found.group(2)))
+            continue
+        found = re.match(r"^\.model\s+(sky130_fd_pr__res_generic_m[45])\s+r\s", text)
+        if found:
+            tref = re.search(r"\stref\s*=\s*(\S+)", text)
+            if not tref or not NUMBER.match(tref.group(1)):
+                raise InputError(f"{where}: garbled tref: {text}")
+            values.setdefault(found.group(1), float(tref.group(1)))
+    terms = {}
+    for layer, name in KIT_LAYERS.items():
+        model = f"sky130_fd_pr__res_generic_{name}"
+        for key in ("tc1" + model, "tc2" + model):
+            if key not in values:
+                raise InputError(f"{path}: no {key}")
+        if model not in values:
+            raise InputError(f"{path}: no .model {model} with a tref")
+        terms[layer] = (values["tc1" + model], values["tc2" + model], values[model])
+    return terms
+
+
+def sheet_at(folder, corner, temp):
+    sheets = sheet_resistance(folder, corner)
+    terms = temperature_terms(folder)
+    result = {}
+    for layer, rsh in sheets.items():
+        tc1, tc2, tref = terms[layer]
+        step = temp - tref
+        result[layer] = rsh * (1 + tc1 * step + tc2 * step * step)
+    return result
+
+
+# CROSS-SECTION
+def graded_edges(low, high, count):
+    # Cells shrink toward both ends, where skin and edge currents crowd
+    s = np.linspace(0.0, 1.0, count + 1)
+    share = (1 - GRADING) * s + GRADING * (1 - np.cos(np.pi * s)) / 2
+    edges = low + (high - low) * share
+    edges[0], edges[-1] = low, high
+    return edges
+
+
+def cells(width, bottom, thickness, across, through, centre):
+    # Centre and size of each cell, across the width by through the thickness
+    u_edges = graded_edges(centre - width / 2, centre + width / 2, across)
+    z_edges = graded_edges(bottom, bottom + thickness, through)
+    u = (u_edges[:-1] + u_edges[1:]) / 2
+    z = (z_edges[:-1] + z_edges[1:]) / 2
+    du = np.diff(u_edges)
+    dz = np.diff(z_edges)
+    grids = np.meshgrid(u, z, indexing="ij"), np.meshgrid(du, dz, indexing="ij")
+    return tuple(grid.ravel() for pair in grids for grid in pair)
+
+
+def round_cells(radius, count):
+    # Square cells of a count x count grid over the diameter, kept where the centre is inside
+    size = 2 * radius / count
+    centres = -radius + size * (np.arange(count) + 0.5)
+    u, z = (grid.ravel() for grid in np.meshgrid(centres, centres, indexing="ij"))
+    inside = np.hypot(u, z) < radius
+    u, z = u[inside], z[inside]
+    return u, z, np.full(u.size, size), np.full(u.size, size)
+
+
+# GEOMETRIC MEAN DISTANCE
+def corner_function(x, y):
+    # Fourth antiderivative of ln r, twice in x and twice in y, even in both
+    x, y = np.abs(x), np.abs(y)
+    square = x * x + y * y
+    log = np.log(np.where(square > 0, square, 1.0))
+    return ((-x ** 4 / 48 + x * x * y * y / 8 - y ** 4 / 48) * log
+            + (x ** 3 * y * np.arctan2(y, x) + x * y ** 3 * np.arctan2(x, y)) / 6
+            - 25 * x * x * y * y / 48)
+
+
+def log_gmd(u1, z1, du1, dz1, u2, z2, du2, dz2):
+    # ln of the geometric mean distance of two parallel rectangles, exact
+    total = 0.0
+    for su, (p, q) in ((1, (du1 / 2, -du2 / 2)), (-1, (-du1 / 2, -du2 / 2)),
+                       (-1, (du1 / 2, du2 / 2)), (1, (-du1 / 2, du2 / 2))):
+        x = u1 - u2 + p - q
+        for sz, (r, s) in ((1, (dz1 / 2, -dz2 / 2)), (-1, (-dz1 / 2, -dz2 / 2)),
+                           (-1, (dz1 / 2, dz2 / 2)), (1, (-dz1 / 2, dz2 / 2))):
+            total = total + su * sz * corner_function(x, z1 - z2 + r - s)
+    return total / (du1 * dz1 * du2 * dz2)
+
+
+def distances(u, z, du, dz):
+    # Pairwise distance of cells, exact mean distance for near pairs
+    centre = np.hypot(u[:, None] - u[None, :], z[:, None] - z[None, :])
+    size = np.maximum(du, dz)
+    near = centre < NEAR * np.maximum(size[:, None], size[None, :])
+    i, j = np.nonzero(near)
+    result = centre.copy()
+    result[i, j] = np.exp(log_gmd(u[i], z[i], du[i], dz[i], u[j], z[j], du[j], dz[j]))
+    return result
+
+
+# PARTIAL INDUCTANCE
+def grover(u, d):
+    return u * np.arcsinh(u / d) - np.sqrt(u * u + d * d)
+
+
+def partial_inductance(start, end, distance):
+    # nH, filaments along one axis spanning [start, end], signs left to the caller
+    n = start.size
+    result = np.empty((n, n))
+    for low in range(0, n, CHUNK):
+        rows = slice(low, min(n, low + CHUNK))
+        d = distance[rows]
+        a1, a2 = start[rows, None], end[rows, None]
+        b1, b2 = start[None, :], end[None, :]
+        result[rows] = MU0_OVER_4PI * (grover(a2 - b1, d) - grover(a1 - b1, d)
+                                       - grover(a2 - b2, d) + grover(a1 - b2, d))
+    return result
+
+
+# WINDING
+class Block:
+    # Filaments of every segment along one axis, and the matrices that do not change with frequency
+    def __init__(self, segments, stack, across, through):
+        self.segments = segments
+        keys = sorted({(s[4], s[5], s[6]) for s in segments})
+        sections = {}
+        for key in keys:
+            centre, width, layer = key
+            bottom, thickness = stack[layer]
+            sections[key] = cells(width, bottom, thickness, across, through, centre)
+        per = across * through
+
+        # Cells of every cross-section once, then one row of cells a filament
+        u, z, du, dz = (np.concatenate([sections[key][k] for key in keys]) for k in range(4))
+        cell_distance = distances(u, z, du, dz)
+        first = {key: per * k for k, key in enumerate(keys)}
+        index = np.concatenate([first[(s[4], s[5], s[6])] + np.arange(per) for s in segments])
+        start = np.repeat([s[2] for s in segments], per)
+        end = np.repeat([s[3] for s in segments], per)
+        sign = np.repeat([float(s[1]) for s in segments], per)
+        inductance = partial_inductance(start, end, cell_distance[np.ix_(index, index)])
+        self.inductance = inductance * sign[:, None] * sign[None, :]
+        self.length = end - start
+        self.area = du[index] * dz[index]
+        self.layer = np.repeat([s[6] for s in segments], per)
+        self.owner = np.repeat(np.arange(len(segments)), per)
+
+    def impedance(self, rho, omega):
+        # Ohm, series impedance of the segments of this block, all carrying the same current
+        resistance = np.array([rho[layer] for layer in self.layer]) * self.length / self.area
+        if not np.isfinite(resistance).all():
+            # LAPACK gives no defined answer on an infinite entry, so the result is marked instead
+            return complex(math.nan, math.nan)
+        matrix = self.inductance * (1j * omega * 1e-9)
+        matrix[np.diag_indices_from(matrix)] += resistance
+        incidence = np.zeros((self.owner.size, len(self.segments)))
+        incidence[np.arange(self.owner.size), self.owner] = 1.0
+        admittance = incidence.T @ np.linalg.solve(matrix, incidence)
+        return np.sum(np.linalg.inv(admittance))
+
+
+def blocks(segments, stack, across, through):
+    return [Block([s for s in segments if s[0] == axis], stack, across, through)
+            for axis in (0, 1) if any(s[0] == axis for s in segments)]
+
+
+def dc_resistance(segments, sheets):
+    return sum((s[3] - s[2]) / s[5] * sheets[s[6]] for s in segments)
+
+
+# COMMAND LINE
+def positive_number(text):
+    if not NUMBER.match(text) or not 0 < float(text) < math.inf:
+        raise argparse.ArgumentTypeError(f"not a positive number: '{text}'")
+    return float(text)
+
+
+def corner_temperature(text):
+    corner, _, temp = text.partition(":")
+    if corner not in CORNERS:
+        raise argparse.ArgumentTypeError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
+    if not NUMBER.match(temp) or not math.isfinite(float(temp)):
+        raise argparse.ArgumentTypeError(f"temperature '{temp}' is not a number")
+    return corner, float(temp)
+
+
+def sheet_list(text):
+    sheets = {}
+    for item in text.split(","):
+        layer, _, value = item.partition("=")
+        if layer not in KIT_LAYERS or not NUMBER.match(value) or float(value) < 0:
+            raise argparse.ArgumentTypeError(f"not LAYER=OHM with LAYER met5 or met4: '{item}'")
+        sheets[layer] = float(value)
+    return sheets
+
+
+def kit_path(given, option, *parts):
+    if given is not None:
+        return given
+    root, pdk = os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", "")
+    if not root or not pdk:
+        raise InputError(f"PDK_ROOT and PDK must be set, or {option} given")
+    return os.path.join(root, pdk, "libs.tech", *(part.replace("PDK", pdk) for part in parts))
+
+
+def check(value, where, what):
+    if not math.isfinite(value):
+        raise InputError(f"{where}: {what} is not finite ({value})")
+    return value
+
+
+def solve_winding(options):
+    stack = layer_stack(kit_path(options.tech, "--tech", "magic", "PDK.tech"))
+    segments = read_path(options.geometry)
+    if options.sheet is not None:
+        if options.at:
+            raise InputError("--sheet sets the sheet resistance, so --at has no use")
+        points = [(None, None, options.sheet)]
+        missing = sorted({s[6] for s in segments} - set(options.sheet))
+        if missing:
+            raise InputError(f"--sheet gives no value for {missing[0]}")
+    else:
+        models = kit_path(options.models, "--models", "combined", "continuous")
+        points = [(corner, temp, sheet_at(models, corner, temp))
+                  for corner, temp in options.at or [("nom", 27.0)]]
+
+    parts = blocks(segments, stack, options.across, options.through)
+    lines = []
+    for corner, temp, sheets in points:
+        rho = {layer: sheet * stack[layer][1] for layer, sheet in sheets.items()}
+        label = "" if corner is None else f"corner={corner} temp={temp:g} "
+        where = f"{options.geometry} {label}".strip()
+        rdc = check(dc_resistance(segments, sheets), where, "DC resistance")
+        for frequency in options.freq:
+            omega = 2 * math.pi * frequency
+            point = f"{where} f_hz={frequency:g}"
+            try:
+                total = sum(part.impedance(rho, omega) for part in parts)
+            except np.linalg.LinAlgError:
+                raise InputError(f"{point}: the filament impedance matrix is singular")
+            r = check(total.real, point, "resistance")
+            l_nh = check(total.imag / omega * 1e9, point, "inductance")
+            lines.append(f"{label}f_hz={frequency:.6g} rdc_ohm={rdc:.7g} r_ohm={r:.7g} "
+                         f"l_nh={l_nh:.7g}")
+    return lines
+
+
+def solve_round_wire(options):
+    # One straight round wire along x, rho in ohm m, sizes in um
+    if options.rho is None or options.length is None:
+        raise InputError("--round-wire needs --length and --rho")
+    u, z, du, dz = round_cells(options.round_wire, options.across)
+    length = options.length
+    start, end = np.zeros(u.size), np.full(u.size, length)
+    inductance = partial_inductance(start, end, distances(u, z, du, dz))
+    resistance = options.rho * 1e6 * length / (du * dz)
+    rdc = check(1 / np.sum(1 / resistance), "round wire", "DC resistance")
+    lines = []
+    for frequency in options.freq:
+        omega = 2 * math.pi * frequency
+        matrix = inductance * (1j * omega * 1e-9)
+        matrix[np.diag_indices_from(matrix)] += resistance
+        where = f"round wire f_hz={frequency:g}"
+        try:
+            total = 1 / np.sum(np.linalg.solve(matrix, np.ones(u.size)))
+        except np.linalg.LinAlgError:
+            raise InputError(f"{where}: the filament impedance matrix is singular")
+        r = check(total.real, where, "resistance")
+        l_nh = check(total.imag / omega * 1e9, where, "inductance")
+        lines.append(f"f_hz={frequency:.6g} rdc_ohm={rdc:.7g} r_ohm={r:.7g} l_nh={l_nh:.7g}")
+    return lines
+
+
+def main(argv):
+    parser = Parser(prog="peec.py",
+                    description="AC series resistance and inductance P to N of a pespiral geometry "
+                                "by a filament (PEEC) solve.")
+    parser.add_argument("geometry", nargs="?")
+    parser.add_argument("--freq", type=positive_number, action="append", required=True,
+                        help="frequency in Hz, repeatable")
+    parser.add_argument("--at", type=corner_temperature, action="append",
+                        help="CORNER:TEMP, corner nom, high or low and temperature in C (nom:27)")
+    parser.add_argument("--across", type=positive_integer,
+                        help="filaments across the width (16), or across the round wire (40)")
+    parser.add_argument("--through", type=positive_integer, default=4,
+                        help="filaments through the thickness (4)")
+    parser.add_argument("--tech", help="Magic technology file (default from PDK_ROOT and PDK)")
+    parser.add_argument("--models", help="folder of the kit's resistor SPICE files")
+    parser.add_argument("--sheet", type=sheet_list,
+                        help="met5=OHM,met4=OHM at every temperature, in place of the kit")
+    parser.add_argument("--round-wire", type=positive_number, metavar="RADIUS_UM",
+                        help="solve one straight round wire of this radius instead")
+    parser.add_argument("--length", type=positive_number, help="round wire length, um")
+    parser.add_argument("--rho", type=positive_number, help="round wire resistivity, ohm m")
+    options = parser.parse_args(argv)
+
+    # Lines are printed only once every point has solved, so a failure leaves stdout empty
+    with np.errstate(all="ignore"):
+        if options.round_wire is not None:
+            unused = [label for name, label in (("geometry", "geometry file"), ("at", "--at"),
+                                                ("sheet", "--sheet"), ("tech", "--tech"),
+                                                ("models", "--models"))
+                      if getattr(options, name) is not None]
+            if unused:
+                raise InputError(f"--round-wire takes no {unused[0]}")
+            options.across = options.across or 40
+            lines = solve_round_wire(options)
+        else:
+            if options.geometry is None:
+                raise InputError("no geometry file given")
+            if options.length is not None or options.rho is not None:
+                raise InputError("--length and --rho go with --round-wire only")
+            options.across = options.across or 16
+            lines = solve_winding(options)
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except InputError as error:
+        print(f"peec: {error}", file=sys.stderr)
+        sys.exit(1)

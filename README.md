@@ -43,7 +43,9 @@ either end.
 
 `make size` sizes the DCO from the locked limits, the gm/ID tables of nfet_01v8_lvt and
 pfet_01v8_lvt (`make gmid`, into build/gmid/) and the spiral model, and rewrites
-design/dco_sizes.tcl and design/sizing.md. `make` never runs it, so the sizes are committed.
+design/dco_sizes.tcl and design/sizing.md. It holds the fine step and the overlap at the crossings
+of signoff/crossings.toml too, and takes the least MIM side from the kit's Magic generator. `make`
+never runs it, so the sizes are committed.
 
 Parameters can be given after the options as name and value pairs (`turns 2 outer 180`). A bad
 parameter is refused with a message that names the parameter and the rule.
@@ -70,5 +72,5 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
 | design/ | the sizes of the DCO, the sizing report and the choice of spiral |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests (tcltest, and tests/neumann.py for the inductance), their cases and the planted faults; `make check-model` runs the model's tests alone |
+| tests/ | unit tests (tcltest, tests/neumann.py for the inductance and tests/peec.py, a filament solve of the series resistance), their cases and the planted faults; `make check-model` runs the model's tests alone and `make filament` the comparison with the filament solve |
 | doc/ | design notes and the review table |

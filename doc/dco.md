@@ -22,10 +22,10 @@ the core's schematic to every row.
 ## Bias mirror
 
 The IBIAS diode (8 by 2 um) drives a copy of two fingers into a 1:1 pfet_01v8_lvt mirror of 32 by
-2 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 76 such units. The
-enable switch sits in the copy's source, and a replica of 1/76 of it, always on, sits in the unit
+2 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 80 such units. The
+enable switch sits in the copy's source, and a replica of 1/80 of it, always on, sits in the unit
 diode's source. The sizing reads the copy with its drain at the tail node's mean in oscillation,
-which lies 35 to 152 mV above its voltage at balance: 3.52 mA at ss_hot, 3.62 at tt and 3.66 at
+which lies 35 to 140 mV above its voltage at balance: 3.71 mA at ss_hot, 3.82 at tt and 3.84 at
 ff_cold (design/sizing.md).
 
 We first drew a single stage: the tail copied the IBIAS diode 145 times. Its gate then held about
@@ -65,8 +65,17 @@ units the start-up bench settled in 180 to 199 ns over seven corners, against 54
 8 by 1 um. We kept the
 unit of 8 by 1 um and took the pfet mirror of 32 by 2 um. The sizing now aims 10 % over the swing
 row instead of 15 %, because the mismatch rows, now measured, take the place of the rest of that
-margin. Over 30 samples the current at ff_cold is then at most 3.899 mA and the swing at ss_hot at
-least 0.680 Vpp (signoff run on the schematic).
+margin. Over 30 samples the current at ff_cold was then at most 3.899 mA and the swing at ss_hot at
+least 0.680 Vpp (signoff run on the schematic, 76 units).
+
+Since then the sizing budgets the two tank rails in series with the spiral, 0.349 ohm each at
+ss_hot, and its spiral model carries the eddy term's corner frequency (doc/spiral_model.md). The
+tank at the bottom of the band at ss_hot fell from 161 to 153 ohm in the sizing, so the tail rose
+to 80 units. Over 30 samples the current at ff_cold is now 3.792 to 4.095 mA, and 4 samples pass
+the 4 mA row, while the swing at ss_hot is at least 0.756 Vpp. The benches of the schematic carry
+no rails, so they read the swing about 7 % above what the budgeted rails would leave. The miss
+stands in signoff/pending. Raising the tank Q lowers the tail that the swing needs, which is the
+remedy that the design takes.
 
 The study of the single stage (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the
 copy's drain at 0.3 V) set the IBIAS diode. At 25 uA the diode sits in strong inversion (gm/ID of 3
@@ -124,14 +133,15 @@ length after EN, 225 ns, which fails the 200 ns row.
 ## Small-signal and large-signal frequency
 
 tests/bench_compare.test runs coarse code 16 at tt by AC and by transient (5 ps steps, 40 cycles
-from 28 ns). The fine step from 15 to 16 is 2.338 MHz by AC and 2.466 MHz by transient, and at fine
-16 the oscillation lies at 2.4318 GHz against a resonance of 2.3772 GHz, 2.30 % above it (the plan's
+from 28 ns). The fine step from 15 to 16 is 2.143 MHz by AC and 2.164 MHz by transient, and at fine
+16 the oscillation lies at 2.4198 GHz against a resonance of 2.3733 GHz, 1.96 % above it (the plan's
 review saw 2.6 %). On the stand-in cores of tests/bench_known.test a transient reads low by the
 trapezoid's step error, (wh)^2/12: 0.07 % at 5 ps and 0.28 % at 10 ps. The coarse rows take the
-transient frequency, and the fine rows the AC steps, which the transient confirms within 6 %. The
-same test holds the startup bench's swing at ss_hot, 0.7036 Vpp, against (4/pi) I R = 0.7214 Vpp
-(3.519 mA on 161 ohm), and its current, 3.609 mA, against the tail and the mirror's two 50 uA
-branches, 3.619 mA.
+transient frequency, and the fine rows the AC steps, which the transient confirms within 1 %. The
+same test holds the startup bench's swing at ss_hot, 0.7794 Vpp, against (4/pi) I R = 0.7696 Vpp
+(3.708 mA on 163 ohm), and its current, 3.798 mA, against the tail and the mirror's two 50 uA
+branches, 3.808 mA. The benches carry no tank rails, so the test takes the sizing's tank and loop
+gain without them (163 ohm and 1.83, against 1.840 from the fine bench).
 
 ## Rows on the schematic
 
@@ -140,28 +150,31 @@ is met at all three corners.
 
 | row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 58.1 | 56.1 | 53.8 | +70.9 % (tt) |
-| startup_gain | at least 1.5 | 3.205 | 1.699 | 5.097 | +13.3 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1459 | 1.9724 | 2.2890 | +0.5 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8650 | 2.7530 | 2.9536 | +10.1 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 16.6 | 19.9 | 13.4 | +13.4 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.576 | 1.715 | 1.441 | +188.2 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 4.151 | 4.789 | 3.544 | +4.2 % (ss_hot) |
+| startup_settle | at most 200 ns | 63.2 | 62.0 | 59.1 | +68.4 % (tt) |
+| startup_gain | at least 1.5 | 3.671 | 1.840 | 6.887 | +22.6 % (ss_hot) |
+| coarse_fmin | at most 2.30 GHz | 2.1431 | 1.9704 | 2.2567 | +1.9 % (ff_cold) |
+| coarse_fmax | at least 2.50 GHz | 2.8427 | 2.7509 | 2.8970 | +10.0 % (ss_hot) |
+| coarse_overlap | at least 0 MHz | 11.5 | 14.7 | 8.6 | +8.6 MHz (ff_cold) |
+| fine_step_min | at least 0.5 MHz | 1.445 | 1.583 | 1.309 | +161.8 % (ff_cold) |
+| fine_step_max | at most 5 MHz | 3.814 | 4.433 | 3.234 | +11.3 % (ss_hot) |
 | fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 3.716 | 3.644 | 3.756 | +6.1 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.274 | 0.704 | 1.824 | +17.3 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.126 | 0.933 | 1.327 | +26.3 % (ff_cold) |
+| core_current | at most 4 mA | 3.906 | 3.837 | 3.944 | +1.4 % (ff_cold) |
+| swing | at least 0.6 Vpp | 1.467 | 0.779 | 2.323 | +29.9 % (ss_hot) |
+| device_voltage | at most 1.8 V | 1.209 | 0.959 | 1.572 | +12.6 % (ff_cold) |
 
-Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.225 MHz
-at coarse 16, from fine 31 to 32, and the own row fine_step_min_mismatch holds it to the 0.5 MHz of
-fine_step_min. Over 30 samples the swing at ss_hot is at least 0.680 Vpp (+13.3 %) and the current
-at ff_cold at most 3.899 mA (+2.5 %) (startupmc). The phase-noise stretch row is met at tt, -114.0 dBc/Hz, and
-the tank_q stretch row is missed: 4.36 at ss_hot, 5.99 at tt and 7.49 at ff_cold.
+These come from `signoff run signoff/dco.toml --only spec` on the sizes of design/dco_sizes.tcl
+(fine MIM of 2.0 um with a 13.89 um switch, pair of 170 um, 80 tail units). Over 30 mismatch samples
+the fine code stays monotonic at tt (finemc). Its least step is 2.047 MHz at coarse 16, from fine 31
+to 32, and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over 30
+samples the swing at ss_hot is at least 0.756 Vpp (+26.0 %), and the current at ff_cold reaches
+4.095 mA (sample 9), 2.4 % over the own row current_mismatch, which is listed (startupmc). The
+phase-noise stretch row is met at tt, -114.8 dBc/Hz, and the tank_q stretch row is missed: 4.47 at
+ss_hot and 6.48 at tt, and met at ff_cold with 9.52.
 
-The thinnest margin is coarse_fmin at ff_cold, 0.5 %. The sizing aimed 4 % inside the row at the
-AC resonance, and the oscillation lies about 2 % above it, with the bench's load and wiring besides.
-The layout's wiring capacitance will lower the band, which widens that margin and narrows the one of
-coarse_fmax.
+The thinnest margin of a binding row is core_current at ff_cold, 1.4 %, then coarse_fmin at ff_cold,
+1.9 %. The sizing aims 4 % inside the coarse rows at the AC resonance with 60 fF of wiring, and the
+schematic has no wiring. The layout's wiring capacitance will lower the band, which widens the
+margin of coarse_fmin and narrows the one of coarse_fmax.
 
 ## Phase noise
 
@@ -195,15 +208,16 @@ tail's once the pair commutates it.
 
 | figure | tt |
 |---|---|
-| pn_1mhz_dbc | -114.0 dBc/Hz |
-| leeson_1mhz_dbc | -113.9 dBc/Hz |
-| oscillation | 2.433 GHz, 1.638 Vpp |
-| noise factor F | 12.8 |
-| loaded Q | 6.03 |
+| pn_1mhz_dbc | -114.8 dBc/Hz |
+| leeson_1mhz_dbc | -114.7 dBc/Hz |
+| oscillation | 2.421 GHz, 1.830 Vpp |
+| noise factor F | 14.5 |
+| loaded Q | 6.52 |
 
-These come from `signoff sim signoff/dco.toml noise --corner tt --schematic`, with seed 1 as in the
-signoff run. The bench reads 0.1 dB under Leeson at seed 1, and 0.3 dB above it on the mean of the
-seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
+These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes,
+with seed 1. The bench reads 0.1 dB under Leeson at seed 1. On the sizes before the rails were
+budgeted (`signoff sim signoff/dco.toml noise --corner tt --schematic`) it read -114.0 dBc/Hz at
+seed 1, 0.1 dB under Leeson, and 0.3 dB above Leeson on the mean of the seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
 the pair is noisy only while it conducts, so the pair's share is overstated in both figures, which
 err on the safe side. tests/noise_post.test holds the estimator to a known answer: an LC tank of
 2 nH and 2.2 pF with 300 ohm across, held by a tanh negative conductance, whose only noise is the
@@ -216,26 +230,28 @@ tests/cases/noise/lc.sp with its seed line changed, then benches/noise_post.py).
 signoff/crossings.toml includes the block's configuration and adds four corners: ss_cold (ss, 1.14 V,
 -40 C, passives high), ff_hot_low (ff, 1.14 V, 125 C, passives low) and tt transistors at 1.2 V and
 27 C with the passives high (tt_passive_high) and low (tt_passive_low). `make crossings` runs the
-fine bench there, outside CI. The fine, coarse and startup benches were run once at all seven
-corners (`signoff sim signoff/crossings.toml BENCH --schematic`).
+fine bench there, outside CI. The fine, tank, coarse and startup benches were run at each of the
+four crossings on the present sizes (`signoff sim signoff/crossings.toml BENCH --corner C
+--schematic`).
 
 | row | limit | worst crossing | figure | margin |
 |---|---|---|---|---|
-| startup_settle | at most 200 ns | ss_cold | 76.7 ns | +61.7 % |
-| startup_gain | at least 1.5 | tt_passive_high | 2.609 | +73.9 % |
-| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2918 GHz | +0.4 % |
-| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7807 GHz | +11.2 % |
-| coarse_overlap | at least 0 MHz | ff_hot_low | 13.4 MHz | +13.4 MHz |
-| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.408 MHz | +181.6 % |
-| fine_step_max | at most 5 MHz | tt_passive_high | 5.003 MHz | -0.1 % |
-| fine_monotonic | at least 1 | ss_cold | 1 | met |
-| core_current | at most 4 mA | ff_hot_low | 3.766 mA | +5.9 % |
-| swing | at least 0.6 Vpp | tt_passive_high | 0.988 Vpp | +64.7 % |
-| device_voltage | at most 1.8 V | tt_passive_low | 1.240 V | +31.1 % |
+| startup_settle | at most 200 ns | ss_cold | 82.9 ns | +58.6 % |
+| startup_gain | at least 1.5 | tt_passive_high | 2.914 | +94.3 % |
+| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2735 GHz | +1.2 % |
+| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7580 GHz | +10.3 % |
+| coarse_overlap | at least 0 MHz | tt_passive_low | 8.64 MHz | +8.64 MHz |
+| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.271 MHz | +154.2 % |
+| fine_step_max | at most 5 MHz | tt_passive_high | 4.669 MHz | +6.6 % |
+| fine_monotonic | at least 1 | all four | 1 | met |
+| core_current | at most 4 mA | ff_hot_low | 3.960 mA | +1.0 % |
+| swing | at least 0.6 Vpp | tt_passive_high | 1.114 Vpp | +85.7 % |
+| device_voltage | at most 1.8 V | tt_passive_low | 1.370 V | +23.9 % |
 
-fine_step_max misses at tt_passive_high by 0.06 %: the top of the band lies higher there than at
-ss_hot, and the fine MIM is at its largest. The fine unit is sized at the three sign-off corners
-only, so the miss is listed in signoff/pending.
+The sizing now holds the fine step at the four crossings and without wiring as well, which brought
+fine_step_max at tt_passive_high from 5.003 MHz (a listed miss) to 4.669 MHz. The sizing's own figure
+there without wiring is 4.679 MHz. tank_q (stretch) reads 5.69 at tt_passive_high, 6.09 at
+ff_hot_low, 7.44 at ss_cold and 7.76 at tt_passive_low.
 
 ## LEF of the top cell
 

@@ -13,7 +13,7 @@ take the three-port model, placed between OUTP, OUTN and VDD with SUB on VSS.
 |---|---|---|
 | L | Greenhouse's sum over the path: Grover's bar for each segment, the mutual of every pair of parallel segments at their geometric mean distance, signed by the two directions of current. Perpendicular segments do not couple. | section 2 |
 | Rline | squares of met5 and met4 along the centre line, times the kit's sheet resistance at the corner and temperature, times the skin factor of a strip of the layer's thickness | equations 5 and 6 |
-| Reddy | the power of equation 7 in each turn, from the field of equations 9 to 12 at that turn, summed over the turns | equations 7 to 12 |
+| Reddy | the power of equation 7 in each turn, from the field of equations 9 to 12 at that turn, summed over the turns and divided by 1 + (f / fc)^2 for the eddy loop's own inductance | equations 7 to 12 |
 | Cox | the PDK's area capacitance of each layer to the substrate over the drawn area, and its fringe term on every edge that no neighbour shields | equation 1 |
 | Csub, Rsub | a slab of substrate under the drawn area, of the stated resistivity, permittivity and depth | equations 2 and 3 |
 | Cs | the met4 to met5 overlap capacitance of the PDK over the drawn overlap of the winding at the crossings, the via pads left out | equation 4 |
@@ -32,9 +32,18 @@ lies 0.4 pH above that of the uncut path, so that the two models agree.
 Several choices are our own and not the reference's:
 
 - Equation 7 gives the mean power for a field of peak B. With B from a current of amplitude I the
-  resistance is 2 Pa / I^2, and we use that, where equation 8 as printed gives half of it. The plan's
-  review took equation 8 as printed (5.72 ohm at 2.4 GHz, which is our line resistance and half our
-  eddy resistance).
+  resistance is 2 Pa / I^2, and we use that, where equation 8 as printed gives half of it. The
+  filament solve below bears this out where equation 7 holds: at 0.3 GHz the model's excess over DC
+  lies 16 to 21 % above the solve's on the two 3-turn spirals and 52 % above on the 4-turn one,
+  where half of it would lie 40 % and 24 % under.
+- Equation 7 holds only while the eddy current is set by the strip's resistance. The current runs
+  along the strip, one way on each side of its centre line, with a density that rises linearly
+  across the width w. That loop has a resistance of w^3 / (12 sigma t) and an inductance of
+  mu0 w^4 / (32 pi) per unit length, so its reactance equals its resistance at
+  fc = 4 rho / (3 mu0 t w). Each turn's power is divided by 1 + (f / fc)^2, the response of such a
+  loop, and equation 7 stays the form used below fc. For 12 um of met5, fc is 2.41 GHz at tt,
+  3.77 GHz at ss_hot and 1.46 GHz at ff_cold. Because fc moves with rho, the eddy resistance
+  scales as 1/rho only well below fc, which is why the unscreened form was most wrong at ff_cold.
 - The distance d of a turn in equations 10 to 12 is the distance of its sides from the coil's centre.
   That is l/8 for a whole square turn, as the reference has it, and stays right for a half turn.
 - Cox has the kit's fringe term as well as equation 1's area term. The fringe is counted on each long
@@ -50,7 +59,8 @@ The line resistors of both models are written in terms of the kit's sheet parame
 (sw_sky130_fd_pr__res_generic_m5_rs and its m4 twin), with the kit's tc1 and tc2 parameters and its
 tref of 30 C at the bench temperature (`temper`). The skin factor is written out with the same sheet
 resistance, so the skin depth also follows the corner. The eddy resistor is computed at the nominal
-sheet and tref and scales as 1/rho. Res high and low and the bench temperature therefore move the model
+sheet and tref. With k = rho_nom / rho it is written as r k / (1 + (f0 / fc k)^2), because equation 7
+scales as 1/rho and fc as rho. Res high and low and the bench temperature therefore move the model
 as they move the kit's metal resistors.
 
 L, K, Cs, Cox, Csub and Rsub stay fixed over corners. The kit gives no corner parameter for the metal
@@ -74,25 +84,25 @@ inner radius of 80 um. From `make` (build/spiral/dco_spiral_model.txt), at the t
 | f (GHz) | Rline (ohm) | Reddy (ohm) | Rs (ohm) | Rp (ohm) | Q |
 |---|---|---|---|---|---|
 | 0.1 | 5.758 | 0.002 | 5.760 | 406055 | 0.363 |
-| 1.0 | 5.759 | 0.196 | 5.955 | 4563 | 3.378 |
-| 2.4 | 5.764 | 1.129 | 6.893 | 1212 | 5.006 |
-| 4.0 | 5.774 | 3.137 | 8.911 | 761 | 3.566 |
-| 6.0 | 5.795 | 7.058 | 12.852 | 621 | 1.879 |
+| 1.0 | 5.759 | 0.167 | 5.926 | 4563 | 3.394 |
+| 2.4 | 5.764 | 0.566 | 6.330 | 1212 | 5.345 |
+| 4.0 | 5.774 | 0.833 | 6.608 | 761 | 4.098 |
+| 6.0 | 5.795 | 0.978 | 6.772 | 621 | 2.256 |
 
 L is 3.3367 nH, Cox 272.8 fF, Csub 62.8 fF, Rsub 167.8 ohm and Cs 42.6 fF. The self-resonance with port
-2 grounded is at 9.89 GHz. The halves are 1.057 and 1.058 nH with K = 0.578. The half to N has both met4
+2 grounded is at 9.96 GHz. The halves are 1.057 and 1.058 nH with K = 0.578. The half to N has both met4
 underpasses (7 squares), so at 27 C its line resistance is 4.6 % above the other half's.
 
 Q at 2.4 GHz by corner, from the same run:
 
 | corner | res | temperature | Rs (ohm) | Q | SRF (GHz) |
 |---|---|---|---|---|---|
-| tt | nom | 27 C | 6.893 | 5.006 | 9.888 |
-| ss_hot | high | 125 C | 9.698 | 3.799 | 9.909 |
-| ff_cold | low | -40 C | 5.379 | 6.033 | 9.813 |
+| tt | nom | 27 C | 6.330 | 5.345 | 9.962 |
+| ss_hot | high | 125 C | 9.487 | 3.869 | 9.953 |
+| ff_cold | low | -40 C | 4.023 | 7.383 | 9.965 |
 
-With the substrate swept at the typical corner, Q at 2.4 GHz lies between 4.88 (eps_r / 3) and 5.63
-(rho x 3), and the self-resonance between 7.61 GHz (rho / 3) and 10.93 GHz (eps_r / 3).
+With the substrate swept at the typical corner, Q at 2.4 GHz lies between 5.20 (eps_r / 3) and 6.04
+(rho x 3), and the self-resonance between 7.66 GHz (rho / 3) and 11.03 GHz (eps_r / 3).
 
 The hand calculations of the tests use the plan's first-cut spiral (outer 220 um, in
 tests/cases/first_cut_sizes.tcl) or a single square turn, so that their figures stay fixed while the
@@ -117,9 +127,10 @@ sizing moves the design.
 | Cs and the tap overlap against Magic's coupling between the nets of dco_spiral (limit 25 %) | 57.4 and 172.0 fF, -66.6 %, a listed miss | the same run |
 | DC line resistance of the single turn at 27 C (1.26014 ohm) | within 0.2 % | `tclsh tests/loss.test` |
 | skin factor of met5 at 2.4 GHz (excess 0.0010689) and of a 5 um strip (1.23831) | within 2 % and 0.1 % | the same run |
-| eddy resistance of the single turn at 2.4 GHz (2.18362 mohm) | within 0.2 % | the same run |
-| series R of the emitted model in ngspice at ss_hot (hand 1.96518 ohm) | 1.96517 ohm | the same run |
-| series R of the emitted model in ngspice at ff_cold (hand 0.77394 ohm) | 0.77394 ohm | the same run |
+| eddy resistance of the single turn at 2.4 GHz (equation 7 2.18362 mohm, fc 2.88719 GHz, 1.29133 mohm) | within 0.2 % | the same run |
+| series R of the emitted model in ngspice at ss_hot (hand 1.96486 ohm) | 1.96487 ohm | the same run |
+| series R of the emitted model in ngspice at ff_cold (hand 0.77160 ohm) | 0.77160 ohm | the same run |
+| series R against the filament solve, three spirals, three corners, 1, 2.4 and 5 GHz (limit 10 %) | -12.05 to +1.82 %, two cases at 5 GHz and ff_cold listed | `tclsh tests/filament.test` |
 | mutual of two opposite sides of the single turn (hand -0.009206 nH) | within 0.5 % | `tclsh tests/inductance.test` |
 | L read back from the layout of dco_spiral (met4, met5 and via4 of the .mag) against the geometry's | 3.3364 and 3.3364 nH, 43 segments each | `tclsh tests/readback.test` |
 | the same readback of a layout drawn at a 4 um spacing, against the design's geometry | 3.1110 nH, -6.8 %, fails | the same run |
@@ -134,6 +145,73 @@ alone (one run each).
 The fault cox_csub_swapped (tests/faults/cox_csub_swap.patch) swaps Cox and Csub in parasitics.tcl. The
 AC comparison of Q cannot see it, because the formula and the netlist share the swapped values, but the
 hand values of Cox and Csub fail, and signoff's fault check runs `make check-model` on the patched copy.
+
+## The filament solve
+
+tests/peec.py is our own solve of the series impedance from P to N, written with numpy and sharing no
+code with the tool. It reads the winding of a geometry file, cuts each segment's cross-section into
+16 by 4 filaments graded finer toward the edges and faces, and takes the partial inductance of every
+pair of parallel filaments from the exact formula for two straight filaments, at the exact geometric
+mean distance of the two rectangles for close pairs. The filaments of a segment are in parallel and
+the segments in series. It reads each layer's sheet resistance and temperature terms from the kit's
+SPICE files itself. Its own checks (`tclsh tests/peec.test`) are a round wire against the exact
+Bessel ratio (+0.02 to +0.33 % for a/delta of 1 to 4), the low-frequency rise of a strip against its
+second-order expansion, the DC limit against squares times sheet, and the single turn at 5 GHz and
+ff_cold with the mesh doubled (+0.195 %). On dco_spiral the mesh doubled to 32 by 8 moves R by at most
++0.19 % (5 GHz, ff_cold) and L by under 0.005 %.
+
+One solve of dco_spiral at the nine points (three corners, 1, 2.4 and 5 GHz) takes 11.4 s at 16 by 4
+filaments and 618 s at 32 by 8, where `pespiral model` writes its whole report with the corner and
+substrate sweeps in 1.2 s (one run each, on this machine).
+
+The table sets the model's series R against the solve. "Before" is the model of commit 121d94c, whose
+eddy term is equation 7 alone, run on the same geometries. "After" is the model with the eddy loop's
+corner frequency, from `tclsh tests/filament.test`, which holds every point within 10 %. The first cut
+is tests/cases/first_cut_sizes.tcl, and the 4-turn spiral has the DCO's width and spacing at an outer
+size of 200 um.
+
+| geometry | corner | f (GHz) | solve (ohm) | model before (ohm) | model after (ohm) |
+|---|---|---|---|---|---|
+| dco | tt | 1.0 | 5.9122 | 5.9552 (+0.7 %) | 5.9264 (+0.24 %) |
+| dco | tt | 2.4 | 6.3784 | 6.8933 (+8.1 %) | 6.3301 (-0.76 %) |
+| dco | tt | 5.0 | 7.1379 | 10.6847 (+49.7 %) | 6.7051 (-6.06 %) |
+| dco | ss_hot | 1.0 | 9.0745 | 9.0959 (+0.2 %) | 9.0876 (+0.14 %) |
+| dco | ss_hot | 2.4 | 9.4727 | 9.6976 (+2.4 %) | 9.4872 (+0.15 %) |
+| dco | ss_hot | 5.0 | 10.3486 | 12.1295 (+17.2 %) | 10.1180 (-2.23 %) |
+| dco | ff_cold | 1.0 | 3.7286 | 3.8351 (+2.9 %) | 3.7322 (+0.10 %) |
+| dco | ff_cold | 2.4 | 4.1814 | 5.3793 (+28.6 %) | 4.0232 (-3.78 %) |
+| dco | ff_cold | 5.0 | 4.7612 | 11.6208 (+144.1 %) | 4.1875 (-12.05 %) |
+| first_cut | tt | 1.0 | 5.3503 | 5.3923 (+0.8 %) | 5.3662 (+0.30 %) |
+| first_cut | tt | 2.4 | 5.7648 | 6.2411 (+8.3 %) | 5.7315 (-0.58 %) |
+| first_cut | tt | 5.0 | 6.4446 | 9.6722 (+50.1 %) | 6.0708 (-5.80 %) |
+| first_cut | ss_hot | 1.0 | 8.2139 | 8.2354 (+0.3 %) | 8.2279 (+0.17 %) |
+| first_cut | ss_hot | 2.4 | 8.5670 | 8.7799 (+2.5 %) | 8.5895 (+0.26 %) |
+| first_cut | ss_hot | 5.0 | 9.3480 | 10.9806 (+17.5 %) | 9.1603 (-2.01 %) |
+| first_cut | ff_cold | 1.0 | 3.3733 | 3.4737 (+3.0 %) | 3.3806 (+0.22 %) |
+| first_cut | ff_cold | 2.4 | 3.7775 | 4.8711 (+29.0 %) | 3.6439 (-3.54 %) |
+| first_cut | ff_cold | 5.0 | 4.2983 | 10.5193 (+144.7 %) | 3.7924 (-11.77 %) |
+| four_turn | tt | 1.0 | 5.8955 | 5.9982 (+1.7 %) | 5.9604 (+1.10 %) |
+| four_turn | tt | 2.4 | 6.3793 | 7.2243 (+13.2 %) | 6.4872 (+1.69 %) |
+| four_turn | tt | 5.0 | 7.1870 | 12.1800 (+69.5 %) | 6.9714 (-3.00 %) |
+| four_turn | ss_hot | 1.0 | 9.0433 | 9.1035 (+0.7 %) | 9.0926 (+0.55 %) |
+| four_turn | ss_hot | 2.4 | 9.4493 | 9.8899 (+4.7 %) | 9.6146 (+1.75 %) |
+| four_turn | ss_hot | 5.0 | 10.3712 | 13.0687 (+26.0 %) | 10.4359 (+0.62 %) |
+| four_turn | ff_cold | 1.0 | 3.7281 | 3.9306 (+5.4 %) | 3.7959 (+1.82 %) |
+| four_turn | ff_cold | 2.4 | 4.2066 | 5.9490 (+41.4 %) | 4.1741 (-0.77 %) |
+| four_turn | ff_cold | 5.0 | 4.8225 | 14.1071 (+192.5 %) | 4.3783 (-9.21 %) |
+
+Before the change the model's eddy term was near twice the solve's whole excess over DC at tt and
+2.4 GHz, and near three times at ff_cold. At 0.3 GHz, where equation 7 should hold, the two agreed
+within 16 to 21 % on the 3-turn spirals, so neither the factor of 2 in equation 8 nor the field of
+equations 9 to 12 accounts for the gap. The cause was the eddy current's own inductance: above fc the
+induced current no longer grows as f, and equation 7's 1/rho growth overstates the loss most where rho
+is least. Dividing by 1 + (f / fc)^2 brings every point at 1 and 2.4 GHz within 4 %.
+
+Two points stay outside 10 %, both at 5 GHz and ff_cold, where f is 3.4 times fc: dco_spiral at
+-12.05 % and the first cut at -11.77 %. A single loop's response levels off above fc, while in the
+solve the current keeps crowding toward the strip's edges and the excess keeps rising. The cases
+filament-1.9 and filament-2.9 are listed in signoff/pending. The DCO's band lies between 1.9 and
+2.9 GHz, where the model is within 4 % at every corner.
 
 ## The reference's 7.5-turn example
 
@@ -157,8 +235,9 @@ widths, so this is compared only.
 
 ## Limits of the model
 
-- There is no current crowding across the width other than the reference's eddy term, and no
-  substrate eddy loss (the reference calls it negligible).
+- There is no current crowding across the width other than the reference's eddy term with its
+  corner frequency, and no substrate eddy loss (the reference calls it negligible). Above about
+  twice fc the model falls under the filament solve (-12 % at 5 GHz and ff_cold).
 - The via4 arrays are left out of the series resistance. Each landing is 49 cuts of 0.38 ohm (about
   8 mohm), and the path has four, 0.5 % of Rs.
 - The kit's width correction of met5 (0.09 um) is left out, 0.8 % of a 12 um line.
