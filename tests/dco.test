@@ -144,7 +144,7 @@ test dco-4.3 {a corner that the specification does not have} -body {
 } -returnCodes error -result "dco: no corner named slow_cold in the specification"
 
 # UNITS AT THE LEAST MIM SIDE
-# A 3.2 fF step at ss_hot would take a fine unit of about 1.8 um at the Q rule's switch. The kit's
+# A 3.2 fF step at ss_hot would take a fine unit of about 1.9 um at the Q rule's switch. The kit's
 # generator draws nothing under 2 um, so the unit keeps 2 um and widens its switch instead.
 proc least_setup {least} {
     set unit_tech $::tech
