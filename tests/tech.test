@@ -106,6 +106,14 @@ test tech-5.6 {a missing generator script} -body {
     pespiral::tech::mim_sides [file join $cases mim no_such.tcl]
 } -returnCodes error -match glob -result "tech: Magic device generator script not found: *no_such.tcl"
 
+test tech-5.7 {a name without its value} -body {
+    pespiral::tech::mim_sides [file join $cases mim odd.tcl]
+} -returnCodes error -match glob -result "tech: defaults of sky130_fd_pr__cap_mim_m3_1 in *odd.tcl do not pair names with values"
+
+test tech-5.8 {a least side of zero} -body {
+    pespiral::tech::mim_sides [file join $cases mim zero.tcl]
+} -returnCodes error -match glob -result "tech: lmin of sky130_fd_pr__cap_mim_m3_1 in *zero.tcl is not positive: 0.0"
+
 # ENVIRONMENT
 test tech-4.1 {PDK_ROOT unset} -setup {
     set saved $::env(PDK_ROOT)

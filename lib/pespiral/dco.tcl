@@ -1366,9 +1366,11 @@ proc pespiral::dco::report_text {result} {
 # Units and fixed capacitor for the band. The LSB's on-capacitance x and the fixed capacitance E
 # are solved so that all units off just keep f_hi at ss_hot and all on just reach f_lo at
 # ff_cold, each with the fine bank at mid code; a fixed capacitor is what keeps the band from
-# growing wider than that. The fine unit starts from the step at the bottom of the band and grows
-# until the least fine range covers the largest coarse step with the DNL margin. Returns the
-# units, the fixed capacitor, and the tank of each corner.
+# growing wider than that. The fine unit starts from the larger of the step at the bottom of the
+# band and the step of a unit of the kit's least MIM side. It is shrunk while the step passes its
+# ceiling at any corner or crossing, with or without wiring, and grown while any corner's fine range
+# falls short of its own largest coarse step with the DNL margin. Returns the units, the fixed
+# capacitor, and the tank of each corner.
 proc pespiral::dco::bank {tech corners sweeps pairs targets reference dir} {
     variable design
     set f_unit [dict get $design unit_q_hz]
