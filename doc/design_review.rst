@@ -186,7 +186,28 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        the gap was the eddy loop's own inductance. Each turn's eddy power is now divided by
        1 + (f / fc)^2 with fc = 4 rho / (3 mu0 t w), 2.41 GHz for 12 um of met5 at tt
        (doc/spiral_model.md).
-     - tests/filament.test compares three spirals at three corners and 1, 2.4 and 5 GHz within
-       10 %: every point at 1 and 2.4 GHz lies within 4 %, and two points at 5 GHz and ff_cold
-       (-12.05 % and -11.77 %) are listed in signoff/pending. tests/peec.test holds the solve to a
-       round wire's exact skin ratio and to its own mesh doubled.
+     - tests/filament.test compares three bare spirals and the strapped design winding at three
+       corners and 1, 2.4 and 5 GHz within 10 %: every bare point at 1 and 2.4 GHz lies within
+       4.5 %. Six cases are listed in signoff/pending: three bare spirals at 5 GHz and ff_cold
+       (-13.20, -11.77 and -10.47 %) and three points of the strapped winding (+11.27 to
+       +11.60 %, doc/spiral_model.md). tests/peec.test holds the solve to a round wire's exact skin
+       ratio and to its own mesh doubled.
+   * - 17
+     - The stretch row tank_q was missed at tt (6.48) and ss_hot (4.47), and the same loss set a
+       tail whose current over mismatch at ff_cold reached 4.095 mA, a listed miss of the own row
+       current_mismatch; the tank rails of finding 12 take more.
+     - medium
+     - The spiral takes a met4 strap under its turns, joined by via4 and kept 2 um clear of the
+       markers, underpasses and via pads, and a patterned li1 shield tied to the guard ring at one
+       point. The model puts met4 in parallel with its own skin and eddy terms, faces the
+       substrate from met4, and puts the shield's capacitance in place of the substrate path.
+       Three attempts are recorded in doc/dco.md; the third (strap and shield, 3 turns of 14 um)
+       is the design: tank Q 9.04, 6.62 and 12.40 at tt, ss_hot and ff_cold, and 3.240 mA at most
+       over mismatch.
+     - tests/geometry.test holds the strap's clearances and the shield's single piece and open
+       bars; tests/readback.test reads the strap back from the drawn layout (area and strapped
+       length equal to the geometry's); tests/parasitics.test holds the shield's capacitance to a
+       hand calculation and the capacitance of the whole winding to Magic's extraction;
+       tests/filament.test and tests/peec.test hold the strapped series R to the filament solve.
+       The fault strap_across_marker fails signoff's lvs of dco_spiral. tank_q stays on
+       signoff/pending at ss_hot.

@@ -63,6 +63,22 @@ foreach record [dict get $geometry records] {
     }
 }
 
+# STRAP: met4 under the winding, with via4 over all of it but a 0.5 um rim
+foreach record [dict get $geometry records] {
+    if {[lindex $record 0] eq "strap"} {
+        lassign [lrange $record 2 5] x1 y1 x2 y2
+        paint_box metal4 $x1 $y1 $x2 $y2
+        paint_box via4 [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    }
+}
+
+# PATTERNED GROUND SHIELD: li1 strips and bars, tied to the guard ring's li1
+foreach record [dict get $geometry records] {
+    if {[lindex $record 0] eq "shield"} {
+        paint_box locali {*}[lrange $record 2 5]
+    }
+}
+
 # MARKERS, LAST SO THAT THEY REPLACE THE WINDING UNDER THEM
 foreach record [dict get $geometry records] {
     if {[lindex $record 0] eq "seg" && [lindex $record 1] eq "marker"} {

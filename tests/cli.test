@@ -48,4 +48,26 @@ test cli-2.3 {missing sizes file} -body {
     list [expr {$status != 0}] [string match "*sizes file not found*" $message]
 } -result {1 1}
 
+test cli-2.4 {size with a garbled -winding is refused before any run} -body {
+    lassign [run size -limits signoff/dco.limits.toml -gmid build/gmid -sizes design/dco_sizes.tcl \
+        -winding kept -work [file join [::tcltest::temporaryDirectory] size_cli]] status output message
+    list [expr {$status != 0}] [string match "*size: -winding must be search or keep, got 'kept'*" $message]
+} -result {1 1}
+
+test cli-2.5 {size -winding keep needs the winding in the sizes file} -body {
+    set sizes [file join [::tcltest::temporaryDirectory] no_winding.tcl]
+    set chan [open $sizes w]
+    puts $chan "dict set spiral shape symmetric"
+    close $chan
+    lassign [run size -limits signoff/dco.limits.toml -gmid build/gmid -sizes $sizes -winding keep \
+        -work [file join [::tcltest::temporaryDirectory] size_cli]] status output message
+    file delete $sizes
+    list [expr {$status != 0}] [string match "*size -winding keep needs the spiral's turns in the sizes file*" $message]
+} -result {1 1}
+
+test cli-2.6 {geometry with a garbled strap is refused} -body {
+    lassign [run geometry strap met4x -sizes tests/cases/first_cut_sizes.tcl] status output message
+    list [expr {$status != 0}] [string match "*geometry: unknown strap 'met4x'; the straps are none and met4*" $message]
+} -result {1 1}
+
 cleanupTests

@@ -34,10 +34,11 @@ proc solve {path} {
             error "peec.py printed a line that does not parse: $line"
         }
         dict set values [list $res [expr {double($temp)}] [expr {double($f)}]] $r
+        dict set values [list $res [expr {double($temp)}] 0.0] $rdc
     }
     set out {}
     foreach corner $::corners {
-        foreach f $::frequencies {
+        foreach f [list {*}$::frequencies 0.0] {
             set key [list [dict get $corner res] [expr {double([dict get $corner temp])}] [expr {double($f)}]]
             if {![dict exists $values $key]} {
                 error "peec.py printed no point for [dict get $corner name] at $f Hz"
@@ -72,12 +73,17 @@ proc compare {name corner f} {
 }
 
 # GEOMETRIES
+# dco is the design's winding bare, dco_strapped the same with met4 strapped under it, whichever of
+# the two the design draws
 source [file join $root design dco_sizes.tcl]
-set params(dco) $spiral
+set params(dco) [dict merge $spiral {strap none shield none}]
+set params(dco_strapped) [dict merge $spiral {strap met4 shield none}]
+unset spiral
 source [file join $root tests cases first_cut_sizes.tcl]
 set params(first_cut) $spiral
 set params(four_turn) [dict merge $params(dco) {turns 4 outer 200}]
-foreach name {dco first_cut four_turn} {
+set numbers {dco 1 first_cut 2 four_turn 3 dco_strapped 6}
+foreach name [dict keys $numbers] {
     set path($name) [file join $scratch $name.geo]
     set geometry($name) [pespiral::geometry::build $params($name) $tech]
     pespiral::geometry::write $geometry($name) $path($name)
@@ -86,15 +92,13 @@ foreach name {dco first_cut four_turn} {
 # The solves run once, outside the cases, and a case whose solve failed fails with its message
 puts "| geometry | corner | f (GHz) | model (ohm) | filament solve (ohm) | error (%) |"
 puts "|---|---|---|---|---|---|"
-foreach name {dco first_cut four_turn} {
+foreach name [dict keys $numbers] {
     if {[catch {solve $path($name)} solved($name)]} {
         set failure($name) $solved($name)
     }
 }
 
-set number 0
-foreach name {dco first_cut four_turn} {
-    incr number
+dict for {name number} $numbers {
     set case 0
     foreach corner {tt ss_hot ff_cold} {
         foreach f $frequencies {
@@ -126,6 +130,26 @@ test filament-5.1 {a missing geometry fails with the solve's message} -body {
 test filament-5.2 {a garbled geometry fails with the solve's message} -body {
     solve [file join $root tests cases neumann garbled.geo]
 } -returnCodes error -match glob -result "peec.py failed on *garbled.geo: peec: *garbled.geo:5: field 6 is not a number: *"
+
+# At DC the strap's met4 and the met5 above it are in parallel, and the solve sums its filaments'
+# conductances layer by layer, so the two agree to rounding
+test filament-6.10 {DC resistance of the strapped winding equals the solve's within 0.01 % at each corner} -body {
+    if {[info exists failure(dco_strapped)]} {
+        error $failure(dco_strapped)
+    }
+    set model [pespiral::quality::prepare $geometry(dco_strapped) $tech]
+    set worst 0.0
+    foreach corner {tt ss_hot ff_cold} {
+        set c [pespiral::dco::corner $corners $corner]
+        lassign [pespiral::quality::series $model [dict get $model path] 0.0 [dict get $c res] [dict get $c temp]] line
+        set worst [expr {max($worst, abs([error_percent $line [dict get $solved(dco_strapped) [list $corner 0.0]]]))}]
+    }
+    expr {$worst <= 0.01}
+} -result 1
+
+test filament-5.3 {a garbled strap record fails with the solve's message} -body {
+    solve [file join $root tests cases strap_garbled.geo]
+} -returnCodes error -match glob -result "peec.py failed on *strap_garbled.geo: peec: *strap_garbled.geo:4: *"
 
 file delete -force $scratch
 cleanupTests

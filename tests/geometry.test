@@ -310,4 +310,200 @@ test geometry-4.6 {square spiral: P on met5 at the outer lead, N on met4 at the 
         [lmap entry $ports {lrange $entry 0 1}]
 } -result {1 1 {{P met5} {N met4}}}
 
+# STRAP
+# The design's winding with met4 under it. The strap must keep strap_gap from every marker,
+# met4 segment and via pad, so that LVS keeps the pieces apart, and must lie under met5 alone.
+set strap_params [dict merge {shape symmetric turns 3 outer 240 width 12 spacing 2} {strap met4}]
+
+proc kind {geometry key} {
+    return [lmap r [dict get $geometry records] {expr {[lindex $r 0] eq $key ? [lrange $r 2 5] : [continue]}}]
+}
+
+# Least gap between two rectangles along the worse of the two axes; negative where they overlap
+proc clearance {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {max(max($bx1 - $ax2, $ax1 - $bx2), max($by1 - $ay2, $ay1 - $by2))}]
+}
+
+test geometry-7.1 {the strap of the design's winding: 22 pieces, 26484 um2, all under met5} -body {
+    set geometry [build $strap_params]
+    set straps [kind $geometry strap]
+    set met5 [lmap r [dict get $geometry records] {
+        expr {[lindex $r 0] eq "seg" && [lindex $r 2] eq "met5" && [lindex $r 1] ne "marker"
+            ? [pespiral::geometry::drawn $r] : [continue]}}]
+    set outside 0
+    foreach b $straps {
+        lassign $b x1 y1 x2 y2
+        if {[pespiral::parasitics::overlap [list $b] $met5 {}] < ($x2 - $x1) * ($y2 - $y1) - 1e-6} {
+            incr outside
+        }
+    }
+    list [llength $straps] [pespiral::parasitics::overlap $straps $straps {}] $outside
+} -result {22 26484.0 0}
+
+test geometry-7.2 {every strap piece keeps strap_gap from markers, met4 segments and via pads} -body {
+    set geometry [build $strap_params]
+    set keep {}
+    foreach r [dict get $geometry records] {
+        if {[lindex $r 0] eq "via"} {
+            lappend keep [lrange $r 2 5]
+        } elseif {[lindex $r 0] eq "seg" && ([lindex $r 1] eq "marker" || [lindex $r 2] eq "met4")} {
+            lappend keep [pespiral::geometry::drawn $r]
+        }
+    }
+    set least Inf
+    foreach b [kind $geometry strap] {
+        foreach k $keep {
+            set least [expr {min($least, [clearance $b $k])}]
+        }
+    }
+    set least
+} -result 2.0
+
+test geometry-7.3 {a wider strap_gap keeps its own distance and leaves less strap} -body {
+    set geometry [build [dict merge $strap_params {strap_gap 4}]]
+    set straps [kind $geometry strap]
+    set least Inf
+    foreach r [dict get $geometry records] {
+        if {[lindex $r 0] eq "seg" && [lindex $r 1] eq "marker"} {
+            foreach b $straps {
+                set least [expr {min($least, [clearance $b [pespiral::geometry::drawn $r]])}]
+            }
+        }
+    }
+    list [llength $straps] [expr {[pespiral::parasitics::overlap $straps $straps {}] < 26484.0}] $least
+} -result {21 1 4.0}
+
+test geometry-7.4 {no strap under the port stubs outside the markers, nor under the ring outside} -body {
+    set geometry [build $strap_params]
+    set low 0
+    foreach b [kind $geometry strap] {
+        if {[lindex $b 1] < -120.0} {
+            incr low
+        }
+    }
+    set low
+} -result 0
+
+test geometry-7.5 {without a strap the geometry has no strap records} -body {
+    llength [kind [build {shape symmetric turns 3 outer 240}] strap]
+} -result 0
+
+test geometry-7.6 {strap_gap at met4.2 is accepted, 5 nm under is refused} -body {
+    list [llength [kind [build [dict merge $strap_params {strap_gap 0.3}]] strap]] \
+        [catch {build [dict merge $strap_params {strap_gap 0.295}]} message] $message
+} -result {23 1 {geometry: strap_gap 0.295 um is under met4.2 (0.3 um)}}
+
+test geometry-7.7 {strap_least under 2 um is refused} -body {
+    build [dict merge $strap_params {strap_least 1.995}]
+} -returnCodes error -result "geometry: strap_least 1.995 um leaves no room for a via4 row (at least 2 um)"
+
+test geometry-7.8 {an unknown strap layer is refused} -body {
+    build [dict merge $strap_params {strap met3}]
+} -returnCodes error -result "geometry: unknown strap 'met3'; the straps are none and met4"
+
+test geometry-7.9 {a garbled strap_gap is refused} -body {
+    build [dict merge $strap_params {strap_gap 2x}]
+} -returnCodes error -result "geometry: strap_gap must be a positive number, got '2x'"
+
+test geometry-7.10 {a strap under a square spiral is refused} -body {
+    build {shape square turns 2 outer 100 width 10 spacing 2 strap met4}
+} -returnCodes error -result "geometry: a strap or a shield is drawn under a symmetric spiral only"
+
+# SHIELD
+set shield_params [dict merge {shape symmetric turns 3 outer 240 width 12 spacing 2} {shield li1}]
+
+# Pieces of shield rectangles joined by touching, as lists of indices
+proc pieces {boxes} {
+    set count [llength $boxes]
+    for {set i 0} {$i < $count} {incr i} {
+        set group($i) $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[pespiral::readback::touch [lindex $boxes $i] [lindex $boxes $j]]} {
+                set a [pespiral::readback::root group $i]
+                set group($a) [pespiral::readback::root group $j]
+            }
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        dict lappend out [pespiral::readback::root group $i] $i
+    }
+    return [dict values $out]
+}
+
+test geometry-8.1 {the shield is one piece, and every pair of its rectangles touches or keeps li.3} -body {
+    set boxes [kind [build $shield_params] shield]
+    set close 0
+    for {set i 0} {$i < [llength $boxes]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $boxes]} {incr j} {
+            set gap [clearance [lindex $boxes $i] [lindex $boxes $j]]
+            if {$gap > 0 && $gap < 0.17} {
+                incr close
+            }
+        }
+    }
+    list [llength [pieces $boxes]] $close
+} -result {1 0}
+
+test geometry-8.2 {the shield has no ring: each strip touches one bar, and the top bar misses the left} -body {
+    set boxes [kind [build $shield_params] shield]
+    set bars [lrange $boxes 0 3]
+    set strips [lrange $boxes 4 end-1]
+    set counts {}
+    foreach s $strips {
+        set n 0
+        foreach b $bars {
+            incr n [pespiral::readback::touch $s $b]
+        }
+        dict incr counts $n
+    }
+    list $counts [pespiral::readback::touch [lindex $bars 2] [lindex $bars 3]]
+} -result {{1 456} 0}
+
+test geometry-8.3 {the tie runs from the bottom bar, under the outer turn, to the guard ring's inner edge} -body {
+    set boxes [kind [build $shield_params] shield]
+    lassign [lindex $boxes end] x1 y1 x2 y2
+    list $y1 $y2 [lindex $boxes 0]
+} -result {-132.000 -120.000 {-120.000 -120.000 120.000 -118.000}}
+
+test geometry-8.4 {a shield bar wider than the turns is refused, one as wide accepted} -body {
+    list [catch {build [dict merge $shield_params {shield_bar 12.005}]} message] $message \
+        [llength [kind [build [dict merge $shield_params {shield_bar 12}]] shield]]
+} -result {1 {geometry: shield_bar 12.005 um is wider than the turns (12 um), under the outermost of which it runs} 421}
+
+test geometry-8.5 {shield strips under li.1 are refused, at li.1 accepted} -body {
+    list [catch {build [dict merge $shield_params {shield_strip 0.165}]} message] $message \
+        [expr {[llength [kind [build [dict merge $shield_params {shield_strip 0.17}]] shield]] > 5}]
+} -result {1 {geometry: shield_strip 0.165 um is under li.1 (0.17 um)} 1}
+
+test geometry-8.6 {an unknown shield layer is refused} -body {
+    build [dict merge $shield_params {shield poly}]
+} -returnCodes error -result "geometry: unknown shield 'poly'; the shields are none and li1"
+
+# STRAP AND SHIELD RECORDS IN A FILE
+test geometry-9.1 {strap and shield records survive a write and a read} -body {
+    set geometry [build [dict merge $strap_params {shield li1}]]
+    set path [file join [::tcltest::temporaryDirectory] strapped.geo]
+    pespiral::geometry::write $geometry $path
+    set back [pespiral::geometry::read $path]
+    file delete $path
+    list [expr {[kind $back strap] eq [kind $geometry strap]}] [expr {[kind $back shield] eq [kind $geometry shield]}]
+} -result {1 1}
+
+test geometry-9.2 {a strap record with a garbled field is refused} -body {
+    pespiral::geometry::read [file join $cases strap_garbled.geo]
+} -returnCodes error -match glob -result "geometry: *strap_garbled.geo:4: field 4 is not a number: strap met4 -120.000 1x0 *"
+
+test geometry-9.3 {a strap record on met3 is refused} -body {
+    pespiral::geometry::read [file join $cases strap_met3.geo]
+} -returnCodes error -match glob -result "geometry: *strap_met3.geo:4: a strap on met3, not on met4"
+
+test geometry-9.4 {a strap record of no area is refused} -body {
+    pespiral::geometry::read [file join $cases strap_flat.geo]
+} -returnCodes error -match glob -result "geometry: *strap_flat.geo:4: strap rectangle has no area: *"
+
 cleanupTests

@@ -15,9 +15,10 @@ MU0_OVER_4PI = 1e-4  # nH per um
 GRADING = 0.25  # ratio of neighbouring cells toward a split
 LAYERS = {"met5": "allm5", "met4": "allm4"}
 DIRECTIONS = {"+x": (0, 1), "-x": (0, -1), "+y": (1, 1), "-y": (1, -1)}
-FIELDS = {"param": 3, "inner_um": 2, "box": 5, "seg": 11, "via": 7, "guard": 5, "port": 5}
+FIELDS = {"param": 3, "inner_um": 2, "box": 5, "seg": 11, "via": 7, "guard": 5, "port": 5,
+          "strap": 7, "shield": 6}
 NUMERIC = {"inner_um": (1,), "box": (1, 2, 3, 4), "seg": (3, 4, 5, 6, 7), "via": (2, 3, 4, 5),
-           "guard": (1, 2, 3, 4), "port": (3, 4)}
+           "guard": (1, 2, 3, 4), "port": (3, 4), "strap": (2, 3, 4, 5), "shield": (2, 3, 4, 5)}
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
@@ -120,6 +121,25 @@ def read_path(path):
     if not segments:
         raise InputError(f"{path}: no wire or marker segments, so there is no path from P to N")
     return segments
+
+
+def read_straps(path):
+    # Rectangles (x1, y1, x2, y2) of the met4 strap under the winding; the path is read as it is
+    straps = []
+    for number, line in enumerate(read_text(path, "geometry")[1:], start=2):
+        words = line.split()
+        if not words or words[0] != "strap":
+            continue
+        where = f"{path}:{number}"
+        if len(words) != FIELDS["strap"] or not all(NUMBER.match(w) for w in words[2:6]):
+            raise InputError(f"{where}: garbled strap record: {line.strip()}")
+        if words[1] != "met4":
+            raise InputError(f"{where}: a strap on {words[1]}, not on met4")
+        x1, y1, x2, y2 = (float(w) for w in words[2:6])
+        if x1 >= x2 or y1 >= y2:
+            raise InputError(f"{where}: strap rectangle has no area: {line.strip()}")
+        straps.append((x1, y1, x2, y2))
+    return straps
 
 
 def read_segment(words, where):

@@ -132,10 +132,12 @@ proc magic_capacitance {} {
         if {[string index $line 0] ne "C"} {
             continue
         }
-        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f$} $line -> a b value]} {
+        # ext2spice writes a value of 100 fF or more in pF
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fp])$} $line -> a b value unit]} {
             close $chan
             error "unparsed capacitor line in $path: $line"
         }
+        set value [expr {$unit eq "p" ? $value * 1e3 : $value}]
         incr count
         if {"VSS" in [list $a $b]} {
             if {"CT" ni [list $a $b]} {
@@ -179,6 +181,47 @@ test parasitics-4.2 {coupling within dco_spiral within 25 % of Magic's} -body {
     puts [format "coupling: model %.1f fF, Magic %.1f fF, %+.1f %%" $own $coupling [expr {($own / $coupling - 1.0) * 100.0}]]
     expr {abs($own / $coupling - 1.0) <= 0.25}
 } -result 1
+
+# SHIELD
+# One straight met5 segment 100 um long and 10 um wide over an li1 shield of 1.5 um strips and
+# 0.5 um gaps. By hand, with the kit's extract figures (met5 over li1 8.03 aF/um2 and 41.15 aF/um
+# of edge, met5 to the substrate 6.32 aF/um2): 1000 um2 x (0.75 x 8.03 + 0.25 x 6.32) + 200 um x
+# 41.15 = 7602.5 + 8230 = 15832.5 aF. One strip 1.5 um by 120 um of li1 at 12.8 ohm a square adds a
+# third of its 1024 ohm, 341.33 ohm.
+proc shielded {records} {
+    return [dict create params {shield_strip 1.5 shield_gap 0.5} records $records]
+}
+set bar {seg wire met5 10 0 0 100 0 +x 0 w1}
+set strip {shield li1 0 -60 1.5 60}
+
+test parasitics-5.1 {Cox of a segment over the shield against the hand calculation} -body {
+    set figures [pespiral::parasitics::shield [shielded [list $bar $strip]] [list $bar] [list $bar] $tech]
+    list [format %.4f [expr {[dict get $figures cox_F] * 1e15}]] [dict get $figures csub_F] \
+        [format %.2f [dict get $figures rsub_ohm]]
+} -result {15.8325 0.0 341.33}
+
+test parasitics-5.2 {half the records take twice the shield's resistance} -body {
+    set half {seg wire met5 10 0 0 50 0 +x 0 w1}
+    set figures [pespiral::parasitics::shield [shielded [list $bar $strip]] [list $half] [list $bar] $tech]
+    format %.2f [dict get $figures rsub_ohm]
+} -result 682.67
+
+test parasitics-5.3 {a shielded geometry without strips fails} -body {
+    pespiral::parasitics::shield [shielded [list $bar {shield li1 0 -60 2.0 60}]] [list $bar] [list $bar] $tech
+} -returnCodes error -result "parasitics: the geometry has no shield strips"
+
+test parasitics-5.4 {a shielded geometry without its strip width fails} -body {
+    pespiral::parasitics::shield [dict create params {shield_gap 0.5} records [list $bar $strip]] \
+        [list $bar] [list $bar] $tech
+} -returnCodes error -result "parasitics: the shielded geometry has no shield_strip"
+
+# A met5 edge over a strap (kind edge) adds its fringe and no area
+test parasitics-5.5 {a strapped stretch faces the substrate with met4's area and both layers' edges} -body {
+    set under {seg wire met4 10 0 0 100 0 +x 0 w1}
+    set edge {seg edge met5 10 0 0 100 0 +x 0 w1}
+    set figures [pespiral::parasitics::substrate [list $under $edge] [list $under $edge] $tech]
+    format %.4f [expr {[dict get $figures cox_F] * 1e15}]
+} -result [format %.4f [expr {(1000 * 8.42 + 200 * 36.68 + 200 * 38.85) * 1e-3}]]
 
 remove_run_folders
 cleanupTests

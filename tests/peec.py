@@ -11,7 +11,7 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 from neumann import (NUMBER, InputError, Parser, layer_stack, positive_integer,  # noqa: E402
-                     read_path, read_text)
+                     read_path, read_straps, read_text)
 
 MU0_OVER_4PI = 1e-4  # nH per um
 CORNERS = ("nom", "high", "low")
@@ -175,6 +175,39 @@ def partial_inductance(start, end, distance):
 
 
 # WINDING
+# STRAP
+def strapped(segments, straps):
+    # Segments cut where a strap's rectangle holds their centre line. A strapped stretch of met5
+    # gets a met4 twin under it; the two share an owner, so their filaments are all in parallel.
+    # Every other stretch is an owner of its own, and owners are in series.
+    out = []
+    owner = 0
+    for axis, sign, low, high, centre, width, layer in segments:
+        covered = []
+        if layer == "met5":
+            for x1, y1, x2, y2 in straps:
+                lo, hi, k1, k2 = (x1, x2, y1, y2) if axis == 0 else (y1, y2, x1, x2)
+                if k1 < centre < k2 and hi > low and lo < high:
+                    covered.append((max(lo, low), min(hi, high)))
+        reach = low
+        pieces = []
+        for lo, hi in sorted(covered):
+            if hi <= reach:
+                continue
+            if lo > reach + 1e-9:
+                pieces.append((reach, lo, False))
+            pieces.append((max(lo, reach), hi, True))
+            reach = hi
+        if high > reach + 1e-9:
+            pieces.append((reach, high, False))
+        for lo, hi, twin in pieces:
+            out.append((axis, sign, lo, hi, centre, width, layer, owner))
+            if twin:
+                out.append((axis, sign, lo, hi, centre, width, "met4", owner))
+            owner += 1
+    return out
+
+
 class Block:
     # Filaments of every segment along one axis, and the matrices that do not change with frequency
     def __init__(self, segments, stack, across, through):
@@ -200,7 +233,10 @@ class Block:
         self.length = end - start
         self.area = du[index] * dz[index]
         self.layer = np.repeat([s[6] for s in segments], per)
-        self.owner = np.repeat(np.arange(len(segments)), per)
+        owners = sorted({s[7] for s in segments})
+        rank = {key: k for k, key in enumerate(owners)}
+        self.owners = len(owners)
+        self.owner = np.repeat([rank[s[7]] for s in segments], per)
 
     def impedance(self, rho, omega):
         # Ohm, series impedance of the segments of this block, all carrying the same current
@@ -210,7 +246,7 @@ class Block:
             return complex(math.nan, math.nan)
         matrix = self.inductance * (1j * omega * 1e-9)
         matrix[np.diag_indices_from(matrix)] += resistance
-        incidence = np.zeros((self.owner.size, len(self.segments)))
+        incidence = np.zeros((self.owner.size, self.owners))
         incidence[np.arange(self.owner.size), self.owner] = 1.0
         admittance = incidence.T @ np.linalg.solve(matrix, incidence)
         return np.sum(np.linalg.inv(admittance))
@@ -222,7 +258,11 @@ def blocks(segments, stack, across, through):
 
 
 def dc_resistance(segments, sheets):
-    return sum((s[3] - s[2]) / s[5] * sheets[s[6]] for s in segments)
+    # Layers of one owner are in parallel, owners in series
+    conductance = {}
+    for s in segments:
+        conductance[s[7]] = conductance.get(s[7], 0.0) + s[5] / ((s[3] - s[2]) * sheets[s[6]])
+    return sum(1 / g for g in conductance.values())
 
 
 # COMMAND LINE
@@ -268,7 +308,7 @@ def check(value, where, what):
 
 def solve_winding(options):
     stack = layer_stack(kit_path(options.tech, "--tech", "magic", "PDK.tech"))
-    segments = read_path(options.geometry)
+    segments = strapped(read_path(options.geometry), read_straps(options.geometry))
     if options.sheet is not None:
         if options.at:
             raise InputError("--sheet sets the sheet resistance, so --at has no use")

@@ -265,9 +265,10 @@ proc squares {path} {
     return $count
 }
 
+# The design's winding, bare: the strap has a case of its own
 proc dco_params {} {
     source [file join $::root design dco_sizes.tcl]
-    return $spiral
+    return [dict merge $spiral {strap none shield none}]
 }
 
 test peec-3.2 {DCO spiral at 1 Hz is squares times sheet within 0.01 %} -body {
@@ -280,6 +281,24 @@ test peec-3.2 {DCO spiral at 1 Hz is squares times sheet within 0.01 %} -body {
         [dict get $count met5] [dict get $count met4] [dict get $point r_ohm] $reference]
     list [within [dict get $point rdc_ohm] $reference 0.01] [within [dict get $point r_ohm] $reference 0.01]
 } -result {1 1}
+
+# With the strap, each strapped stretch is met5 and met4 in parallel at DC: its squares take the
+# two sheets in parallel, and the rest of the path its own layer's sheet
+test peec-3.3 {strapped DCO spiral at 1 Hz is bare squares times sheet plus strapped squares in parallel} -body {
+    set path [file join $scratch dco_strapped.geo]
+    set geometry [pespiral::geometry::build [dict merge [dco_params] {strap met4}] [pespiral::tech::load]]
+    pespiral::geometry::write $geometry $path
+    lassign [pespiral::quality::strapping $geometry [pespiral::geometry::path $geometry]] bare strapped
+    set b [pespiral::loss::squares $bare]
+    set s [dict get [pespiral::loss::squares $strapped] met5]
+    set m5 0.027211064
+    set m4 0.045527168
+    set reference [expr {[dict get $b met5] * $m5 + [dict get $b met4] * $m4 + $s * $m5 * $m4 / ($m5 + $m4)}]
+    set point [lindex [points $path --at nom:27 --freq 1] 0]
+    puts [format "strapped DCO spiral at 1 Hz: %.3f strapped squares, R %.6f ohm, hand %.6f" $s \
+        [dict get $point r_ohm] $reference]
+    list [expr {$s > 0}] [within [dict get $point rdc_ohm] $reference 0.01] [within [dict get $point r_ohm] $reference 0.01]
+} -result {1 1 1}
 
 # TWO BARS
 # The neumann.test hand values put each bar on one filament at a mean distance of 20 um and

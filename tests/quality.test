@@ -109,4 +109,64 @@ test quality-2.4 {halves of a spiral without a centre tap} -body {
 } -returnCodes error -result "quality: the geometry has no centre tap"
 
 remove_run_folders
+# STRAP AND SHIELD
+# The first cut's winding with met4 strapped under it and an li1 shield below
+set covered [pespiral::geometry::build [dict merge $spiral {strap met4 shield li1}] $tech]
+set covered_model [pespiral::quality::prepare $covered $tech]
+
+proc length {records} {
+    set sum 0.0
+    foreach r $records {
+        lassign [lrange $r 4 7] x1 y1 x2 y2
+        set sum [expr {$sum + abs($x2 - $x1) + abs($y2 - $y1)}]
+    }
+    return $sum
+}
+
+test quality-3.1 {the strapped and bare stretches add up to the path, and the strap covers most of it} -body {
+    set path [pespiral::geometry::path $covered]
+    lassign [pespiral::quality::strapping $covered $path] bare strapped
+    list [expr {abs([length $bare] + [length $strapped] - [length $path]) < 1e-6}] \
+        [expr {[length $strapped] > 0.8 * [length $path]}]
+} -result {1 1}
+
+test quality-3.2 {a path with no strap records is all bare} -body {
+    set path [pespiral::geometry::path $geometry]
+    lassign [pespiral::quality::strapping $geometry $path] bare strapped
+    list [expr {$bare eq $path}] [llength $strapped]
+} -result {1 0}
+
+# At DC the strapped stretch is met5 and met4 in parallel: with the strap the line resistance falls
+# by the share that met4 carries, which the filament solve checks to 0.01 % (filament.test)
+test quality-3.3 {at DC the strap takes the line resistance down by met4's share} -body {
+    set bare_model [pespiral::quality::prepare $geometry $tech]
+    lassign [pespiral::quality::series $bare_model [dict get $bare_model path] 0.0 nom 30] plain
+    lassign [pespiral::quality::series $covered_model [dict get $covered_model path] 0.0 nom 30] both
+    lassign [pespiral::quality::strapping $covered [dict get $covered_model path]] - strapped
+    set s [dict get [pespiral::loss::squares $strapped] met5]
+    set drop [expr {$s * 0.0275 - 1.0 / (1.0 / ($s * 0.0275) + 1.0 / ($s * 0.046))}]
+    expr {abs(($plain - $both) / $drop - 1.0) < 1e-9}
+} -result 1
+
+test quality-3.4 {with the shield the substrate path is the shield's: no Csub, a few ohm} -body {
+    list [dict get $covered_model csub_F] [expr {[dict get $covered_model rsub_ohm] < 5.0}] \
+        [expr {abs([dict get $covered_model halves P cox_F] + [dict get $covered_model halves N cox_F]
+            - [dict get $covered_model cox_F]) < 1e-20}]
+} -result {0.0 1 1}
+
+test quality-3.5 {Q of the strapped and shielded pi model within 2 % of ngspice at 5 frequencies} -body {
+    set saved $model
+    set model $covered_model
+    set top [pespiral::quality::srf $model nom 27]
+    set freqs [lmap k {1 2 3 4 5} {expr {$k * 0.15 * $top}}]
+    set worst 0.0
+    foreach f $freqs spice [spice_q $freqs] {
+        set formula [dict get [pespiral::quality::at $model $f nom 27] q]
+        set worst [expr {max($worst, abs($spice / $formula - 1.0) * 100.0)}]
+    }
+    set model $saved
+    puts [format "strapped and shielded: worst Q difference %.4f %%" $worst]
+    expr {$worst <= 2.0}
+} -result 1
+
 cleanupTests

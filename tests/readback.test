@@ -308,4 +308,49 @@ test readback-6.8 {command without a geometry} -body {
 } -result 2
 
 file delete -force $scratch
+# STRAP AND SHIELD
+# The design's winding drawn with met4 strapped under it and the li1 shield: the strap is read back
+# apart from the route, and the shield, which is not a conductor of the winding, is left out
+proc straps_of {geometry} {
+    return [lmap r [dict get $geometry records] {expr {[lindex $r 0] eq "strap" ? [lrange $r 2 5] : [continue]}}]
+}
+
+test readback-7.1 {strapped and shielded layout within 1 % of the model, with the path's length} -body {
+    lassign [changed covered strap met4 shield li1] layout geometry
+    set result [pespiral::readback::compare $layout $geometry $tech]
+    figures covered $result
+    list [expr {abs([dict get $result difference_pct]) <= 1.0}] \
+        [expr {[dict get $result layout_segments] - [dict get $result model_segments]}] \
+        [expr {abs([dict get $result layout_path_um] - [dict get $result model_path_um]) < 0.005}]
+} -result {1 0 1}
+
+test readback-7.2 {the strap read back has the geometry's area and strapped length} -body {
+    lassign [changed covered strap met4 shield li1] layout geometry
+    set read_back [pespiral::readback::read $layout $tech]
+    set written [pespiral::geometry::read $geometry]
+    set out {}
+    foreach g [list $read_back $written] {
+        set boxes [straps_of $g]
+        lassign [pespiral::quality::strapping $g [pespiral::geometry::path $g]] - strapped
+        set length 0.0
+        foreach r $strapped {
+            lassign [lrange $r 4 7] x1 y1 x2 y2
+            set length [expr {$length + abs($x2 - $x1) + abs($y2 - $y1)}]
+        }
+        lappend out [format %.3f [pespiral::parasitics::overlap $boxes $boxes {}]] [format %.3f $length]
+    }
+    puts "strap area and strapped length: layout [lrange $out 0 1], geometry [lrange $out 2 3]"
+    list [expr {[lindex $out 0] eq [lindex $out 2]}] [expr {[lindex $out 1] eq [lindex $out 3]}] \
+        [expr {[lindex $out 0] > 0}]
+} -result {1 1 1}
+
+test readback-7.3 {the built layout reads back as many strap pieces as its geometry has} -body {
+    llength [straps_of [pespiral::readback::read $built_layout $tech]]
+} -result [llength [straps_of [pespiral::geometry::read $built_geometry]]]
+
+test readback-7.4 {a layout drawn without a strap reads back none} -body {
+    lassign [changed bare strap none shield none] layout geometry
+    llength [straps_of [pespiral::readback::read $layout $tech]]
+} -result 0
+
 cleanupTests

@@ -109,7 +109,8 @@ proc pespiral::choose::report {rows best target f area_limit} {
     set lines [list "# Choice of spiral" ""]
     lappend lines "Written by `bin/pespiral choose` for a differential L of [format %.4f $target] nH at" \
         "[format %g [expr {$f / 1e9}]] GHz, at the typical corner, with the width, spacing and guard ring of" \
-        "design/dco_sizes.tcl. Q and the self-resonance are differential, from ngspice runs of the tool's own" \
+        "design/dco_sizes.tcl, each winding bare (no strap or shield, which only the symmetric spiral takes)." \
+        "Q and the self-resonance are differential, from ngspice runs of the tool's own" \
         "models with the middle of the winding left open. A pair's coils stand apart by their inner radius," \
         "the least spacing that Modeling and Analysis of CMOS Differential Inductors and Series-Connected" \
         "Inductors (sections 3 and 4) takes as safe. K is equation 2 of that reference at the same frequency." \

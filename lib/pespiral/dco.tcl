@@ -670,6 +670,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
                     [file join $work spiral_${turns}_${width}_$outer]]
                 dict set row params $params
                 dict set row area $area
+                dict set row q [lmap name {tt ss_hot ff_cold} {spiral_q $model $corner($name) 2.4e9}]
                 lappend spirals $row
                 if {[dict get $row feasible] && ($chosen eq {} || [dict get $row r_tank] > [dict get $chosen r_tank])} {
                     set chosen $row
@@ -821,21 +822,24 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
     set f_q [dict get $nearest f]
     set g_rest [expr {[dict get $nearest g] - [conductance $sweep(tt) $f_q]}]
     set q_tank [expr {1.0 / (2.0 * acos(-1) * $f_q * [dict get $model L_H] * [dict get $nearest g])}]
-    set strapped [pespiral::quality::prepare [dict get $model geometry] $tech {} 1]
-    set q_strapped [expr {1.0 / (2.0 * acos(-1) * $f_q * [dict get $model L_H] \
-        * ([lindex [pespiral::quality::differential $strapped $f_q nom 27] 0] + $g_rest))}]
     set q_plain_form [expr {1.0 / (2.0 * acos(-1) * $f_q * [dict get $model L_H] \
         * ([lindex [pespiral::quality::differential $model $f_q nom 27] 0] + $g_rest))}]
 
     return [dict create targets $targets rows $rows spirals $spirals chosen $chosen model $model \
         en [list $en_w $en_nf $en_drop] copies $copies tail [array get tail] vdsat [array get vdsat] \
         drop [array get drop] bias [array get bias] vcopy [array get vcopy] band [array get band] gain [array get gain] oscillation [array get oscillation] \
-        q_tank $q_tank q_strapped $q_strapped q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
+        q_tank $q_tank q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
         units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] dnl_corner [dict get $bank dnl_corner] \
         fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] pair_w $pair_w current $current \
         checks $checks bare [array get bare] mim [dict get $tech mim] open $open_figures \
         rails [lmap name $checks {list $name [rail $tech $corner($name) 2.4e9]}] \
         log $log tank [array get tank] pair [array get pair] sweep [array get sweep] corner [array get corner]]
+}
+
+# The spiral's own differential Q at f and a corner, CT open, from the pi model's closed form
+proc pespiral::dco::spiral_q {model corner f} {
+    lassign [pespiral::quality::differential $model $f [dict get $corner res] [dict get $corner temp]] g
+    return [expr {1.0 / (2.0 * acos(-1) * $f * [dict get $model L_H] * $g)}]
 }
 
 # One spiral candidate: whether a bank can cover the band with it, the least coarse LSB that does,
@@ -1036,7 +1040,7 @@ proc pespiral::dco::enable_width {tech corner current dir} {
 proc pespiral::dco::sizes_text {result base} {
     variable design
     dict with design {}
-    set params [dict get $result chosen params]
+    set params [dict merge $pespiral::geometry::defaults [dict get $result chosen params]]
     lassign [dict get $result coarse] coarse_s coarse_w
     lassign [dict get $result fine] fine_s fine_w
     lassign [dict get $result en] en_w en_nf
@@ -1047,7 +1051,9 @@ proc pespiral::dco::sizes_text {result base} {
     foreach {key note} {shape "" turns "" outer "um, outer edge to outer edge" width "" spacing "" \
             marker_length "res_generic_m5 marker along the winding" \
             tap_width "centre-tap exit on met4, carries the DC supply only" \
-            guard_gap "spiral outer edge to the guard ring" guard_width "" guard_cut ""} {
+            guard_gap "spiral outer edge to the guard ring" guard_width "" guard_cut "" \
+            strap "met4 under the turns, via4 all along, none for none" \
+            shield "patterned li1 shield under the spiral, none for none"} {
         set line [format "dict set spiral %-14s %s" $key [dict get $params $key]]
         if {$note ne ""} {
             set line [format "%-40s;# %s" $line $note]
@@ -1101,7 +1107,7 @@ proc pespiral::dco::report_text {result} {
     set targets [dict get $result targets]
     set rows [dict get $result rows]
     set chosen [dict get $result chosen]
-    set params [dict get $chosen params]
+    set params [dict merge $pespiral::geometry::defaults [dict get $chosen params]]
     set model [dict get $result model]
     lassign [dict get $result coarse] coarse_s coarse_w
     lassign [dict get $result fine] fine_s fine_w
@@ -1115,24 +1121,25 @@ proc pespiral::dco::report_text {result} {
 
     # SPIRAL
     lappend lines "## Spiral" "" \
-        "Each candidate is a symmetric spiral with the spacing, markers and guard ring of the previous sizes." \
+        "Each candidate is a symmetric spiral with the spacing, markers, guard ring, strap ([dict get $params strap])" \
+        "and shield ([dict get $params shield]) of the previous sizes." \
         "A candidate must fit [format %.0f [expr {[dict get $design area_share] * 100}]] % of the area row with a core of [format %.0f [dict get $design core_um2]] um2," \
         "and a bank built from the reference unit must reach the bottom of the band at ff_cold while" \
         "keeping the top at ss_hot. The wiring allowance of [format %.0f [expr {[dict get $design route_F] * 1e15}]] fF may move the top of the band by at most" \
         "[format %.0f [expr {[dict get $design wiring_shift] * 100}]] %, which bounds L from above: a tank of little capacitance is at the mercy of" \
         "the extraction. Of the candidates left, the spiral with the highest tank resistance at the bottom" \
         "of the band at ss_hot wins, because that corner sets the tail current." ""
-    lappend lines "| turns | width (um) | outer (um) | L (nH) | area (um2) | feasible | R tank at ss_hot (ohm) |" \
-        "|---|---|---|---|---|---|---|"
+    lappend lines "| turns | width (um) | outer (um) | L (nH) | area (um2) | feasible | R tank at ss_hot (ohm) | spiral Q tt | ss_hot | ff_cold |" \
+        "|---|---|---|---|---|---|---|---|---|---|"
     set ranked [lsort -real -decreasing -command {apply {{a b} {
         expr {[dict get $a r_tank] < [dict get $b r_tank] ? -1 : ([dict get $a r_tank] > [dict get $b r_tank] ? 1 : 0)}
     }}} [dict get $result spirals]]
     foreach row [lrange $ranked 0 9] {
         set p [dict get $row params]
-        lappend lines [format "| %s | %s | %s | %.3f | %.0f | %s | %s |" [dict get $p turns] [dict get $p width] \
+        lappend lines [format "| %s | %s | %s | %.3f | %.0f | %s | %s | %.2f | %.2f | %.2f |" [dict get $p turns] [dict get $p width] \
             [dict get $p outer] [dict get $row L_nH] [dict get $row area] \
             [expr {[dict get $row feasible] ? "yes" : "no"}] \
-            [expr {[dict get $row feasible] ? [format %.1f [dict get $row r_tank]] : "-"}]]
+            [expr {[dict get $row feasible] ? [format %.1f [dict get $row r_tank]] : "-"}] {*}[dict get $row q]]
     }
     lappend lines "" [format "The choice is %s turns of %s um at an outer size of %s um: L = %.4f nH, Q at 2.4 GHz (tt, port 2 grounded) %.2f." \
         [dict get $params turns] [dict get $params width] [dict get $params outer] [expr {$L * 1e9}] \
@@ -1351,14 +1358,13 @@ proc pespiral::dco::report_text {result} {
         lappend lines "Every figure lies within 10 % of the first cut."
     }
     lappend lines ""
-    lappend lines "" "## Tank Q and a met4 strap" "" \
-        [format "The loaded tank Q with the tail off is %.2f at tt and %.3f GHz, against the stretch row's %s." \
-            [dict get $result q_tank] [expr {[dict get $result f_q] / 1e9}] [pespiral::corners::limit $rows tank_q min]] \
-        "With met4 strapped under every met5 turn, joined all along, the turns' line resistance is that of" \
-        "the two layers in parallel and met4 faces the substrate. In the pi model's closed form (CT open) the" \
-        [format "tank Q goes from %.2f to %.2f at the same frequency, with the same bank and load. Nothing is" \
-            [dict get $result q_plain_form] [dict get $result q_strapped]] \
-        "drawn for the strap yet." ""
+    lappend lines "" "## Tank Q" "" \
+        [format "The loaded tank Q with the tail off is %.2f at tt and %.3f GHz (code %d), against the stretch row's %s;" \
+            [dict get $result q_tank] [expr {[dict get $result f_q] / 1e9}] [dict get $result code_q] \
+            [pespiral::corners::limit $rows tank_q min]] \
+        [format "the pi model's closed form (CT open) with the same bank and load gives %.2f. The spiral's strap is %s" \
+            [dict get $result q_plain_form] [dict get $params strap]] \
+        "and its shield [dict get $params shield] (doc/dco.md records the attempts)." ""
     return [join $lines \n]\n
 }
 

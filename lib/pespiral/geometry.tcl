@@ -3,7 +3,8 @@ namespace eval pespiral::geometry {
     variable defaults {
         shape symmetric turns 3 outer 220 width 12 spacing 2 layer met5 underpass met4
         marker_length 2 marker_gap 1 tap_width 6 guard_gap 12 guard_width 2.4 guard_cut 4
-        lead 10 distance 20
+        lead 10 distance 20 strap none strap_gap 2 strap_least 4 shield none shield_strip 1.5
+        shield_gap 0.5 shield_bar 2
     }
     variable state
 }
@@ -43,8 +44,37 @@ proc pespiral::geometry::validate {params tech} {
     if {[dict get $params layer] ne "met5" || [dict get $params underpass] ne "met4"} {
         error "geometry: the winding must be met5 and the underpass met4"
     }
-    foreach name {outer width spacing marker_length tap_width guard_gap guard_width guard_cut lead distance} {
+    foreach name {outer width spacing marker_length tap_width guard_gap guard_width guard_cut lead distance
+            strap_gap strap_least shield_strip shield_gap shield_bar} {
         on_grid $params $name
+    }
+    if {[dict get $params strap] ni {none met4}} {
+        error "geometry: unknown strap '[dict get $params strap]'; the straps are none and met4"
+    }
+    if {[dict get $params shield] ni {none li1}} {
+        error "geometry: unknown shield '[dict get $params shield]'; the shields are none and li1"
+    }
+    if {$shape ne "symmetric" && ([dict get $params strap] ne "none" || [dict get $params shield] ne "none")} {
+        error "geometry: a strap or a shield is drawn under a symmetric spiral only"
+    }
+    # The strap's and the shield's own figures are checked against the kit's rules where drawn
+    if {[dict get $params strap] ne "none" && [dict get $params strap_gap] < [pespiral::tech::rule $tech met4.2] - 1e-9} {
+        error "geometry: strap_gap [dict get $params strap_gap] um is under met4.2\
+            ([pespiral::tech::rule $tech met4.2] um)"
+    }
+    if {[dict get $params strap_least] < 2.0 - 1e-9} {
+        error "geometry: strap_least [dict get $params strap_least] um leaves no room for a via4 row\
+            (at least 2 um)"
+    }
+    foreach {name rule} {shield_strip li.1 shield_gap li.3 shield_bar li.1} {
+        if {[dict get $params shield] ne "none" && [dict get $params $name] < [pespiral::tech::rule $tech $rule] - 1e-9} {
+            error "geometry: $name [dict get $params $name] um is under $rule\
+                ([pespiral::tech::rule $tech $rule] um)"
+        }
+    }
+    if {[dict get $params shield] ne "none" && [dict get $params shield_bar] > [dict get $params width] + 1e-9} {
+        error "geometry: shield_bar [dict get $params shield_bar] um is wider than the turns\
+            ([dict get $params width] um), under the outermost of which it runs"
     }
     on_grid $params marker_gap
     set turns [positive $params turns]
@@ -265,6 +295,153 @@ proc pespiral::geometry::symmetric {params tech} {
     return [list $records $inner [list [expr {-$ring_out}] [expr {-$ring_out}] $ring_out $ring_out]]
 }
 
+# STRAP
+# met4 under the met5 winding, joined to it by via4 all along, so that the turns carry their
+# current in both layers. Each met5 wire segment of the path is strapped under its drawn rectangle
+# except where a keep-out reaches it: a res_generic_m5 marker, a met4 segment (the crossings'
+# underpasses and the centre-tap exit) or a via pad, each grown by strap_gap. A strap under a
+# marker would short the marker's resistor in LVS, and one beside an underpass would join two
+# pieces of the winding. Segments that end at a port are left bare, and so is any piece shorter
+# than strap_least. Returns records {strap met4 x1 y1 x2 y2 piece}.
+proc pespiral::geometry::straps {records params} {
+    set gap [dict get $params strap_gap]
+    set least [dict get $params strap_least]
+    set ports {}
+    set keep {}
+    foreach record $records {
+        switch [lindex $record 0] {
+            port {lappend ports [lrange $record 3 4]}
+            via {lappend keep [lrange $record 2 5]}
+            seg {
+                if {[lindex $record 1] eq "marker" || [lindex $record 2] eq "met4"} {
+                    lappend keep [drawn $record]
+                }
+            }
+        }
+    }
+    set keep [lmap b $keep {
+        lassign $b x1 y1 x2 y2
+        list [expr {$x1 - $gap}] [expr {$y1 - $gap}] [expr {$x2 + $gap}] [expr {$y2 + $gap}]
+    }]
+    set out {}
+    foreach record $records {
+        if {[lindex $record 0] ne "seg" || [lindex $record 1] ne "wire" || [lindex $record 2] ne "met5"} {
+            continue
+        }
+        if {[lrange $record 4 5] in $ports || [lrange $record 6 7] in $ports} {
+            continue
+        }
+        lassign [drawn $record] x1 y1 x2 y2
+        set along [expr {[lindex $record 8] in {+x -x} ? "x" : "y"}]
+        if {$along eq "x"} {
+            set span [list [list $x1 $x2]]
+            set c1 $y1
+            set c2 $y2
+        } else {
+            set span [list [list $y1 $y2]]
+            set c1 $x1
+            set c2 $x2
+        }
+        foreach b $keep {
+            lassign $b kx1 ky1 kx2 ky2
+            if {$along eq "x"} {
+                lassign [list $ky1 $ky2 $kx1 $kx2] k1 k2 lo hi
+            } else {
+                lassign [list $kx1 $kx2 $ky1 $ky2] k1 k2 lo hi
+            }
+            if {$k2 <= $c1 || $k1 >= $c2} {
+                continue
+            }
+            set left {}
+            foreach interval $span {
+                lassign $interval a b2
+                if {$hi <= $a || $lo >= $b2} {
+                    lappend left $interval
+                    continue
+                }
+                if {$lo > $a} {
+                    lappend left [list $a $lo]
+                }
+                if {$hi < $b2} {
+                    lappend left [list $hi $b2]
+                }
+            }
+            set span $left
+        }
+        foreach interval $span {
+            lassign $interval a b2
+            if {$b2 - $a < $least - 1e-9} {
+                continue
+            }
+            set box [expr {$along eq "x" ? [list $a $c1 $b2 $c2] : [list $c1 $a $c2 $b2]}]
+            lappend out [list strap met4 {*}[lmap v $box {fmt $v}] [lindex $record 10]]
+        }
+    }
+    return $out
+}
+
+# A segment's rectangle as drawn: each end carried on by half a width, a marker not
+proc pespiral::geometry::drawn {record} {
+    lassign $record - kind layer width x1 y1 x2 y2
+    set h [expr {$width / 2.0}]
+    set e [expr {$kind eq "marker" ? 0.0 : $h}]
+    if {abs($y1 - $y2) < 1e-9} {
+        return [list [expr {min($x1, $x2) - $e}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $e}] [expr {$y1 + $h}]]
+    }
+    return [list [expr {$x1 - $h}] [expr {min($y1, $y2) - $e}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $e}]]
+}
+
+# PATTERNED GROUND SHIELD
+# li1 strips under the spiral, cut across the current: in each of the four triangles between the
+# diagonals the strips run at right angles to the turns above them, so that no loop of the shield
+# carries an image current. The strips stop shield_strip short of the diagonals and join a bar of
+# shield_bar under the outer edge of the outermost turn. The bars of the bottom, right and top meet
+# at their corners and the left bar meets the bottom one; the top bar stops guard_cut short of the
+# left one, so that the bars form no ring. One li1 tie joins the bottom bar to the guard ring, VSS,
+# so that the shield and the ring, each open, join at one point. Returns records
+# {shield li1 x1 y1 x2 y2}: the four bars, the strips, and the tie last.
+proc pespiral::geometry::shield {params} {
+    dict with params {}
+    set r [expr {$outer / 2.0}]
+    set ri [expr {$r - $shield_bar}]
+    set ring_in [expr {$outer / 2.0 + $guard_gap}]
+    set pitch [expr {$shield_strip + $shield_gap}]
+    set boxes [list \
+        [list [expr {-$r}] [expr {-$r}] $r [expr {-$ri}]] \
+        [list $ri [expr {-$ri}] $r $r] \
+        [list [expr {-$ri + $guard_cut}] $ri $ri $r] \
+        [list [expr {-$r}] [expr {-$ri}] [expr {-$ri}] $ri]]
+    # Strips of the bottom triangle, then turned a quarter at a time: (x, y) to (-y, x)
+    set count [expr {int(floor(2.0 * $ri / $pitch))}]
+    set start [expr {-$count * $pitch / 2.0 + $shield_gap / 2.0}]
+    set strips {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x1 [expr {$start + $i * $pitch}]
+        set x2 [expr {$x1 + $shield_strip}]
+        set top [expr {-max(abs($x1), abs($x2)) - $shield_strip}]
+        if {$top + $ri < $shield_strip} {
+            continue
+        }
+        lappend strips [list $x1 [expr {-$ri}] $x2 $top]
+    }
+    foreach turn {0 1 2 3} {
+        foreach b $strips {
+            lassign $b x1 y1 x2 y2
+            for {set k 0} {$k < $turn} {incr k} {
+                lassign [list [expr {-$y2}] $x1 [expr {-$y1}] $x2] x1 y1 x2 y2
+            }
+            # The top triangle's strips lie against the top bar only where it runs
+            if {$turn == 2 && min($x1, $x2) < -$ri + $guard_cut} {
+                continue
+            }
+            lappend boxes [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+        }
+    }
+    set tie [expr {-$outer / 4.0}]
+    lappend boxes [list [expr {$tie - $shield_bar / 2.0}] [expr {-$ring_in}] [expr {$tie + $shield_bar / 2.0}] [expr {-$r}]]
+    return [lmap b $boxes {list shield li1 {*}[lmap v $b {fmt $v}]}]
+}
+
 # SQUARE SPIRAL
 # Starts at the outer terminal on the left side and winds clockwise inward; the inner end leaves
 # on a met4 underpass straight out across the turns.
@@ -376,6 +553,12 @@ proc pespiral::geometry::move {record dx sign} {
 proc pespiral::geometry::build {params tech} {
     set params [validate $params $tech]
     lassign [[dict get $params shape] $params $tech] records inner box
+    if {[dict get $params strap] ne "none"} {
+        lappend records {*}[straps $records $params]
+    }
+    if {[dict get $params shield] ne "none"} {
+        lappend records {*}[shield $params]
+    }
     return [dict create params $params records $records inner $inner box $box]
 }
 
@@ -406,7 +589,7 @@ proc pespiral::geometry::read {path} {
         error "geometry: $path:1: not a pespiral geometry file"
     }
     set geometry [dict create params {} records {}]
-    set fields {seg 11 via 7 guard 5 port 5 param 3 inner_um 2 box 5}
+    set fields {seg 11 via 7 guard 5 port 5 param 3 inner_um 2 box 5 strap 7 shield 6}
     set number {^-?[0-9]+(\.[0-9]+)?$}
     set count 1
     foreach line [lrange $lines 1 end] {
@@ -433,6 +616,7 @@ proc pespiral::geometry::read {path} {
             seg {set numeric {3 4 5 6 7}}
             via {set numeric {2 3 4 5}}
             guard {set numeric {1 2 3 4}}
+            strap - shield {set numeric {2 3 4 5}}
             port {set numeric {3 4}}
             inner_um {set numeric {1}}
             box {set numeric {1 2 3 4}}
@@ -455,6 +639,15 @@ proc pespiral::geometry::read {path} {
                     if {[lindex $line 8] ni {+x -x +y -y}} {
                         error "geometry: $path:$count: unknown direction '[lindex $line 8]'"
                     }
+                }
+                if {$key eq "strap" && [lindex $line 1] ne "met4"} {
+                    error "geometry: $path:$count: a strap on [lindex $line 1], not on met4"
+                }
+                if {$key eq "shield" && [lindex $line 1] ne "li1"} {
+                    error "geometry: $path:$count: a shield on [lindex $line 1], not on li1"
+                }
+                if {$key in {strap shield} && ([lindex $line 2] >= [lindex $line 4] || [lindex $line 3] >= [lindex $line 5])} {
+                    error "geometry: $path:$count: $key rectangle has no area: $line"
                 }
                 dict lappend geometry records $line
             }
@@ -481,7 +674,7 @@ proc pespiral::geometry::path {geometry} {
 
 proc pespiral::geometry::summary {geometry} {
     set length 0.0
-    set counts {wire 0 marker 0 tap 0 via 0 guard 0}
+    set counts {wire 0 marker 0 tap 0 via 0 guard 0 strap 0 shield 0}
     foreach record [dict get $geometry records] {
         set key [lindex $record 0]
         if {$key eq "seg"} {
@@ -490,7 +683,7 @@ proc pespiral::geometry::summary {geometry} {
                 lassign [lrange $record 4 7] x1 y1 x2 y2
                 set length [expr {$length + abs($x2 - $x1) + abs($y2 - $y1)}]
             }
-        } elseif {$key in {via guard}} {
+        } elseif {$key in {via guard strap shield}} {
             dict incr counts $key
         }
     }

@@ -60,10 +60,10 @@ proc pespiral::loss::line {records tech f corner temp} {
     return $total
 }
 
-# Turns of the met5 winding for the eddy sum: for each coil, a list of {d_um volume_um3 width_um}
+# Turns of the met5 winding for the eddy sum: for each coil, a list of {d_um area_um2 width_um turn}
 # in order from the innermost. d is the distance of the turn's sides from the coil's centre, which
 # is l/8 for a whole square turn (equations 10 to 12) and stays right for a half turn.
-proc pespiral::loss::turns {geometry records} {
+proc pespiral::loss::turns {geometry records {layer met5}} {
     set params [dict get $geometry params]
     set shape [dict get $params shape]
     set centres {w1 0.0}
@@ -72,8 +72,8 @@ proc pespiral::loss::turns {geometry records} {
         set centres [list w1 [expr {-$shift}] w2 $shift]
     }
     foreach record $records {
-        lassign $record - - layer width x1 y1 x2 y2 dir turn piece
-        if {$layer ne "met5"} {
+        lassign $record - - on width x1 y1 x2 y2 dir turn piece
+        if {$on ne $layer} {
             continue
         }
         set coil [expr {$shape eq "pair" ? $piece : "w1"}]
@@ -93,7 +93,7 @@ proc pespiral::loss::turns {geometry records} {
     set out {}
     foreach key [lsort [array names d]] {
         lassign $key coil turn
-        dict lappend out $coil [list $d($key) $volume($key) $w($key)]
+        dict lappend out $coil [list $d($key) $volume($key) $w($key) $turn]
     }
     dict for {coil list} $out {
         dict set out $coil [lsort -real -index 0 $list]
@@ -136,22 +136,43 @@ proc pespiral::loss::corner_frequency {width_um thickness_um rho} {
     return [expr {4.0 * $rho / (3.0 * $mu0 * $thickness_um * 1e-6 * $width_um * 1e-6)}]
 }
 
-# Parts of the eddy resistance, one for each width of met5 turn, as {r fc}: r is equations 7 and 8
-# at f, fc the corner frequency of that width. Equation 7 gives the mean power for a field of peak
-# B, so with B from a current of amplitude I the resistance is 2 Pa / I^2.
-proc pespiral::loss::eddy_parts {geometry records tech f corner temp} {
+# Parts of the eddy resistance, one for each width of turn on the layer (met5, or met4 where a
+# strap runs under the turns), as {r fc width}: r is equations 7 and 8 at f, fc the corner frequency
+# of that width. Equation 7 gives the mean power for a field of peak B, so with B from a current of
+# amplitude I the resistance is 2 Pa / I^2. The field at each turn comes from the distances of every
+# turn among all (the whole path, by default the records themselves), so that a part of the path,
+# such as its strapped stretches, takes the field of the whole winding.
+proc pespiral::loss::eddy_parts {geometry records tech f corner temp {layer met5} {all {}}} {
     variable pi
-    set rsh [sheet $tech met5 $corner $temp]
-    set t [pespiral::tech::layer $tech met5 thickness_um]
+    if {$all eq {}} {
+        set all $records
+    }
+    set rsh [sheet $tech $layer $corner $temp]
+    set t [pespiral::tech::layer $tech $layer thickness_um]
     set rho [expr {$rsh * $t * 1e-6}]
+    set whole [turns $geometry $all met5]
+    set own [turns $geometry $records $layer]
+    if {[dict size $whole] == 0} {
+        set whole $own
+    }
     set parts {}
-    dict for {coil list} [turns $geometry $records] {
+    dict for {coil list} $whole {
         set ds [lmap item $list {lindex $item 0}]
+        set volumes {}
+        if {[dict exists $own $coil]} {
+            foreach item [dict get $own $coil] {
+                dict set volumes [lindex $item 3] [lrange $item 1 2]
+            }
+        }
         for {set n 0} {$n < [llength $list]} {incr n} {
-            lassign [lindex $list $n] dn area width
+            lassign [lindex $list $n] dn - - turn
             if {$dn <= 0} {
                 error "loss: turn $n of coil $coil has no distance from the centre"
             }
+            if {![dict exists $volumes $turn]} {
+                continue
+            }
+            lassign [dict get $volumes $turn] area width
             set b [field $ds $n]
             set volume [expr {$area * $t * 1e-18}]
             set power [expr {($pi * $width * 1e-6 * $f * $b) ** 2 / (6.0 * $rho) * $volume}]
@@ -161,7 +182,7 @@ proc pespiral::loss::eddy_parts {geometry records tech f corner temp} {
     }
     set out {}
     dict for {width r} $parts {
-        lappend out [list $r [corner_frequency $width $t $rho]]
+        lappend out [list $r [corner_frequency $width $t $rho] $width]
     }
     return $out
 }
@@ -169,9 +190,9 @@ proc pespiral::loss::eddy_parts {geometry records tech f corner temp} {
 # Eddy resistance of the winding in ohm. Equation 7 holds while the eddy current is set by the
 # strip's resistance alone. Near fc the loop's own inductance holds the current back, so each part
 # is divided by 1 + (f / fc)^2, the response of a loop of that resistance and inductance.
-proc pespiral::loss::eddy {geometry records tech f corner temp} {
+proc pespiral::loss::eddy {geometry records tech f corner temp {layer met5} {all {}}} {
     set total 0.0
-    foreach part [eddy_parts $geometry $records $tech $f $corner $temp] {
+    foreach part [eddy_parts $geometry $records $tech $f $corner $temp $layer $all] {
         lassign $part r fc
         set total [expr {$total + $r / (1.0 + ($f / $fc) ** 2)}]
     }

@@ -108,17 +108,20 @@ proc pespiral::parasitics::span {intervals} {
     return $length
 }
 
-# Conductor figures of a set of path records: area and exposed edge by layer, and the drawn area
+# Conductor figures of a set of path records: area and exposed edge by layer, and the drawn area.
+# A record of kind edge (met5 over a strap) adds its exposed edge and no area.
 proc pespiral::parasitics::conductor {records all tech} {
     set out {}
     foreach layer {met4 met5} {
         dict set out $layer {area_um2 0.0 edge_um 0.0}
     }
     foreach record $records {
-        lassign $record - - layer width x1 y1 x2 y2
+        lassign $record - kind layer width x1 y1 x2 y2
         set length [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
+        # A met5 edge over a strap adds its fringe alone, the strap's met4 giving the area
+        set drawn [expr {$kind eq "edge" ? 0.0 : $length * $width}]
         dict with out $layer {
-            set area_um2 [expr {$area_um2 + $length * $width}]
+            set area_um2 [expr {$area_um2 + $drawn}]
             set edge_um [expr {$edge_um + [exposed $record $all $tech]}]
         }
     }
@@ -192,4 +195,59 @@ proc pespiral::parasitics::overlaps {geometry tech} {
         }
     }
     return [dict create cs_F $crossings tap $parts]
+}
+
+# Cox of a set of path records to a grounded li1 shield under them, in place of the substrate
+# path. Over the strips each layer takes the kit's overlap capacitance to li1 (area and fringe
+# terms); over the gaps between strips the area term is the layer's own to the substrate, which lies
+# under the gaps and is held at VSS with the shield. The shield's strips are distributed RC lines
+# grounded at their bar: each adds a third of its resistance in series with its share of Cox, and
+# the strips are in parallel. Returned as cox_F, csub_F 0 and rsub_ohm that resistance, scaled as
+# the substrate's by the records' share of the drawn area.
+proc pespiral::parasitics::shield {geometry records all tech} {
+    set params [dict get $geometry params]
+    foreach key {shield_strip shield_gap} {
+        if {![dict exists $params $key]} {
+            error "parasitics: the shielded geometry has no $key"
+        }
+    }
+    set strip [dict get $params shield_strip]
+    set fill [expr {$strip / ($strip + [dict get $params shield_gap])}]
+    set cox 0.0
+    set area 0.0
+    dict for {layer figures} [conductor $records $all $tech] {
+        set a [dict get $figures area_um2]
+        set cox [expr {$cox + $a * ($fill * [pespiral::tech::layer $tech $layer over_li_aF_um2]
+            + (1.0 - $fill) * [pespiral::tech::layer $tech $layer area_aF_um2])
+            + [dict get $figures edge_um] * [pespiral::tech::layer $tech $layer over_li_fringe_aF_um]}]
+        set area [expr {$area + $a}]
+    }
+    if {$area <= 0} {
+        error "parasitics: the path has no conductor area"
+    }
+    set total 0.0
+    foreach record $all {
+        lassign $record - kind - width x1 y1 x2 y2
+        if {$kind ne "edge"} {
+            set total [expr {$total + (abs($x2 - $x1) + abs($y2 - $y1)) * $width}]
+        }
+    }
+    set sheet [pespiral::tech::layer $tech li1 sheet_ohm]
+    set g 0.0
+    foreach record [dict get $geometry records] {
+        if {[lindex $record 0] ne "shield"} {
+            continue
+        }
+        lassign [lrange $record 2 5] x1 y1 x2 y2
+        set long [expr {max($x2 - $x1, $y2 - $y1)}]
+        set narrow [expr {min($x2 - $x1, $y2 - $y1)}]
+        if {abs($narrow - $strip) < 1e-6} {
+            set g [expr {$g + 3.0 * $narrow / ($sheet * $long)}]
+        }
+    }
+    if {$g <= 0} {
+        error "parasitics: the geometry has no shield strips"
+    }
+    return [dict create cox_F [expr {$cox * 1e-18}] csub_F 0.0 rsub_ohm [expr {$total / $area / $g}] \
+        area_um2 $area]
 }

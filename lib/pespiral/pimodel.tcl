@@ -36,31 +36,44 @@ proc pespiral::pimodel::sheet {tech layer} {
         [dict get $figures tc2_param], temper - [number [dict get $figures tref]])"
 }
 
-# Line and eddy resistors of one branch, from node a to node b, names prefixed by tag
+# Line and eddy resistors of one branch, from node a to node b, names prefixed by tag. A stretch
+# with a strap under it is one resistor of its met5 and met4 line resistances in parallel.
 proc pespiral::pimodel::resistors {model records tag a b f} {
     set tech [dict get $model tech]
+    set geometry [dict get $model geometry]
+    lassign [pespiral::quality::strapping $geometry $records] bare strapped
     set lines {}
     set node $a
     set count 0
-    dict for {layer squares} [pespiral::loss::squares $records] {
+    dict for {layer squares} [pespiral::loss::squares $bare] {
         if {$squares <= 0} {
             continue
         }
-        set t [number [expr {[pespiral::tech::layer $tech $layer thickness_um] * 1e-6}]]
-        set rsh [sheet $tech $layer]
         set next ${tag}_[incr count]
-        lappend lines "R[string index $layer 3]$tag $node $next \{[number $squares]*$rsh*pespiral_skin(pespiral_x($rsh*$t, $t))\}"
+        lappend lines "R[string index $layer 3]$tag $node $next \{[line $tech $layer $squares]\}"
+        set node $next
+    }
+    if {$strapped ne {}} {
+        set five [line $tech met5 [dict get [pespiral::loss::squares $strapped] met5]]
+        set four [line $tech met4 [dict get [pespiral::loss::squares [pespiral::quality::relabel $strapped met4]] met4]]
+        set next ${tag}_[incr count]
+        lappend lines "RS$tag $node $next \{1/(1/($five) + 1/($four))\}"
         set node $next
     }
 
     # Eddy part at the kit's nominal sheet and tref. With k = rho_nom / rho, equation 7 scales as k
-    # and f / fc as k too.
-    set figures [dict get $tech met5]
-    set k "[number [dict get $figures rsh_nom]]/[sheet $tech met5]"
+    # and f / fc as k too; a strap's part follows met4's sheet.
     set terms {}
-    foreach part [pespiral::loss::eddy_parts [dict get $model geometry] $records $tech $f nom [dict get $figures tref]] {
-        lassign $part r fc
-        lappend terms "pespiral_eddy([number $r], [number [expr {$f / $fc}]], $k)"
+    foreach layer {met5 met4} part_records [list $records [pespiral::quality::relabel $strapped met4]] {
+        if {$part_records eq {}} {
+            continue
+        }
+        set k [scale $tech $layer]
+        foreach part [pespiral::loss::eddy_parts $geometry $part_records $tech $f nom \
+                [dict get $tech $layer tref] $layer [dict get $model path]] {
+            lassign $part r fc
+            lappend terms "pespiral_eddy([number $r], [number [expr {$f / $fc}]], $k)"
+        }
     }
     if {$terms eq {}} {
         set terms 0
@@ -69,12 +82,26 @@ proc pespiral::pimodel::resistors {model records tag a b f} {
     return $lines
 }
 
+# k = rho_nom / rho of a layer at the bench temperature, as an expression
+proc pespiral::pimodel::scale {tech layer} {
+    return "[number [dict get $tech $layer rsh_nom]]/[sheet $tech $layer]"
+}
+
+# Line resistance of some squares of a layer with its skin factor, as an expression
+proc pespiral::pimodel::line {tech layer squares} {
+    set t [number [expr {[pespiral::tech::layer $tech $layer thickness_um] * 1e-6}]]
+    set rsh [sheet $tech $layer]
+    return "[number $squares]*$rsh*pespiral_skin(pespiral_x($rsh*$t, $t))"
+}
+
 # Shunt branch at a port: Cox to an inner node, Csub and Rsub from there to the substrate
 proc pespiral::pimodel::shunt {port cox csub rsub} {
-    return [list \
-        "COX$port $port S$port [number $cox]" \
-        "CSUB$port S$port SUB [number $csub]" \
-        "RSUB$port S$port SUB [number $rsub]"]
+    set lines [list "COX$port $port S$port [number $cox]"]
+    if {$csub > 0} {
+        lappend lines "CSUB$port S$port SUB [number $csub]"
+    }
+    lappend lines "RSUB$port S$port SUB [number $rsub]"
+    return $lines
 }
 
 # Cox, Csub and Rsub at a node where the given halves end, each half's branch split between its ends
@@ -95,8 +122,8 @@ proc pespiral::pimodel::header {kind name f source} {
         "* $name: $kind model at [number [expr {$f / 1e9}]] GHz, written by pespiral model from $source" \
         "* L, K, Cs, Cox, Csub and Rsub stay fixed over corners and temperature. The met5 and met4 line" \
         "* resistances follow the kit's sheet parameters with its tc1, tc2 and tref at the bench" \
-        "* temperature. The eddy resistance scales as 1/rho of met5 well below its corner frequency, which" \
-        "* moves with rho. The series R holds at f0 only."]
+        "* temperature. The eddy resistance scales as 1/rho of its layer (met5, or met4 under a strap) well" \
+        "* below its corner frequency, which moves with rho. The series R holds at f0 only."]
 }
 
 # Two-port pi model between P and N, substrate node SUB

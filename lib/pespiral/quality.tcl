@@ -52,21 +52,98 @@ proc pespiral::quality::halves {geometry} {
     return [list $first $second]
 }
 
-# Every figure of the spiral that does not depend on frequency, corner or temperature
-# With strap set, met4 is taken to run under every met5 turn, joined to it all along: the turns'
-# line resistance is that of the two layers in parallel, and met4 faces the substrate.
-proc pespiral::quality::prepare {geometry tech {substrate {}} {strap 0}} {
+# STRAP
+# Path records cut where a strap of the geometry runs under them, as {bare strapped}: each met5
+# wire record is split along its centre line into the stretches that lie inside a strap's
+# rectangle and those that do not. Without strap records every record is bare.
+proc pespiral::quality::strapping {geometry records} {
+    set straps {}
+    foreach record [dict get $geometry records] {
+        if {[lindex $record 0] eq "strap"} {
+            lappend straps [lrange $record 2 5]
+        }
+    }
+    if {$straps eq {}} {
+        return [list $records {}]
+    }
+    set bare {}
+    set strapped {}
+    foreach record $records {
+        lassign $record - kind layer width x1 y1 x2 y2 dir
+        if {$kind ne "wire" || $layer ne "met5"} {
+            lappend bare $record
+            continue
+        }
+        set along [expr {$dir in {+x -x} ? "x" : "y"}]
+        set c [expr {$along eq "x" ? $y1 : $x1}]
+        set a [expr {$along eq "x" ? min($x1, $x2) : min($y1, $y2)}]
+        set b [expr {$along eq "x" ? max($x1, $x2) : max($y1, $y2)}]
+        set covered {}
+        foreach box $straps {
+            lassign $box sx1 sy1 sx2 sy2
+            lassign [expr {$along eq "x" ? [list $sy1 $sy2 $sx1 $sx2] : [list $sx1 $sx2 $sy1 $sy2]}] k1 k2 lo hi
+            if {$k1 < $c && $c < $k2 && $hi > $a && $lo < $b} {
+                lappend covered [list [expr {max($lo, $a)}] [expr {min($hi, $b)}]]
+            }
+        }
+        # The union of the covered stretches, and the gaps between them
+        set reach $a
+        foreach interval [lsort -real -index 0 $covered] {
+            lassign $interval lo hi
+            if {$hi <= $reach} {
+                continue
+            }
+            if {$lo > $reach + 1e-9} {
+                lappend bare [piece $record $along $c $reach $lo]
+            }
+            lappend strapped [piece $record $along $c [expr {max($lo, $reach)}] $hi]
+            set reach $hi
+        }
+        if {$b > $reach + 1e-9} {
+            lappend bare [piece $record $along $c $reach $b]
+        }
+    }
+    return [list $bare $strapped]
+}
+
+# A record cut to the stretch lo to hi of its centre line, keeping its sense
+proc pespiral::quality::piece {record along c lo hi} {
+    set sense [string index [lindex $record 8] 0]
+    lassign [expr {$sense eq "+" ? [list $lo $hi] : [list $hi $lo]}] p q
+    set ends [expr {$along eq "x" ? [list $p $c $q $c] : [list $c $p $c $q]}]
+    return [lreplace $record 4 7 {*}[lmap v $ends {pespiral::geometry::fmt $v}]]
+}
+
+# Records moved to another layer: a strap's stretch as the met4 under it
+proc pespiral::quality::relabel {records layer} {
+    return [lmap record $records {lreplace $record 2 2 $layer}]
+}
+
+# The records as the substrate or shield sees them: a strapped stretch faces it with the area of
+# met4, and with the fringe of both met4's and met5's edges, met5's edges being marked kind edge
+# so that they add no area
+proc pespiral::quality::facing {geometry records} {
+    lassign [strapping $geometry $records] bare strapped
+    return [concat $bare [relabel $strapped met4] [lmap record $strapped {lreplace $record 1 1 edge}]]
+}
+
+# Whether the geometry has a shield under it
+proc pespiral::quality::shielded {geometry} {
+    return [expr {[lsearch -exact -index 0 [dict get $geometry records] shield] >= 0}]
+}
+
+# Every figure of the spiral that does not depend on frequency, corner or temperature. A strap
+# (strap records in the geometry) puts met4 in parallel with the turns above it and brings the
+# facing layer down to met4; a shield (shield records) puts the grounded li1 strips in place of the
+# substrate path.
+proc pespiral::quality::prepare {geometry tech {substrate {}}} {
     set path [pespiral::geometry::path $geometry]
     set inductance [pespiral::inductance::total $geometry $tech]
-    set model [dict create geometry $geometry tech $tech path $path strap $strap \
+    set model [dict create geometry $geometry tech $tech path $path \
         L_H [expr {[dict get $inductance L_nH] * 1e-9}]]
-    set facing $path
-    if {$strap} {
-        set facing [lmap record $path {
-            expr {[lindex $record 2] eq "met5" ? [lreplace $record 2 2 met4] : $record}
-        }]
-    }
-    set model [dict merge $model [pespiral::parasitics::substrate $facing $facing $tech $substrate]]
+    set shield [shielded $geometry]
+    set facing [facing $geometry $path]
+    set model [dict merge $model [shunt $geometry $facing $facing $tech $substrate $shield]]
     set overlaps [pespiral::parasitics::overlaps $geometry $tech]
     dict set model cs_F [dict get $overlaps cs_F]
     if {[dict get $geometry params shape] ni {symmetric pair}} {
@@ -89,25 +166,42 @@ proc pespiral::quality::prepare {geometry tech {substrate {}} {strap 0}} {
     dict set model L_H [expr {($la + $lb + 2.0 * $m) * 1e-9}]
     dict set model halves [dict create \
         P [dict merge [dict create records $first L_H [expr {$la * 1e-9}]] \
-            [pespiral::parasitics::substrate $first $path $tech $substrate]] \
+            [shunt $geometry [facing $geometry $first] $facing $tech $substrate $shield]] \
         N [dict merge [dict create records $second L_H [expr {$lb * 1e-9}]] \
-            [pespiral::parasitics::substrate $second $path $tech $substrate]] \
+            [shunt $geometry [facing $geometry $second] $facing $tech $substrate $shield]] \
         M_H [expr {$m * 1e-9}] K [expr {$m / sqrt($la * $lb)}] tap_F $tap]
     return $model
 }
 
-# Series resistance of a set of path records at f, corner and temperature
+# Cox, Csub and Rsub of some records: to the substrate, or to the shield
+proc pespiral::quality::shunt {geometry records all tech substrate shield} {
+    if {$shield} {
+        return [pespiral::parasitics::shield $geometry $records $all $tech]
+    }
+    return [pespiral::parasitics::substrate $records $all $tech $substrate]
+}
+
+# Series resistance of a set of path records at f, corner and temperature, as {line eddy}. Where a
+# strap runs under a stretch, the met5 and met4 line resistances of that stretch are in parallel,
+# each with its own skin factor, and the strap adds an eddy term of its own: equation 7 for met4 in
+# the field of the whole winding, with met4's corner frequency. Taking the two layers' eddy loops
+# as one loop (joined by the via4 rows) would lower fc to that of the two sheets in parallel; the
+# filament solve puts that form 12 to 25 % under at ff_cold, where the separate terms lie within
+# 12 % over (doc/spiral_model.md).
 proc pespiral::quality::series {model records f corner temp} {
     set tech [dict get $model tech]
-    set line [pespiral::loss::line $records $tech $f $corner $temp]
-    if {[dict exists $model strap] && [dict get $model strap]} {
-        set turns [lmap record $records {expr {[lindex $record 2] eq "met5" ? $record : [continue]}}]
-        set under [lmap record $turns {lreplace $record 2 2 met4}]
-        set met5 [pespiral::loss::line $turns $tech $f $corner $temp]
+    set geometry [dict get $model geometry]
+    set all [dict get $model path]
+    lassign [strapping $geometry $records] bare strapped
+    set line [pespiral::loss::line $bare $tech $f $corner $temp]
+    set eddy [pespiral::loss::eddy $geometry $records $tech $f $corner $temp met5 $all]
+    if {$strapped ne {}} {
+        set under [relabel $strapped met4]
+        set met5 [pespiral::loss::line $strapped $tech $f $corner $temp]
         set met4 [pespiral::loss::line $under $tech $f $corner $temp]
-        set line [expr {$line - $met5 + $met5 * $met4 / ($met5 + $met4)}]
+        set line [expr {$line + $met5 * $met4 / ($met5 + $met4)}]
+        set eddy [expr {$eddy + [pespiral::loss::eddy $geometry $under $tech $f $corner $temp met4 $all]}]
     }
-    set eddy [pespiral::loss::eddy [dict get $model geometry] $records $tech $f $corner $temp]
     return [list $line $eddy]
 }
 

@@ -609,6 +609,7 @@ proc pespiral::readback::read {path tech} {
         [tcl::mathfunc::max {*}[lmap r $all {lindex $r 2}]] \
         [tcl::mathfunc::max {*}[lmap r $all {lindex $r 3}]]]
 
+    set straps [straps $layers]
     set nodes {}
     set shapes {}
     dict for {class types} $classes {
@@ -617,6 +618,10 @@ proc pespiral::readback::read {path tech} {
             if {[dict exists $layers $type]} {
                 lappend rects {*}[dict get $layers $type]
             }
+        }
+        # The strap and its via4 are left out of the route; the met5 over them stays whole
+        if {$class in {met4 via}} {
+            set rects [lmap r $rects {expr {[within $r $straps] ? [continue] : $r}}]
         }
         if {$class eq "marker"} {
             dict set shapes $class [maximal $rects]
@@ -636,8 +641,77 @@ proc pespiral::readback::read {path tech} {
     if {$segments eq {}} {
         error "readback: the route from P to N in $path has no length"
     }
+    foreach r $straps {
+        lappend records [list strap met4 {*}[lmap v $r {pespiral::geometry::fmt [expr {$v * $unit}]}] -]
+    }
     return [dict create params {} records $records inner {} \
         box [lmap v $box {pespiral::geometry::fmt [expr {$v * $unit}]}] unit_um $unit]
+}
+
+# STRAP
+# Maximal rectangles of met4 that lie in pieces wholly under met5: a piece of met4 (its maximal
+# rectangles joined by touching) all of whose area met5 covers is a strap. An underpass or the
+# centre-tap exit passes under a gap in the met5 somewhere, so it is never one.
+proc pespiral::readback::straps {layers} {
+    set take {{types} {
+        upvar layers layers
+        set rects {}
+        foreach type $types {
+            if {[dict exists $layers $type]} {
+                lappend rects {*}[dict get $layers $type]
+            }
+        }
+        return $rects
+    }}
+    set upper [maximal [apply $take {metal5 rm5 via4}]]
+    set under [maximal [apply $take {metal4 via4}]]
+    set count [llength $under]
+    for {set i 0} {$i < $count} {incr i} {
+        set group($i) $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {[touch [lindex $under $i] [lindex $under $j]]} {
+                set a [root group $i]
+                set b [root group $j]
+                set group($a) $b
+            }
+        }
+    }
+    set bare {}
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $under $i] x1 y1 x2 y2
+        if {[pespiral::parasitics::overlap [list [lindex $under $i]] $upper {}] < ($x2 - $x1) * ($y2 - $y1)} {
+            dict set bare [root group $i] 1
+        }
+    }
+    set out {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {![dict exists $bare [root group $i]]} {
+            lappend out [lindex $under $i]
+        }
+    }
+    return $out
+}
+
+proc pespiral::readback::root {name i} {
+    upvar $name group
+    while {$group($i) != $i} {
+        set i $group($i)
+    }
+    return $i
+}
+
+# Whether a rectangle lies inside one of some rectangles
+proc pespiral::readback::within {rect boxes} {
+    lassign $rect x1 y1 x2 y2
+    foreach b $boxes {
+        lassign $b bx1 by1 bx2 by2
+        if {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc pespiral::readback::length {geometry} {

@@ -138,10 +138,29 @@ proc pespiral::tech::read_magic {path} {
                 && [lindex $line 3] eq "allm4"} {
             dict set found met5 over_met4_aF_um2 [number [lindex $line 5] "met5 to met4 overlap capacitance"]
         }
+        # Area and fringe capacitance of each winding layer to an li1 shield under it
+        foreach {layer name} {met5 allm5 met4 allm4} {
+            if {[lindex $line 1] eq $name && [lindex $line 3] eq "allli" && [llength $line] == 6} {
+                switch [lindex $line 0] {
+                    defaultoverlap {
+                        dict set found $layer over_li_aF_um2 [number [lindex $line 5] "$layer to li1 overlap capacitance"]
+                    }
+                    defaultsideoverlap {
+                        dict set found $layer over_li_fringe_aF_um [number [lindex $line 5] "$layer to li1 fringe capacitance"]
+                    }
+                }
+            }
+        }
+        # The sheet of li1 in mohm, for the shield's strips
+        if {[lindex $line 0] eq "resist" && [lindex $line 1] eq "(allli)/locali" && [llength $line] == 3} {
+            dict set found li1 sheet_ohm [expr {[number [lindex $line 2] "li1 sheet resistance"] / 1000.0}]
+        }
     }
     foreach {layer keys} {
-        met4 {height_um thickness_um area_aF_um2 fringe_aF_um}
-        met5 {height_um thickness_um area_aF_um2 fringe_aF_um over_met4_aF_um2 sidewall_aF sidewall_offset_um}
+        met4 {height_um thickness_um area_aF_um2 fringe_aF_um over_li_aF_um2 over_li_fringe_aF_um}
+        met5 {height_um thickness_um area_aF_um2 fringe_aF_um over_met4_aF_um2 sidewall_aF sidewall_offset_um
+            over_li_aF_um2 over_li_fringe_aF_um}
+        li1 {sheet_ohm}
         via4 {height_um thickness_um}
         well {height_um thickness_um}
     } {
@@ -167,7 +186,7 @@ proc pespiral::tech::read_magic {path} {
 
     # DRC distances are in grid units of 10 nm divided by the section's scale factor
     set rules {}
-    foreach {rule kind} {met5.1 width met5.2 spacing met4.1 width met4.2 spacing} {
+    foreach {rule kind} {met5.1 width met5.2 spacing met4.1 width met4.2 spacing li.1 width li.3 spacing} {
         foreach line $drc {
             if {[lindex $line 0] eq $kind && [string match "*($rule)*" [join $line]]} {
                 set value [lindex $line [expr {$kind eq "width" ? 2 : 3}]]

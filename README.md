@@ -44,8 +44,15 @@ either end.
 `make size` sizes the DCO from the locked limits, the gm/ID tables of nfet_01v8_lvt and
 pfet_01v8_lvt (`make gmid`, into build/gmid/) and the spiral model, and rewrites
 design/dco_sizes.tcl and design/sizing.md. It holds the fine step and the overlap at the crossings
-of signoff/crossings.toml too, and takes the least MIM side from the kit's Magic generator. `make`
+of signoff/crossings.toml too, and takes the least MIM side from the kit's Magic generator. It
+searches the winding (turns, width, outer size) and keeps the sizes file's strap and shield;
+`bin/pespiral size ... -winding keep` sizes the rest around the sizes file's winding. `make`
 never runs it, so the sizes are committed.
+
+The spiral's geometry takes `strap met4` (met4 under the turns, joined by via4 all along, kept clear
+of the markers, underpasses and via pads) and `shield li1` (a patterned li1 ground shield under the
+spiral, tied to the guard ring at one point); doc/spiral_cell.md draws them and doc/spiral_model.md
+models them. The design has both; doc/dco.md records the attempts that chose them.
 
 Parameters can be given after the options as name and value pairs (`turns 2 outer 180`). A bad
 parameter is refused with a message that names the parameter and the rule.
@@ -69,7 +76,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols, and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl |
 | benches/ | the DCO's startup, coarse, fine, tank and noise decks and the mismatch decks finemc and startupmc, with their post scripts (doc/dco.md) |
 | benches/gmid/ | the gm/ID sweep of the kit's low-Vt devices |
-| benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`) and the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) |
+| benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`), the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) and the spiral's own Q over the sizing's grid of windings, bare, strapped and shielded (`tclsh benches/study/spiral_q_grid.tcl`) |
 | design/ | the sizes of the DCO, the sizing report and the choice of spiral |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests (tcltest, tests/neumann.py for the inductance and tests/peec.py, a filament solve of the series resistance), their cases and the planted faults; `make check-model` runs the model's tests alone and `make filament` the comparison with the filament solve |

@@ -1,7 +1,8 @@
 # The DCO
 
-The DCO is an NMOS-only cross-coupled pair (nfet_01v8_lvt) on the centre-tapped met5 spiral, whose
-tap is tied to VDD. A two-stage mirror sets the tail current from IBIAS, and EN gates the tail. A
+The DCO is an NMOS-only cross-coupled pair (nfet_01v8_lvt) on the centre-tapped met5 spiral, with
+met4 strapped under its turns and a patterned li1 shield under it (doc/spiral_cell.md), whose tap is
+tied to VDD. A two-stage mirror sets the tail current from IBIAS, and EN gates the tail. A
 5-bit binary coarse bank and a 32-unit thermometer fine bank of cap_mim_m3_1 units tune the tank,
 beside a fixed capacitor of two MIMs in series. Every device size is in design/dco_sizes.tcl,
 written by `make size` with its reasons in design/sizing.md. The core is drawn in xschem
@@ -22,10 +23,10 @@ the core's schematic to every row.
 ## Bias mirror
 
 The IBIAS diode (8 by 2 um) drives a copy of two fingers into a 1:1 pfet_01v8_lvt mirror of 32 by
-2 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 80 such units. The
-enable switch sits in the copy's source, and a replica of 1/80 of it, always on, sits in the unit
+2 um. Its output, 50 uA, biases a unit diode of 8 by 1 um, and the tail copy is 63 such units. The
+enable switch sits in the copy's source, and a replica of 1/63 of it, always on, sits in the unit
 diode's source. The sizing reads the copy with its drain at the tail node's mean in oscillation,
-which lies 35 to 140 mV above its voltage at balance: 3.71 mA at ss_hot, 3.82 at tt and 3.84 at
+which lies 39 to 136 mV above its voltage at balance: 2.92 mA at ss_hot, 3.00 at tt and 3.02 at
 ff_cold (design/sizing.md).
 
 We first drew a single stage: the tail copied the IBIAS diode 145 times. Its gate then held about
@@ -71,11 +72,13 @@ least 0.680 Vpp (signoff run on the schematic, 76 units).
 Since then the sizing budgets the two tank rails in series with the spiral, 0.349 ohm each at
 ss_hot, and its spiral model carries the eddy term's corner frequency (doc/spiral_model.md). The
 tank at the bottom of the band at ss_hot fell from 161 to 153 ohm in the sizing, so the tail rose
-to 80 units. Over 30 samples the current at ff_cold is now 3.792 to 4.095 mA, and 4 samples pass
-the 4 mA row, while the swing at ss_hot is at least 0.756 Vpp. The benches of the schematic carry
-no rails, so they read the swing about 7 % above what the budgeted rails would leave. The miss
-stands in signoff/pending. Raising the tank Q lowers the tail that the swing needs, which is the
-remedy that the design takes.
+to 80 units. Over 30 samples the current at ff_cold was then 3.792 to 4.095 mA, and 4 samples
+passed the 4 mA row, while the swing at ss_hot was at least 0.756 Vpp. The benches of the schematic
+carry no rails, so they read the swing about 7 % above what the budgeted rails would leave.
+
+The met4 strap and the li1 shield then raised the tank's Q (the section on tank Q below), and the
+sizing took the tail down to 63 units. Over 30 samples the current at ff_cold is now 3.001 to
+3.240 mA and the swing at ss_hot at least 0.750 Vpp, so both mismatch rows are met on the schematic.
 
 The study of the single stage (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the
 copy's drain at 0.3 V) set the IBIAS diode. At 25 uA the diode sits in strong inversion (gm/ID of 3
@@ -133,48 +136,120 @@ length after EN, 225 ns, which fails the 200 ns row.
 ## Small-signal and large-signal frequency
 
 tests/bench_compare.test runs coarse code 16 at tt by AC and by transient (5 ps steps, 40 cycles
-from 28 ns). The fine step from 15 to 16 is 2.143 MHz by AC and 2.164 MHz by transient, and at fine
-16 the oscillation lies at 2.4198 GHz against a resonance of 2.3733 GHz, 1.96 % above it (the plan's
+from 28 ns). The fine step from 15 to 16 is 2.240 MHz by AC and 2.298 MHz by transient, and at fine
+16 the oscillation lies at 2.4100 GHz against a resonance of 2.3751 GHz, 1.47 % above it (the plan's
 review saw 2.6 %). On the stand-in cores of tests/bench_known.test a transient reads low by the
 trapezoid's step error, (wh)^2/12: 0.07 % at 5 ps and 0.28 % at 10 ps. The coarse rows take the
-transient frequency, and the fine rows the AC steps, which the transient confirms within 1 %. The
-same test holds the startup bench's swing at ss_hot, 0.7794 Vpp, against (4/pi) I R = 0.7696 Vpp
-(3.708 mA on 163 ohm), and its current, 3.798 mA, against the tail and the mirror's two 50 uA
-branches, 3.808 mA. The benches carry no tank rails, so the test takes the sizing's tank and loop
-gain without them (163 ohm and 1.83, against 1.840 from the fine bench).
+transient frequency, and the fine rows the AC steps, which the transient confirms within 3 % (the
+test allows 15 %). The same test holds the startup bench's swing at ss_hot, 0.7768 Vpp, against
+(4/pi) I R = 0.7871 Vpp (2.916 mA on 212 ohm), and its current, 3.0124 mA, against the tail and the
+mirror's two 50 uA branches, 3.0160 mA. The benches carry no tank rails, so the test takes the
+sizing's tank and loop gain without them (212 ohm and 1.85, against 1.817 from the fine bench).
 
 ## Rows on the schematic
 
-From `signoff run signoff/dco.toml` on the schematic of dco_core, every binding row that has a bench
-is met at all three corners.
+From `signoff run signoff/dco.toml --only spec` on the schematic of dco_core with the sizes of
+design/dco_sizes.tcl (the met4-strapped, shielded spiral of 3 turns of 14 um), every binding row that
+has a bench is met at all three corners.
 
 | row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 63.2 | 62.0 | 59.1 | +68.4 % (tt) |
-| startup_gain | at least 1.5 | 3.671 | 1.840 | 6.887 | +22.6 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1431 | 1.9704 | 2.2567 | +1.9 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8427 | 2.7509 | 2.8970 | +10.0 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 11.5 | 14.7 | 8.6 | +8.6 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.445 | 1.583 | 1.309 | +161.8 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 3.814 | 4.433 | 3.234 | +11.3 % (ss_hot) |
+| startup_settle | at most 200 ns | 51.2 | 53.4 | 49.0 | +73.3 % (ss_hot) |
+| startup_gain | at least 1.5 | 3.437 | 1.817 | 6.113 | +21.1 % (ss_hot) |
+| coarse_fmin | at most 2.30 GHz | 2.1385 | 1.9895 | 2.2626 | +1.6 % (ff_cold) |
+| coarse_fmax | at least 2.50 GHz | 2.8228 | 2.7274 | 2.8989 | +9.1 % (ss_hot) |
+| coarse_overlap | at least 0 MHz | 15.6 | 18.4 | 12.8 | +12.8 MHz (ff_cold) |
+| fine_step_min | at least 0.5 MHz | 1.516 | 1.632 | 1.393 | +178.6 % (ff_cold) |
+| fine_step_max | at most 5 MHz | 3.927 | 4.489 | 3.377 | +10.2 % (ss_hot) |
 | fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 3.906 | 3.837 | 3.944 | +1.4 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.467 | 0.779 | 2.323 | +29.9 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.209 | 0.959 | 1.572 | +12.6 % (ff_cold) |
+| core_current | at most 4 mA | 3.091 | 3.039 | 3.125 | +21.9 % (ff_cold) |
+| swing | at least 0.6 Vpp | 1.383 | 0.777 | 2.168 | +29.5 % (ss_hot) |
+| device_voltage | at most 1.8 V | 1.240 | 0.986 | 1.616 | +10.2 % (ff_cold) |
 
-These come from `signoff run signoff/dco.toml --only spec` on the sizes of design/dco_sizes.tcl
-(fine MIM of 2.0 um with a 13.89 um switch, pair of 170 um, 80 tail units). Over 30 mismatch samples
-the fine code stays monotonic at tt (finemc). Its least step is 2.047 MHz at coarse 16, from fine 31
-to 32, and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over 30
-samples the swing at ss_hot is at least 0.756 Vpp (+26.0 %), and the current at ff_cold reaches
-4.095 mA (sample 9), 2.4 % over the own row current_mismatch, which is listed (startupmc). The
-phase-noise stretch row is met at tt, -114.8 dBc/Hz, and the tank_q stretch row is missed: 4.47 at
-ss_hot and 6.48 at tt, and met at ff_cold with 9.52.
+Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.134 MHz
+(sample 16), and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over
+30 samples the swing at ss_hot is at least 0.750 Vpp (sample 3, +25.0 %), and the current at ff_cold
+at most 3.240 mA (sample 9, +19.0 % under the own row current_mismatch), which was a listed miss at
+4.095 mA before the strap and the shield lowered the tail. The phase-noise stretch row is met at tt,
+-116.6 dBc/Hz, and the tank_q stretch row is met at tt (9.04) and ff_cold (12.40) and missed at
+ss_hot (6.62); the next section records how far the attempts took it.
 
-The thinnest margin of a binding row is core_current at ff_cold, 1.4 %, then coarse_fmin at ff_cold,
-1.9 %. The sizing aims 4 % inside the coarse rows at the AC resonance with 60 fF of wiring, and the
-schematic has no wiring. The layout's wiring capacitance will lower the band, which widens the
-margin of coarse_fmin and narrows the one of coarse_fmax.
+The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.6 %, then fine_step_max at ss_hot
+and device_voltage at ff_cold, 10.2 % each. The sizing aims 4 % inside the coarse rows at the AC
+resonance with 60 fF of wiring, and the schematic has no wiring. The layout's wiring capacitance will
+lower the band, which widens the margin of coarse_fmin and narrows the one of coarse_fmax.
+
+## Tank Q: strap and shield
+
+The stretch row tank_q asks for a loaded tank Q of at least 8 with the tail off at every corner. On
+the met5 spiral of the sizes of commit 2381f14 (3 turns of 12 um, outer 240 um, no strap) the tank bench read
+6.48 at tt, 4.47 at ss_hot and 9.52 at ff_cold. The same Q sets the tail: the sizing picks the tail
+for the swing at ss_hot, and the current at ff_cold follows. Three attempts raised it, each sized
+whole by the sizing and run on the schematic benches.
+
+| attempt | winding | tank Q tt | ss_hot | ff_cold | swing ss_hot (Vpp) | current ff_cold (mA) | L (nH) | SRF (GHz) | area (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| before | 3 turns, 12 um, 240 um, met5 alone | 6.48 | 4.47 | 9.52 | 0.779 | 3.944 | 3.3367 | 9.96 | 72388 |
+| 1: met4 strap | 3 turns, 12 um, 240 um (kept) | 7.67 | 5.76 | 10.07 | 0.770 | 3.080 | 3.3367 | 9.94 | 72388 |
+| 2: strap, winding searched | 3 turns, 12 um, 240 um (chosen again) | 7.67 | 5.76 | 10.07 | 0.770 | 3.080 | 3.3367 | 9.94 | 72388 |
+| 3: strap and li1 shield, winding searched | 3 turns, 14 um, 240 um | 9.04 | 6.62 | 12.40 | 0.777 | 3.125 | 3.0181 | 5.16 | 72388 |
+
+How each row was made:
+
+- Before: `signoff run signoff/dco.toml --only spec` on the sizes of commit 2381f14 (doc/dco.md of
+  that commit), the model and spiral as they were then.
+- Attempt 1: the sizes of commit 2381f14 with `strap met4` added, sized by `bin/pespiral size ... -winding
+  keep` (the candidate search held to the sizes file's turns, width and outer size), then
+  `signoff sim signoff/dco.toml tank --corner C --schematic` at tt, ss_hot and ff_cold and
+  `signoff sim signoff/dco.toml startup --corner C --schematic` at ss_hot and ff_cold. L and the
+  self-resonance (port 2 grounded, tt) come from `bin/pespiral model` on its geometry, the area from
+  `signoff run signoff/dco.toml --only drc,lvs,pex`, which passed drc, lvs and pex of dco_spiral.
+- Attempt 2: the same sizes file searched over 2 to 4 turns, 8 to 16 um and 160 to 260 um
+  (`make size`). The search kept 3 turns of 12 um at 240 um, because it ranks the candidates by the
+  tank resistance at the bottom of the band at ss_hot, which sets the tail: 200.5 ohm there against
+  188.6 for the next (4 turns of 12 um at 200 um). The sizes it wrote equal attempt 1's byte for
+  byte, so the bench figures are attempt 1's. Of the candidates, 3 turns of 16 um has the highest
+  spiral Q (8.05 at tt, 6.29 at ss_hot, closed form, CT open) but 169.1 ohm at the bottom of the
+  band: a tank's parallel resistance is its Q times omega L, and its L is 2.735 nH.
+- Attempt 3: `strap met4` and `shield li1`, searched by `make size` (the design now), then the
+  whole `signoff run signoff/dco.toml --only spec` (rows below) and the drc, lvs and pex run. The
+  shield raises Cox of 3 turns of 12 um at 240 um from 392 to 473 fF (the kit's capacitance to li1
+  is above that to the substrate), all of it now to VSS. That winding then fails the search's
+  wiring test: 60 fF of wiring would move the top of the band by 3.003 %, over the 3 % bound
+  (pespiral::dco::spiral_score on that winding). The search takes 3 turns of 14 um (L 3.018 nH).
+
+Attempt 3 holds every binding row and has the highest tank Q at every corner, so it is the design.
+Its tail is 2.91 mA at ss_hot against 3.675 mA before, which brings the current over mismatch at
+ff_cold from 4.095 mA (a listed miss) to 3.240 mA.
+
+The shield's loss is modelled, not measured: the model takes the substrate path away and puts the
+strips' resistance (0.17 ohm for the whole winding) in its place. Magic's extraction (`tclsh
+tests/parasitics.test`) puts the winding's capacitance to VSS with the strap and the shield at
+556.5 fF against the model's 514.7 fF (-7.5 %, within the test's 10 %), so the capacitance is held.
+That extraction is of capacitance only, so the shield's resistance is not checked, and the
+schematic benches take the model. The self-resonance with port 2 grounded falls from 9.28 GHz
+(strap alone on this winding) to 5.16 GHz with the shield, still 1.8 times the top of the band.
+
+### Why tank_q stays under 8 at ss_hot
+
+At ss_hot the met5 and met4 sheets are at their high corner and 125 C (0.032 and 0.053 ohm a square
+at 30 C, 1.33 times that at 125 C). `tclsh benches/study/spiral_q_grid.tcl` gives the spiral's own
+differential Q at 2.4 GHz (the pi model's closed form, CT open, no bank or load) for every winding of
+the sizing's grid under the area row's share. With the strap and the shield the highest at ss_hot is
+8.02 (4 turns of 14 um at 240 um, 4.14 nH, which the search's wiring test rules out), and 7.65 for the
+chosen winding. The rest of the tank (the banks' switches and MIMs, the pair with the tail off and
+the next stage) has a Q near 49 at ss_hot on the chosen winding (1 / (1 / 6.62 - 1 / 7.65)), so even
+the best spiral of the grid would give a tank Q near 6.9 (1 / (1 / 8.02 + 1 / 49)).
+
+A third layer strapped under met4, met3 (0.047 ohm a square at 30 C), would put three sheets in
+parallel in the strapped stretches: at ss_hot their line resistance would fall by about 27 %
+(1 / (1 + 0.6 + 0.6) against 1 / (1 + 0.6) of met5's, met4 and met3 each carrying 0.6 of met5's
+conductance). On the chosen winding, with the eddy and other terms left as they are, that would
+lift the spiral's Q at ss_hot from 7.65 to about 9.2 and the tank Q to about 7.7, still under 8,
+while met3's lower height raises the capacitance to the shield and narrows the band. That estimate
+is a hand calculation; no met3 strap was modelled or drawn. The row stays on signoff/pending with its
+best figure, 6.62 at ss_hot (attempt 3), and names these records. Whether it is out of reach is for
+the locked limits to record.
 
 ## Phase noise
 
@@ -208,14 +283,15 @@ tail's once the pair commutates it.
 
 | figure | tt |
 |---|---|
-| pn_1mhz_dbc | -114.8 dBc/Hz |
-| leeson_1mhz_dbc | -114.7 dBc/Hz |
-| oscillation | 2.421 GHz, 1.830 Vpp |
-| noise factor F | 14.5 |
-| loaded Q | 6.52 |
+| pn_1mhz_dbc | -116.6 dBc/Hz |
+| leeson_1mhz_dbc | -116.7 dBc/Hz |
+| oscillation | 2.411 GHz, 1.778 Vpp |
+| noise factor F | 13.8 |
+| loaded Q | 9.04 |
 
-These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes,
-with seed 1. The bench reads 0.1 dB under Leeson at seed 1. On the sizes before the rails were
+These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes
+(the strapped and shielded spiral), with seed 1. The bench reads 0.1 dB above Leeson at seed 1; on the
+sizes of commit 2381f14 (loaded Q 6.52) it read -114.8 dBc/Hz. On the sizes before the rails were
 budgeted (`signoff sim signoff/dco.toml noise --corner tt --schematic`) it read -114.0 dBc/Hz at
 seed 1, 0.1 dB under Leeson, and 0.3 dB above Leeson on the mean of the seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
 the pair is noisy only while it conducts, so the pair's share is overstated in both figures, which
@@ -236,22 +312,22 @@ four crossings on the present sizes (`signoff sim signoff/crossings.toml BENCH -
 
 | row | limit | worst crossing | figure | margin |
 |---|---|---|---|---|
-| startup_settle | at most 200 ns | ss_cold | 82.9 ns | +58.6 % |
-| startup_gain | at least 1.5 | tt_passive_high | 2.914 | +94.3 % |
-| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2735 GHz | +1.2 % |
-| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7580 GHz | +10.3 % |
-| coarse_overlap | at least 0 MHz | tt_passive_low | 8.64 MHz | +8.64 MHz |
-| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.271 MHz | +154.2 % |
-| fine_step_max | at most 5 MHz | tt_passive_high | 4.669 MHz | +6.6 % |
+| startup_settle | at most 200 ns | ss_cold | 83.0 ns | +58.5 % |
+| startup_gain | at least 1.5 | tt_passive_high | 2.770 | +84.7 % |
+| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2725 GHz | +1.2 % |
+| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7317 GHz | +9.3 % |
+| coarse_overlap | at least 0 MHz | ff_hot_low | 12.83 MHz | +12.83 MHz |
+| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.360 MHz | +172.0 % |
+| fine_step_max | at most 5 MHz | tt_passive_high | 4.705 MHz | +5.9 % |
 | fine_monotonic | at least 1 | all four | 1 | met |
-| core_current | at most 4 mA | ff_hot_low | 3.960 mA | +1.0 % |
-| swing | at least 0.6 Vpp | tt_passive_high | 1.114 Vpp | +85.7 % |
-| device_voltage | at most 1.8 V | tt_passive_low | 1.370 V | +23.9 % |
+| core_current | at most 4 mA | ff_hot_low | 3.135 mA | +21.6 % |
+| swing | at least 0.6 Vpp | tt_passive_high | 1.065 Vpp | +77.5 % |
+| device_voltage | at most 1.8 V | tt_passive_low | 1.404 V | +22.0 % |
 
-The sizing now holds the fine step at the four crossings and without wiring as well, which brought
-fine_step_max at tt_passive_high from 5.003 MHz (a listed miss) to 4.669 MHz. The sizing's own figure
-there without wiring is 4.679 MHz. tank_q (stretch) reads 5.69 at tt_passive_high, 6.09 at
-ff_hot_low, 7.44 at ss_cold and 7.76 at tt_passive_low.
+The sizing holds the fine step at the four crossings and without wiring as well; its own figure at
+tt_passive_high without wiring is 4.673 MHz against the bench's 4.705 MHz. tank_q (stretch) reads
+8.12 at tt_passive_high, 8.43 at ff_hot_low, 10.34 at ss_cold and 10.44 at tt_passive_low, each over
+8 with the strap and the shield.
 
 ## LEF of the top cell
 

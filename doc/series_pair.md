@@ -104,14 +104,15 @@ radius. Q and the self-resonance are differential and come from ngspice runs of 
 candidate of highest Q wins within the area that the sizing leaves the spiral: 90 % of the 120000 um2
 area row less a 30000 um2 core, 78000 um2.
 
-At 3.337 nH the symmetric spiral of 3 turns (outer 240.0 um, Q 6.35, 72253 um2) wins, the spiral that
-the sizing chose. No pair fits in 78000 um2: the pair of 3 turns needs 81020 um2 for a Q of 4.90, and
-the pair of 2.5 turns 84654 um2 for 5.92 (design/spiral_choice.md, with the eddy term's corner
-frequency). This agrees with the reference, which found the differential
-spiral to have the higher Q in the same area. The pairs resonate higher (18 to 21 GHz against 11.4 GHz),
-which is the reference's reason to use a pair, but the DCO runs at 2.4 GHz and does not need it.
+At 3.018 nH the symmetric spiral of 3 turns (outer 240.0 um, Q 6.63, 72253 um2) wins, the winding
+that the sizing chose. The windings are compared bare, because the pair takes no strap or shield. No
+pair fits in 78000 um2: the pair of 3 turns needs 82525 um2 for a Q of 5.16, and the pair of 2.5 turns
+83882 um2 for 6.27 (design/spiral_choice.md). This agrees with the reference, which found the
+differential spiral to have the higher Q in the same area. The pairs resonate higher (17 to 21 GHz
+against 10.5 GHz), which is the reference's reason to use a pair, but the DCO runs at 2.4 GHz and does
+not need it.
 
-The least spacing from the DCO's spiral to any other spiral is its inner radius, 80 um.
+The least spacing from the DCO's spiral to any other spiral is its inner radius, 74 um.
 
 ## Spacing check
 
