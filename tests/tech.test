@@ -72,6 +72,22 @@ test tech-2.7 {met4 sheet resistance and temperature terms from the PDK} -body {
         [dict get $met4 param]
 } -result {0.046 0.053 0.039 0.003424 sw_sky130_fd_pr__res_generic_m4_rs}
 
+# THE SHIELD'S FIGURES
+test tech-2.8 {met5 and met4 over li1 and the li1 sheet from the PDK} -body {
+    set tech [pespiral::tech::load]
+    list [pespiral::tech::layer $tech met5 over_li_aF_um2] [pespiral::tech::layer $tech met5 over_li_fringe_aF_um] \
+        [pespiral::tech::layer $tech met4 over_li_aF_um2] [pespiral::tech::layer $tech li1 sheet_ohm] \
+        [pespiral::tech::rule $tech li.1] [pespiral::tech::rule $tech li.3]
+} -result {8.03 41.15 11.67 12.8 0.17 0.17}
+
+test tech-2.9 {li1 sheet line missing} -body {
+    pespiral::tech::load -magic [file join $cases no_li_sheet.tech]
+} -returnCodes error -match glob -result "tech: layer li1 has no sheet_ohm *"
+
+test tech-2.10 {garbled met4 to li1 overlap capacitance} -body {
+    pespiral::tech::load -magic [file join $cases garbled_li.tech]
+} -returnCodes error -result "tech: met4 to li1 overlap capacitance is not a number: '11.6.7'"
+
 # BAD MODEL FILES
 test tech-3.1 {missing models folder} -body {
     pespiral::tech::load -models [file join $cases no_such_models]

@@ -151,7 +151,7 @@ proc pespiral::tech::read_magic {path} {
                 }
             }
         }
-        # The sheet of li1 in mohm, for the shield's strips
+        # li1 sheet resistance for the shield, given in mohm a square
         if {[lindex $line 0] eq "resist" && [lindex $line 1] eq "(allli)/locali" && [llength $line] == 3} {
             dict set found li1 sheet_ohm [expr {[number [lindex $line 2] "li1 sheet resistance"] / 1000.0}]
         }
