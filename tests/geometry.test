@@ -311,7 +311,7 @@ test geometry-4.6 {square spiral: P on met5 at the outer lead, N on met4 at the 
 } -result {1 1 {{P met5} {N met4}}}
 
 # STRAP
-# The design's winding with met4 under it. The strap must keep strap_gap from every marker,
+# 3 turns of 12 um at 240 um with met4 under them. The strap must keep strap_gap from every marker,
 # met4 segment and via pad, so that LVS keeps the pieces apart, and must lie under met5 alone.
 set strap_params [dict merge {shape symmetric turns 3 outer 240 width 12 spacing 2} {strap met4}]
 
@@ -326,7 +326,7 @@ proc clearance {a b} {
     return [expr {max(max($bx1 - $ax2, $ax1 - $bx2), max($by1 - $ay2, $ay1 - $by2))}]
 }
 
-test geometry-7.1 {the strap of the design's winding: 22 pieces, 26484 um2, all under met5} -body {
+test geometry-7.1 {the strap of 3 turns of 12 um at 240 um: 22 pieces, 26484 um2, all under met5} -body {
     set geometry [build $strap_params]
     set straps [kind $geometry strap]
     set met5 [lmap r [dict get $geometry records] {

@@ -124,15 +124,14 @@ def read_path(path):
 
 
 def read_straps(path):
-    # Rectangles (x1, y1, x2, y2) of the met4 strap under the winding; the path is read as it is
+    # Rectangles (x1, y1, x2, y2) of the met4 strap under the winding. read_path has already held
+    # every strap record to its field count and numbers.
     straps = []
     for number, line in enumerate(read_text(path, "geometry")[1:], start=2):
         words = line.split()
         if not words or words[0] != "strap":
             continue
         where = f"{path}:{number}"
-        if len(words) != FIELDS["strap"] or not all(NUMBER.match(w) for w in words[2:6]):
-            raise InputError(f"{where}: garbled strap record: {line.strip()}")
         if words[1] != "met4":
             raise InputError(f"{where}: a strap on {words[1]}, not on met4")
         x1, y1, x2, y2 = (float(w) for w in words[2:6])

@@ -415,6 +415,32 @@ test peec-5.18 {sheet resistance missing for a layer of the path} -body {
 } -result {1 1 {peec: --sheet gives no value for met4}}
 
 # LIMITS OF THE COMPARISON
+# A strap record that reads but cannot be drawn, on the design's strapped winding: the first strap
+# record's line goes through the substitution given
+proc bad_strap {name pattern replacement} {
+    set geometry [pespiral::geometry::build [dict merge [dco_params] {strap met4}] [pespiral::tech::load]]
+    set path [file join $::scratch $name.geo]
+    pespiral::geometry::write $geometry $path
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "bad_strap: no strap record matches $pattern"
+    }
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+    return $path
+}
+
+test peec-5.19 {a strap on met3 is refused} -body {
+    refused [bad_strap strap_met3 {^strap met4 } {strap met3 }] --freq 1e9
+} -match glob -result {1 1 {peec: *strap_met3.geo:*: a strap on met3, not on met4}}
+
+test peec-5.20 {a strap rectangle of no area is refused} -body {
+    refused [bad_strap strap_flat {^(strap met4 \S+ (\S+) \S+) \S+} {\1 \2}] --freq 1e9
+} -match glob -result {1 1 {peec: *strap_flat.geo:*: strap rectangle has no area: *}}
+
 test peec-6.1 {0.51 % off fails the mesh limit and 0.49 % passes} -body {
     list [within 1.0051 1.0 0.5] [within 0.9949 1.0 0.5] [within 1.0049 1.0 0.5] [within 0.9951 1.0 0.5]
 } -result {0 0 1 1}

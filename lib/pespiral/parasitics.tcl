@@ -2,17 +2,6 @@ namespace eval pespiral::parasitics {
     variable eps0 8.8541878128e-12
 }
 
-# Rectangle of a path segment as drawn: each end carried on by half a width to fill the corner
-proc pespiral::parasitics::box {record} {
-    lassign $record - kind layer width x1 y1 x2 y2
-    set h [expr {$width / 2.0}]
-    set e [expr {$kind eq "marker" ? 0.0 : $h}]
-    if {$y1 == $y2} {
-        return [list [expr {min($x1, $x2) - $e}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $e}] [expr {$y1 + $h}]]
-    }
-    return [list [expr {$x1 - $h}] [expr {min($y1, $y2) - $e}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $e}]]
-}
-
 # Area of (union of first) and (union of second) less (union of cut), all lists of boxes, in um2.
 # Exact for Manhattan boxes: every cell of the grid of their edges is wholly in or out of each set.
 proc pespiral::parasitics::overlap {first second cut} {
@@ -170,7 +159,7 @@ proc pespiral::parasitics::overlaps {geometry tech} {
     foreach record [dict get $geometry records] {
         switch [lindex $record 0] {
             seg {
-                set b [box $record]
+                set b [pespiral::geometry::drawn $record]
                 if {[lindex $record 1] eq "tap"} {
                     lappend tap $b
                 } elseif {[lindex $record 2] eq "met5"} {
