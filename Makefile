@@ -11,7 +11,7 @@ XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemr
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/sizes.tcl $(SIZES)
 
 all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
-	build/netlist/dco_core.spice build/netlist/dco.spice
+	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
@@ -35,6 +35,10 @@ build/spiral/dco_spiral_model.txt: build/spiral/dco_spiral.geo signoff/dco.limit
 	bin/pespiral model -geometry $< -f 2.4 -corners signoff/dco.limits.toml -cell dco_spiral \
 		-o build/spiral >$@.tmp
 	mv $@.tmp $@
+
+# The two tank rails between the spiral model and the core, for every bench
+build/spiral/dco_rails.spice: $(SIZES) $(TOOL)
+	bin/pespiral rails -sizes $(SIZES) -f 2.4 -o $@
 
 # Magic exits 0 after a script error, so the layout is removed first and looked for after
 build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pespiral/geometry.tcl

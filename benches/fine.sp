@@ -7,7 +7,8 @@ VEN en 0 {vdd}
 X1 vdd 0 ibias en c4 c3 c2 c1 c0
 + f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + outp outn dco_core
-XL outp outn vdd 0 dco_spiral_3port
+XL sp sn vdd 0 dco_spiral_3port
+XR sp sn outp outn dco_rails
 IAC outn outp dc 0 ac 1
 XSP outp sup next_stage
 XSN outn sup next_stage
@@ -85,13 +86,24 @@ foreach c 0 31
   foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     alter vf$j dc = 0
   end
+  let fz = 0
   foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32
     if $k gt 0
       let kk = $k - 1
       alter vf$&kk dc = $hi
     end
-    * Resonance at the zero of Im(1/Z), interpolated on a 5 MHz grid
-    ac lin 441 1.4e9 3.6e9
+    * Resonance at the zero of Im(1/Z), interpolated on a 5 MHz grid from 1.4 to 3.6 GHz. After the
+    * first sweep of each coarse code only the 61 points of that grid round the last zero are run,
+    * because no fine unit moves the zero by 150 MHz; a zero outside them fails the measure.
+    if fz > 0
+      let fa = 1.4e9 + 5e6 * (floor((fz - 1.4e9) / 5e6) - 30)
+      let fb = fa + 300e6
+      set fa = "$&fa"
+      set fb = "$&fb"
+      ac lin 61 $fa $fb
+    else
+      ac lin 441 1.4e9 3.6e9
+    end
     let y = 1 / (v(outp) - v(outn))
     let b = imag(y)
     let g = real(y)
@@ -107,7 +119,7 @@ foreach c 0 31
       set fon = "$&fz"
       set gon = "$&gz"
       alter ven dc = 0
-      ac lin 441 1.4e9 3.6e9
+      ac lin 61 $fa $fb
       let y = 1 / (v(outp) - v(outn))
       let g = real(y)
       meas ac goff find g at=$fon

@@ -7,7 +7,8 @@ VEN en 0 {vdd}
 X1 vdd 0 ibias en c4 c3 c2 c1 c0
 + f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + outp outn dco_core
-XL outp outn vdd 0 dco_spiral_3port
+XL sp sn vdd 0 dco_spiral_3port
+XR sp sn outp outn dco_rails
 IAC outn outp dc 0 ac 1
 XSP outp sup next_stage
 XSN outn sup next_stage

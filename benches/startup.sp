@@ -9,7 +9,8 @@ VDD_lo vdd_lo 0 {vdd}
 IB_lo sup ibias_lo 25u
 Xlo vdd_lo 0 ibias_lo en sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup
 + outp_lo outn_lo dco_core
-XLlo outp_lo outn_lo vdd_lo 0 dco_spiral_3port
+XLlo sp_lo sn_lo vdd_lo 0 dco_spiral_3port
+XRlo sp_lo sn_lo outp_lo outn_lo dco_rails
 * A kick of 4e-17 C, 20 uV on this tank and 40 uV on hi, below the thermal level of either
 IK_lo outn_lo outp_lo pwl(0 0 5n 0 5.005n 8u 5.01n 0)
 XCCp_lo outp_lo inp_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
@@ -26,7 +27,8 @@ VDD_hi vdd_hi 0 {vdd}
 IB_hi sup ibias_hi 25u
 Xhi vdd_hi 0 ibias_hi en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + outp_hi outn_hi dco_core
-XLhi outp_hi outn_hi vdd_hi 0 dco_spiral_3port
+XLhi sp_hi sn_hi vdd_hi 0 dco_spiral_3port
+XRhi sp_hi sn_hi outp_hi outn_hi dco_rails
 IK_hi outn_hi outp_hi pwl(0 0 5n 0 5.005n 8u 5.01n 0)
 XCCp_hi outp_hi inp_hi sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
 XMNp_hi ldp_hi inp_hi 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,7 +7,8 @@ VDD_lo vdd_lo 0 {vdd}
 IB_lo sup ibias_lo 25u
 Xlo vdd_lo 0 ibias_lo sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup sup
 + outp_lo outn_lo dco_core
-XLlo outp_lo outn_lo vdd_lo 0 dco_spiral_3port
+XLlo sp_lo sn_lo vdd_lo 0 dco_spiral_3port
+XRlo sp_lo sn_lo outp_lo outn_lo dco_rails
 * A 2 mA pulse of 0.3 ns puts the tank near its final swing
 IK_lo outn_lo outp_lo pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
 XCCp_lo outp_lo inp_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1

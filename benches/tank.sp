@@ -7,7 +7,8 @@ VEN en 0 0
 X1 vdd 0 ibias en c4 c3 c2 c1 c0
 + f31 f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + outp outn dco_core
-XL outp outn vdd 0 dco_spiral_3port
+XL sp sn vdd 0 dco_spiral_3port
+XR sp sn outp outn dco_rails
 IAC outn outp dc 0 ac 1
 XSP outp sup next_stage
 XSN outn sup next_stage
@@ -69,6 +70,7 @@ set hi = "$&vhi"
 foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vf$j dc = $hi
 end
+let fz = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let cc = $c
   let b4 = floor(cc / 16)
@@ -86,7 +88,18 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter vc1 dc = $&lv
   let lv = b0 * $hi
   alter vc0 dc = $&lv
-  ac lin 441 1.4e9 3.6e9
+
+  * After the first code only the 61 points of the 5 MHz grid round the last zero are run, because
+  * no code moves the zero by 150 MHz; a zero outside them fails the measure
+  if fz > 0
+    let fa = 1.4e9 + 5e6 * (floor((fz - 1.4e9) / 5e6) - 30)
+    let fb = fa + 300e6
+    set fa = "$&fa"
+    set fb = "$&fb"
+    ac lin 61 $fa $fb
+  else
+    ac lin 441 1.4e9 3.6e9
+  end
   let y = 1 / (v(outp) - v(outn))
   let b = imag(y)
   let g = real(y)

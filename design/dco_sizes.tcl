@@ -22,7 +22,7 @@ dict set pair nf 25
 
 # TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit
 # diode (nfet_01v8_lvt), the tail copy of copies units and the enable switch
-dict set tail current 0.00290536        ;# A at ss_hot
+dict set tail current 0.0027779         ;# A at ss_hot
 dict set tail ibias 2.5e-05
 dict set tail diode_w 8.0
 dict set tail diode_l 2.0
@@ -31,16 +31,16 @@ dict set tail pmirror_w 32.0
 dict set tail pmirror_l 2.0
 dict set tail unit_w 8.0
 dict set tail unit_l 1.0
-dict set tail copies 63                 ;# fingers of the unit's size
+dict set tail copies 60                 ;# fingers of the unit's size
 dict set tail enable_w 240
 dict set tail enable_l 0.15
 dict set tail enable_nf 48
-dict set tail replica_w 3.81            ;# in the unit diode's source, always on
+dict set tail replica_w 4               ;# in the unit diode's source, always on
 
 # COARSE BANK, 31 units, 2^k of them for bit k
 dict set coarse units 31
-dict set coarse mim 5.9                 ;# side of each MIM, um
-dict set coarse switch_w 58.14
+dict set coarse mim 5.85                ;# side of each MIM, um
+dict set coarse switch_w 57.18
 dict set coarse switch_l 0.15
 dict set coarse switch_nf 12
 dict set coarse pull_w 0.42
@@ -49,13 +49,18 @@ dict set coarse pull_l 1.0
 # FINE BANK, 32 units, thermometer
 dict set fine units 32
 dict set fine mim 2                     ;# side of each MIM, um
-dict set fine switch_w 8.1
+dict set fine switch_w 8.67
 dict set fine switch_l 0.15
 dict set fine switch_nf 2
 dict set fine pull_w 0.42
 dict set fine pull_l 1.0
 
 # FIXED CAPACITOR, two MIMs in series across P and N, the joint held at VSS
-dict set fixed mim 18.735               ;# side of each MIM, um, 0 for none
+dict set fixed mim 18.475               ;# side of each MIM, um, 0 for none
 dict set fixed pull_w 0.42
 dict set fixed pull_l 1.0
+
+# TANK RAILS, met4 from the spiral's P and N to the far end of the banks
+dict set rails length 100               ;# um, each
+dict set rails width 20
+dict set rails gap 2                    ;# between the two rails

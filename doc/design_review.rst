@@ -170,12 +170,18 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        0.94 ohm at tt and about 1.4 ohm at ss_hot, 10 to 15 % of the spiral's resistance, and
        Magic extracts every corner at the nominal met4 sheet.
      - high
-     - The sizing places a rail in series with P and with N in every run: 100 um of 20 um met4,
-       taken whole, at the corner's kit sheet and temperature terms (0.228 ohm at tt, 0.349 ohm at
-       ss_hot and 0.148 ohm at ff_cold a rail). design/sizing.md states the budget, which the core's
-       layout must meet. The extracted rails and the "rc" comparison come with the core's layout.
-     - tests/dco.test holds one rail at tt and ss_hot to a hand value. The rows after extraction
-       come with the core's layout.
+     - The two rails are one subcircuit, dco_rails, that `pespiral rails` writes from the sizes
+       file: each rail a resistor in the kit's met4 sheet with its corner and temperature terms,
+       in series with its inductance, the two coupled. The budget is 100 um of 20 um met4, 2 um
+       apart (0.228 ohm at tt, 0.349 ohm at ss_hot and 0.148 ohm at ff_cold a rail, 56.6 pH with
+       29.7 pH mutual). The sizing and every bench place it between the spiral model and OUTP and
+       OUTN, so the schematic's runs and the extracted ones see the same rails. design/sizing.md
+       states the budget, which the core's layout must meet. The extracted rails and the "rc"
+       comparison come with the core's layout.
+     - tests/rails.test runs the subcircuit in ngspice at ss_hot and ff_cold and holds one rail's
+       R to a hand value within 0.2 %, and its self and mutual inductance to Greenhouse's forms.
+       tests/dco.test holds the sizing's rail at tt and ss_hot to a hand value. The rows after
+       extraction come with the core's layout.
    * - 16
      - Our own filament solve put the model's series R at 2.4 GHz 8 % high at tt, 2 % at ss_hot and
        29 % at ff_cold, with the eddy term near twice the whole excess over DC. The eddy term was

@@ -9,8 +9,8 @@ source [file join $here spice.tcl]
 set tech [pespiral::tech::load]
 set corners [pespiral::corners::read [file join $root signoff dco.limits.toml]]
 
-# A deck as signoff builds it: the title line, the kit at the corner, the built core and the
-# spiral model, then the rest of the deck
+# A deck as signoff builds it: the title line, the kit at the corner, the built core, the spiral
+# model and the rails, then the rest of the deck
 proc compose {path name} {
     set corner [pespiral::dco::corner $::corners $name]
     set chan [open $path r]
@@ -21,7 +21,8 @@ proc compose {path name} {
     set lines [list $title [pespiral::dco::header $::tech $corner] \
         ".param vdd=[dict get $corner vdd]" \
         ".include [file join $::root build netlist dco_core.spice]" \
-        ".include [file join $::root build spiral dco_spiral_3port.spice]" $rest]
+        ".include [file join $::root build spiral dco_spiral_3port.spice]" \
+        ".include [file join $::root build spiral dco_rails.spice]" $rest]
     return [join $lines \n]
 }
 
@@ -49,10 +50,10 @@ proc figure {output name} {
     return $value
 }
 
-# A figure of design/sizing.md's budget table: the first number after the corner's name in the row,
-# or with name "open" the figure at ss_hot without the rails, which the benches of the schematic lack
+# A figure of design/sizing.md's budget table: the first number before the corner's name in the
+# row, with or without its unit between
 proc budget {quantity name} {
-    set pattern [expr {$name eq "open" ? {([0-9.]+) at ss_hot without the rails} : "(\[0-9.]+) $name"}]
+    set pattern "(\[0-9.]+)(?: \[A-Za-z]+)? $name"
     set chan [open [file join $::root design sizing.md] r]
     set text [read $chan]
     close $chan
@@ -101,8 +102,8 @@ set ::env(SIGNOFF_DIR) $fine
 set figures [exec python3 [file join $root benches tuning_post.py] fine]
 unset ::env(SIGNOFF_DIR)
 set gain [figure $figures loop_gain]
-set sized [budget "small-signal loop gain" open]
-puts [format "ss_hot: loop gain %.3f from the fine bench, %.2f in design/sizing.md without the rails" $gain $sized]
+set sized [budget "small-signal loop gain" ss_hot]
+puts [format "ss_hot: loop gain %.3f from the fine bench, %.2f in design/sizing.md" $gain $sized]
 
 test compare-2.1 {the fine bench's loop gain at ss_hot is the sizing's within 5 %} -body {
     expr {abs($gain / $sized - 1.0) < 0.05}
@@ -125,7 +126,7 @@ close $chan
 if {![regexp -line {^- ss_hot: the copy gives ([0-9.]+) mA} $report -> tail_ma]} {
     error "design/sizing.md gives no tail current at ss_hot"
 }
-set r_tank [budget "tank R, differential" open]
+set r_tank [budget "tank R, differential" ss_hot]
 set swing_hand [expr {4.0 / acos(-1) * $tail_ma * 1e-3 * $r_tank}]
 set current_hand [expr {$tail_ma + 2.0 * [dict get $sized tail ibias] * [dict get $sized tail stage_fingers] * 1e3}]
 set swing [figure $figures swing_vpp_lo]
@@ -139,6 +140,15 @@ test compare-3.1 {the swing at ss_hot lies within 0.85 and 1.05 of the fully swi
 
 test compare-3.2 {the current at ss_hot is the tail and the bias branches within 3 %} -body {
     expr {abs($current / $current_hand - 1.0) < 0.03}
+} -result 1
+
+# The sizing sets the tail on the core's swing runs at ss_hot, which must read what the bench reads
+set swing_sized [budget swing ss_hot]
+puts [format "ss_hot, copy lo: swing %.4f Vpp from the startup bench, %.3f Vpp in design/sizing.md (%+.2f %%)" \
+    $swing $swing_sized [expr {($swing / $swing_sized - 1.0) * 100}]]
+
+test compare-3.3 {the startup bench's swing at ss_hot is the sizing's within 3 %} -body {
+    expr {abs($swing / $swing_sized - 1.0) < 0.03}
 } -result 1
 
 remove_run_folders

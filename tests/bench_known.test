@@ -47,7 +47,8 @@ proc percent {hand share} {
 }
 
 # STAND-INS
-# Element values of tests/cases/known. The spiral is 1 nH from OUTP to OUTN with 100 ohm across it.
+# Element values of tests/cases/known. The spiral is 1 nH from OUTP to OUTN with 100 ohm across it,
+# and each rail 1 mohm, which the hand values leave out.
 # The bank puts 3 pF across the tank, 100 fF * 2^i for coarse bit C[i] and 10 fF for every fine bit,
 # so the capacitance is 3 pF + coarse * 100 fF + fine * 10 fF. In the negative stand-in F[5] switches
 # -20 fF as well, which takes one fine unit off every fine code above 5.
@@ -126,7 +127,7 @@ proc bench {core bench} {
 
     # Signoff takes off the bench's title line, which ngspice would read here as a diode
     set lines [lrange [split [read_text [file join $::root benches $bench.sp]] \n] 1 end]
-    set cells [lmap name [list bank spiral $core] {string cat ".include " [file join $::cases $name.sp]}]
+    set cells [lmap name [list bank spiral rails $core] {string cat ".include " [file join $::cases $name.sp]}]
     set deck [join [list "$bench bench on the $core stand-in" $::header ".param vdd=1.2" ".temp 27" \
         {*}$cells {*}$lines] \n]
     set log [lindex [pespiral::spice::run $deck $folder $::init] 0]

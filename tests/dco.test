@@ -97,27 +97,114 @@ test dco-3.1 {loop gain at ss_hot by hand from the table against the sizing's tr
     expr {abs($sized / $hand - 1.0) < 0.15}
 } -result 1
 
-# (4 / pi) I R is the swing of a pair that switches fully, so the transient must not exceed it,
-# and a pair that switches at all gives more than 0.7 of it
-test dco-3.2 {swing at ss_hot against (4 / pi) I R} -body {
-    lassign [committed] pair tail
-    set ss [pespiral::dco::corner $corners ss_hot]
+# (4 / pi) I R is the swing of a pair that switches fully, so the core's transient must not exceed
+# it, and a pair that switches at all gives more than 0.7 of it. R is the sizing's tank resistance at
+# the bottom of the band at ss_hot, I the tail current that the run reads.
+proc committed_sizes {} {
     source [file join $::root design dco_sizes.tcl]
-    set model [pespiral::quality::prepare [pespiral::geometry::build $spiral $tech] $tech]
-    set sweep [pespiral::dco::spiral_sweep $model $ss 2.2e9 [pespiral::dco::frequencies] [run_folder sweep]]
-    set f 2.2e9
-    set c [pespiral::dco::capacitance_at $sweep $f]
-    set current [dict get $tail current]
-    set figures [lindex [pespiral::dco::pair_ac $tech $ss [list [list [dict get $pair w] $current]] $f [run_folder pair2]] 0]
-    set g_rest 1e-3
-    set g [expr {[pespiral::dco::conductance $sweep $f] + $g_rest}]
-    set run [lindex [pespiral::dco::swing $model $tech $ss [dict get $pair w] [list $current] \
-        [expr {$c - [dict get $figures c]}] $g_rest $f 60e-9 10e-9 [run_folder swing]] 0]
-    set hand [expr {4.0 / acos(-1) * $current / $g}]
-    puts [format "swing at ss_hot: transient %.3f Vpp, (4 / pi) I R %.3f Vpp" [dict get $run swing] $hand]
+    return [dict create pair_w [dict get $pair w] en [list [dict get $tail enable_w] [dict get $tail enable_nf]] \
+        coarse [list [dict get $coarse mim] [dict get $coarse switch_w]] \
+        fine [list [dict get $fine mim] [dict get $fine switch_w]] fixed [dict get $fixed mim]]
+}
+
+proc core_runs {counts} {
+    source [file join $::root design dco_sizes.tcl]
+    set model [pespiral::quality::prepare [pespiral::geometry::build $spiral $::tech] $::tech]
+    set tech [dict merge $::tech [dict create mim [pespiral::tech::mim_sides]]]
+    return [pespiral::dco::core_swing $model $tech [pespiral::dco::corner $::corners ss_hot] [committed_sizes] \
+        $counts 31 32 32e-9 10e-9 [run_folder core_[join $counts _]]]
+}
+
+proc tank_r {} {
+    set chan [open [file join $::root design sizing.md] r]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line {^\| tank R, differential \|[^|]*\| ([0-9.]+) ss_hot} $text -> r]} {
+        error "design/sizing.md gives no tank R at ss_hot"
+    }
+    return $r
+}
+
+test dco-3.2 {the core's swing at ss_hot against (4 / pi) I R} -body {
+    source [file join $::root design dco_sizes.tcl]
+    set run [lindex [core_runs [list [dict get $tail copies]]] 0]
+    set hand [expr {4.0 / acos(-1) * [dict get $run current] * [tank_r]}]
+    puts [format "swing at ss_hot: core %.3f Vpp, (4 / pi) I R %.3f Vpp at %.3f mA" [dict get $run swing] $hand \
+        [expr {[dict get $run current] * 1e3}]]
     set ratio [expr {[dict get $run swing] / $hand}]
     list [expr {$ratio > 0.7}] [expr {$ratio <= 1.0}]
 } -result {1 1}
+
+test dco-3.5 {more tail units give more current and more swing, the counts given in falling order} -body {
+    source [file join $::root design dco_sizes.tcl]
+    set copies [dict get $tail copies]
+    lassign [core_runs [list [expr {$copies + 6}] [expr {$copies - 6}]]] more fewer
+    list [expr {[dict get $more copies] - [dict get $fewer copies]}] \
+        [expr {[dict get $more current] > [dict get $fewer current]}] \
+        [expr {[dict get $more swing] > [dict get $fewer swing]}] \
+        [expr {[dict get $more supply] > [dict get $more current]}]
+} -result {12 1 1 1}
+
+# TAIL SEARCH
+# A stand-in core whose swing grows by a fixed step a tail unit up to a ceiling and whose tail is
+# 46 uA a unit, so that the search runs without ngspice. The counts that it was given are kept in
+# order.
+proc stand_in {swing_per_unit {ceiling 10.0}} {
+    set ::given {}
+    rename pespiral::dco::core_swing real_core_swing
+    proc pespiral::dco::core_swing {model tech corner sizes counts code fine stop window dir} [string map [list @ $swing_per_unit % $ceiling] {
+        lappend ::given $counts
+        lmap copies $counts {dict create copies $copies swing [expr {min(%, @ * $copies)}] current [expr {46e-6 * $copies}]}
+    }]
+}
+
+proc real_core {} {
+    rename pespiral::dco::core_swing {}
+    rename real_core_swing pespiral::dco::core_swing
+}
+
+test dco-3.6 {the tail search interpolates inside its first spread} -setup {
+    stand_in 0.01
+} -body {
+    lassign [pespiral::dco::tail_for_swing {} {} {} {} 3.0e-3 0.62 [run_folder search]] current copies
+    list [format %.4e $current] [format %.1f $copies] $::given
+} -cleanup {
+    real_core
+} -result {2.8520e-03 62.0 {{54 60 66}}}
+
+test dco-3.7 {a target under the spread moves the centre down once} -setup {
+    stand_in 0.01
+} -body {
+    lassign [pespiral::dco::tail_for_swing {} {} {} {} 3.0e-3 0.45 [run_folder search]] current copies
+    list [format %.1f $copies] $::given
+} -cleanup {
+    real_core
+} -result {45.0 {{54 60 66} {41 45 50}}}
+
+test dco-3.8 {a target over the spread moves the centre up once} -setup {
+    stand_in 0.01
+} -body {
+    lassign [pespiral::dco::tail_for_swing {} {} {} {} 3.0e-3 0.80 [run_folder search]] current copies
+    list [format %.1f $copies] $::given
+} -cleanup {
+    real_core
+} -result {80.0 {{54 60 66} {72 80 88}}}
+
+test dco-3.9 {a core that does not oscillate fails} -setup {
+    stand_in 0.0
+} -body {
+    pespiral::dco::tail_for_swing {} {} {} {} 3.0e-3 0.66 [run_folder search]
+} -cleanup {
+    real_core
+} -returnCodes error -result {dco: the core does not oscillate with 66 tail units}
+
+test dco-3.10 {a swing that stays under the target after three spreads fails} -setup {
+    stand_in 0.01 0.5
+} -body {
+    pespiral::dco::tail_for_swing {} {} {} {} 3.0e-3 0.66 [run_folder search]
+} -cleanup {
+    real_core
+} -returnCodes error -match glob -result {dco: no count of tail units from * gives 0.660 Vpp}
 
 # REPLICA
 # Tcl divides integers as integers, and a sizes file writes a whole width without a point

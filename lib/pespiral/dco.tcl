@@ -7,9 +7,8 @@ namespace eval pespiral::dco {
         loop_gain 1.65
         unit_q 40.0
         unit_q_hz 2.5e9
+        bench_hz 2.4e9
         route_F 60e-15
-        rail_um 100.0
-        rail_w 20.0
         load_side_F 19e-15
         load_side_S 2e-4
         fine_low_hz 1.1e6
@@ -168,25 +167,22 @@ proc pespiral::dco::units {tech corner units f dir} {
 }
 
 # SPIRAL
-# Resistance of one tank rail at a corner: rail_um of met4 rail_w wide from the spiral's pin to the
-# far end of the banks, taken whole although the bank's capacitance hangs along it
+# Resistance of one tank rail at a corner, at the rails' budget
 proc pespiral::dco::rail {tech corner f} {
-    variable design
-    set rsh [pespiral::loss::sheet $tech met4 [dict get $corner res] [dict get $corner temp]]
-    set t [pespiral::tech::layer $tech met4 thickness_um]
-    set skin [pespiral::loss::skin $t [expr {$rsh * $t * 1e-6}] $f]
-    return [expr {[dict get $design rail_um] / [dict get $design rail_w] * $rsh * $skin}]
+    return [pespiral::rails::resistance $tech [pespiral::rails::figures $pespiral::rails::budget] \
+        [dict get $corner res] [dict get $corner temp] $f]
 }
 
-# The spiral model as the tank sees it: a rail in series with P and with N, or the bare model
+# The spiral model as the tank sees it: the rails' subcircuit between the spiral and P and N, as in
+# every bench, or the bare model
 proc pespiral::dco::tank_spiral {model corner f0 {rails 1}} {
     if {!$rails} {
         return [pespiral::pimodel::three_port $model tank_spiral $f0 "the sizing"]
     }
     set tech [dict get $model tech]
-    set r [number [rail $tech $corner $f0]]
     return [join [list [pespiral::pimodel::three_port $model tank_winding $f0 "the sizing"] \
-        ".subckt tank_spiral P N CT SUB" "RRP P PW $r" "RRN N NW $r" "XW PW NW CT SUB tank_winding" \
+        [pespiral::rails::subckt $tech [pespiral::rails::figures $pespiral::rails::budget] tank_rails $f0 "the sizing"] \
+        ".subckt tank_spiral P N CT SUB" "XW PW NW CT SUB tank_winding" "XR PW NW P N tank_rails" \
         ".ends tank_spiral"] \n]
 }
 
@@ -294,50 +290,90 @@ proc pespiral::dco::pair_ac {tech corner pairs f dir} {
 }
 
 # SWING
-# Transient runs of the pair on the spiral model, the rest of the tank an ideal capacitance and
-# conductance across P and N, one copy for each tail current. Each copy starts from a kick of
-# kick volts across the tank. Returns, per current: swing_vpp over the last window, the largest
-# Vgd and Vds of the pair, and the frequency.
-proc pespiral::dco::swing {model tech corner w currents c_rest g_rest f0 stop window dir} {
+# The core as the schematic draws it, on the spiral model and its rails, one copy for each count of
+# tail units: the two-stage mirror from IBIAS, the tail copy and the enable switch, the pair, the
+# coarse bank at a code, a count of fine units on and the fixed capacitor, with the next stage's
+# budget across P and N. EN is high from the start, and a pulse of 2 mA for 0.3 ns puts each tank
+# near its final swing, as in the startupmc bench. The spiral model and the rails are written at
+# bench_hz, as the benches take them. Sizes holds pair_w, en {w nf}, coarse {s w},
+# fine {s w} and fixed. Returns, per count: swing_vpp over the last window, the largest Vgd and Vds
+# of the pair, the frequency, the mean tail node, tail current and supply current.
+proc pespiral::dco::core_swing {model tech corner sizes copies_list code fine stop window dir} {
     variable design
-    set vdd [dict get $corner vdd]
-    set nf [fingers $w [dict get $design pair_finger]]
-    set lines [list "pair on the spiral" [header $tech $corner] \
-        [tank_spiral $model $corner $f0] "VDD vdd 0 [number $vdd]"]
+    dict with design {}
+    set vdd [number [dict get $corner vdd]]
+    lassign [dict get $sizes coarse] coarse_s coarse_w
+    lassign [dict get $sizes fine] fine_s fine_w
+    lassign [dict get $sizes en] en_w en_nf
+    set pair_w [dict get $sizes pair_w]
+    set pair_nf [fingers $pair_w $pair_finger]
+    set fixed_s [dict get $sizes fixed]
+    set lines [list "core swing" [header $tech $corner] [tank_spiral $model $corner $bench_hz] \
+        {*}[unit_lines unit_coarse $coarse_s $coarse_w] {*}[unit_lines unit_fine $fine_s $fine_w]]
+    if {$fixed_s > 0} {
+        lappend lines {*}[fixed_lines unit_fixed $fixed_s]
+    }
+    lappend lines "VSUP sup 0 $vdd"
     set i 0
-    foreach current $currents {
+    foreach copies $copies_list {
         incr i
-        lappend lines "XL$i p$i n$i vdd 0 tank_spiral" "C$i p$i n$i [number $c_rest]" \
-            "R$i p$i n$i [number [expr {1.0 / $g_rest}]]" \
-            [fet XA$i p$i n$i t$i 0 nfet_01v8_lvt $w [dict get $design pair_l] $nf] \
-            [fet XB$i n$i p$i t$i 0 nfet_01v8_lvt $w [dict get $design pair_l] $nf] \
-            "IT$i t$i 0 dc [number $current]" ".ic v(p$i)=[number [expr {$vdd + 0.005}]] v(n$i)=[number [expr {$vdd - 0.005}]]"
+        set replica [replica_width $en_w $copies]
+        lappend lines "VDD$i vdd$i 0 $vdd" "IB$i sup ib$i dc [number $ibias]" \
+            [fet XD$i ib$i ib$i 0 0 nfet_01v8_lvt $diode_w $diode_l 1] \
+            [fet XC$i pb$i ib$i 0 0 nfet_01v8_lvt [expr {$diode_w * $stage_fingers}] $diode_l $stage_fingers] \
+            [fet XPD$i pb$i pb$i vdd$i vdd$i pfet_01v8_lvt $pmirror_w $pmirror_l 1] \
+            [fet XPC$i nb$i pb$i vdd$i vdd$i pfet_01v8_lvt $pmirror_w $pmirror_l 1] \
+            [fet XN$i nb$i nb$i r$i 0 nfet_01v8_lvt $unit_w $unit_l 1] \
+            [fet XR$i r$i vdd$i 0 0 nfet_01v8_lvt $replica $en_l 1] \
+            "VX$i t$i x$i 0" [fet XT$i x$i nb$i e$i 0 nfet_01v8_lvt [expr {$unit_w * $copies}] $unit_l $copies] \
+            [fet XE$i e$i vdd$i 0 0 nfet_01v8_lvt $en_w $en_l $en_nf] \
+            [fet XA$i p$i n$i t$i 0 nfet_01v8_lvt $pair_w $pair_l $pair_nf] \
+            [fet XB$i n$i p$i t$i 0 nfet_01v8_lvt $pair_w $pair_l $pair_nf]
+        set unit 0
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set gate [expr {($code >> $bit) & 1 ? "vdd$i" : 0}]
+            for {set j 0} {$j < (1 << $bit)} {incr j} {
+                lappend lines "XU${i}_[incr unit] p$i n$i $gate $gate vdd$i unit_coarse"
+            }
+        }
+        for {set j 0} {$j < 32} {incr j} {
+            set gate [expr {$j < $fine ? "vdd$i" : 0}]
+            lappend lines "XF${i}_$j p$i n$i $gate $gate vdd$i unit_fine"
+        }
+        if {$fixed_s > 0} {
+            lappend lines "XK$i p$i n$i vdd$i unit_fixed"
+        }
+        lappend lines "CL$i p$i n$i [number [expr {$load_side_F / 2.0}]]" \
+            "RL$i p$i n$i [number [expr {2.0 / $load_side_S}]]" \
+            "XL$i p$i n$i vdd$i 0 tank_spiral" "IK$i n$i p$i pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)"
     }
     set from [number [expr {$stop - $window}]]
-    lappend lines ".control" "set num_threads=1" "tran 5p [number $stop] 0 uic"
+    set to [number $stop]
+    lappend lines ".control" "set num_threads=1" "tran 10p $to"
     for {set j 1} {$j <= $i} {incr j} {
         lappend lines "let d$j = v(p$j) - v(n$j)" \
-            "meas tran hi$j max d$j from=$from to=[number $stop]" \
-            "meas tran lo$j min d$j from=$from to=[number $stop]" \
-            "let gd$j = v(n$j) - v(p$j)" "meas tran vgd$j max gd$j from=$from to=[number $stop]" \
-            "let ds$j = v(p$j) - v(t$j)" "meas tran vds$j max ds$j from=$from to=[number $stop]" \
+            "meas tran hi$j max d$j from=$from to=$to" "meas tran lo$j min d$j from=$from to=$to" \
+            "let gd$j = v(n$j) - v(p$j)" "meas tran vgd$j max gd$j from=$from to=$to" \
+            "let ds$j = v(p$j) - v(t$j)" "meas tran vds$j max ds$j from=$from to=$to" \
             "meas tran tlo$j when d$j=0 rise=1 td=$from" "meas tran tfi$j when d$j=0 rise=11 td=$from" \
-            "meas tran vt$j avg v(t$j) from=$from to=[number $stop]"
+            "meas tran vt$j avg v(t$j) from=$from to=$to" "meas tran it$j avg i(vx$j) from=$from to=$to" \
+            "meas tran is$j avg i(vdd$j) from=$from to=$to"
     }
     lappend lines ".endc" ".end"
     lassign [pespiral::spice::run [join $lines \n] $dir [pespiral::spice::init $tech]] - values
     set out {}
     set i 0
-    foreach current $currents {
+    foreach copies $copies_list {
         incr i
-        foreach key [list hi$i lo$i vgd$i vds$i tlo$i tfi$i vt$i] {
+        foreach key [list hi$i lo$i vgd$i vds$i tlo$i tfi$i vt$i it$i is$i] {
             if {![dict exists $values $key]} {
-                error "dco: ngspice printed no $key for the swing run at [number $current] A"
+                error "dco: ngspice printed no $key for the core with $copies tail units"
             }
         }
-        lappend out [dict create current $current swing [expr {[dict get $values hi$i] - [dict get $values lo$i]}] \
+        lappend out [dict create copies $copies swing [expr {[dict get $values hi$i] - [dict get $values lo$i]}] \
             stress [expr {max([dict get $values vgd$i], [dict get $values vds$i])}] \
-            f [expr {10.0 / ([dict get $values tfi$i] - [dict get $values tlo$i])}] v_tail [dict get $values vt$i]]
+            f [expr {10.0 / ([dict get $values tfi$i] - [dict get $values tlo$i])}] v_tail [dict get $values vt$i] \
+            current [dict get $values it$i] supply [expr {-[dict get $values is$i]}]]
     }
     return $out
 }
@@ -600,23 +636,38 @@ proc pespiral::dco::interpolate {points x} {
     }
 }
 
-# Tail current at which the swing reaches the target, from runs over a spread of currents round
-# the estimate (4 / pi) I R; where the target lies outside the spread it is moved once
-proc pespiral::dco::tail_for_swing {model tech corner w c_rest g_rest g_total f0 target dir} {
-    set center [expr {1.15 * $target * acos(-1) / 4.0 * $g_total}]
+# The sizes that the core's swing runs take from the bank, the pair and the enable switch
+proc pespiral::dco::core_sizes {bank pair_w en_w en_nf} {
+    return [dict create pair_w $pair_w en [list $en_w $en_nf] coarse [dict get $bank coarse] \
+        fine [dict get $bank fine] fixed [dict get $bank fixed]]
+}
+
+# Tail current and count of tail units at which the core's swing at the bottom of the band reaches
+# the target, from runs over a spread of counts round the estimate; where the target lies outside
+# the spread it is moved, at most twice
+proc pespiral::dco::tail_for_swing {model tech corner sizes estimate target dir} {
+    variable design
+    set center [expr {$estimate / ([dict get $design ibias] * [dict get $design stage_fingers])}]
     for {set try 0} {$try < 3} {incr try} {
-        set currents [lmap k {0.7 0.9 1.1 1.35} {expr {$k * $center}}]
-        set runs [swing $model $tech $corner $w $currents $c_rest $g_rest $f0 60e-9 10e-9 [file join $dir $try]]
+        set counts [lsort -integer -unique [lmap k {0.9 1.0 1.1} {expr {max(1, int(round($k * $center)))}}]]
+        set runs [core_swing $model $tech $corner $sizes $counts 31 32 32e-9 10e-9 [file join $dir $try]]
         set swings [lmap run $runs {dict get $run swing}]
         set least [tcl::mathfunc::min {*}$swings]
         set most [tcl::mathfunc::max {*}$swings]
         if {$target >= $least && $target <= $most} {
-            set points [lmap run $runs {list [dict get $run swing] [dict get $run current]}]
-            return [list [interpolate $points $target] $runs]
+            set current [interpolate [lmap run $runs {list [dict get $run swing] [dict get $run current]}] $target]
+            set copies [interpolate [lmap run $runs {list [dict get $run swing] [dict get $run copies]}] $target]
+            return [list $current $copies $runs]
         }
-        set center [expr {$center * ($target < $least ? 0.6 : 1.6)}]
+
+        # The swing of a current-limited pair grows as its tail, so the nearest run sets the next centre
+        set edge [lindex $runs [expr {$target < $least ? 0 : "end"}]]
+        if {[dict get $edge swing] <= 0} {
+            error "dco: the core does not oscillate with [dict get $edge copies] tail units"
+        }
+        set center [expr {[dict get $edge copies] * $target / [dict get $edge swing]}]
     }
-    error [format "dco: no tail current from %.3g to %.3g A gives %.3f Vpp" [lindex $currents 0] [lindex $currents end] $target]
+    error [format "dco: no count of tail units from %d to %d gives %.3f Vpp" [lindex $counts 0] [lindex $counts end] $target]
 }
 
 # The whole sizing. Base holds the spiral's fixed drawing figures (spacing, markers, tap, guard
@@ -708,7 +759,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
     # bottom of the band), and the tail for the swing there.
     set current 3.5e-3
     set pair_w 100.0
-    for {set pass 0} {$pass < 6} {incr pass} {
+    for {set pass 0} {$pass < 8} {incr pass} {
         foreach name $checks {
             set pair($name) [lindex [pair_ac $tech $corner($name) [list [list $pair_w $current]] 2.3e9 \
                 [file join $work pair_$name]] 0]
@@ -724,18 +775,15 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
         set state_ss [dict merge $tank(ss_hot) [state $sweep(ss_hot) $pair(ss_hot) \
             [dict get $tank(ss_hot) coarse] [dict get $tank(ss_hot) fine_unit] [dict get $bank extra ss_hot]]]
         set bottom [point $state_ss 31 32]
-        set c_rest [expr {[capacitance_at $sweep(ss_hot) [dict get $bottom f]] - [dict get $pair(ss_hot) c]}]
-        set g_rest [expr {[dict get $bottom g] - [conductance $sweep(ss_hot) [dict get $bottom f]]}]
-        lassign [tail_for_swing $model $tech $corner(ss_hot) $pair_w $c_rest $g_rest [dict get $bottom g] \
-            [dict get $bottom f] [dict get $targets swing] [file join $work swing_ss_hot]] needed runs
+        lassign [enable_width $tech $corner(ss_hot) $current [file join $work enable]] en_w en_nf
+        lassign [tail_for_swing $model $tech $corner(ss_hot) [core_sizes $bank $pair_w $en_w $en_nf] $current \
+            [dict get $targets swing] [file join $work swing_ss_hot]] needed copies_at
         lappend log [format "pass %d: pair %.1f um at %.3f mA, tail node %.3f V, bottom of the band %.4f GHz; the swing target needs %.3f mA" \
             [expr {$pass + 1}] $pair_w [expr {$current * 1e3}] [dict get $pair(ss_hot) v_tail] \
             [expr {[dict get $bottom f] / 1e9}] [expr {$needed * 1e3}]]
         puts stderr "size: [lindex $log end]"
-        set v_osc [interpolate [lmap run $runs {list [dict get $run swing] [dict get $run v_tail]}] \
-            [dict get $targets swing]]
         set done [expr {abs($needed / $current - 1.0) < 0.015}]
-        set current [expr {$done ? $needed : ($needed + $current) / 2.0}]
+        set current $needed
         if {$done} {
             break
         }
@@ -754,26 +802,30 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
     }
     array set bare [dict get $bank bare]
 
-    # ENABLE AND MIRROR
-    # The copy must give the tail current at ss_hot, where its drain sits lowest; the current row
-    # is checked at ff_cold with the mirror's 3 sigma on top. The copy's drain is held at the mean
-    # of the tail node in oscillation, which lies above its voltage at balance.
+    # ENABLE AND TAIL UNITS
+    # The least count of tail units whose swing on the core reaches the target at the bottom of the
+    # band at ss_hot, from the counts round the last pass's estimate
     lassign [enable_width $tech $corner(ss_hot) $current [file join $work enable]] en_w en_nf en_drop
-    set unit_current [expr {[dict get $design ibias] * [dict get $design stage_fingers]}]
-    set copies [expr {int(ceil($current / $unit_current - 1e-9))}]
-    for {set i 0} {$i < 80} {incr i} {
-        lassign [mirror $tech $corner(ss_hot) $copies $en_w $en_nf $v_osc \
-            [file join $work mirror_ss_hot]] tail_ss
-        if {$tail_ss >= $current} {
+    set sizes [core_sizes $bank $pair_w $en_w $en_nf]
+    set copies [expr {int(ceil($copies_at - 1e-9))}]
+    for {set try 0} {$try < 4} {incr try} {
+        set runs [core_swing $model $tech $corner(ss_hot) $sizes [list [expr {$copies - 1}] $copies [expr {$copies + 1}]] \
+            31 32 32e-9 10e-9 [file join $work copies_$try]]
+        set met [lmap run $runs {expr {[dict get $run swing] >= [dict get $targets swing] ? [dict get $run copies] : [continue]}}]
+        if {[llength $met] == 3} {
+            incr copies -2
+        } elseif {$met eq {}} {
+            incr copies 2
+        } else {
+            set copies [lindex $met 0]
+            set oscillation(ss_hot) [lindex $runs [expr {3 - [llength $met]}]]
             break
         }
-        incr copies
     }
-    foreach name {tt ss_hot ff_cold} {
-        lassign [mirror $tech $corner($name) $copies $en_w $en_nf [dict get $pair($name) v_tail] \
-            [file join $work mirror_$name]] tail($name) vdsat($name) drop($name) bias($name)
-        set vcopy($name) [dict get $pair($name) v_tail]
+    if {![info exists oscillation(ss_hot)]} {
+        error "dco: no count of tail units near [number $copies_at] settles the swing at ss_hot"
     }
+    set current [dict get $oscillation(ss_hot) current]
 
     # CHECKS AT EVERY CORNER
     foreach name $checks {
@@ -783,30 +835,19 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
         set gain($name) [expr {min([loop_gain $pair($name) [dict get $top g]], [loop_gain $pair($name) [dict get $low g]])}]
     }
 
-    # The benches of the schematic carry no rails, so the tank at ss_hot is also read without them
-    set open [dict replace $tank(ss_hot) sweep [spiral_sweep $model $corner(ss_hot) [dict get $targets f_lo] $freqs \
-        [file join $work sweep_open] 0]]
-    set open_figures [dict create g [dict get [point $open 31 32] g] \
-        gain [expr {min([loop_gain $pair(ss_hot) [dict get [point $open 0 16] g]], \
-            [loop_gain $pair(ss_hot) [dict get [point $open 31 16] g]])}]]
-
-    # Swing and stress at the bottom of the band at ss_hot and at the top at ff_cold, each with
-    # the tail that the mirror gives there. A first run with the mirror's tail at balance gives the
-    # tail node's mean in oscillation, where the mirror is read again for the second.
+    # Swing and stress on the core at the top of the band at ff_cold and mid-band at tt. The copy's
+    # drain sits at the tail node's mean in oscillation, where the mirror is read for its vdsat, the
+    # enable switch's drop and the mirror's own branches.
+    foreach {name code fine} {ff_cold 0 0 tt 16 16} {
+        set oscillation($name) [lindex [core_swing $model $tech $corner($name) $sizes [list $copies] $code $fine \
+            32e-9 10e-9 [file join $work check_$name]] 0]
+    }
     foreach {name code fine} {ss_hot 31 32 ff_cold 0 0 tt 16 16} {
-        set at [point $tank($name) $code $fine]
-        set c_rest [expr {[capacitance_at $sweep($name) [dict get $at f]] - [dict get $pair($name) c]}]
-        set g_rest [expr {[dict get $at g] - [conductance $sweep($name) [dict get $at f]]}]
-        foreach pass {1 2} {
-            set oscillation($name) [lindex [swing $model $tech $corner($name) $pair_w [list $tail($name)] $c_rest $g_rest \
-                [dict get $at f] 60e-9 10e-9 [file join $work check_$name]] 0]
-            if {$pass == 1} {
-                set vcopy($name) [dict get $oscillation($name) v_tail]
-                lassign [mirror $tech $corner($name) $copies $en_w $en_nf $vcopy($name) \
-                    [file join $work mirror_$name]] tail($name) vdsat($name) drop($name) bias($name)
-            }
-        }
-        dict set oscillation($name) f_ac [dict get $at f]
+        dict set oscillation($name) f_ac [dict get [point $tank($name) $code $fine] f]
+        set tail($name) [dict get $oscillation($name) current]
+        set vcopy($name) [dict get $oscillation($name) v_tail]
+        lassign [mirror $tech $corner($name) $copies $en_w $en_nf $vcopy($name) \
+            [file join $work mirror_$name]] - vdsat($name) drop($name) bias($name)
     }
 
     # TANK Q
@@ -831,7 +872,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
         q_tank $q_tank q_plain_form $q_plain_form f_q $f_q code_q [dict get $nearest code] \
         units [array get unit_figures] fixed [dict get $bank fixed] extra [dict get $bank extra] dnl [dict get $bank dnl] dnl_corner [dict get $bank dnl_corner] \
         fine [list $fine_s $fine_w] coarse [list $coarse_s $coarse_w] pair_w $pair_w current $current \
-        checks $checks bare [array get bare] mim [dict get $tech mim] open $open_figures \
+        checks $checks bare [array get bare] mim [dict get $tech mim] \
         rails [lmap name $checks {list $name [rail $tech $corner($name) 2.4e9]}] \
         log $log tank [array get tank] pair [array get pair] sweep [array get sweep] corner [array get corner]]
 }
@@ -1086,6 +1127,11 @@ proc pespiral::dco::sizes_text {result base} {
     lappend lines "" "# FIXED CAPACITOR, two MIMs in series across P and N, the joint held at VSS" \
         [format "%-40s;# side of each MIM, um, 0 for none" "dict set fixed mim [number [dict get $result fixed]]"] \
         "dict set fixed pull_w $pull_w" "dict set fixed pull_l $pull_l"
+    set rails [pespiral::rails::figures $pespiral::rails::budget]
+    lappend lines "" "# TANK RAILS, met4 from the spiral's P and N to the far end of the banks" \
+        [format "%-40s;# um, each" "dict set rails length [number [dict get $rails length]]"] \
+        "dict set rails width [number [dict get $rails width]]" \
+        [format "%-40s;# between the two rails" "dict set rails gap [number [dict get $rails gap]]"]
     return [join $lines \n]\n
 }
 
@@ -1113,6 +1159,8 @@ proc pespiral::dco::report_text {result} {
     lassign [dict get $result fine] fine_s fine_w
     set L [dict get $model L_H]
     set k [expr {1.380649e-23}]
+    set rails [pespiral::rails::figures $pespiral::rails::budget]
+    lassign [pespiral::rails::inductance [dict get $model tech] $rails] rail_l rail_m
 
     set lines [list "# Sizing of the DCO" ""]
     lappend lines "Written by \`make size\` (bin/pespiral size) from signoff/dco.limits.toml, the gm/ID tables of" \
@@ -1180,11 +1228,14 @@ proc pespiral::dco::report_text {result} {
         "The band comes from the spiral model's admittance (three-port, CT grounded) with the pair at balance, the bank" \
         "units above, [format %.0f [expr {[dict get $design route_F] * 1e15}]] fF of wiring and the next stage" \
         "([format %.0f [expr {[dict get $design load_side_F] * 1e15}]] fF and [format %.0f [expr {[dict get $design load_side_S] * 1e6}]] uS a side)." \
-        [format "Each tank rail is budgeted as %.0f um of %.0f um met4 from the spiral's pin to the far end of the banks, taken" \
-            [dict get $design rail_um] [dict get $design rail_w]] \
-        [format "whole, at the kit's met4 sheet and temperature terms: %s ohm a rail. The rails sit in series with" \
+        [format "Each tank rail is budgeted as %.0f um of %.0f um met4 from the spiral's pin to the far end of the banks, %.0f um" \
+            [dict get $rails length] [dict get $rails width] [dict get $rails gap]] \
+        [format "from the other, taken whole at the kit's met4 sheet and temperature terms: %s ohm a rail." \
             [join [lmap item [lrange [dict get $result rails] 0 2] {format "%.3f at %s" [lindex $item 1] [lindex $item 0]}] ", "]] \
-        "P and N in every run of the sizing, so the core's layout must keep each rail at or under that figure." \
+        [format "Each rail is %.1f pH, %.1f pH of it shared with the other, so the pair adds %.1f pH to the tank. The" \
+            [expr {$rail_l * 1e3}] [expr {$rail_m * 1e3}] [expr {2.0 * ($rail_l - $rail_m) * 1e3}]] \
+        "rails' subcircuit (pespiral rails) sits between the spiral and P and N in every run of the sizing and" \
+        "in every bench, so the core's layout must keep each rail at or under that figure." \
         "The loop gain is the pair's negative conductance at balance (gm / 2 less gds / 2) against the tank's" \
         "conductance, at the top and the bottom of the band, the lesser of the two; the fine bench measures" \
         "the same ratio from the tank's admittance with the tail biased and off." \
@@ -1216,9 +1267,11 @@ proc pespiral::dco::report_text {result} {
             [expr {[dict get $band($name) step_min] / 1e6}] [expr {[dict get $band($name) step_max] / 1e6}] \
             [expr {[dict get $bare($name) step_max] / 1e6}] [expr {[dict get $band($name) overlap] / 1e6}]]
     }
-    lappend lines "" "Swing and stress come from transient runs of the pair with the mirror's tail at that corner on" \
-        "the spiral model, the rest of the tank ideal: ss_hot at coarse 31 and fine 32, ff_cold at coarse 0 and" \
-        "fine 0, tt at coarse 16 and fine 16. The transient frequency differs from the AC resonance by:" ""
+    lappend lines "" "Swing and stress come from transient runs of the core as the schematic draws it, the mirror, the" \
+        "tail units, the enable switch, the pair, both banks and the fixed capacitor, on the spiral model and its" \
+        "rails with the next stage's budget across P and N, as the startupmc bench runs it: EN high from the start," \
+        "a 2 mA pulse of 0.3 ns, and the window from 22 to 32 ns. ss_hot is at coarse 31 and fine 32, ff_cold at" \
+        "coarse 0 and fine 0, tt at coarse 16 and fine 16. The transient frequency differs from the AC resonance by:" ""
     foreach name {tt ss_hot ff_cold} {
         lappend lines [format "- %s: %.4f GHz against %.4f GHz, %.2f %%" $name [expr {[dict get $osc($name) f] / 1e9}] \
             [expr {[dict get $osc($name) f_ac] / 1e9}] [expr {([dict get $osc($name) f] / [dict get $osc($name) f_ac] - 1.0) * 100.0}]]
@@ -1229,7 +1282,9 @@ proc pespiral::dco::report_text {result} {
     lassign [dict get $result en] en_w en_nf en_drop
     lappend lines "## Pair, tail and mirror" ""
     lappend lines "The tail is sized for [format %.3f [dict get $targets swing]] Vpp at the bottom of the band at ss_hot, [format %.0f [expr {([dict get $design swing_margin] - 1.0) * 100}]] % over the" \
-        "swing row. doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes." ""
+        "swing row, on the core's swing runs above. Each pass sizes the bank and the pair for its tail current, then" \
+        "runs the core with counts of tail units round it and reads the current at the target swing." \
+        "doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes." ""
     foreach line [dict get $result log] {
         lappend lines "- $line"
     }
@@ -1298,7 +1353,7 @@ proc pespiral::dco::report_text {result} {
     lappend lines [format "| inductor series R at 2.4 GHz | 6.5 ohm tt, 8.6 to 10 ss_hot, 3.9 ff_cold | %.2f tt, %.2f ss_hot, %.2f ff_cold | ss_hot | - |" $rs_tt $rs_ss $rs_ff]
     array set rail [concat {*}[dict get $result rails]]
     lappend lines [format "| tank rails at 2.4 GHz, each | 0.47 ohm tt (100 um of 10 um met4) | %.3f tt, %.3f ss_hot, %.3f ff_cold (%.0f um of %.0f um met4) | ss_hot | - |" \
-        $rail(tt) $rail(ss_hot) $rail(ff_cold) [dict get $design rail_um] [dict get $design rail_w]]
+        $rail(tt) $rail(ss_hot) $rail(ff_cold) [dict get $rails length] [dict get $rails width]]
     lappend lines [format "| tank C, differential | 1.16 to 1.88 pF | %.3f to %.3f pF at tt | tt | - |" \
         [expr {(1.0 / ((2.0 * acos(-1) * [dict get $band(tt) fmax]) ** 2 * $L)) * 1e12}] \
         [expr {(1.0 / ((2.0 * acos(-1) * [dict get $band(tt) fmin]) ** 2 * $L)) * 1e12}]]
@@ -1312,15 +1367,15 @@ proc pespiral::dco::report_text {result} {
         [expr {($least_step / [dict get $targets step_min] - 1.0) * 100}] [expr {(1.0 - $most_step / [dict get $targets step_max]) * 100}]]
     lappend lines [format "| overlap of fine range and coarse step | above 0 with 30 %% DNL | %.1f MHz; at %s the fine range is %.0f %% over the largest coarse step | %s | %.1f MHz over 0 |" \
         [expr {$overlap / 1e6}] [dict get $result dnl_corner] [expr {[dict get $result dnl] * 100}] $overlap_corner [expr {$overlap / 1e6}]]
-    lappend lines [format "| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | %.0f ss_hot (coarse 31), %.0f tt (16), %.0f ff_cold (0); %.0f at ss_hot without the rails | ss_hot | - |" \
-        [expr {1.0 / $g_ss}] [expr {1.0 / $g_tt}] [expr {1.0 / $g_ff}] [expr {1.0 / [dict get $result open g]}]]
+    lappend lines [format "| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | %.0f ss_hot (coarse 31), %.0f tt (16), %.0f ff_cold (0) | ss_hot | - |" \
+        [expr {1.0 / $g_ss}] [expr {1.0 / $g_tt}] [expr {1.0 / $g_ff}]]
     lappend lines [format "| tail current | 3.5 mA, 3.7 at most | %.3f mA, %.3f with 3 sigma and the mirror's branches | %s | %+.1f %% |" \
         [expr {$current * 1e3}] [expr {$worst_current * 1e3}] $current_corner [expr {(1.0 - $worst_current / [dict get $targets current]) * 100}]]
     lappend lines [format "| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | %.3f Vpp ss_hot, %.3f tt, %.3f ff_cold | %s | %+.1f %% |" \
         [dict get $osc(ss_hot) swing] [dict get $osc(tt) swing] [dict get $osc(ff_cold) swing] $swing_corner \
         [expr {($swing / [pespiral::corners::limit $rows swing min] - 1.0) * 100}]]
-    lappend lines [format "| small-signal loop gain | at least 1.65 ss_hot | %.2f ss_hot, %.2f tt, %.2f ff_cold; %.2f at ss_hot without the rails | %s | %+.0f %% |" \
-        $gain(ss_hot) $gain(tt) $gain(ff_cold) [dict get $result open gain] $gain_corner [expr {($least_gain / [pespiral::corners::limit $rows startup_gain min] - 1.0) * 100}]]
+    lappend lines [format "| small-signal loop gain | at least 1.65 ss_hot | %.2f ss_hot, %.2f tt, %.2f ff_cold | %s | %+.0f %% |" \
+        $gain(ss_hot) $gain(tt) $gain(ff_cold) $gain_corner [expr {($least_gain / [pespiral::corners::limit $rows startup_gain min] - 1.0) * 100}]]
     lappend lines [format "| start-up | under 50 ns ss_hot | %.1f ns from the thermal level | ss_hot | - |" [expr {$start * 1e9}]]
     lappend lines [format "| device voltage | at most 1.4 V ff_cold | %.3f V | %s | %+.0f %% |" $stress $stress_corner \
         [expr {(1.0 - $stress / [dict get $targets stress]) * 100}]]

@@ -77,8 +77,23 @@ passed the 4 mA row, while the swing at ss_hot was at least 0.756 Vpp. The bench
 carry no rails, so they read the swing about 7 % above what the budgeted rails would leave.
 
 The met4 strap and the li1 shield then raised the tank's Q (the section on tank Q below), and the
-sizing took the tail down to 63 units. Over 30 samples the current at ff_cold is now 3.001 to
-3.240 mA and the swing at ss_hot at least 0.750 Vpp, so both mismatch rows are met on the schematic.
+sizing took the tail down to 63 units. Over 30 samples the current at ff_cold was then 3.001 to
+3.240 mA and the swing at ss_hot at least 0.750 Vpp.
+
+That tail still carried current that no row needed. The sizing's swing runs drove the pair from an
+ideal tail with the rest of the tank an ideal capacitance and conductance, and read 0.673 Vpp at
+ss_hot where the startup bench, without rails, read 0.777 Vpp. The rails are now in every bench,
+and the sizing runs the core as the schematic draws it (mirror, tail units, enable switch, pair,
+both banks and the fixed capacitor) on the spiral model and the rails that the benches take, in the
+way the startupmc bench runs it. The model's frequency mattered most. The sizing wrote the spiral
+model at the bottom of the band, where its series R is lower than in the benches' model at
+2.4 GHz. On the sizes of commit bee46a9 with the rails in place, the core's run read 0.742 Vpp
+with the model at 1.93 GHz and 0.704 Vpp with it at 2.4 GHz, against 0.705 Vpp from the startup
+bench at ss_hot. The sizing now takes the model at 2.4 GHz (bench_hz), and the tail fell from 63 to
+60 units (2.905 to 2.778 mA at ss_hot). The sizing reads 0.673 Vpp at ss_hot, and the startup
+bench 0.675 Vpp. Over 30 samples the current at ff_cold is 2.855 to 3.097 mA and the swing at
+ss_hot 0.647 to 0.693 Vpp, both more than 5 % inside their rows (3.8 mA and 0.63 Vpp), from
+`signoff run signoff/dco.toml --only spec` on the schematic.
 
 The study of the single stage (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the
 copy's drain at 0.3 V) set the IBIAS diode. At 25 uA the diode sits in strong inversion (gm/ID of 3
@@ -95,8 +110,16 @@ to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W.
 
 ## Benches
 
-Every bench instantiates dco_core, places the tool's three-port spiral model between OUTP, OUTN and
-VDD, and loads each output with the next stage: a 7 by 7 um MIM (about 100 fF) into a self-biased
+Every bench instantiates dco_core, places the tool's three-port spiral model with its centre tap on
+VDD, and puts the two tank rails (build/spiral/dco_rails.spice, written by `pespiral rails` from the
+sizes file) between the model's ends and OUTP and OUTN. Each rail is a resistor in the kit's met4
+sheet with its corner and temperature terms, as the spiral model's own lines are, in series with the
+rail's inductance, and the two inductances are coupled. Until the core is laid out the rails are
+the sizing's budget, 100 um of 20 um met4 each, 2 um apart: 0.228, 0.349 and 0.148 ohm at tt,
+ss_hot and ff_cold, and 56.6 pH each with 29.7 pH mutual, so the pair adds 53.9 pH in series with
+the spiral's 3.018 nH (tests/rails.test holds these to hand values). The core's layout must meet the
+budget, and its drawn rails will then take the budget's place in the sizes file. Each output is
+loaded with the next stage: a 7 by 7 um MIM (about 100 fF) into a self-biased
 inverter of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor. The codes
 are sources of their own, which the control blocks alter.
 
@@ -141,10 +164,11 @@ from 28 ns). The fine step from 15 to 16 is 2.240 MHz by AC and 2.298 MHz by tra
 review saw 2.6 %). On the stand-in cores of tests/bench_known.test a transient reads low by the
 trapezoid's step error, (wh)^2/12: 0.07 % at 5 ps and 0.28 % at 10 ps. The coarse rows take the
 transient frequency, and the fine rows the AC steps, which the transient confirms within 3 % (the
-test allows 15 %). The same test holds the startup bench's swing at ss_hot, 0.7768 Vpp, against
-(4/pi) I R = 0.7871 Vpp (2.916 mA on 212 ohm), and its current, 3.0124 mA, against the tail and the
-mirror's two 50 uA branches, 3.0160 mA. The benches carry no tank rails, so the test takes the
-sizing's tank and loop gain without them (212 ohm and 1.85, against 1.817 from the fine bench).
+test allows 15 %). The same test holds the startup bench's swing at ss_hot, 0.6747 Vpp, against
+(4/pi) I R = 0.7039 Vpp (2.778 mA on 199 ohm) and against the sizing's 0.673 Vpp within 3 %, and its
+current, 2.896 mA, against the tail and the mirror's two 50 uA branches, 2.878 mA. The fine bench's
+loop gain at ss_hot, 1.659, is held to the sizing's 1.70 within 5 %. Both the sizing and the
+benches carry the rails.
 
 ## Rows on the schematic
 
@@ -154,28 +178,28 @@ has a bench is met at all three corners.
 
 | row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 51.2 | 53.4 | 49.0 | +73.3 % (ss_hot) |
-| startup_gain | at least 1.5 | 3.437 | 1.817 | 6.113 | +21.1 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1385 | 1.9895 | 2.2626 | +1.6 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8228 | 2.7274 | 2.8989 | +9.1 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 15.6 | 18.4 | 12.8 | +12.8 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.516 | 1.632 | 1.393 | +178.6 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 3.927 | 4.489 | 3.377 | +10.2 % (ss_hot) |
+| startup_settle | at most 200 ns | 47.4 | 56.9 | 45.5 | +71.5 % (ss_hot) |
+| startup_gain | at least 1.5 | 3.172 | 1.659 | 5.691 | +10.6 % (ss_hot) |
+| coarse_fmin | at most 2.30 GHz | 2.1356 | 1.9817 | 2.2675 | +1.4 % (ff_cold) |
+| coarse_fmax | at least 2.50 GHz | 2.8317 | 2.7281 | 2.9088 | +9.1 % (ss_hot) |
+| coarse_overlap | at least 0 MHz | 15.6 | 18.5 | 12.7 | +12.7 MHz (ff_cold) |
+| fine_step_min | at least 0.5 MHz | 1.517 | 1.635 | 1.391 | +178.2 % (ff_cold) |
+| fine_step_max | at most 5 MHz | 3.921 | 4.492 | 3.367 | +10.2 % (ss_hot) |
 | fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 3.091 | 3.039 | 3.125 | +21.9 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.383 | 0.777 | 2.168 | +29.5 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.240 | 0.986 | 1.616 | +10.2 % (ff_cold) |
+| core_current | at most 4 mA | 2.950 | 2.896 | 2.983 | +25.4 % (ff_cold) |
+| swing | at least 0.6 Vpp | 1.244 | 0.675 | 2.011 | +12.4 % (ss_hot) |
+| device_voltage | at most 1.8 V | 1.166 | 0.938 | 1.514 | +15.9 % (ff_cold) |
 
-Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.134 MHz
+Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.132 MHz
 (sample 16), and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over
-30 samples the swing at ss_hot is at least 0.750 Vpp (sample 3, +25.0 %), and the current at ff_cold
-at most 3.240 mA (sample 9, +19.0 % under the own row current_mismatch), which was a listed miss at
-4.095 mA before the strap and the shield lowered the tail. The phase-noise stretch row is met at tt,
--116.6 dBc/Hz, and the tank_q stretch row is met at tt (9.04) and ff_cold (12.40) and missed at
-ss_hot (6.62); the next section records how far the attempts took it.
+30 samples the swing at ss_hot is at least 0.647 Vpp (sample 3, +7.8 %), and the current at ff_cold
+at most 3.097 mA (sample 9, +22.6 % under the own row current_mismatch). The phase-noise stretch row
+is met at tt, -115.5 dBc/Hz, and the tank_q stretch row is met at tt (8.48) and ff_cold (11.73) and
+missed at ss_hot (6.15); the section on tank Q records how far the attempts took it, before the
+benches carried the rails.
 
-The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.6 %, then fine_step_max at ss_hot
-and device_voltage at ff_cold, 10.2 % each. The sizing aims 4 % inside the coarse rows at the AC
+The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.4 %, then fine_step_max at ss_hot,
+10.2 %, and startup_gain at ss_hot, 10.6 %. The sizing aims 4 % inside the coarse rows at the AC
 resonance with 60 fF of wiring, and the schematic has no wiring. The layout's wiring capacitance will
 lower the band, which widens the margin of coarse_fmin and narrows the one of coarse_fmax.
 
@@ -248,7 +272,9 @@ conductance). On the chosen winding, with the eddy and other terms left as they 
 lift the spiral's Q at ss_hot from 7.65 to about 9.2 and the tank Q to about 7.7, still under 8,
 while met3's lower height raises the capacitance to the shield and narrows the band. That estimate
 is a hand calculation; no met3 strap was modelled or drawn. The row stays on signoff/pending with its
-best figure, 6.62 at ss_hot (attempt 3), and names these records. Whether it is out of reach is for
+best figure, 6.62 at ss_hot (attempt 3), and names these records. The benches now carry the tank
+rails, which take 0.698 ohm in series at ss_hot, and on the present sizes the tank bench reads 8.48,
+6.15 and 11.73 at tt, ss_hot and ff_cold. Whether it is out of reach is for
 the locked limits to record.
 
 ## Phase noise
@@ -283,15 +309,16 @@ tail's once the pair commutates it.
 
 | figure | tt |
 |---|---|
-| pn_1mhz_dbc | -116.6 dBc/Hz |
-| leeson_1mhz_dbc | -116.7 dBc/Hz |
-| oscillation | 2.411 GHz, 1.778 Vpp |
-| noise factor F | 13.8 |
-| loaded Q | 9.04 |
+| pn_1mhz_dbc | -115.5 dBc/Hz |
+| leeson_1mhz_dbc | -115.9 dBc/Hz |
+| oscillation | 2.413 GHz, 1.636 Vpp |
+| noise factor F | 12.8 |
+| loaded Q | 8.48 |
 
 These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes
-(the strapped and shielded spiral), with seed 1. The bench reads 0.1 dB above Leeson at seed 1; on the
-sizes of commit 2381f14 (loaded Q 6.52) it read -114.8 dBc/Hz. On the sizes before the rails were
+(the strapped and shielded spiral, 60 tail units, the rails in the bench), with seed 1. The bench
+reads 0.4 dB above Leeson at seed 1. On the sizes of commit bee46a9 (63 units, no rails, loaded Q
+9.04) it read -116.6 dBc/Hz, and on the sizes of commit 2381f14 (loaded Q 6.52) -114.8 dBc/Hz. On the sizes before the rails were
 budgeted (`signoff sim signoff/dco.toml noise --corner tt --schematic`) it read -114.0 dBc/Hz at
 seed 1, 0.1 dB under Leeson, and 0.3 dB above Leeson on the mean of the seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
 the pair is noisy only while it conducts, so the pair's share is overstated in both figures, which
