@@ -114,7 +114,8 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        corner and the other three benches 60 to 75 s together (doc/dco.md). A CI run on a clean
        clone of commit e41b4ca, held to two cores, took 19 min 27 s: 363 s of unit tests, 113 s
        of drc, lvs and pex, 496 s of spec with the mismatch samples and the noise bench, and
-       283 s of faults.
+       283 s of faults. The section on the CI time budget below holds the latest run held to two
+       cores (31 min 2 s on commit 891082c) and the projection for the extracted core.
    * - S1
      - The tail copies one 25 uA diode 140 times, so the diode's mismatch passes whole into the
        tail. The case took a 1 um2 diode at a ratio sigma of 4.8 %, enough to take the swing under
@@ -209,7 +210,8 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        substrate from met4, and puts the shield's capacitance in place of the substrate path.
        Three attempts are recorded in doc/dco.md; the third (strap and shield, 3 turns of 14 um)
        is the design: tank Q 9.04, 6.62 and 12.40 at tt, ss_hot and ff_cold, and 3.240 mA at most
-       over mismatch.
+       over mismatch. With the rails in the benches (finding 18) the tank bench reads 8.48, 6.15
+       and 11.73.
      - tests/geometry.test holds the strap's clearances and the shield's single piece and open
        bars; tests/readback.test reads the strap back from the drawn layout (area and strapped
        length equal to the geometry's); tests/parasitics.test holds the shield's capacitance to a
@@ -217,3 +219,125 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        tests/filament.test and tests/peec.test hold the strapped series R to the filament solve.
        The fault strap_across_marker fails signoff's lvs of dco_spiral. tank_q stays on
        signoff/pending at ss_hot.
+   * - 18
+     - The sizing's swing runs drove the pair from an ideal tail on the spiral model, with the rest
+       of the tank ideal, and read 0.673 Vpp at ss_hot where the startup bench read 0.777 Vpp. The
+       benches carried no tank rails. The tail therefore carried current that no row needed, which
+       ff_cold paid for in core_current and current_mismatch.
+     - medium
+     - The rails are one subcircuit in every bench (finding 12). The sizing runs the core as the
+       schematic draws it on the benches' spiral model at 2.4 GHz and the rails, the bank at coarse
+       31 and fine 32, in the way the startupmc bench runs it, and picks the least count of tail
+       units that reaches 0.66 Vpp. Most of the gap was the model's frequency: the sizing wrote the
+       model at the bottom of the band, where its series R is lower. The tail fell from 63 to 60
+       units.
+     - tests/bench_compare.test holds the startup bench's swing at ss_hot (0.6747 Vpp) to the
+       sizing's (0.673 Vpp) within 3 %. tests/dco.test runs the core's swing against (4/pi) I R
+       and against more and fewer tail units, and the tail search on a stand-in core. Over 30
+       samples current_mismatch reads at most 3.097 mA and swing_mismatch at least 0.647 Vpp on the
+       schematic (doc/dco.md).
+
+CI time budget
+--------------
+
+CI must end within 60 minutes on a 2-core machine. The figures below come from ``.ci/run`` on a clean
+clone of commit 891082c with an empty HOME, held to two cores of this 8-core machine
+(``taskset -c 0,1``). A bench's time is that of its run folder, from the deck being written to its
+log being closed, so runs that shared the two cores are counted whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of CI
+     - seconds
+   * - install and make
+     - 7
+   * - gm/ID tables (make gmid)
+     - 46
+   * - unit tests, two files at a time (dco.test 437 s, bench_compare.test 230 s, filament.test 112 s)
+     - 475
+   * - spacing check
+     - 1
+   * - signoff: drc, lvs and pex of dco_spiral, beside spec
+     - 160
+   * - signoff: spec on the schematic
+     - 784
+   * - signoff: faults
+     - 549
+   * - signoff, whole
+     - 1333
+   * - total
+     - 1862
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds a run
+     - seconds in all
+   * - startup (230 ns, two copies)
+     - 3
+     - 154 to 169
+     - 485
+   * - startupmc (32 ns, mismatch samples at ss_hot and ff_cold)
+     - 60
+     - 8.6 to 12.1
+     - 616
+   * - noise (tt only)
+     - 1
+     - 220
+     - 220
+   * - coarse
+     - 3
+     - 38 to 52
+     - 129
+   * - finemc (mismatch samples at tt)
+     - 30
+     - 1.9 to 3.0
+     - 64
+   * - fine
+     - 3
+     - 3.1 to 10.1
+     - 17
+   * - tank
+     - 3
+     - 2.2 to 6.0
+     - 11
+
+The spec runs took 1542 s on the two cores together. Of the faults, pair_width_quartered_settle
+took 534 s (the startup bench on a core with a quarter of its pair: 342 s at ss_hot, 180 s at tt and
+184 s at ff_cold), pair_width_quartered_gain 23 s, and the four layout and model faults 5 to 11 s
+each.
+
+Projection for the extracted core
+   benches/study/extraction_cost.tcl expands dco_core's netlist as an extraction could: every
+   multi-finger transistor split into its fingers (454 to 982 devices in the core) and 1 fF from
+   every net to VSS and to two other nets (1209 capacitors). On that netlist the startup bench at tt
+   took 674 s against 177 s on the schematic (3.8 times), coarse 125 s against 44 s (2.8 times) and
+   tank about 2.5 times (one run each on one core). Taking 3.8 for the transients (startup,
+   startupmc, noise and the settle fault) and 2.8 for the AC benches, spec comes to about 5600 s of
+   runs, 2800 s on two cores, and the settle fault to about 1300 s, which its ss_hot run alone
+   takes. With the unit tests, the gm/ID tables and about 200 s for the drc, lvs and pex of the
+   core and the banks, CI would take about 80 minutes on two cores. The capacitor count of the
+   study is an assumption, not an extraction, and it moved the band by 5 to 12 %, so the figure is
+   an estimate of the order of the cost.
+
+What was cut
+   The coarse, fine and tank benches swept 441 points from 1.4 to 3.6 GHz for every code. After
+   their first sweep they now run only the 61 points of the same 5 MHz grid round the last zero.
+   An AC point is solved on its own, so every echoed line is the same to the last digit (the three
+   benches at the three corners, a spec run on the whole grid against this CI run), and the three
+   benches went from about 51, 9 and 5 s to 42, 3.6 and 2.8 s of ngspice at tt.
+
+What was not cut
+   - startupmc: its window of 22 to 32 ns moved to 14 to 24 ns would cut a quarter of each run,
+     but over the 60 samples the swing moved by up to 2.7 mV at ss_hot and 13 mV at ff_cold, and
+     the current by up to 3.6 uA and 7.6 uA, more than the 1 mV and 1 uA that the rows print.
+   - startup: 230 ns is the 200 ns row plus the 32 cycles that a settled copy must hold, so a dead
+     core still fails the row. Its 10 ps step and the coarse bench's 5 ps set the transient
+     frequency to within 0.28 % and 0.07 %.
+   - The mismatch rows hold 30 samples each, and the noise bench's 160 ns sets its 315 cycles.
+
+   The projection therefore stays over 45 minutes, and over 60, until the core's layout is
+   extracted and timed. signoff/pending keeps the row pespiral:budget:ci_extracted until then.

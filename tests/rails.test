@@ -53,10 +53,6 @@ test rails-1.2 {one rail's R at ff_cold in the subcircuit against the hand value
     lindex [impedance low -40 one] 0
 } -match near -result {0.14752 0.002}
 
-test rails-1.3 {the sizing's rail resistance at ss_hot against the hand value} -body {
-    pespiral::rails::resistance $tech $budget high 125 2.4e9
-} -match near -result {0.34935 0.002}
-
 test rails-1.4 {self and mutual inductance against the hand values} -body {
     lassign [pespiral::rails::inductance $tech $budget] self mutual
     list [near {0.056623 0.001} $self] [near {0.029693 0.002} $mutual]

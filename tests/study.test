@@ -59,4 +59,34 @@ test study-2.1 {the 7.5-turn example prints Q for three widths beside the refere
     list $rows [string match "*reference, section 3: at 1 GHz*" $output]
 } -result {3 1}
 
+# The expansion step alone, on one three-finger transistor between nets A and B: three fingers,
+# two capacitors to VSS and one between A and B
+set cost [file join [file dirname $here] benches study extraction_cost.tcl]
+set cost_cases [file join $here cases study_cost]
+
+test study-3.1 {a three-finger transistor becomes three fingers with three net capacitors} -setup {
+    set expanded [file join [temporaryDirectory] tiny_extracted.spice]
+} -body {
+    set output [exec [info nameofexecutable] $cost -expand-only \
+        -netlist [file join $cost_cases tiny.spice] -o $expanded]
+    set channel [open $expanded]
+    set text [read $channel]
+    close $channel
+    list [lindex [regexp -inline -line {^\| tiny, flat \|.*$} $output] 0] \
+        [regexp -all -line {^XM1_[123] A B VSS VSS \S+ L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 } $text] \
+        [regexp -all -line {^C\S+ \S+ \S+ 1f$} $text]
+} -cleanup {
+    file delete $expanded
+} -result {{| tiny, flat | 1 | 1 | 3 | 2 | 3 |} 3 3}
+
+test study-3.2 {a transistor width that is not a number fails} -setup {
+    set expanded [file join [temporaryDirectory] garbled_extracted.spice]
+} -body {
+    list [catch {exec [info nameofexecutable] $cost -expand-only \
+        -netlist [file join $cost_cases garbled.spice] -o $expanded} message] \
+        [string match {*garbled.spice:3: W=abc of XM1*} $message]
+} -cleanup {
+    file delete -force $expanded
+} -result {1 1}
+
 cleanupTests

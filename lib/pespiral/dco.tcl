@@ -174,11 +174,8 @@ proc pespiral::dco::rail {tech corner f} {
 }
 
 # The spiral model as the tank sees it: the rails' subcircuit between the spiral and P and N, as in
-# every bench, or the bare model
-proc pespiral::dco::tank_spiral {model corner f0 {rails 1}} {
-    if {!$rails} {
-        return [pespiral::pimodel::three_port $model tank_spiral $f0 "the sizing"]
-    }
+# every bench
+proc pespiral::dco::tank_spiral {model corner f0} {
     set tech [dict get $model tech]
     return [join [list [pespiral::pimodel::three_port $model tank_winding $f0 "the sizing"] \
         [pespiral::rails::subckt $tech [pespiral::rails::figures $pespiral::rails::budget] tank_rails $f0 "the sizing"] \
@@ -188,10 +185,10 @@ proc pespiral::dco::tank_spiral {model corner f0 {rails 1}} {
 
 # Differential admittance of the three-port spiral model and its rails with CT and the substrate
 # grounded, at each frequency, from one AC run. Returns a list of {f g b}.
-proc pespiral::dco::spiral_sweep {model corner f0 freqs dir {rails 1}} {
+proc pespiral::dco::spiral_sweep {model corner f0 freqs dir} {
     set tech [dict get $model tech]
     set lines [list "spiral admittance" [pespiral::spice::kit_header $tech [dict get $corner res]] \
-        ".temp [dict get $corner temp]" [tank_spiral $model $corner $f0 $rails] \
+        ".temp [dict get $corner temp]" [tank_spiral $model $corner $f0] \
         "X1 p n 0 0 tank_spiral" "I1 n p dc 0 ac 1" ".control" "set num_threads=1"]
     set i 0
     foreach f $freqs {

@@ -74,7 +74,7 @@ ss_hot, and its spiral model carries the eddy term's corner frequency (doc/spira
 tank at the bottom of the band at ss_hot fell from 161 to 153 ohm in the sizing, so the tail rose
 to 80 units. Over 30 samples the current at ff_cold was then 3.792 to 4.095 mA, and 4 samples
 passed the 4 mA row, while the swing at ss_hot was at least 0.756 Vpp. The benches of the schematic
-carry no rails, so they read the swing about 7 % above what the budgeted rails would leave.
+carried no rails then, so they read the swing about 7 % above what the budgeted rails would leave.
 
 The met4 strap and the li1 shield then raised the tank's Q (the section on tank Q below), and the
 sizing took the tail down to 63 units. Over 30 samples the current at ff_cold was then 3.001 to
@@ -125,20 +125,24 @@ are sources of their own, which the control blocks alter.
 
 | bench | analysis | prints | time a corner |
 |---|---|---|---|
-| startup | transient of 230 ns at 10 ps, two copies: coarse 31 with fine 32, and coarse 0 with fine 0 | settle_ns, swing_vpp, current_ma, stress_v, each per copy and as the worst | 148 to 173 s |
-| coarse | AC at every coarse code with fine 0, 16 and 32, then two transients of 32 ns at 5 ps | fmin_ghz, fmax_ghz, overlap_mhz | 43 to 52 s |
-| fine | AC at every fine code, coarse 0 and 31; Re(1/Z) with the tail on and off | step_min_mhz, step_max_mhz, monotonic, loop_gain | 11 to 15 s |
-| tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 6 to 8 s |
-| finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | about 2 s a sample, 30 samples at tt |
-| startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | about 8 s a sample, 30 at ss_hot and 30 at ff_cold |
-| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | about 200 s, tt only |
+| startup | transient of 230 ns at 10 ps, two copies: coarse 31 with fine 32, and coarse 0 with fine 0 | settle_ns, swing_vpp, current_ma, stress_v, each per copy and as the worst | 154 to 169 s |
+| coarse | AC at every coarse code with fine 0, 16 and 32, then two transients of 32 ns at 5 ps | fmin_ghz, fmax_ghz, overlap_mhz | 38 to 52 s |
+| fine | AC at every fine code, coarse 0 and 31; Re(1/Z) with the tail on and off | step_min_mhz, step_max_mhz, monotonic, loop_gain | 3.1 to 10.1 s |
+| tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 2.2 to 6.0 s |
+| finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | 1.9 to 3.0 s a sample, 30 samples at tt |
+| startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | 8.6 to 12.1 s a sample, 30 at ss_hot and 30 at ff_cold |
+| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | 220 s, tt only |
 
-The times of the first four come from a whole signoff run on the schematic of the mirror with
-8 by 1 um units and the pfet mirror of 32 by 1 um, the corners and benches side by side on an 8-core
-machine, one ngspice thread a run. Those of the last three are CPU time from `signoff sim` runs. The
-AC benches take the resonance as the zero of Im(1/Z) across OUTP and OUTN, interpolated on a 5 MHz
-grid from 1.4 to 3.6 GHz, and benches/tuning_post.py turns the lines that they echo into figures.
-The loop gain is (G_off - G_on) / G_off at the resonance with the tail on, at fine 16 of coarse 0
+The times are those of each run folder in the CI run of commit 891082c held to two cores, one
+ngspice thread a run (doc/design_review.rst, CI time budget).
+
+The AC benches take the resonance as the zero of Im(1/Z) across OUTP and OUTN, interpolated on a
+5 MHz grid from 1.4 to 3.6 GHz, and benches/tuning_post.py turns the lines that they echo into
+figures. After the first sweep of a coarse code (fine bench) or of the whole loop (coarse and tank
+benches) only the 61 points of that grid round the last zero are run. Each point of an AC run is
+solved on its own, so the zero comes from the same two points as before. The three benches echoed
+the same lines to the last digit at all three corners (a spec run on the whole grid against the CI
+run of commit 891082c), and took 41.7, 3.6 and 2.8 s of ngspice at tt against about 51, 9 and 5 s. The loop gain is (G_off - G_on) / G_off at the resonance with the tail on, at fine 16 of coarse 0
 and 31, the least of the two. The loaded Q is f0 / (2 G) dB/df with the tail off.
 
 Note that an ngspice analysis after a transient starts from the state that the transient left. An
@@ -339,22 +343,23 @@ four crossings on the present sizes (`signoff sim signoff/crossings.toml BENCH -
 
 | row | limit | worst crossing | figure | margin |
 |---|---|---|---|---|
-| startup_settle | at most 200 ns | ss_cold | 83.0 ns | +58.5 % |
-| startup_gain | at least 1.5 | tt_passive_high | 2.770 | +84.7 % |
-| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2725 GHz | +1.2 % |
-| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7317 GHz | +9.3 % |
-| coarse_overlap | at least 0 MHz | ff_hot_low | 12.83 MHz | +12.83 MHz |
-| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.360 MHz | +172.0 % |
-| fine_step_max | at most 5 MHz | tt_passive_high | 4.705 MHz | +5.9 % |
+| startup_settle | at most 200 ns | ss_cold | 76.0 ns | +62.0 % |
+| startup_gain | at least 1.5 | tt_passive_high | 2.546 | +69.7 % |
+| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2755 GHz | +1.1 % |
+| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7397 GHz | +9.6 % |
+| coarse_overlap | at least 0 MHz | ff_hot_low | 12.73 MHz | +12.73 MHz |
+| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.357 MHz | +171.4 % |
+| fine_step_max | at most 5 MHz | tt_passive_high | 4.711 MHz | +5.8 % |
 | fine_monotonic | at least 1 | all four | 1 | met |
-| core_current | at most 4 mA | ff_hot_low | 3.135 mA | +21.6 % |
-| swing | at least 0.6 Vpp | tt_passive_high | 1.065 Vpp | +77.5 % |
-| device_voltage | at most 1.8 V | tt_passive_low | 1.404 V | +22.0 % |
+| core_current | at most 4 mA | ff_hot_low | 2.989 mA | +25.3 % |
+| swing | at least 0.6 Vpp | tt_passive_high | 0.948 Vpp | +58.1 % |
+| device_voltage | at most 1.8 V | tt_passive_low | 1.318 V | +26.8 % |
 
 The sizing holds the fine step at the four crossings and without wiring as well; its own figure at
-tt_passive_high without wiring is 4.673 MHz against the bench's 4.705 MHz. tank_q (stretch) reads
-8.12 at tt_passive_high, 8.43 at ff_hot_low, 10.34 at ss_cold and 10.44 at tt_passive_low, each over
-8 with the strap and the shield.
+tt_passive_high without wiring is 4.661 MHz against the bench's 4.711 MHz. tank_q (stretch) reads
+7.59 at tt_passive_high, 7.87 at ff_hot_low, 9.72 at ss_cold and 9.82 at tt_passive_low. With the
+rails in the bench the first two fell under 8 (8.12 and 8.43 on the sizes of commit bee46a9 without
+rails); the crossings are outside the specification's corners, so no row holds them.
 
 ## LEF of the top cell
 
