@@ -10,8 +10,11 @@ XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemr
 	--tcl "set top_is_subckt 1; set undo_type memory; source sizes.tcl"
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/sizes.tcl $(SIZES)
 
+UNITS = dco_unit_coarse dco_unit_fine dco_fixed
+
 all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
-	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice
+	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice \
+	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
@@ -41,13 +44,32 @@ build/spiral/dco_rails.spice: $(SIZES) $(TOOL)
 	bin/pespiral rails -sizes $(SIZES) -f 2.4 -o $@
 
 # Magic exits 0 after a script error, so the layout is removed first and looked for after
-build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl lib/pespiral/geometry.tcl
+build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl magic/draw.tcl lib/pespiral/geometry.tcl
 	mkdir -p build/layout
 	rm -f $@ build/gds/dco_spiral.gds
 	PESPIRAL_GEOMETRY=$< PESPIRAL_CELL=dco_spiral PESPIRAL_OUT=build \
 		$(MAGIC) magic/spiral.tcl </dev/null >build/layout/dco_spiral.log 2>&1
 	@test -s $@ && test -s build/gds/dco_spiral.gds || \
 		{ tail -20 build/layout/dco_spiral.log; echo "magic did not write $@"; exit 1; }
+
+# The bank's cells, drawn from the sizes with the kit's device generators. The units share the kit
+# cells that they place, so they are drawn one at a time.
+$(UNITS:%=build/layout/%.mag): build/layout/%.mag: $(SIZES) magic/units.tcl magic/draw.tcl
+	mkdir -p build/layout build/gds
+	rm -f $@ build/gds/$*.gds
+	PESPIRAL_SIZES=$(SIZES) PESPIRAL_CELL=$* PESPIRAL_OUT=build \
+		$(MAGIC) magic/units.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ && test -s build/gds/$*.gds || \
+		{ tail -20 build/layout/$*.log; echo "magic did not write $@"; exit 1; }
+
+build/layout/dco_unit_fine.mag: | build/layout/dco_unit_coarse.mag
+build/layout/dco_fixed.mag: | build/layout/dco_unit_fine.mag
+
+build/layout/dco_banks.mag: $(UNITS:%=build/layout/%.mag) $(SIZES) magic/banks.tcl magic/draw.tcl
+	rm -f $@ build/gds/dco_banks.gds
+	PESPIRAL_SIZES=$(SIZES) PESPIRAL_OUT=build $(MAGIC) magic/banks.tcl </dev/null >build/layout/dco_banks.log 2>&1
+	@test -s $@ && test -s build/gds/dco_banks.gds || \
+		{ tail -20 build/layout/dco_banks.log; echo "magic did not write $@"; exit 1; }
 
 # Each part prints its own time for the CI log
 unit: gmid
@@ -81,11 +103,13 @@ check-model:
 filament:
 	@tclsh tests/all.tcl -files "peec filament"
 
-# The spacing and guard-ring check of every layout in build/layout. Magic exits 0 after a script
-# error, so a layout passes only on exit status 0 with the check's PASS line last in its log.
+# The spacing and guard-ring check of every layout that holds the spiral. Magic exits 0 after a
+# script error, so a layout passes only on exit status 0 with the check's PASS line last in its log.
+SPIRAL_LAYOUTS = build/layout/dco_spiral.mag
+
 spacing: all
 	@start=$$(date +%s); status=0; \
-	for layout in build/layout/*.mag; do \
+	for layout in $(SPIRAL_LAYOUTS); do \
 		log=$${layout%.mag}.spacing.log; \
 		PESPIRAL_LAYOUT=$$layout $(MAGIC) magic/spacing.tcl </dev/null >$$log 2>&1; code=$$?; \
 		grep '^spacing:' $$log; \
@@ -94,14 +118,18 @@ spacing: all
 	done; \
 	echo "time: spacing $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: all unit spacing
+# Our own centroid check of the coarse bits along the bank's rails
+centroid: build/layout/dco_banks.mag
+	@bin/pespiral centroid -layout build/layout/dco_banks.mag -sets magic/dco_banks.sets -axis y
+
+test: all unit spacing centroid
 	@start=$$(date +%s); signoff run signoff/dco.toml; status=$$?; \
 		echo "time: signoff $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model filament choose gmid size spacing test clean crossings
+.PHONY: all unit check-model filament choose gmid size spacing centroid test clean crossings
 
 # The crossings of the specification's ranges, outside CI: the fine bench, the shortest that judges
 # binding rows, at each corner that signoff/crossings.toml adds

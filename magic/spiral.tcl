@@ -2,16 +2,7 @@
 # with PESPIRAL_GEOMETRY, PESPIRAL_CELL and PESPIRAL_OUT (the build folder) in the environment.
 
 source [file join [file dirname [info script]] .. lib pespiral geometry.tcl]
-
-proc um {value} {
-    return "${value}um"
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # A segment as a rectangle, each end carried on by half a width to fill the corner, except at a
 # terminal, where the cell edge stops it

@@ -89,4 +89,54 @@ test study-3.2 {a transistor width that is not a number fails} -setup {
     file delete -force $expanded
 } -result {1 1}
 
+# A small run folder whose bank uses a unit of its own and a cell that the core shares: the
+# substitution drops the unit alone
+set banks [file join [file dirname $here] benches study extracted_banks.tcl]
+set banks_cases [file join $here cases extracted_banks]
+
+test study-4.1 {the extracted bank replaces the schematic one and every other subcircuit stays} -setup {
+    set work [file join [temporaryDirectory] extracted_banks_small]
+} -body {
+    set output [exec [info nameofexecutable] $banks -deck-only -cell banks \
+        -run [file join $banks_cases run] -extracted [file join $banks_cases banks.spice] -work $work]
+    set channel [open [file join $work cells.spice]]
+    set text [read $channel]
+    close $channel
+    list [lindex [regexp -inline -line {^dropped: .*$} $output] 0] \
+        [lmap {- name} [regexp -all -inline -line {^\.subckt (\S+)} $text] {set name}] \
+        [regexp -all -line {^C0 P N 2.5e-15$} $text] [regexp -all -line {^XU[01] } $text]
+} -cleanup {
+    file delete -force $work
+} -result {{dropped: unit} {shared spare banks core} 1 0}
+
+test study-4.2 {a missing extracted netlist fails} -setup {
+    set work [file join [temporaryDirectory] extracted_banks_missing]
+} -body {
+    list [catch {exec [info nameofexecutable] $banks -deck-only -cell banks \
+        -run [file join $banks_cases run] -extracted [file join $banks_cases absent.spice] \
+        -work $work} message] [string match {*missing *absent.spice*} $message]
+} -cleanup {
+    file delete -force $work
+} -result {1 1}
+
+test study-4.3 {extracted ports in another order fail} -setup {
+    set work [file join [temporaryDirectory] extracted_banks_ports]
+} -body {
+    list [catch {exec [info nameofexecutable] $banks -deck-only -cell banks \
+        -run [file join $banks_cases run] -extracted [file join $banks_cases banks_ports.spice] \
+        -work $work} message] [string match {*ports of banks differ*} $message] [file exists $work]
+} -cleanup {
+    file delete -force $work
+} -result {1 1 0}
+
+test study-4.4 {an extracted netlist without the bank fails} -setup {
+    set work [file join [temporaryDirectory] extracted_banks_other]
+} -body {
+    list [catch {exec [info nameofexecutable] $banks -deck-only -cell banks \
+        -run [file join $banks_cases run] -extracted [file join $cost_cases tiny.spice] \
+        -work $work} message] [string match {*tiny.spice does not define banks*} $message]
+} -cleanup {
+    file delete -force $work
+} -result {1 1}
+
 cleanupTests

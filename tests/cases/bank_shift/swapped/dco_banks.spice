@@ -1,0 +1,2 @@
+.subckt dco_banks P N
+.ends

@@ -1,0 +1,3 @@
+version 1
+tech sky130A
+<< end >>

@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+use unit U0
+timestamp 1700000000
+orientation 90
+transform 1 0 0 0 1 0
+box 0 0 200 100
+<< end >>

@@ -7,8 +7,8 @@ tied to VDD. A two-stage mirror sets the tail current from IBIAS, and EN gates t
 beside a fixed capacitor of two MIMs in series. Every device size is in design/dco_sizes.tcl,
 written by `make size` with its reasons in design/sizing.md. The core is drawn in xschem
 (xschem/dco_core.sch, its banks typed out by xschem/banks.tcl), and xschem/dco.sch places it beside
-the spiral cell. `make` netlists both into build/netlist/. Neither is laid out yet, so signoff holds
-the core's schematic to every row.
+the spiral cell. `make` netlists both into build/netlist/. Of the core only the banks are laid out
+(Bank layout below), so signoff holds the core's schematic to every row of the tank.
 
 | port | direction | function |
 |---|---|---|
@@ -360,6 +360,140 @@ tt_passive_high without wiring is 4.661 MHz against the bench's 4.711 MHz. tank_
 7.59 at tt_passive_high, 7.87 at ff_hot_low, 9.72 at ss_cold and 9.82 at tt_passive_low. With the
 rails in the bench the first two fell under 8 (8.12 and 8.43 on the sizes of commit bee46a9 without
 rails); the crossings are outside the specification's corners, so no row holds them.
+
+## Bank layout
+
+The banks are drawn first, as four cells that the core will place: dco_unit_coarse, dco_unit_fine,
+dco_fixed and dco_banks. magic/units.tcl draws the two units and the fixed capacitor from
+design/dco_sizes.tcl, and magic/banks.tcl arrays them into dco_banks. Every device comes from the
+kit's Magic generators. The generators run the kit's own check on each size first and stop on any
+size that the kit would raise, because gencell_makecell does not run that check. `make` writes the
+cells into build/layout/ and their GDS into build/gds/.
+
+A unit is one row of 7.5 um, drawn for the left side of the bank: the far MIM (N), the four pull
+devices, the switch and the near MIM (P) from the outer edge to the rail side. The row pitch is
+set by the kit's rule that a MIM keeps 1.34 um from any other bottom plate. The switch draws met1
+on the upper part of its source stripes (BP) and the lower part of its drain stripes (BN) only,
+which halves the BP to BN coupling that full-length stripes give (5.8 fF against 11.9 fF in the
+coarse unit's extraction).
+
+The bank is laid out as follows:
+
+- The P and N rails run along y on met4, 20 um wide and 2 um apart, over the whole depth of the
+  cell, and leave it at the top edge toward the pair and the spiral.
+- The fixed capacitor sits under the rails at the middle of the rows, its top plates inside the
+  rails and the kit's bottom-plate tabs 0.4 um outside them.
+- Each side has four columns of eight rows: two coarse columns next to the rails and two fine
+  columns outside them. The right side is the mirror of the left. The fine units therefore stand in
+  four columns of eight along the rails rather than one row of 32, which would be 240 um long and
+  take the rails well past the 100 um that the sizing budgets.
+- A column's rail-side net is a met4 strip and its far net a met5 strip over the far MIMs. Both are
+  fed from the rails by feeders above and below the rows. The left side's met5 feeder is at the top
+  and the right side's at the bottom, so they never cross.
+- Each column's channel carries its supply straps (met3) and its control lines (met2) down to the
+  bottom edge, where C[4:0] and F[31:0] are pins. The lines of one coarse bit are joined on met1.
+  VDD (met1) and VSS (met3) run along the bottom as straps.
+- Bit k of the coarse bank is 2^k units placed symmetrically about the middle of the rows (bit 4 in
+  rows 0, 1, 6 and 7, bit 3 in rows 2 and 5, bit 2 and bit 1 in rows 3 and 4, bit 0 in row 4). The
+  slot in row 3 of the right inner column is empty. The cell's box is centred on the rows, so the
+  cell's axis is the rails' midpoint along y.
+
+The boxes and the checks below come from `signoff run signoff/dco.toml --only drc,lvs,pex` on the
+cells that `make` draws from the sizes of commit 8166c51.
+
+| cell | box (um) | area (um2) | drc | lvs | wiring (fF) |
+|---|---|---|---|---|---|
+| dco_unit_coarse | 29.09 x 7.5 | 218.2 | no violation | 7 devices, 5 ports | 34.85 |
+| dco_unit_fine | 16.59 x 7.5 | 124.4 | no violation | 7 devices, 5 ports | 15.03 |
+| dco_fixed | 45.4 x 23.28 | 1056.9 | no violation | 3 devices, 4 ports | 85.22 |
+| dco_banks | 268.08 x 87.6 | 23484 | no violation | 444 devices, 41 ports | 2357 |
+
+The area row leaves 47747 um2 for the core beside the 268.8 um spiral cell, a strip 268.8 um wide
+and 177.6 um deep. The bank takes the full width and 87.6 um of the depth, 49 % of that share, and
+leaves 90 um for the pair, the tail and the bias. The sizing assumed a core of 30000 um2 when it
+chose the winding, and the bank alone takes 23484 um2 of it.
+
+### Centroid
+
+Our own centroid check (`pespiral centroid`, run by `make test`) reads dco_banks.mag, groups the
+units of each bit by the sets in magic/dco_banks.sets, and fails when a bit's centroid lies off the
+cell's axis along the rails by more than half the unit pitch (3.75 um).
+
+| bit | units | offset (um) |
+|---|---|---|
+| 0 | 1 | 3.750 |
+| 1 | 2 | 0.000 |
+| 2 | 4 | 0.000 |
+| 3 | 8 | 0.000 |
+| 4 | 16 | 0.000 |
+
+Bit 0 is a single unit, so it lies half a pitch off the axis, exactly at the limit.
+
+### Bank bench
+
+The banks bench (benches/banks.py) drives dco_banks alone differentially about VDD and reads its
+admittance at 2.4 GHz in four states: every unit off, the coarse LSB on, one fine unit on and every
+unit on. It runs the same deck on the schematic's subcircuit and prints each state's shift. The
+sizing's figures are its unit and fixed capacitor figures at 2.5 GHz added up, where C moves by
+less than 0.02 fF from 2.4 GHz. The figures come from `signoff sim signoff/dco.toml banks` at each
+corner on the cells of this change (extracted), with the schematic and its shift from the same runs.
+
+| state | corner | extracted C (fF) | Q | schematic C (fF) | sizing C (fF) | shift (fF) |
+|---|---|---|---|---|---|---|
+| every unit off | tt | 984.99 | 163.8 | 724.44 | 724.23 | 260.55 |
+| coarse LSB on | tt | 1008.6 | 159.7 | 750.22 | 750.03 | 258.38 |
+| one fine unit on | tt | 987.23 | 164.6 | 727.14 | 726.93 | 260.09 |
+| every unit on | tt | 1784.5 | 121.3 | 1610.52 | 1610.43 | 173.98 |
+| every unit off | ss_hot | 1075.2 | 180.9 | 804.01 | 803.60 | 271.19 |
+| coarse LSB on | ss_hot | 1103.1 | 163.5 | 834.31 | 833.89 | 268.79 |
+| one fine unit on | ss_hot | 1078.2 | 179.9 | 807.56 | 807.06 | 270.64 |
+| every unit on | ss_hot | 2027.4 | 63.3 | 1853.55 | 1853.63 | 173.85 |
+| every unit off | ff_cold | 897.99 | 142.3 | 648.11 | 648.30 | 249.88 |
+| coarse LSB on | ff_cold | 917.8 | 143.7 | 669.85 | 670.03 | 247.95 |
+| one fine unit on | ff_cold | 899.69 | 143.5 | 650.18 | 650.36 | 249.51 |
+| every unit on | ff_cold | 1561.8 | 216.9 | 1387.81 | 1387.85 | 173.99 |
+
+The coarse LSB step falls from 25.80 to 23.64 fF at tt and the fine step from 2.70 to 2.24 fF,
+because the added capacitance across each switch raises the off capacitance.
+
+Every state's shift splits into two parts, which benches/study/bank_shift.py measures with the
+same bench. The units' part runs the schematic's dco_banks over the units as each was extracted
+alone (signoff's pex netlists) against the schematic, and the wiring part runs the extracted bank
+against that. The figures come from `python3 benches/study/bank_shift.py --corner C` on the cells
+of this change.
+
+| corner | units, every unit off (fF) | units, every unit on (fF) | bank wiring, off (fF) | bank wiring, on (fF) |
+|---|---|---|---|---|
+| tt | 203.72 | 111.29 | 56.83 | 62.70 |
+| ss_hot | 214.71 | 111.24 | 56.46 | 62.70 |
+| ff_cold | 192.66 | 111.29 | 57.21 | 62.70 |
+
+The bank's own wiring (rails, strips, feeders and channels) therefore takes 56 to 63 fF, all of the
+60 fF that the sizing allows for the block's wiring, and more with every unit on. The units as drawn
+add three to four times as much again over the sizing's schematic units:
+
+- Magic counts met4 over met3 through each kit MIM's capm, so every MIM carries a parallel
+  capacitance that the schematic lacks. A lone 5.85 um MIM of the kit's generator extracts with
+  3.5 fF from plate to plate, and each fixed MIM with 30.8 fF in dco_fixed and 38.9 fF under its
+  rail in dco_banks.
+- Each tank node has 77.5 fF to VSS and 10.8 fF to VDD in the extracted bank, most of it from the
+  MIMs' own plates and the units' met4 and met5, and 33.8 fF to the other node.
+- The switch stripes still couple BP to BN by 5.8 fF in a coarse unit, which raises the off
+  capacitance.
+
+The sizing takes its unit figures from AC runs of the schematic units, so it sees none of this.
+signoff/pending carries the miss (pespiral:budget:bank_wiring), and the sizing must take the units'
+extracted capacitance before the core's layout is signed off.
+
+### Start-up with the extracted banks
+
+benches/study/extracted_banks.tcl runs the start-up deck that signoff writes at ss_hot with the
+extracted dco_banks in place of its schematic subcircuit, and the same deck unchanged, each as one
+ngspice run of one thread under `taskset -c 0,1`. The extracted banks take the run from 147.1 s to
+453.2 s (3.08 times). They also move the figures: the top of the band falls from 2.792 to
+2.490 GHz, under the 2.50 GHz of coarse_fmax, the bottom from 1.952 to 1.872 GHz, and the least
+swing from 0.675 to 0.604 Vpp against the 0.6 Vpp of the swing row. The settle time at the bottom
+of the band grows from 56.9 to 64.5 ns.
 
 ## LEF of the top cell
 
