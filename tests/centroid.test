@@ -73,7 +73,7 @@ test centroid-1.2 {a kit cell read with the same units has the size in its name}
 
 test centroid-1.3 {a layout of another technology is refused} -body {
     refused [case other_tech.mag] [case centred.sets]
-} -match glob -result {1 1 {pespiral: centroid: *other_tech.mag is drawn in technology 'gf180mcuD', the PDK is sky130A}}
+} -match glob -result {1 1 {pespiral: centroid: *other_tech.mag is drawn in technology 'nokit', the PDK is sky130A}}
 
 # PLACEMENT
 test centroid-2.1 {centres of a plain, a mirrored and two rotated instances} -body {

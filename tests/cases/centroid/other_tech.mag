@@ -1,5 +1,5 @@
 magic
-tech gf180mcuD
+tech nokit
 magscale 1 2
 use unit U0
 timestamp 1700000000

@@ -454,7 +454,9 @@ corner on the cells of this change (extracted), with the schematic and its shift
 | every unit on | ff_cold | 1561.8 | 216.9 | 1387.81 | 1387.85 | 173.99 |
 
 The coarse LSB step falls from 25.80 to 23.64 fF at tt and the fine step from 2.70 to 2.24 fF,
-because the added capacitance across each switch raises the off capacitance.
+because the added capacitance across each switch raises the off capacitance. The own row bank_q
+holds the extracted bank's Q with every unit on at 40 or more, the unit Q that the sizing sizes each
+switch for, and so has signoff run the bench at the three corners. The least is 63.3 at ss_hot.
 
 Every state's shift splits into two parts, which benches/study/bank_shift.py measures with the
 same bench. The units' part runs the schematic's dco_banks over the units as each was extracted
@@ -467,6 +469,8 @@ of this change.
 | tt | 203.72 | 111.29 | 56.83 | 62.70 |
 | ss_hot | 214.71 | 111.24 | 56.46 | 62.70 |
 | ff_cold | 192.66 | 111.29 | 57.21 | 62.70 |
+
+At every corner and state the two parts add up to the bench's own shift within 0.1 fF.
 
 The bank's own wiring (rails, strips, feeders and channels) therefore takes 56 to 63 fF, all of the
 60 fF that the sizing allows for the block's wiring, and more with every unit on. The units as drawn
@@ -489,7 +493,8 @@ extracted capacitance before the core's layout is signed off.
 
 benches/study/extracted_banks.tcl runs the start-up deck that signoff writes at ss_hot with the
 extracted dco_banks in place of its schematic subcircuit, and the same deck unchanged, each as one
-ngspice run of one thread under `taskset -c 0,1`. The extracted banks take the run from 147.1 s to
+ngspice run of one thread under `taskset -c 0,1`. The unchanged deck gives exactly the figures of
+signoff's own run. The extracted banks take the run from 147.1 s to
 453.2 s (3.08 times). They also move the figures: the top of the band falls from 2.792 to
 2.490 GHz, under the 2.50 GHz of coarse_fmax, the bottom from 1.952 to 1.872 GHz, and the least
 swing from 0.675 to 0.604 Vpp against the 0.6 Vpp of the swing row. The settle time at the bottom
