@@ -384,7 +384,7 @@ The bank is laid out as follows:
 - The fixed capacitor sits under the rails at the middle of the rows, its top plates inside the
   rails and the kit's bottom-plate tabs 0.4 um outside them.
 - Each side has four columns of eight rows: two coarse columns next to the rails and two fine
-  columns outside them. The right side is the mirror of the left. The fine units therefore stand in
+  columns outside them. The right side is the mirror of the left. The fine units stand in
   four columns of eight along the rails rather than one row of 32, which would be 240 um long and
   take the rails well past the 100 um that the sizing budgets.
 - A column's rail-side net is a met4 strip and its far net a met5 strip over the far MIMs. Both are
@@ -408,9 +408,10 @@ cells that `make` draws from the sizes of commit 8166c51.
 | dco_fixed | 45.4 x 23.28 | 1056.9 | no violation | 3 devices, 4 ports | 85.22 |
 | dco_banks | 268.08 x 87.6 | 23484 | no violation | 444 devices, 41 ports | 2357 |
 
-The area row leaves 47747 um2 for the core beside the 268.8 um spiral cell, a strip 268.8 um wide
-and 177.6 um deep. The bank takes the full width and 87.6 um of the depth, 49 % of that share, and
-leaves 90 um for the pair, the tail and the bias. The sizing assumed a core of 30000 um2 when it
+The spiral cell measures 72388 um2 in the same run (269.05 um square), so the area row leaves
+47612 um2 for the core, a strip as wide as the spiral cell and 177.0 um deep. The bank takes
+268.08 um of the width and 87.6 um of the depth, 49 % of that share, and leaves 89.4 um for the
+pair, the tail and the bias. The sizing assumed a core of 30000 um2 when it
 chose the winding, and the bank alone takes 23484 um2 of it.
 
 ### Centroid
