@@ -81,7 +81,6 @@ proc line_x {column index} {
 
 # UNITS
 set pins {}
-set side_sign {left -1 right 1}
 proc place_unit {cell name column_index side row net} {
     global columns pitch y_rows coarse_lines pins
     set column [lindex $columns [expr {$column_index - 1}]]
@@ -114,7 +113,6 @@ proc place_unit {cell name column_index side row net} {
     dict lappend pins $net [expr {$sign * $x_line}]
 }
 
-set coarse_index 0
 set slot_names {}
 foreach slot [coarse_slots] {
     lassign $slot bit column row
@@ -185,7 +183,7 @@ contact via2 -4.7 [expr {[lindex $vss_strap 0] + 0.8}] 0.32 0.6
 set tab_low [expr {$y_centre - [dict get $fixed mim] / 2.0 - 0.6}]
 set tab_high [expr {$y_centre + [dict get $fixed mim] / 2.0 + 0.6}]
 set half_top [expr {[dict get $coarse mim] / 2.0 - 0.195}]
-foreach {side sign near} {left -1 P right 1 N} {
+foreach {side sign} {left -1 right 1} {
     foreach column $columns {
         lassign $column kind edge width channel
         set strip_in [expr {-$edge}]

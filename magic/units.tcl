@@ -17,19 +17,19 @@ proc mim_box {side} {
 
 # The top plate's met4 in the MIM's own frame
 proc mim_top {side} {
-    lassign [mim_box $side] bx by
+    lassign [mim_box $side] bx
     set half [expr {$side / 2.0 - 0.195}]
     return [list [expr {-$bx + 0.395}] [expr {-$half}] [expr {$bx - 1.855}] $half]
 }
 
 # SWITCH
-# Half sizes of the kit's drawing of an nfet of nf fingers of w, and its gate pads
+# Half sizes of the kit's drawing of an nfet of nf fingers of w
 proc switch_box {w nf} {
     return [list [expr {0.24 * $nf + 0.145}] [expr {$w / 2.0 + 0.4425}]]
 }
 
 # Gate pads: finger j has its pad at the top for odd j and at the bottom for even j
-proc gate_pads {w nf side} {
+proc gate_pads {nf side} {
     set pads {}
     for {set j 0} {$j < $nf} {incr j} {
         if {($j % 2 == 1) == ($side eq "top")} {
@@ -57,8 +57,8 @@ proc draw_unit {cell mim switch_w switch_nf pull_w pull_l} {
     load $cell
     set h $row_pitch
     set yc 3.4
-    lassign [mim_box $mim] bx by
-    lassign [switch_box $finger $switch_nf] hx hy
+    lassign [mim_box $mim] bx
+    lassign [switch_box $finger $switch_nf] hx
 
     # PLACEMENT, left to right
     set x_far [expr {2.0 + $bx}]
@@ -133,7 +133,7 @@ proc draw_unit {cell mim switch_w switch_nf pull_w pull_l} {
     set pad_low [expr {$finger / 2.0 + 0.1625}]
     set pad_high [expr {$finger / 2.0 + 0.3925}]
     foreach side {top bottom} sign {1 -1} {
-        set pads [gate_pads $finger $switch_nf $side]
+        set pads [gate_pads $switch_nf $side]
         set reach [expr {$x_switch + [tcl::mathfunc::max {*}$pads] + 0.145}]
         paint_box metal1 $gate_left [expr {$yc + $sign * $pad_low}] $reach [expr {$yc + $sign * $pad_high}]
     }
@@ -164,7 +164,6 @@ proc draw_unit {cell mim switch_w switch_nf pull_w pull_l} {
     port_label D metal1 0.1 3.4 3
     port_label VDD metal2 0.1 6.4 4
     port_label VSS metal2 0.1 0.4 5
-    return [list $right $h]
 }
 
 # FIXED CAPACITOR
@@ -172,11 +171,11 @@ proc draw_unit {cell mim switch_w switch_nf pull_w pull_l} {
 # inside the rails and the kit's met4 tab on each bottom plate just outside them. The joint M is
 # held at VSS by an nfet below the pair, with its gate at VDD.
 proc draw_fixed {cell mim pull_w pull_l} {
-    set capacitor [kit_cell sky130_fd_pr__cap_mim_m3_1 w $mim l $mim]
-    set hold [kit_cell sky130_fd_pr__nfet_01v8 w $pull_w l $pull_l nf 1 guard 0]
     if {$pull_w != 0.42 || $pull_l != 1.0} {
         error "$cell: the hold device is drawn for 0.42 by 1.0 um, not $pull_w by $pull_l"
     }
+    set capacitor [kit_cell sky130_fd_pr__cap_mim_m3_1 w $mim l $mim]
+    set hold [kit_cell sky130_fd_pr__nfet_01v8 w $pull_w l $pull_l nf 1 guard 0]
     remember_boxes $capacitor $hold
     load $cell
     lassign [mim_box $mim] bx by

@@ -277,7 +277,7 @@ test readback-6.1 {missing layout} -body {
 
 test readback-6.2 {garbled rect line} -body {
     pespiral::readback::read [file join $cases garbled_rect.mag] $tech
-} -returnCodes error -match glob -result "readback: *garbled_rect.mag:14: garbled rect line: rect 0 2400 800"
+} -returnCodes error -match glob -result "readback: *garbled_rect.mag:14: 4 integers expected: rect 0 2400 800"
 
 test readback-6.3 {layout without a P label} -body {
     pespiral::readback::read [file join $cases no_p_label.mag] $tech

@@ -5,6 +5,7 @@ proc fail {message} {
     puts stderr "extracted_banks: $message"
     exit 1
 }
+source [file join [file dirname [info script]] netlist.tcl]
 
 # OPTIONS
 set options [dict create \
@@ -41,40 +42,6 @@ if {$work eq ""} {
 set work [file normalize $work]
 
 # NETLIST READING
-proc read_text {path} {
-    if {![file isfile $path] || ![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Continuation lines are joined to the last line that is not a comment, as ngspice reads them
-proc logical_lines {path} {
-    set lines {}
-    set last -1
-    set number 0
-    foreach raw [split [read_text $path] \n] {
-        incr number
-        set raw [string trimright $raw]
-        if {[string index $raw 0] eq "+"} {
-            if {$last < 0} {
-                fail "$path:$number: continuation line without a line to continue"
-            }
-            lset lines $last "[lindex $lines $last] [string trim [string range $raw 1 end]]"
-            continue
-        }
-        lappend lines $raw
-        set trimmed [string trim $raw]
-        if {$trimmed ne "" && [string index $trimmed 0] ne "*"} {
-            set last [expr {[llength $lines] - 1}]
-        }
-    }
-    return $lines
-}
-
 # Subcircuit named by an X line, after its parameters are taken off
 proc instance_of {text} {
     regsub -all {\S+\s*=\s*('[^']*'|\{[^\}]*\}|\S+)} $text "" text
@@ -86,7 +53,8 @@ proc read_blocks {path} {
     set blocks {}
     set outside {}
     set name ""
-    foreach line [logical_lines $path] {
+    foreach entry [logical_lines $path] {
+        set line [lindex $entry 1]
         set words [regexp -all -inline {\S+} $line]
         set word [string tolower [lindex $words 0]]
         if {$word eq ".subckt"} {
@@ -173,7 +141,8 @@ if {$schematic_pins ne $layout_pins} {
 # A unit below the bank stays when the deck, the extracted bank or a kept subcircuit still
 # instantiates it.
 set top_instances {}
-foreach line [logical_lines $deck] {
+foreach entry [logical_lines $deck] {
+    set line [lindex $entry 1]
     if {[string match -nocase x* [string trim $line]]} {
         lappend top_instances [instance_of $line]
     }
@@ -221,7 +190,8 @@ set channel [open [file join $work .spiceinit] w]
 puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
 close $channel
 
-foreach line [logical_lines $deck] {
+foreach entry [logical_lines $deck] {
+    set line [lindex $entry 1]
     if {[regexp -nocase {^\s*\.(include|inc|lib)\s+"?([^"\s]+)"?} $line -> - included]
             && ![file exists [file join $work $included]]} {
         fail "run.sp includes $included, which is not in $work"
@@ -234,27 +204,7 @@ if {$deck_only} {
 }
 
 # POST COMMAND
-set config [file join $root signoff dco.toml]
-set bench [dict get $options -bench]
-set post ""
-set current ""
-set name ""
-set found 0
-foreach line [split [read_text $config] \n] {
-    if {[regexp {^\s*\[+([^\]\s]+)\]+\s*$} $line -> current]} {
-        set name ""
-        continue
-    }
-    if {$current ne "bench"} continue
-    if {[regexp {^\s*name\s*=\s*"([^"]*)"} $line -> name] && $name eq $bench} {
-        set found 1
-    } elseif {$name eq $bench && [regexp {^\s*post\s*=\s*"((?:[^"\\]|\\.)*)"} $line -> post]} {
-        set post [string map {\\\" \" \\\\ \\} $post]
-    }
-}
-if {!$found} {
-    fail "$config has no bench $bench"
-}
+set post [post_command [file join $root signoff dco.toml] [dict get $options -bench]]
 
 # RUN
 set ::env(OMP_NUM_THREADS) 1
@@ -262,9 +212,9 @@ cd $work
 set start [clock milliseconds]
 set status [catch {exec ngspice -b run.sp >& run.log}]
 set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-set log [read_text run.log]
-if {$status || [regexp -nocase -line {^\s*error\M.*$} $log line]} {
-    fail "ngspice failed in $work: [expr {[info exists line] ? $line : [join [lrange [split $log \n] end-10 end] \n]}]"
+set log [read_file run.log]
+if {$status || [set line [failed_run $log]] ne ""} {
+    fail "ngspice failed in $work: [expr {$status ? [join [lrange [split $log \n] end-10 end] \n] : $line}]"
 }
 set output ""
 if {$post ne ""} {

@@ -43,93 +43,12 @@ proc pespiral::readback::technology {path} {
 }
 
 # MAG FILE
-# Returns a dict: tech, scale {a b}, layers (type to rects in file units) and labels
+# The shared reader's dict; a cell with subcells is refused, because only its own shapes are read
 proc pespiral::readback::parse {path} {
-    if {![file exists $path]} {
-        error "readback: layout not found: $path"
+    set layout [pespiral::mag::read $path readback]
+    if {[dict size [dict get $layout instances]] > 0} {
+        error "readback: $path: the cell has subcells, which are not read back; flatten it first"
     }
-    set chan [open $path r]
-    set lines [split [::read $chan] \n]
-    close $chan
-    if {[string trim [lindex $lines 0]] ne "magic"} {
-        error "readback: $path:1: not a Magic layout"
-    }
-    set layout [dict create tech "" scale {1 1} labels {}]
-    set layers {}
-    set integer {^-?[0-9]+$}
-    set section ""
-    set ended 0
-    set scaled 0
-    set count 1
-    foreach raw [lrange $lines 1 end] {
-        incr count
-        set line [string trim $raw]
-        if {$line eq ""} {
-            continue
-        }
-        if {$ended} {
-            error "readback: $path:$count: text after << end >>"
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            set ended [expr {$section eq "end"}]
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        set where "readback: $path:$count"
-        switch -- [lindex $words 0] {
-            tech {
-                if {$section ne "" || [llength $words] != 2} {
-                    error "$where: garbled tech line: $line"
-                }
-                dict set layout tech [lindex $words 1]
-            }
-            magscale {
-                lassign $words - a b
-                if {$scaled || [llength $words] != 3 || ![regexp {^[1-9][0-9]*$} $a]
-                        || ![regexp {^[1-9][0-9]*$} $b]} {
-                    error "$where: garbled or repeated magscale line: $line"
-                }
-                set scaled 1
-                dict set layout scale [list $a $b]
-            }
-            timestamp {}
-            rect {
-                lassign $words - x1 y1 x2 y2
-                if {$section in {"" labels properties} || [llength $words] != 5
-                        || ![regexp $integer $x1] || ![regexp $integer $y1]
-                        || ![regexp $integer $x2] || ![regexp $integer $y2]
-                        || $x1 >= $x2 || $y1 >= $y2} {
-                    error "$where: garbled rect line: $line"
-                }
-                dict lappend layers $section [list $x1 $y1 $x2 $y2]
-            }
-            rlabel - flabel {
-                set first [expr {[lindex $words 0] eq "flabel" && [lindex $words 2] eq "s" ? 3 : 2}]
-                set box [lrange $words $first [expr {$first + 3}]]
-                set text [lindex $words end]
-                if {$section ne "labels" || [llength $words] < $first + 6
-                        || [llength [lsearch -all -regexp -not $box $integer]] > 0} {
-                    error "$where: garbled label line: $line"
-                }
-                dict lappend layout labels [list $text [lindex $words 1] {*}$box]
-            }
-            port - string {
-                if {$section ni {labels properties}} {
-                    error "$where: $line outside its section"
-                }
-            }
-            use - array - transform - box {
-                error "$where: the cell has subcells, which are not read back; flatten it first"
-            }
-            default {
-                error "$where: unknown line: $line"
-            }
-        }
-    }
-    if {!$ended} {
-        error "readback: $path: no << end >> line, the file is cut short"
-    }
-    dict set layout layers $layers
     return $layout
 }
 
