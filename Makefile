@@ -90,9 +90,13 @@ build/gmid/stamp: $(wildcard benches/gmid/*.tcl) lib/pespiral/gmid.tcl \
 		echo "time: gmid $$(( $$(date +%s) - start )) s"; test $$status -eq 0 && touch $@
 
 # The sizing rewrites the committed sizes and report; make never runs it
+# The winding is kept as the sizes file has it, because the strap and shield were chosen by the tank
+# Q attempts of doc/dco.md and the spiral cell is drawn from it. WINDING=search searches it again.
+WINDING ?= keep
+
 size: gmid
 	@start=$$(date +%s); bin/pespiral size -limits signoff/dco.limits.toml -gmid build/gmid -sizes $(SIZES) \
-		-crossings signoff/crossings.toml -o $(SIZES) -report design/sizing.md -work build/size; status=$$?; \
+		-crossings signoff/crossings.toml -winding $(WINDING) -o $(SIZES) -report design/sizing.md -work build/size; status=$$?; \
 		echo "time: size $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The spiral model's own tests, which the fault cox_csub_swapped must fail

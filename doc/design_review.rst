@@ -4,7 +4,9 @@ Design review
 The plan of the DCO was reviewed before any design work, and a second review of the plan and the
 specification followed. This table holds every finding, the fix that the design took, and the test
 or run that covers it. A row whose test comes with a later part says so. Findings 1 to 10 are the
-first review's, S1 to S3 the second's, and 11 onward those of the review of the layout plan.
+first review's, S1 to S3 the second's, 11 onward those of the review of the layout plan, and E18
+onward those of the review of the sizing on the extracted layout, numbered as that review numbers
+them.
 
 .. list-table::
    :header-rows: 1
@@ -194,11 +196,10 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        1 + (f / fc)^2 with fc = 4 rho / (3 mu0 t w), 2.41 GHz for 12 um of met5 at tt
        (doc/spiral_model.md).
      - tests/filament.test compares three bare spirals and the strapped design winding at three
-       corners and 1, 2.4 and 5 GHz within 10 %: every bare point at 1 and 2.4 GHz lies within
-       4.5 %. Six cases are listed in signoff/pending: three bare spirals at 5 GHz and ff_cold
-       (-13.20, -11.77 and -10.47 %) and three points of the strapped winding (+11.27 to
-       +11.60 %, doc/spiral_model.md). tests/peec.test holds the solve to a round wire's exact skin
-       ratio and to its own mesh doubled.
+       corners and 1, 2.4 and 5 GHz within 10 %. With the eddy modes of finding E18 every case
+       passes, the worst at -5.58 % (strapped, ff_cold, 5 GHz, doc/spiral_model.md).
+       tests/peec.test holds the solve to a round wire's exact skin ratio and to its own mesh
+       doubled.
    * - 17
      - The stretch row tank_q was missed at tt (6.48) and ss_hot (4.47), and the same loss set a
        tail whose current over mismatch at ff_cold reached 4.095 mA, a listed miss of the own row
@@ -210,8 +211,8 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        substrate from met4, and puts the shield's capacitance in place of the substrate path.
        Three attempts are recorded in doc/dco.md; the third (strap and shield, 3 turns of 14 um)
        is the design: tank Q 9.04, 6.62 and 12.40 at tt, ss_hot and ff_cold, and 3.240 mA at most
-       over mismatch. With the rails in the benches (finding 18) the tank bench reads 8.48, 6.15
-       and 11.73.
+       over mismatch. With the rails in the benches (finding 18) and the model of finding E18 the
+       tank bench reads 8.78, 6.15 and 12.61.
      - tests/geometry.test holds the strap's clearances and the shield's single piece and open
        bars; tests/readback.test reads the strap back from the drawn layout (area and strapped
        length equal to the geometry's); tests/parasitics.test holds the shield's capacitance to a
@@ -231,11 +232,45 @@ first review's, S1 to S3 the second's, and 11 onward those of the review of the 
        units that reaches 0.66 Vpp. Most of the gap was the model's frequency: the sizing wrote the
        model at the bottom of the band, where its series R is lower. The tail fell from 63 to 60
        units.
-     - tests/bench_compare.test holds the startup bench's swing at ss_hot (0.6747 Vpp) to the
-       sizing's (0.673 Vpp) within 3 %. tests/dco.test runs the core's swing against (4/pi) I R
-       and against more and fewer tail units, and the tail search on a stand-in core. Over 30
-       samples current_mismatch reads at most 3.097 mA and swing_mismatch at least 0.647 Vpp on the
-       schematic (doc/dco.md).
+     - tests/bench_compare.test holds the startup bench's swing at ss_hot to the sizing's within
+       3 % (0.6689 against 0.668 Vpp on the sizes of finding E18). tests/dco.test runs the core's
+       swing against (4/pi) I R and against more and fewer tail units, and the tail search on a
+       stand-in core. Over 30 samples current_mismatch reads at most 3.192 mA and swing_mismatch at
+       least 0.642 Vpp on the schematic (doc/dco.md).
+   * - E18
+     - The tool's L of the strapped winding was Greenhouse over met5 alone, 3.018 nH at every
+       frequency, where our own filament solve gives 2.963 nH at DC and 2.913 nH at 2.4 GHz and tt,
+       so every bench frequency read about 2 % low and coarse_fmin at ff_cold (1.4 % margin) hid a
+       block over 2.30 GHz. The strap's eddy term nearly doubled the model's AC resistance excess,
+       where the solve adds 13 %, so the series R was 5 to 12 % high.
+     - high
+     - A strapped stretch is two bars in the self and mutual terms, met5 and met4 each carrying its
+       share of the current by sheet conductance (0.626 on met5), so L at DC is 2.982 nH. The eddy
+       loss is a sum over the odd eddy modes of the strip's cross-section (met5 alone, or met5 over
+       met4), each screened by its own time constant, and the reactance that the screening takes
+       off is written into L at the model's frequency as a factor with the kit's temperature terms.
+       The strapped stack's own skin takes the place of met4's loop beside met5. The sizing was rerun
+       with the winding kept: the tail went from 60 to 62 units, the coarse MIM from 5.85 to 6.05 um
+       and the fixed MIM from 18.475 to 18.705 um.
+     - tests/peec.test holds L at 2.4 GHz within 1 % (+0.10 to +0.32 %) and the series R within
+       3 % (-1.76 to +1.26 %) of the filament solve, bare and strapped, at tt, ss_hot and ff_cold.
+       tests/neumann.test holds the strapped winding within 3 % of the Neumann integral (+0.23 %)
+       and a strapped pair of bars to a hand value. tests/loss.test holds the first eddy mode to a
+       single loop's L / R. On the schematic coarse_fmin at ff_cold reads 2.2568 GHz (+1.9 %) after
+       the resize, and every binding row is met at the three corners (doc/dco.md).
+   * - E23
+     - The model coupled the winding by 74.6 fF against 245.3 fF in Magic's extraction of
+       dco_spiral. About 50 fF of the difference lay across the tank, some 2 % of fmax at ss_hot.
+     - medium-low
+     - The coupling within the winding takes Magic's own rules from the kit's technology file: the
+       overlap at the crossings, the fringe round them and the sidewall between neighbouring turns
+       on met5 and on the strap's met4, with Magic's halo and shielding. Each coupling between two
+       pieces of the winding is weighted across P and N by the square of the two pieces' difference
+       in path position, which gives 53.5 fF across the tank out of 216.9 fF in all.
+     - tests/parasitics.test holds the model's coupling between the nets of dco_spiral within 25 %
+       of Magic's (244.9 against 245.3 fF, -0.2 %), each part within 25 % on a small geometry, and
+       the sidewall, overlap and fringe to hand values. The coarse bench reads the band after the
+       resize (coarse_fmax at ss_hot 2.7268 GHz, +9.1 %).
 
 CI time budget
 --------------

@@ -277,12 +277,14 @@ test dco-7.1 {one tank rail at tt and ss_hot against the hand values} -body {
 } -result {0.2277 0.3494}
 
 # THE COMMITTED SIZES
-# The sizing is a fixed sequence of ngspice runs, so a run now must write the committed files again
+# The sizing is a fixed sequence of ngspice runs, so a run now must write the committed files again.
+# It keeps the winding, as make size does.
 test dco-5.1 {the sizing run again writes the committed sizes and report} -body {
     set out [run_folder size]
     file mkdir $out
     set status [catch {exec [info nameofexecutable] [file join $root bin pespiral] size -limits $limits -gmid $gmid \
-        -sizes [file join $root design dco_sizes.tcl] -crossings [file join $root signoff crossings.toml] -o [file join $out sizes.tcl] -report [file join $out sizing.md] \
+        -sizes [file join $root design dco_sizes.tcl] -crossings [file join $root signoff crossings.toml] -winding keep \
+        -o [file join $out sizes.tcl] -report [file join $out sizing.md] \
         -work [file join $out work] 2>@1} output]
     set same {}
     foreach {made committed} [list sizes.tcl design/dco_sizes.tcl sizing.md design/sizing.md] {

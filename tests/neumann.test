@@ -65,7 +65,14 @@ proc compare {name params} {
     return ok
 }
 
+# The design's winding with the strap taken out, so that 1.3 and 2.1 stay the bare comparison
 proc symmetric_params {} {
+    source [file join $::root design dco_sizes.tcl]
+    return [dict merge $spiral {strap none}]
+}
+
+# The design's winding as drawn, with its strap and shield
+proc strapped_params {} {
     source [file join $::root design dco_sizes.tcl]
     return $spiral
 }
@@ -91,12 +98,26 @@ test neumann-1.5 {series pair 100 um apart} -body {
     compare pair_100 {shape pair turns 5 outer 256 width 10 spacing 2 distance 100}
 } -result ok
 
+# neumann.py splits each strapped stretch between met5 and met4 by their sheets at nom and 27 C
+test neumann-1.6 {the design's strapped winding} -body {
+    compare strapped [strapped_params]
+} -result ok
+
 # CONVERGENCE
 test neumann-2.1 {doubled filaments and Gauss points move the symmetric spiral by at most 0.3 %} -body {
     set path [write_geometry symmetric_fine [symmetric_params]]
     set coarse [neumann_value $path]
     set fine [neumann_value $path --across 12 --through 6 --order 16]
     puts [format "symmetric: %.4f nH at 6 x 3 filaments, %.4f nH at 12 x 6, change %+.3f %%" \
+        $coarse $fine [deviation $fine $coarse]]
+    within $fine $coarse 0.3
+} -result 1
+
+test neumann-2.2 {doubled filaments and Gauss points move the strapped winding by at most 0.3 %} -body {
+    set path [write_geometry strapped_fine [strapped_params]]
+    set coarse [neumann_value $path]
+    set fine [neumann_value $path --across 12 --through 6 --order 16]
+    puts [format "strapped: %.4f nH at 6 x 3 filaments, %.4f nH at 12 x 6, change %+.3f %%" \
         $coarse $fine [deviation $fine $coarse]]
     within $fine $coarse 0.3
 } -result 1
@@ -118,6 +139,22 @@ test neumann-3.1 {two aiding bars against the closed form} -body {
 test neumann-3.2 {two opposing bars against the closed form} -body {
     set value [neumann_value [file join $cases bars_opposing.geo] --across 1 --through 1]
     within $value 0.0699477 0.01
+} -result 1
+
+# The aiding bars with met4 strapped under both over their whole length, one filament a layer
+# and sheets of 0.03 (met5) and 0.06 ohm (met4), so met5 carries a = 2/3 of the current and met4
+# b = 1/3. The filaments lie at the middle of each layer, met5 at 5.3711 + 0.63 = 6.0011 um and
+# met4 at 4.0211 + 0.4225 = 4.4436 um, so h = 1.5575 um apart, and a met4 filament's own distance
+# is R4 = 0.2235 * (12 + 0.845) = 2.870858 um. With D = sqrt(20^2 + h^2) = 20.060553 um,
+#   L = 2 a^2 M(l, R) + 2 b^2 M(l, R4) + 4 a b M(l, h) + 2 (a^2 + b^2) M(l, 20) + 4 a b M(l, D)
+#   M(100, R4) = 2e-4 * (100 * 4.243913 - 100.041201 + 2.870858) = 0.0654442 nH
+#   M(100, h)  = 2e-4 * (100 * 4.855296 - 100.012128 + 1.5575)   = 0.0774150 nH
+#   M(100, D)  = 2e-4 * (100 * 2.309474 - 101.992283 + 20.060553) = 0.0298031 nH
+#   L = 0.0576236 + 0.0145432 + 0.0688133 + 0.0331697 + 0.0264917 = 0.2006415 nH
+test neumann-3.3 {two aiding bars strapped all along against the closed form} -body {
+    set value [neumann_value [file join $cases bars_strapped.geo] --across 1 --through 1 \
+        --sheet met5=0.03,met4=0.06]
+    within $value 0.2006415 0.01
 } -result 1
 
 # BAD INPUTS
@@ -182,6 +219,58 @@ test neumann-4.11 {zero filaments across the width} -body {
 test neumann-4.12 {one filament across and through is accepted} -body {
     lindex [neumann --across 1 --through 1 --order 1 [file join $cases bars_aiding.geo]] 0
 } -result 0
+
+# SHEETS OF A STRAPPED WINDING
+set peec_cases [file join $root tests cases peec]
+
+test neumann-4.13 {a strapped geometry with no met4 sheet given} -body {
+    refused [file join $cases bars_strapped.geo] --sheet met5=0.03
+} -result {1 1 {neumann: --sheet gives no value for met4}}
+
+test neumann-4.14 {garbled sheet resistance in the kit parameters} -body {
+    refused [file join $cases bars_strapped.geo] --models [file join $peec_cases models_garbled]
+} -match glob -result {1 1 {neumann: *models_garbled/parameters_res_nom.spice:3: garbled sheet resistance: *0.0.0\}}}
+
+test neumann-4.15 {no met4 sheet resistance in the kit parameters} -body {
+    refused [file join $cases bars_strapped.geo] --models [file join $peec_cases models_missing]
+} -match glob -result {1 1 {neumann: *models_missing/parameters_res_nom.spice: no sw_sky130_fd_pr__res_generic_m4_rs}}
+
+test neumann-4.16 {no tc2 of met4 in the kit models} -body {
+    refused [file join $cases bars_strapped.geo] --at high:27 \
+        --models [file join $peec_cases models_missing]
+} -match glob -result {1 1 {neumann: *models_missing/models_resistors.spice: no tc2sky130_fd_pr__res_generic_m4}}
+
+# The technology file is given, so that the kit's resistor files are the first to be missed
+test neumann-4.17 {resistor files of a kit that is not on the machine} -setup {
+    set saved $env(PDK)
+    set env(PDK) nokit
+} -body {
+    refused --tech [file join $env(PDK_ROOT) $saved libs.tech magic $saved.tech] \
+        [file join $cases bars_strapped.geo]
+} -cleanup {
+    set env(PDK) $saved
+} -match glob -result {1 1 {neumann: cannot read the resistor parameters */nokit/libs.tech/combined/continuous/parameters_res_nom.spice: *}}
+
+test neumann-4.18 {a bare geometry reads no resistor files} -body {
+    neumann_value [file join $cases bars_aiding.geo] --across 1 --through 1 \
+        --models [file join $cases no_such_models]
+} -result 0.189358
+
+test neumann-4.19 {a sheet of zero is refused} -body {
+    refused [file join $cases bars_strapped.geo] --sheet met5=0,met4=0.06
+} -result {1 1 {neumann: sheet resistance of met5 is 0 ohm, not positive}}
+
+test neumann-4.20 {a temperature that takes a sheet below zero is refused} -body {
+    refused [file join $cases bars_strapped.geo] --at low:-100000
+} -match glob -result {1 1 {neumann: sheet resistance of met5 is -* ohm, not positive}}
+
+test neumann-4.21 {--sheet and --at together} -body {
+    refused [file join $cases bars_strapped.geo] --sheet met5=0.03,met4=0.06 --at nom:27
+} -result {1 1 {neumann: --sheet sets the sheet resistance, so --at has no use}}
+
+test neumann-4.22 {a corner outside the kit's} -body {
+    refused [file join $cases bars_strapped.geo] --at typical:27
+} -result {1 1 {neumann: argument --at: corner 'typical' is not one of nom, high, low}}
 
 # LIMITS OF THE COMPARISON
 test neumann-5.1 {3.01 % above the reference fails} -body {

@@ -101,31 +101,31 @@ test parasitics-3.2 {a path with no conductor} -body {
 } -returnCodes error -result "parasitics: the path has no conductor area"
 
 # AGAINST MAGIC'S EXTRACTION
-# Magic extracts the built dco_spiral with its own capacitance rules (extract style ngspice, every
-# coupling kept). Returns the capacitance of the winding's nets to VSS, the CT net left out because
-# it also holds the centre-tap exit, and the sum of the couplings between the nets of the cell.
-proc magic_capacitance {} {
-    set layout [file join $::root build layout dco_spiral.mag]
-    if {![file exists $layout]} {
-        error "no built layout at $layout; run make first"
-    }
-    set dir [run_folder extract]
+# Runs a Magic script of tests/cases/parasitics in an empty run folder, with the environment env (a
+# list of NAME=VALUE), and returns the folder
+proc magic_run {name script env} {
+    set dir [run_folder $name]
     file delete -force $dir
     file mkdir $dir
     set rc [file join $::env(PDK_ROOT) $::env(PDK) libs.tech magic $::env(PDK).magicrc]
     set here [pwd]
     cd $dir
-    set status [catch {exec env PESPIRAL_LAYOUT=[file rootname $layout] magic -dnull -noconsole \
-        -rcfile $rc [file join $::root tests cases parasitics extract.tcl] </dev/null 2>@1} output]
+    set status [catch {exec env {*}$env magic -dnull -noconsole -rcfile $rc \
+        [file join $::root tests cases parasitics $script] </dev/null 2>@1} output]
     cd $here
-    set path [file join $dir extracted.spice]
-    if {$status || ![file exists $path]} {
-        error "magic extraction failed: $output"
+    if {$status} {
+        error "magic failed: $output"
+    }
+    return $dir
+}
+
+# The capacitors of an ext2spice netlist as {net net fF}
+proc spice_capacitors {path} {
+    if {![file exists $path]} {
+        error "magic extraction wrote no $path"
     }
     set chan [open $path r]
-    set ground 0.0
-    set coupling 0.0
-    set count 0
+    set out {}
     foreach line [split [read $chan] \n] {
         # ext2spice marks nets with no DC path with a trailing $ comment
         regsub {\s*\$.*$} $line {} line
@@ -137,21 +137,40 @@ proc magic_capacitance {} {
             close $chan
             error "unparsed capacitor line in $path: $line"
         }
-        set value [expr {$unit eq "p" ? $value * 1e3 : $value}]
-        incr count
+        lappend out [list $a $b [expr {$unit eq "p" ? $value * 1e3 : $value}]]
+    }
+    close $chan
+    if {$out eq {}} {
+        error "magic extraction gave no capacitance"
+    }
+    return $out
+}
+
+# Magic extracts the built dco_spiral with its own capacitance rules (extract style ngspice, every
+# coupling kept). Returns the capacitance of the winding's nets to VSS, the CT net left out because
+# it also holds the centre-tap exit, the sum of the couplings between the nets of the cell, and
+# those couplings as {net net fF}.
+proc magic_capacitance {} {
+    set layout [file join $::root build layout dco_spiral.mag]
+    if {![file exists $layout]} {
+        error "no built layout at $layout; run make first"
+    }
+    set dir [magic_run extract extract.tcl [list PESPIRAL_LAYOUT=[file rootname $layout]]]
+    set ground 0.0
+    set coupling 0.0
+    set pairs {}
+    foreach capacitor [spice_capacitors [file join $dir extracted.spice]] {
+        lassign $capacitor a b value
         if {"VSS" in [list $a $b]} {
             if {"CT" ni [list $a $b]} {
                 set ground [expr {$ground + $value}]
             }
         } else {
             set coupling [expr {$coupling + $value}]
+            lappend pairs $capacitor
         }
     }
-    close $chan
-    if {$count == 0} {
-        error "magic extraction gave no capacitance"
-    }
-    return [list $ground $coupling]
+    return [list $ground $coupling $pairs]
 }
 
 proc dco_model {} {
@@ -168,19 +187,240 @@ test parasitics-4.1 {Cox of dco_spiral within 10 % of Magic's capacitance of the
     expr {abs($cox / $ground - 1.0) <= 0.10}
 } -result 1
 
-# The model couples the winding only through Cs at the crossings and the centre-tap exit's
-# overlap. Magic also sees the fringe at the crossings and the sidewalls of neighbouring turns.
-test parasitics-4.2 {coupling within dco_spiral within 25 % of Magic's} -body {
-    lassign [magic_capacitance] ground coupling
-    set model [dco_model]
-    set own [dict get $model cs_F]
-    dict for {side c} [dict get $model halves tap_F] {
-        set own [expr {$own + 2.0 * $c}]
+# The limit of every comparison of the coupling with Magic's
+proc within {model magic} {
+    return [expr {abs($model / $magic - 1.0) <= 0.25}]
+}
+
+# The design's winding and the model's coupling within it
+proc dco_coupling {} {
+    source [file join $::root design dco_sizes.tcl]
+    set geometry [pespiral::geometry::build $spiral $::tech]
+    return [list $geometry [pespiral::parasitics::coupling $geometry $::tech]]
+}
+
+# The piece of the geometry that a net of Magic's extraction is. Magic names a net without a label
+# m<layer>_<x>_<y># by the lower left corner of its first tile on that layer, in its internal unit of
+# 5 nm (n for minus); the piece is that of the conductor holding the point just inside the corner.
+proc net_piece {name conductors} {
+    if {![regexp {^m([45])_(n?[0-9]+)_(n?[0-9]+)#?$} $name -> layer x y]} {
+        return $name
     }
-    set own [expr {$own * 1e15}]
-    puts [format "coupling: model %.1f fF, Magic %.1f fF, %+.1f %%" $own $coupling [expr {($own / $coupling - 1.0) * 100.0}]]
-    expr {abs($own / $coupling - 1.0) <= 0.25}
+    set x [expr {[string map {n -} $x] * 0.005 + 0.0025}]
+    set y [expr {[string map {n -} $y] * 0.005 + 0.0025}]
+    foreach c $conductors {
+        lassign $c on - piece x1 y1 x2 y2
+        if {$on eq "met$layer" && $x > $x1 && $x < $x2 && $y > $y1 && $y < $y2} {
+            return $piece
+        }
+    }
+    return $name
+}
+
+# Which part of the printout a pair of pieces goes to: small are the markers' bodies and the port
+# stubs, and kinds the model's couplings of the pair
+proc pair_group {pair kinds small} {
+    if {"CT" in $pair} {
+        return "with CT (the tap exit, the centre piece)"
+    }
+    if {[dict exists $kinds overlap]} {
+        return "sharing a crossing"
+    }
+    if {[lindex $pair 0] in $small || [lindex $pair 1] in $small} {
+        return "with a marker's body or a port stub"
+    }
+    return "of neighbouring turns"
+}
+
+# Magic reports capacitance only between two different nets, and the res_generic_m5 markers cut the
+# winding into nets of their own: P, RP (the marker's body), w1, RX0A, w2, ..., RCP, CT, RCN, ...,
+# w6, RN and N, with the centre-tap exit on the CT net. Like is compared with like through the
+# pieces of the geometry's records (coupling's pieces): the model's figure is the sum of its
+# couplings between stretches of different pieces, which on this winding is the whole of raw_F (no
+# two stretches of one piece couple) plus the centre-tap exit's own couplings, tap_F; Magic's is
+# the sum of its capacitors between two nets other than VSS. The printout sets the two side by side
+# for each group of pairs and each pair of 1 fF or more. Magic's fringe differs from the model's in
+# two ways: it takes less than the whole rule from an edge over a conductor that reaches only a
+# few um past it (parasitics-4.3), and a share from one that lies beside the edge within its halo,
+# which the model leaves out (about 0.07 fF at each marker's body).
+test parasitics-4.2 {coupling between the nets of dco_spiral within 25 % of Magic's} -body {
+    lassign [magic_capacitance] ground coupling pairs
+    lassign [dco_coupling] geometry model
+    set conductors [lindex [pespiral::parasitics::conductors $geometry] 0]
+    set small {P N}
+    foreach record [dict get $geometry records] {
+        if {[lrange $record 0 1] eq {seg marker}} {
+            lappend small [lindex $record 10]
+        }
+    }
+    set magic {}
+    foreach capacitor $pairs {
+        lassign $capacitor a b value
+        set pair [lsort [list [net_piece $a $conductors] [net_piece $b $conductors]]]
+        dict set magic $pair [expr {([dict exists $magic $pair] ? [dict get $magic $pair] : 0.0) + $value}]
+    }
+    set own 0.0
+    set rows {}
+    foreach pair [lsort -unique [concat [dict keys $magic] [dict keys [dict get $model pieces]]]] {
+        set kinds [expr {[dict exists $model pieces $pair] ? [dict get $model pieces $pair] : {}}]
+        set c [expr {[tcl::mathop::+ 0.0 {*}[dict values $kinds]] * 1e15}]
+        set m [expr {[dict exists $magic $pair] ? [dict get $magic $pair] : 0.0}]
+        set own [expr {$own + $c}]
+        dict lappend rows [pair_group $pair $kinds $small] [list $pair $c $m]
+    }
+    puts [format "coupling: model %.1f fF (raw_F %.1f, tap_F %.1f), Magic %.1f fF, %+.1f %%" $own \
+        [expr {[dict get $model raw_F] * 1e15}] [expr {[dict get $model tap_F] * 1e15}] $coupling \
+        [expr {($own / $coupling - 1.0) * 100.0}]]
+    dict for {group list} $rows {
+        set c [tcl::mathop::+ {*}[lmap row $list {lindex $row 1}]]
+        set m [tcl::mathop::+ {*}[lmap row $list {lindex $row 2}]]
+        puts [format "  pairs %s: model %.2f fF, Magic %.2f fF" $group $c $m]
+        foreach row $list {
+            lassign $row pair c m
+            if {max($c, $m) >= 1.0} {
+                puts [format "    %-8s model %6.2f fF, Magic %6.2f fF, %+.1f %%" $pair $c $m [expr {($c / $m - 1.0) * 100.0}]]
+            }
+        }
+    }
+    within $own $coupling
 } -result 1
+
+# The three small geometries of the hand calculations below (tests/cases/parasitics), drawn from
+# the model's own conductors by parts.tcl and extracted by Magic, separate the parts: the sidewall
+# of met5, that of met4, and the overlap and fringe of one crossing. Magic's sidewall rule is the
+# model's, the kit's figure over separation plus offset, once for each facing pair. Its fringe
+# takes 2/pi atan(0.02 x 68.33 d) of the rule for a conductor that reaches d um past the edge (d at
+# most its halo of 8 um), 0.942 at this crossing, where the model takes the whole rule.
+test parasitics-4.3 {each part of the coupling within 25 % of Magic's on a small geometry} -body {
+    set files [lmap name {bars_met5 bars_met4 crossing} {file join $::root tests cases parasitics $name.geo}]
+    set dir [magic_run parts parts.tcl [list PESPIRAL_LIB=[file join $::root lib pespiral] PESPIRAL_PARTS=$files]]
+    set out {}
+    foreach path $files {
+        set name [file rootname [file tail $path]]
+        set magic 0.0
+        foreach capacitor [spice_capacitors [file join $dir $name.spice]] {
+            if {[lsort [lrange $capacitor 0 1]] eq {A B}} {
+                set magic [expr {$magic + [lindex $capacitor 2]}]
+            }
+        }
+        set model [expr {[dict get [pespiral::parasitics::coupling [pespiral::geometry::read $path] $::tech] raw_F] * 1e15}]
+        puts [format "%s: model %.4f fF, Magic %.4f fF, %+.2f %%" $name $model $magic [expr {($model / $magic - 1.0) * 100.0}]]
+        lappend out [within $model $magic]
+    }
+    return $out
+} -result {1 1 1}
+
+# HAND CALCULATIONS OF THE COUPLING
+# Figures of coupling in fF to 4 decimals
+proc coupled {geometry keys {tech ""}} {
+    set figures [pespiral::parasitics::coupling $geometry [expr {$tech eq "" ? $::tech : $tech}]]
+    return [lmap key $keys {format %.4f [expr {[dict get $figures $key] * 1e15}]}]
+}
+proc part {name} {
+    return [pespiral::geometry::read [file join $::root tests cases parasitics $name.geo]]
+}
+# Two bars of a layer 100 um long and 14 um wide, gap um apart, pieces A and B, a port at each end
+proc bars {layer gap} {
+    set y [format %.3f [expr {14.0 + $gap}]]
+    return [dict create params {} records [list \
+        [list seg wire $layer 14.000 0.000 0.000 100.000 0.000 +x 0 A] \
+        [list seg wire $layer 14.000 0.000 $y 100.000 $y +x 0 B] \
+        [list port A $layer 0.000 0.000] [list port A $layer 100.000 0.000] \
+        [list port B $layer 0.000 $y] [list port B $layer 100.000 $y]]]
+}
+
+# Two met5 bars 100 um long 2 um apart (bars_met5.geo), pieces A and B of a path A then B of
+# 200 um. The kit's met5 sidewall, 155 aF / (2 + 0.5 um) a um, over the 100 um that they face gives
+# 6200 aF. At the middle of that stretch (x = 50) A lies at 50 / 200 = 0.25 of the path and B at
+# 150 / 200 = 0.75, so across_F is 6200 x 0.5^2 = 1550 aF.
+test parasitics-6.1 {sidewall of two met5 bars against a hand calculation} -body {
+    coupled [part bars_met5] {sidewall_met5_F raw_F across_F}
+} -result {6.2000 6.2000 1.5500}
+
+# The same in met4 (bars_met4.geo): 94 aF / (2 + 0.57 um) x 100 um = 3657.59 aF, across a quarter
+test parasitics-6.2 {sidewall of two met4 bars against a hand calculation} -body {
+    coupled [part bars_met4] {sidewall_met4_F raw_F across_F}
+} -result {3.6576 3.6576 0.9144}
+
+# Magic looks 8 um from an edge (sidehalo): bars 8 um apart couple with 155 x 100 / 8.5 =
+# 1823.53 aF, and just past the halo, at 8.005 um, not at all
+test parasitics-6.3 {met5 bars at the side halo and just past it} -body {
+    list {*}[coupled [bars met5 8.0] sidewall_met5_F] {*}[coupled [bars met5 8.005] sidewall_met5_F]
+} -result {1.8235 0.0000}
+
+# A met5 bar of piece A (0..100 by 0..14 um) across a met4 bar of piece B (43..57 by -50..50 um)
+# (crossing.geo), the path A then B of 200 um:
+#   overlap 14 x 14 um2 at 68.33 aF/um2                    = 13392.68 aF
+#   met5's two edges over met4, 2 x 14 um at 82.82 aF/um   =  2318.96 aF
+#   met4's two edges under met5, 2 x 14 um at 46.98 aF/um  =  1315.44 aF
+# Across P and N: the overlap at its centre (50, 7), A at 0.25 and B at (100 + 57) / 200 = 0.785;
+# met5's edges at y = 14 and 0 (x = 50), B at 0.82 and 0.75; met4's edges at x = 43 and 57
+# (y = 7), A at 0.215 and 0.285, B at 0.785. So each layer's fringe is half at 0.57 and half at 0.5.
+test parasitics-6.4 {overlap and fringe of one crossing against a hand calculation} -body {
+    coupled [part crossing] {overlap_F fringe_met5_F fringe_met4_F raw_F across_F}
+} -result [lmap v [list 13392.68 2318.96 1315.44 17027.08 \
+    [expr {13392.68 * 0.535 ** 2 + (2318.96 + 1315.44) / 2.0 * (0.57 ** 2 + 0.5 ** 2)}]] {format %.4f [expr {$v / 1000.0}]}]
+
+# At the crossings of the spiral the met4 underpass lies right under the met5 jog, edge on edge: no
+# edge lies over or under the other layer beyond it, so the overlap comes alone. 26 x 14 um2 at
+# 68.33 aF/um2 = 24872.12 aF, which is also what Magic extracts from these two boxes.
+test parasitics-6.5 {met5 right over met4 of another piece: overlap and no fringe} -body {
+    coupled [dict create params {} records {
+        {seg wire met5 14.000 0.000 7.000 26.000 7.000 +x 0 A} {seg wire met4 14.000 0.000 7.000 26.000 7.000 +x 0 B}
+        {port A met5 0.000 7.000} {port A met5 26.000 7.000} {port B met4 0.000 7.000} {port B met4 26.000 7.000}}] \
+        {overlap_F fringe_F}
+} -result {24.8721 0.0000}
+
+# The crossings' overlap is that of overlaps, where a piece joins its own met4 through a via pad
+# and a square spiral's exit passes under its own turns; the centre-tap exit's overlap is that of
+# the tap parts of overlaps
+test parasitics-6.6 {the overlap as overlaps has it on the first cut, a square spiral and the design} -body {
+    source [file join $root tests cases first_cut_sizes.tcl]
+    set first $spiral
+    source [file join $root design dco_sizes.tcl]
+    set out {}
+    foreach params [list $first {shape square turns 2.5 outer 200 width 10 spacing 2} $spiral] {
+        set geometry [pespiral::geometry::build $params $tech]
+        set overlaps [pespiral::parasitics::overlaps $geometry $tech]
+        set tap [tcl::mathop::+ 0.0 {*}[lmap item [dict get $overlaps tap] {lindex $item 0}]]
+        lappend out [expr {abs([dict get [pespiral::parasitics::coupling $geometry $tech] overlap_F]
+            - [dict get $overlaps cs_F]) < 1e-18}] [format %.3f [expr {$tap * 1e15}]] \
+            {*}[coupled $geometry {tap_overlap_F}]
+    }
+    set out
+} -result {1 14.759 14.7593 1 0.000 0.0000 1 17.219 17.2192}
+
+# The limit of the comparisons with Magic, 25 %, on either side and just past it
+test parasitics-6.7 {the comparison's limit of 25 %} -body {
+    lmap ratio {1.2499 1.2501 0.7501 0.7499} {within $ratio 1.0}
+} -result {1 0 1 0}
+
+# A cut-down technology file with the lines of the coupling (full.tech) gives the kit's figures
+test parasitics-6.8 {the coupling from a cut-down technology file} -body {
+    set small [pespiral::tech::load -magic [file join $root tests cases parasitics full.tech]]
+    expr {[coupled [part crossing] {raw_F across_F} $small] eq [coupled [part crossing] {raw_F across_F}]
+        && [coupled [part bars_met4] {raw_F} $small] eq [coupled [part bars_met4] {raw_F}]}
+} -result 1
+
+# BAD INPUT TO THE COUPLING
+test parasitics-7.1 {a technology file without met4's sidewall line} -body {
+    set small [pespiral::tech::load -magic [file join $root tests cases parasitics no_m4_sidewall.tech]]
+    pespiral::parasitics::coupling [part bars_met4] $small
+} -returnCodes error -match glob -result "parasitics: no met4 sidewall_aF: the line defaultsidewall allm4 is missing from extract style ngspice of *no_m4_sidewall.tech"
+
+test parasitics-7.2 {a technology file without the lines of the coupling} -body {
+    pespiral::parasitics::coupling [part bars_met5] [pespiral::tech::load -magic [file join $root tests cases small.tech]]
+} -returnCodes error -match glob -result "parasitics: no met4 sidewall_aF: *small.tech"
+
+test parasitics-7.3 {a strap under no met5 of its piece} -body {
+    set geometry [part bars_met5]
+    dict lappend geometry records {strap met4 0.000 30.000 10.000 40.000 A}
+    pespiral::parasitics::coupling $geometry $tech
+} -returnCodes error -result "parasitics: the strap 0.000 30.000 10.000 40.000 of piece 'A' lies under no met5 segment of its piece"
+
+test parasitics-7.4 {a geometry with no path} -body {
+    pespiral::parasitics::coupling [dict create params {} records {}] $tech
+} -returnCodes error -result "parasitics: the geometry has no path"
 
 # SHIELD
 # One straight met5 segment 100 um long and 10 um wide over an li1 shield of 1.5 um strips and

@@ -2,7 +2,6 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 # Keep numpy's BLAS to one thread, so that parallel test workers share the machine fairly
@@ -10,83 +9,14 @@ for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(name, "1")
 
 import numpy as np  # noqa: E402
-from neumann import (NUMBER, InputError, Parser, layer_stack, positive_integer,  # noqa: E402
-                     read_path, read_straps, read_text)
+from neumann import (NUMBER, InputError, Parser, corner_temperature, kit_path,  # noqa: E402
+                     layer_stack, positive_integer, read_path, read_straps, sheet_at, sheet_list,
+                     strap_pieces)
 
 MU0_OVER_4PI = 1e-4  # nH per um
-CORNERS = ("nom", "high", "low")
-KIT_LAYERS = {"met5": "m5", "met4": "m4"}
 GRADING = 0.8  # share of the cosine in the cell spacing, the rest uniform
 NEAR = 10.0  # exact mean distance below this many cell sizes, centre distance beyond
 CHUNK = 512  # rows of the inductance matrix filled at a time
-
-
-# KIT RESISTOR MODELS
-def sheet_resistance(folder, corner):
-    # Ohm per square at tref, base plus the corner delta (corner_factor is 1 in the corner files)
-    path = os.path.join(folder, f"parameters_res_{corner}.spice")
-    values = {}
-    for number, line in enumerate(read_text(path, "resistor parameters"), start=1):
-        text = line.strip()
-        found = re.match(r"^\.param\s+sw_sky130_fd_pr__res_generic_(m[45])_rs\s*=(.*)$", text)
-        if not found or found.group(1) in values:
-            continue
-
-        # The m4 line goes on with a Monte Carlo term after the braces, which is left out
-        value = re.match(r"^\s*\{\s*(\S+?)\s*\+\s*corner_factor\s*\*\s*(\S+?)\s*\}\s*(\+.*)?$",
-                         found.group(2))
-        if not value or not (NUMBER.match(value.group(1)) and NUMBER.match(value.group(2))):
-            raise InputError(f"{path}:{number}: garbled sheet resistance: {text}")
-        values[found.group(1)] = float(value.group(1)) + float(value.group(2))
-    result = {}
-    for layer, name in KIT_LAYERS.items():
-        key = f"sw_sky130_fd_pr__res_generic_{name}_rs"
-        if name not in values:
-            raise InputError(f"{path}: no {key}")
-        result[layer] = values[name]
-    return result
-
-
-def temperature_terms(folder):
-    # tc1, tc2 and tref of each layer's res_generic model
-    path = os.path.join(folder, "models_resistors.spice")
-    values = {}
-    for number, line in enumerate(read_text(path, "resistor models"), start=1):
-        text = line.strip()
-        where = f"{path}:{number}"
-        found = re.match(r"^\.param\s+(tc[12]sky130_fd_pr__res_generic_m[45])\s*=\s*(.*)$", text)
-        if found:
-            if not NUMBER.match(found.group(2)):
-                raise InputError(f"{where}: garbled temperature coefficient: {text}")
-            values.setdefault(found.group(1), float(found.group(2)))
-            continue
-        found = re.match(r"^\.model\s+(sky130_fd_pr__res_generic_m[45])\s+r\s", text)
-        if found:
-            tref = re.search(r"\stref\s*=\s*(\S+)", text)
-            if not tref or not NUMBER.match(tref.group(1)):
-                raise InputError(f"{where}: garbled tref: {text}")
-            values.setdefault(found.group(1), float(tref.group(1)))
-    terms = {}
-    for layer, name in KIT_LAYERS.items():
-        model = f"sky130_fd_pr__res_generic_{name}"
-        for key in ("tc1" + model, "tc2" + model):
-            if key not in values:
-                raise InputError(f"{path}: no {key}")
-        if model not in values:
-            raise InputError(f"{path}: no .model {model} with a tref")
-        terms[layer] = (values["tc1" + model], values["tc2" + model], values[model])
-    return terms
-
-
-def sheet_at(folder, corner, temp):
-    sheets = sheet_resistance(folder, corner)
-    terms = temperature_terms(folder)
-    result = {}
-    for layer, rsh in sheets.items():
-        tc1, tc2, tref = terms[layer]
-        step = temp - tref
-        result[layer] = rsh * (1 + tc1 * step + tc2 * step * step)
-    return result
 
 
 # CROSS-SECTION
@@ -182,25 +112,9 @@ def strapped(segments, straps):
     # Every other stretch is an owner of its own, and owners are in series.
     out = []
     owner = 0
-    for axis, sign, low, high, centre, width, layer in segments:
-        covered = []
-        if layer == "met5":
-            for x1, y1, x2, y2 in straps:
-                lo, hi, k1, k2 = (x1, x2, y1, y2) if axis == 0 else (y1, y2, x1, x2)
-                if k1 < centre < k2 and hi > low and lo < high:
-                    covered.append((max(lo, low), min(hi, high)))
-        reach = low
-        pieces = []
-        for lo, hi in sorted(covered):
-            if hi <= reach:
-                continue
-            if lo > reach + 1e-9:
-                pieces.append((reach, lo, False))
-            pieces.append((max(lo, reach), hi, True))
-            reach = hi
-        if high > reach + 1e-9:
-            pieces.append((reach, high, False))
-        for lo, hi, twin in pieces:
+    for segment in segments:
+        axis, sign, _, _, centre, width, layer = segment
+        for lo, hi, twin in strap_pieces(segment, straps):
             out.append((axis, sign, lo, hi, centre, width, layer, owner))
             if twin:
                 out.append((axis, sign, lo, hi, centre, width, "met4", owner))
@@ -270,34 +184,6 @@ def positive_number(text):
     if not NUMBER.match(text) or not 0 < float(text) < math.inf:
         raise argparse.ArgumentTypeError(f"not a positive number: '{text}'")
     return float(text)
-
-
-def corner_temperature(text):
-    corner, _, temp = text.partition(":")
-    if corner not in CORNERS:
-        raise argparse.ArgumentTypeError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
-    if not NUMBER.match(temp) or not math.isfinite(float(temp)):
-        raise argparse.ArgumentTypeError(f"temperature '{temp}' is not a number")
-    return corner, float(temp)
-
-
-def sheet_list(text):
-    sheets = {}
-    for item in text.split(","):
-        layer, _, value = item.partition("=")
-        if layer not in KIT_LAYERS or not NUMBER.match(value) or float(value) < 0:
-            raise argparse.ArgumentTypeError(f"not LAYER=OHM with LAYER met5 or met4: '{item}'")
-        sheets[layer] = float(value)
-    return sheets
-
-
-def kit_path(given, option, *parts):
-    if given is not None:
-        return given
-    root, pdk = os.environ.get("PDK_ROOT", ""), os.environ.get("PDK", "")
-    if not root or not pdk:
-        raise InputError(f"PDK_ROOT and PDK must be set, or {option} given")
-    return os.path.join(root, pdk, "libs.tech", *(part.replace("PDK", pdk) for part in parts))
 
 
 def check(value, where, what):

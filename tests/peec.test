@@ -452,6 +452,80 @@ test peec-6.2 {an unparsed line or a value that is not a number fails the readin
         [catch {parse_points "f_hz=1e+09 rdc_ohm=1.5 r_ohm=nan l_nh=2.1"}]
 } -result {2 1 1}
 
+# THE MODEL AGAINST THE SOLVE
+# The design's winding bare and strapped at 2.4 GHz, the three corners of signoff/dco.limits.toml:
+# the model's L within 1 % and its series R within 3 % of the solve
+set model_corners [pespiral::corners::read [file join $root signoff dco.limits.toml]]
+
+proc model_points {name} {
+    if {![info exists ::model_cache($name)]} {
+        set strap [expr {$name eq "strapped" ? "met4" : "none"}]
+        set geometry [pespiral::geometry::build [dict merge [dco_params] [list strap $strap]] [pespiral::tech::load]]
+        set path [file join $::scratch model_$name.geo]
+        pespiral::geometry::write $geometry $path
+        set arguments {}
+        foreach corner {tt ss_hot ff_cold} {
+            set c [pespiral::dco::corner $::model_corners $corner]
+            lappend arguments --at [dict get $c res]:[dict get $c temp]
+        }
+        set ::model_cache($name) [list $geometry [points $path --freq 2.4e9 {*}$arguments]]
+    }
+    return $::model_cache($name)
+}
+
+# One figure of the model against the solve: {model solve error_percent}
+proc model_against {name corner key} {
+    lassign [model_points $name] geometry values
+    set c [pespiral::dco::corner $::model_corners $corner]
+    set point {}
+    foreach candidate $values {
+        if {[dict get $candidate corner] eq [dict get $c res] && [dict get $candidate temp] == [dict get $c temp]} {
+            set point $candidate
+        }
+    }
+    if {$point eq {}} {
+        error "the solve printed no point for $corner"
+    }
+    set model [pespiral::quality::prepare $geometry [pespiral::tech::load]]
+    set at [pespiral::quality::at $model 2.4e9 [dict get $c res] [dict get $c temp]]
+    lassign [expr {$key eq "l" ? [list [expr {[dict get $at l] * 1e9}] [dict get $point l_nh]]
+        : [list [dict get $at rs] [dict get $point r_ohm]]}] value reference
+    set error [deviation $value $reference]
+    puts [format "%s %s at %s, 2.4 GHz: model %.4f, solve %.4f, %+.2f %%" $name [expr {$key eq "l" ? "L" : "R"}] \
+        $corner $value $reference $error]
+    return [list $value $reference $error]
+}
+
+set case 0
+foreach name {bare strapped} {
+    foreach corner {tt ss_hot ff_cold} {
+        test peec-8.[incr case] "L of the $name winding at $corner and 2.4 GHz within 1 % of the solve" -body {
+            lassign [model_against $name $corner l] value reference
+            within $value $reference 1.0
+        } -result 1
+        test peec-8.[incr case] "series R of the $name winding at $corner and 2.4 GHz within 3 % of the solve" -body {
+            lassign [model_against $name $corner r] value reference
+            within $value $reference 3.0
+        } -result 1
+    }
+}
+
+test peec-8.13 {1.01 % off fails the L limit and 0.99 % passes, both ways} -body {
+    list [within 1.0101 1.0 1.0] [within 0.9899 1.0 1.0] [within 1.0099 1.0 1.0] [within 0.9901 1.0 1.0]
+} -result {0 0 1 1}
+
+test peec-8.14 {3.01 % off fails the R limit and 2.99 % passes, both ways} -body {
+    list [within 1.0301 1.0 3.0] [within 0.9699 1.0 3.0] [within 1.0299 1.0 3.0] [within 0.9701 1.0 3.0]
+} -result {0 0 1 1}
+
+test peec-8.15 {a corner that the solve did not print fails the comparison} -body {
+    set saved $model_cache(bare)
+    set model_cache(bare) [list [lindex $saved 0] [lrange [lindex $saved 1] 0 1]]
+    set status [catch {model_against bare ff_cold r} message]
+    set model_cache(bare) $saved
+    list $status $message
+} -result {1 {the solve printed no point for ff_cold}}
+
 # REFERENCES
 test peec-7.1 {Bessel ratio at a/delta 0.3 against its series 1 + x^4/48 - x^8/2880} -body {
     set x 0.3

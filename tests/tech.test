@@ -88,6 +88,24 @@ test tech-2.10 {garbled met4 to li1 overlap capacitance} -body {
     pespiral::tech::load -magic [file join $cases garbled_li.tech]
 } -returnCodes error -result "tech: met4 to li1 overlap capacitance is not a number: '11.6.7'"
 
+# THE COUPLING'S FIGURES
+test tech-2.11 {met4 sidewall, the fringes between met5 and met4 and the side halo from the PDK} -body {
+    set tech [pespiral::tech::load]
+    list [pespiral::tech::layer $tech met4 sidewall_aF] [pespiral::tech::layer $tech met4 sidewall_offset_um] \
+        [pespiral::tech::layer $tech met5 fringe_over_met4_aF_um] [pespiral::tech::layer $tech met4 fringe_under_met5_aF_um] \
+        [dict get $tech extract sidehalo_um]
+} -result {94.0 0.57 82.82 46.98 8.0}
+
+test tech-2.12 {garbled fringe of met5 over met4} -body {
+    pespiral::tech::load -magic [file join $cases parasitics garbled_sideoverlap.tech]
+} -returnCodes error -result "tech: met5 fringe capacitance over met4 is not a number: '82.8.2'"
+
+# A file without them still loads; parasitics::coupling asks for them (tests/parasitics.test)
+test tech-2.13 {a cut-down file without the coupling's lines loads} -body {
+    set tech [pespiral::tech::load -magic [file join $cases small.tech]]
+    list [dict exists $tech layers met4 sidewall_aF] [dict get $tech extract]
+} -result {0 {}}
+
 # BAD MODEL FILES
 test tech-3.1 {missing models folder} -body {
     pespiral::tech::load -models [file join $cases no_such_models]

@@ -107,8 +107,8 @@ proc pespiral::choose::pick {rows area_limit} {
 
 proc pespiral::choose::report {rows best target f area_limit} {
     set lines [list "# Choice of spiral" ""]
-    lappend lines "Written by `bin/pespiral choose` for a differential L of [format %.4f $target] nH at" \
-        "[format %g [expr {$f / 1e9}]] GHz, at the typical corner, with the width, spacing and guard ring of" \
+    lappend lines "Written by `bin/pespiral choose` for a differential L of [format %.4f $target] nH at DC," \
+        "with Q at [format %g [expr {$f / 1e9}]] GHz at the typical corner, with the width, spacing and guard ring of" \
         "design/dco_sizes.tcl, each winding bare (no strap or shield, which only the symmetric spiral takes)." \
         "Q and the self-resonance are differential, from ngspice runs of the tool's own" \
         "models with the middle of the winding left open. A pair's coils stand apart by their inner radius," \

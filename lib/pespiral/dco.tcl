@@ -731,7 +731,7 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
         error "dco: no spiral candidate can cover the band within the area"
     }
     set model $chosen_model
-    puts stderr [format "size: spiral of %s turns, %s um wide, outer %s um: L %.3f nH, tank %.1f ohm at ss_hot" \
+    puts stderr [format "size: spiral of %s turns, %s um wide, outer %s um: L %.3f nH at DC, tank %.1f ohm at ss_hot" \
         [dict get $chosen params turns] [dict get $chosen params width] [dict get $chosen params outer] \
         [dict get $chosen L_nH] [dict get $chosen r_tank]]
 
@@ -859,8 +859,9 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
     }
     set f_q [dict get $nearest f]
     set g_rest [expr {[dict get $nearest g] - [conductance $sweep(tt) $f_q]}]
-    set q_tank [expr {1.0 / (2.0 * acos(-1) * $f_q * [dict get $model L_H] * [dict get $nearest g])}]
-    set q_plain_form [expr {1.0 / (2.0 * acos(-1) * $f_q * [dict get $model L_H] \
+    set l_q [pespiral::quality::inductance $model $f_q nom 27]
+    set q_tank [expr {1.0 / (2.0 * acos(-1) * $f_q * $l_q * [dict get $nearest g])}]
+    set q_plain_form [expr {1.0 / (2.0 * acos(-1) * $f_q * $l_q \
         * ([lindex [pespiral::quality::differential $model $f_q nom 27] 0] + $g_rest))}]
 
     return [dict create targets $targets rows $rows spirals $spirals chosen $chosen model $model \
@@ -877,7 +878,8 @@ proc pespiral::dco::size {limits gmid_dir tech base candidates work {crossings {
 # The spiral's own differential Q at f and a corner, CT open, from the pi model's closed form
 proc pespiral::dco::spiral_q {model corner f} {
     lassign [pespiral::quality::differential $model $f [dict get $corner res] [dict get $corner temp]] g
-    return [expr {1.0 / (2.0 * acos(-1) * $f * [dict get $model L_H] * $g)}]
+    set l [pespiral::quality::inductance $model $f [dict get $corner res] [dict get $corner temp]]
+    return [expr {1.0 / (2.0 * acos(-1) * $f * $l * $g)}]
 }
 
 # One spiral candidate: whether a bank can cover the band with it, the least coarse LSB that does,
@@ -1154,7 +1156,7 @@ proc pespiral::dco::report_text {result} {
     set model [dict get $result model]
     lassign [dict get $result coarse] coarse_s coarse_w
     lassign [dict get $result fine] fine_s fine_w
-    set L [dict get $model L_H]
+    set L [pespiral::quality::inductance $model 2.4e9 nom 27]
     set k [expr {1.380649e-23}]
     set rails [pespiral::rails::figures $pespiral::rails::budget]
     lassign [pespiral::rails::inductance [dict get $model tech] $rails] rail_l rail_m
@@ -1186,7 +1188,7 @@ proc pespiral::dco::report_text {result} {
             [expr {[dict get $row feasible] ? "yes" : "no"}] \
             [expr {[dict get $row feasible] ? [format %.1f [dict get $row r_tank]] : "-"}] {*}[dict get $row q]]
     }
-    lappend lines "" [format "The choice is %s turns of %s um at an outer size of %s um: L = %.4f nH, Q at 2.4 GHz (tt, port 2 grounded) %.2f." \
+    lappend lines "" [format "The choice is %s turns of %s um at an outer size of %s um: L at 2.4 GHz (tt) = %.4f nH, Q at 2.4 GHz (tt, port 2 grounded) %.2f." \
         [dict get $params turns] [dict get $params width] [dict get $params outer] [expr {$L * 1e9}] \
         [dict get [pespiral::quality::at $model 2.4e9 nom 27] q]] ""
 

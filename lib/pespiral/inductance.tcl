@@ -3,6 +3,7 @@ namespace eval pespiral::inductance {
     variable k 1e-4
     # Gauss-Legendre points through the thickness, for the mean distance between unlike sections
     variable gauss {-0.7745966692414834 0.5555555555555556 0.0 0.8888888888888888 0.7745966692414834 0.5555555555555556}
+    variable distances
 }
 
 # Self-inductance of a straight bar (Greenhouse, after Grover), lengths in um, result in nH
@@ -71,23 +72,62 @@ proc pespiral::inductance::strip {s h} {
     return [expr {0.5 * (0.5 * ($s * $s - $h * $h) * log($r2) - 1.5 * $s * $s + 2.0 * $h * $s * atan($s / $h))}]
 }
 
-# One path segment as {axis sign along-start along-end transverse z width thickness}
-proc pespiral::inductance::bar_of {record tech} {
+# One path segment as {axis sign along-start along-end transverse z width thickness weight}, the
+# weight being its share of the current
+proc pespiral::inductance::bar_of {record tech {weight 1.0}} {
     lassign $record - - layer width x1 y1 x2 y2 dir
     set t [pespiral::tech::layer $tech $layer thickness_um]
     set z [expr {[pespiral::tech::layer $tech $layer height_um] + $t / 2.0}]
     if {$dir in {+x -x}} {
         return [list x [expr {$dir eq "+x" ? 1 : -1}] [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] \
-            $y1 $z $width $t]
+            $y1 $z $width $t $weight]
     }
     return [list y [expr {$dir eq "+y" ? 1 : -1}] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] \
-        $x1 $z $width $t]
+        $x1 $z $width $t $weight]
+}
+
+# The strap records of a geometry, if any
+proc pespiral::inductance::straps {geometry} {
+    return [lsearch -all -inline -index 0 [dict get $geometry records] strap]
+}
+
+# Bars of some path records. A stretch with a strap under it is met5 and met4 joined along it, so
+# it is two bars, each carrying its layer's share of the current by sheet conductance at the
+# typical corner (nom, 27 C). The share moves by under 1 % of itself over the corners, and L by
+# under 0.03 %.
+proc pespiral::inductance::bars {records straps tech} {
+    lassign [pespiral::quality::strapping [dict create records [concat $records $straps]] $records] \
+        bare strapped
+    set out [lmap record $bare {bar_of $record $tech}]
+    if {$strapped eq {}} {
+        return $out
+    }
+    set g5 [expr {1.0 / [pespiral::loss::sheet $tech met5 nom 27]}]
+    set g4 [expr {1.0 / [pespiral::loss::sheet $tech met4 nom 27]}]
+    foreach record $strapped {
+        lappend out [bar_of $record $tech [expr {$g5 / ($g5 + $g4)}]] \
+            [bar_of [lreplace $record 2 2 met4] $tech [expr {$g4 / ($g5 + $g4)}]]
+    }
+    return $out
+}
+
+# Mutual inductance of two bars on one axis, in nH, without their signs and weights
+proc pespiral::inductance::pair {first second} {
+    variable distances
+    lassign $first - - a1 a2 u z w t
+    lassign $second - - b1 b2 u2 z2 w2 t2
+    set key [list [expr {abs($u2 - $u)}] [expr {$z2 - $z}] $w $t $w2 $t2]
+    if {![info exists distances($key)]} {
+        set distances($key) [gmd $u $z $w $t $u2 $z2 $w2 $t2]
+    }
+    return [filaments $a1 $a2 $b1 $b2 $distances($key)]
 }
 
 # Inductance of the path from P to N: the self terms, and the mutual terms of every pair of
-# parallel segments with the sign of their two currents. Perpendicular segments do not couple.
+# parallel bars with the sign of their two currents and their shares. Perpendicular bars do not
+# couple.
 proc pespiral::inductance::total {geometry tech} {
-    set bars [lmap record [pespiral::geometry::path $geometry] {bar_of $record $tech}]
+    set bars [bars [pespiral::geometry::path $geometry] [straps $geometry] $tech]
     if {$bars eq {}} {
         error "inductance: the geometry has no path segments"
     }
@@ -96,15 +136,15 @@ proc pespiral::inductance::total {geometry tech} {
     set opposing 0.0
     set count [llength $bars]
     for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $bars $i] axis sign a1 a2 u z w t
-        set self [expr {$self + [bar [expr {$a2 - $a1}] $w $t]}]
+        set first [lindex $bars $i]
+        lassign $first axis sign a1 a2 u z w t share
+        set self [expr {$self + $share * $share * [bar [expr {$a2 - $a1}] $w $t]}]
         for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $bars $j] axis2 sign2 b1 b2 u2 z2 w2 t2
-            if {$axis2 ne $axis} {
+            set second [lindex $bars $j]
+            if {[lindex $second 0] ne $axis} {
                 continue
             }
-            set d [gmd $u $z $w $t $u2 $z2 $w2 $t2]
-            set m [expr {2.0 * $sign * $sign2 * [filaments $a1 $a2 $b1 $b2 $d]}]
+            set m [expr {2.0 * $sign * [lindex $second 1] * $share * [lindex $second 8] * [pair $first $second]}]
             if {$m >= 0} {
                 set aiding [expr {$aiding + $m}]
             } else {
@@ -113,21 +153,20 @@ proc pespiral::inductance::total {geometry tech} {
         }
     }
     return [dict create L_nH [expr {$self + $aiding + $opposing}] self_nH $self \
-        aiding_nH $aiding opposing_nH $opposing segments $count]
+        aiding_nH $aiding opposing_nH $opposing segments [llength [pespiral::geometry::path $geometry]]]
 }
 
 # Mutual inductance in nH between two sets of path records, each with its own direction of current
-proc pespiral::inductance::between {first second tech} {
+proc pespiral::inductance::between {first second tech {straps {}}} {
     set mutual 0.0
-    foreach record $first {
-        lassign [bar_of $record $tech] axis sign a1 a2 u z w t
-        foreach other $second {
-            lassign [bar_of $other $tech] axis2 sign2 b1 b2 u2 z2 w2 t2
-            if {$axis2 ne $axis} {
+    set others [bars $second $straps $tech]
+    foreach one [bars $first $straps $tech] {
+        foreach other $others {
+            if {[lindex $other 0] ne [lindex $one 0]} {
                 continue
             }
-            set d [gmd $u $z $w $t $u2 $z2 $w2 $t2]
-            set mutual [expr {$mutual + $sign * $sign2 * [filaments $a1 $a2 $b1 $b2 $d]}]
+            set mutual [expr {$mutual + [lindex $one 1] * [lindex $other 1] * [lindex $one 8] \
+                * [lindex $other 8] * [pair $one $other]}]
         }
     }
     return $mutual

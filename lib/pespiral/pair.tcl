@@ -143,12 +143,16 @@ proc pespiral::pair::own_subckt {model name f} {
     set halves [dict get $model halves]
     set coupling [coupling $geometry [dict get $model tech]]
     set lines [list ".subckt $name P N SUB" {*}[pespiral::pimodel::functions $f]]
+    set coils {}
+    set reactance {}
     foreach {tag a b} {A P M B M N} {
         set half [dict get $halves [expr {$tag eq "A" ? "P" : "N"}]]
-        lappend lines "LS$tag $a ${tag}_0 [number [dict get $half L_H]]"
-        lappend lines {*}[pespiral::pimodel::resistors $model [dict get $half records] $tag ${tag}_0 $b $f]
-        lappend lines "CP$tag $a $b [number [expr {[dict get $model cs_F] / 2.0}]]"
+        lassign [pespiral::pimodel::resistors $model [dict get $half records] $tag ${tag}_0 $b $f] branch x
+        lappend coils [pespiral::pimodel::inductor LS$tag $a ${tag}_0 [dict get $half L_H]] {*}$branch \
+            "CP$tag $a $b [number [expr {[dict get $model cs_F] / 2.0}]]"
+        lappend reactance $x
     }
+    lappend lines {*}[pespiral::pimodel::factor $model [join $reactance " + "] $f] {*}$coils
     lappend lines "KM LSA LSB [format %.6f [dict get $halves K]]"
     set p [dict get $halves P]
     set n [dict get $halves N]

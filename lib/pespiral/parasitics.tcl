@@ -240,3 +240,369 @@ proc pespiral::parasitics::shield {geometry records all tech} {
     return [dict create cox_F [expr {$cox * 1e-18}] csub_F 0.0 rsub_ohm [expr {$total / $area / $g}] \
         area_um2 $area]
 }
+
+# COUPLING WITHIN THE WINDING
+# The conductors of the winding as Magic sees them, each {layer kind piece x1 y1 x2 y2 s0 ax ay bx by}:
+# the path's segments (wire and marker), the strap rectangles and the centre-tap exit. A segment is
+# carried on by half a width at each end, as drawn, except at a port and where it meets a marker,
+# which cuts it there. (ax, ay) to (bx, by) is the centre line along which the path runs, s0 um of
+# path before it; a strap takes the line of the met5 segment over it, and the tap, which carries no
+# current from P to N, the point where it leaves the path. Returns {conductors path_length_um}.
+proc pespiral::parasitics::conductors {geometry} {
+    set cut {}
+    foreach record [dict get $geometry records] {
+        if {[lindex $record 0] eq "port"} {
+            lappend cut [lrange $record 3 4]
+        } elseif {[lindex $record 0] eq "seg" && [lindex $record 1] eq "marker"} {
+            lappend cut [lrange $record 4 5] [lrange $record 6 7]
+        }
+    }
+    set out {}
+    set lines {}
+    set s 0.0
+    foreach record [pespiral::geometry::path $geometry] {
+        lassign $record - kind layer width x1 y1 x2 y2 dir - piece
+        lassign [pespiral::geometry::drawn $record] bx1 by1 bx2 by2
+        if {$kind eq "wire"} {
+            # An end at a port or a marker stops at the end point
+            set low [expr {$dir in {+x +y} ? [list $x1 $y1] : [list $x2 $y2]}]
+            set high [expr {$dir in {+x +y} ? [list $x2 $y2] : [list $x1 $y1]}]
+            set axis [expr {$dir in {+x -x} ? 0 : 1}]
+            if {$low in $cut} {
+                set [lindex {bx1 by1} $axis] [lindex $low $axis]
+            }
+            if {$high in $cut} {
+                set [lindex {bx2 by2} $axis] [lindex $high $axis]
+            }
+        }
+        set line [list $s $x1 $y1 $x2 $y2]
+        lappend out [list $layer $kind $piece $bx1 $by1 $bx2 $by2 {*}$line]
+        lappend lines [list $record $line]
+        set s [expr {$s + abs($x2 - $x1) + abs($y2 - $y1)}]
+    }
+    foreach record [dict get $geometry records] {
+        if {[lindex $record 0] eq "strap"} {
+            lassign $record - - x1 y1 x2 y2 piece
+            lappend out [list met4 strap $piece $x1 $y1 $x2 $y2 {*}[carrier $lines $x1 $y1 $x2 $y2 $piece]]
+        } elseif {[lindex $record 0] eq "seg" && [lindex $record 1] eq "tap"} {
+            if {![info exists junction]} {
+                set junction [junction $lines {*}[lrange $record 4 5]]
+            }
+            lappend out [list met4 tap [lindex $record 10] {*}[pespiral::geometry::drawn $record] {*}$junction]
+        }
+    }
+    return [list $out $s]
+}
+
+# The centre line of the met5 wire segment of the piece under which a strap x1 y1 x2 y2 lies: one
+# whose drawn rectangle holds the strap, that running the strap's longer way if there are two
+proc pespiral::parasitics::carrier {lines x1 y1 x2 y2 piece} {
+    set found {}
+    foreach item $lines {
+        lassign $item record line
+        lassign $record - kind layer - - - - - dir - owner
+        lassign [pespiral::geometry::drawn $record] bx1 by1 bx2 by2
+        if {$kind eq "wire" && $layer eq "met5" && $owner eq $piece && $x1 >= $bx1 - 1e-6 && $x2 <= $bx2 + 1e-6
+                && $y1 >= $by1 - 1e-6 && $y2 <= $by2 + 1e-6} {
+            if {($dir in {+x -x}) == ($x2 - $x1 >= $y2 - $y1)} {
+                return $line
+            }
+            lappend found $line
+        }
+    }
+    if {$found eq {}} {
+        error "parasitics: the strap $x1 $y1 $x2 $y2 of piece '$piece' lies under no met5 segment of its piece"
+    }
+    return [lindex $found 0]
+}
+
+# The point x y of the path where the tap leaves it, as a centre line of no length s0 um along
+proc pespiral::parasitics::junction {lines x y} {
+    foreach item $lines {
+        lassign $item record line
+        lassign $line s0 ax ay bx by
+        if {$x >= min($ax, $bx) - 1e-6 && $x <= max($ax, $bx) + 1e-6 && $y >= min($ay, $by) - 1e-6
+                && $y <= max($ay, $by) + 1e-6} {
+            set s [expr {$s0 + abs($x - $ax) + abs($y - $ay)}]
+            return [list $s $x $y $x $y]
+        }
+    }
+    error "parasitics: the centre-tap exit leaves the path nowhere ($x, $y)"
+}
+
+# Where a point of a conductor lies on the path, as the fraction of the path's length from P
+proc pespiral::parasitics::spot {conductor x y total} {
+    lassign [lrange $conductor 7 11] s0 ax ay bx by
+    set length [expr {abs($bx - $ax) + abs($by - $ay)}]
+    set t [expr {$ax != $bx ? ($x - $ax) * ($bx > $ax ? 1 : -1) : ($y - $ay) * ($by > $ay ? 1 : -1)}]
+    return [expr {($s0 + min(max($t, 0.0), $length)) / $total}]
+}
+
+# What lies beyond one edge of a box: the edge (side +x, -x, +y or -y) is cut where the
+# candidates of any group begin or end along it, and each stretch {u v j0 d0 j1 d1 ...} names, for
+# each group (lists of {index x1 y1 x2 y2}), the nearest candidate that reaches past the edge and
+# how far its near side lies (0 or less where it covers the edge; j -1 and d 1e30 for none). Only
+# candidates within halo um count. Where a box of the first group with an index under self ends on
+# the edge's line behind it (two drawn boxes overlapping at a corner), the edge is that box's and
+# counts as covered here. Runs of equal stretches are joined.
+proc pespiral::parasitics::beyond {box side groups halo {self -1}} {
+    lassign $box x1 y1 x2 y2
+    set flip [expr {[string index $side 1] eq "y"}]
+    if {$flip} {
+        lassign [list $y1 $x1 $y2 $x2] x1 y1 x2 y2
+    }
+    set sign [expr {[string index $side 0] eq "+" ? 1 : -1}]
+    set e [expr {$sign > 0 ? $x2 : $x1}]
+    set cuts [list $y1 $y2]
+    set kept {}
+    foreach group $groups {
+        set list {}
+        foreach c $group {
+            lassign $c j cx1 cy1 cx2 cy2
+            if {$flip} {
+                lassign [list $cy1 $cx1 $cy2 $cx2] cx1 cy1 cx2 cy2
+            }
+            set near [expr {$sign > 0 ? $cx1 - $e : $e - $cx2}]
+            set far [expr {$sign > 0 ? $cx2 - $e : $e - $cx1}]
+            if {$j < $self && abs($far) <= 1e-9 && $near < 0} {
+                set far 1.0
+            }
+            if {$far > 1e-9 && $near <= $halo + 1e-9 && $cy2 > $y1 + 1e-9 && $cy1 < $y2 - 1e-9} {
+                lappend list [list $j $near $cy1 $cy2]
+                foreach v [list $cy1 $cy2] {
+                    if {$v > $y1 && $v < $y2} {
+                        lappend cuts $v
+                    }
+                }
+            }
+        }
+        lappend kept $list
+        set self -1
+    }
+    set cuts [lsort -real -unique $cuts]
+    set out {}
+    foreach u [lrange $cuts 0 end-1] v [lrange $cuts 1 end] {
+        set m [expr {($u + $v) / 2.0}]
+        set found {}
+        foreach list $kept {
+            set best [list -1 1e30]
+            foreach c $list {
+                lassign $c j near lo hi
+                if {$lo < $m && $hi > $m && $near < [lindex $best 1]} {
+                    set best [list $j $near]
+                }
+            }
+            lappend found {*}$best
+        }
+        if {$out ne {} && [lrange [lindex $out end] 2 end] eq $found && [lindex $out end 1] == $u} {
+            lset out end 1 $v
+        } else {
+            lappend out [list $u $v {*}$found]
+        }
+    }
+    return [list $e $flip $out]
+}
+
+# Each coupling below is a record {kind i j C Cw}: i and j index the conductors, C is in F and Cw
+# is C (a - b)^2, a and b the path positions of the two conductors at the middle of the stretch.
+
+# Sidewall coupling between facing edges of one layer, as Magic takes it: each edge couples to the
+# nearest edge of the layer that faces it within the side halo, with sidewall_aF / (separation +
+# offset) per um of the length over which the two face each other. Only the +x and +y edges are
+# walked, so that each facing pair is counted once.
+proc pespiral::parasitics::sidewalls {conductors total layer tech halo} {
+    set cap [pespiral::tech::layer $tech $layer sidewall_aF]
+    set offset [pespiral::tech::layer $tech $layer sidewall_offset_um]
+    set own [boxes $conductors $layer]
+    set out {}
+    foreach item $own {
+        set i [lindex $item 0]
+        foreach side {+x +y} {
+            lassign [beyond [lrange $item 1 4] $side [list $own] $halo $i] e flip stretches
+            foreach stretch $stretches {
+                lassign $stretch u v j d
+                if {$j < 0 || $d <= 1e-9 || [joined [lindex $conductors $i] [lindex $conductors $j]]} {
+                    continue
+                }
+                set c [expr {$cap * ($v - $u) / ($d + $offset) * 1e-18}]
+                set m [expr {($u + $v) / 2.0}]
+                set a [spot [lindex $conductors $i] {*}[turn $e $m $flip] $total]
+                set b [spot [lindex $conductors $j] {*}[turn [expr {$e + $d}] $m $flip] $total]
+                lappend out [list sidewall_$layer $i $j $c [expr {$c * ($a - $b) ** 2}]]
+            }
+        }
+    }
+    return $out
+}
+
+# The fringe of the edges of one layer to the other layer's conductor beyond them (Magic's
+# sideoverlap): the rule's figure per um over the length of each edge, where no conductor of its own
+# layer covers it, that lies over (met5) or under (met4) a conductor of another piece or of another
+# stretch of its piece (joined)
+proc pespiral::parasitics::fringes {conductors total layer tech} {
+    set other [expr {$layer eq "met5" ? "met4" : "met5"}]
+    set cap [pespiral::tech::layer $tech $layer [expr {$layer eq "met5" ? "fringe_over_met4_aF_um" : "fringe_under_met5_aF_um"}]]
+    set own [boxes $conductors $layer]
+    set beneath [boxes $conductors $other]
+    set out {}
+    foreach item $own {
+        set i [lindex $item 0]
+        set apart {}
+        foreach b $beneath {
+            if {![joined [lindex $conductors $i] [lindex $conductors [lindex $b 0]]]} {
+                lappend apart $b
+            }
+        }
+        foreach side {+x -x +y -y} {
+            lassign [beyond [lrange $item 1 4] $side [list $own $apart] 0.0 $i] e flip stretches
+            foreach stretch $stretches {
+                lassign $stretch u v j d k dk
+                if {($j >= 0 && $d <= 1e-9) || $k < 0 || $dk > 1e-9} {
+                    continue
+                }
+                set c [expr {$cap * ($v - $u) * 1e-18}]
+                set point [turn $e [expr {($u + $v) / 2.0}] $flip]
+                set a [spot [lindex $conductors $i] {*}$point $total]
+                set b [spot [lindex $conductors $k] {*}$point $total]
+                lappend out [list fringe_$layer $i $k $c [expr {$c * ($a - $b) ** 2}]]
+            }
+        }
+    }
+    return $out
+}
+
+# The overlap of met5 over met4 that it is not joined to, at the kit's area capacitance. Where the
+# drawn boxes of one pair of pieces overlap each other the area is counted once, cut on the grid of
+# their edges, and each cell is weighted at its centre.
+proc pespiral::parasitics::crossings {conductors total tech} {
+    set per_area [expr {[pespiral::tech::layer $tech met5 over_met4_aF_um2] * 1e-18}]
+    set groups {}
+    foreach upper [boxes $conductors met5] {
+        lassign $upper i ux1 uy1 ux2 uy2
+        foreach lower [boxes $conductors met4] {
+            lassign $lower k lx1 ly1 lx2 ly2
+            set box [list [expr {max($ux1, $lx1)}] [expr {max($uy1, $ly1)}] [expr {min($ux2, $lx2)}] [expr {min($uy2, $ly2)}]]
+            if {[lindex $box 2] - [lindex $box 0] > 1e-9 && [lindex $box 3] - [lindex $box 1] > 1e-9
+                    && ![joined [lindex $conductors $i] [lindex $conductors $k]]} {
+                dict lappend groups [list [lindex $conductors $i 2] [lindex $conductors $k 2]] [list $i $k {*}$box]
+            }
+        }
+    }
+    set out {}
+    dict for {pair parts} $groups {
+        set xs [lsort -real -unique [concat {*}[lmap p $parts {lindex $p 2}] {*}[lmap p $parts {lindex $p 4}]]]
+        set ys [lsort -real -unique [concat {*}[lmap p $parts {lindex $p 3}] {*}[lmap p $parts {lindex $p 5}]]]
+        foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+            foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+                set x [expr {($xa + $xb) / 2.0}]
+                set y [expr {($ya + $yb) / 2.0}]
+                foreach p $parts {
+                    lassign $p i k x1 y1 x2 y2
+                    if {$x > $x1 && $x < $x2 && $y > $y1 && $y < $y2} {
+                        set c [expr {$per_area * ($xb - $xa) * ($yb - $ya)}]
+                        set a [spot [lindex $conductors $i] $x $y $total]
+                        set b [spot [lindex $conductors $k] $x $y $total]
+                        lappend out [list overlap $i $k $c [expr {$c * ($a - $b) ** 2}]]
+                        break
+                    }
+                }
+            }
+        }
+    }
+    return $out
+}
+
+# The conductors of a layer as {index x1 y1 x2 y2}
+proc pespiral::parasitics::boxes {conductors layer} {
+    set out {}
+    set i 0
+    foreach c $conductors {
+        if {[lindex $c 0] eq $layer} {
+            lappend out [list $i {*}[lrange $c 3 6]]
+        }
+        incr i
+    }
+    return $out
+}
+
+# A point at distance e across and m along an edge, back in x and y
+proc pespiral::parasitics::turn {e m flip} {
+    return [expr {$flip ? [list $m $e] : [list $e $m]}]
+}
+
+# Whether two conductors are joined, so that no coupling is counted between them: of one piece, and
+# a strap or the tap with any conductor of that piece, or two segments that follow each other on
+# the path (a via pad, a corner)
+proc pespiral::parasitics::joined {first second} {
+    lassign $first - kind1 piece1 - - - - - ax1 ay1 bx1 by1
+    lassign $second - kind2 piece2 - - - - - ax2 ay2 bx2 by2
+    if {$piece1 ne $piece2} {
+        return 0
+    }
+    if {$kind1 in {strap tap} || $kind2 in {strap tap}} {
+        return 1
+    }
+    return [expr {"$bx1 $by1" eq "$ax2 $ay2" || "$bx2 $by2" eq "$ax1 $ay1"}]
+}
+
+# The capacitance within the winding: the overlap at the crossings, the fringe round them and the
+# sidewalls of neighbouring turns and straps. raw_F is their sum, between every two points of the
+# winding; across_F is what the pi model places across P and N by the energy method, each coupling
+# C between path positions a and b (0 at P, 1 at N) adding C (a - b)^2. The centre-tap exit's own
+# couplings (tap_*) are kept apart, as the three-port model takes its overlap from CT (overlaps).
+# pieces gives the couplings between every two pieces that the markers cut the winding into (the
+# nets of Magic's extraction), the tap counted with CT, as {{piece piece} {kind F ...} ...}.
+proc pespiral::parasitics::coupling {geometry tech} {
+    set source [expr {[dict exists $tech source magic] ? " of [dict get $tech source magic]" : ""}]
+    foreach {layer key line} {met4 sidewall_aF "defaultsidewall allm4" met4 sidewall_offset_um "defaultsidewall allm4"
+            met5 fringe_over_met4_aF_um "defaultsideoverlap allm5 ... allm4"
+            met4 fringe_under_met5_aF_um "defaultsideoverlap allm4 ... allm5"} {
+        if {![dict exists $tech layers $layer $key]} {
+            error "parasitics: no $layer $key: the line $line is missing from extract style ngspice$source"
+        }
+    }
+    if {![dict exists $tech extract sidehalo_um]} {
+        error "parasitics: no side halo: the line sidehalo is missing from extract style ngspice$source"
+    }
+    set halo [dict get $tech extract sidehalo_um]
+    lassign [conductors $geometry] all total
+    if {$total <= 0} {
+        error "parasitics: the geometry has no path"
+    }
+    set records [concat [crossings $all $total $tech] [sidewalls $all $total met5 $tech $halo] \
+        [sidewalls $all $total met4 $tech $halo] [fringes $all $total met5 $tech] [fringes $all $total met4 $tech]]
+    set kinds {overlap fringe_met5 fringe_met4 sidewall_met5 sidewall_met4}
+    set out {}
+    foreach kind $kinds {
+        dict set out ${kind}_F 0.0
+        dict set out across_${kind}_F 0.0
+    }
+    set out [dict merge $out {tap_overlap_F 0.0 tap_fringe_F 0.0 tap_sidewall_F 0.0 tap_across_F 0.0}]
+    set pieces {}
+    foreach record $records {
+        lassign $record kind i j c weighted
+        lassign [lindex $all $i] - kind_i piece_i
+        lassign [lindex $all $j] - kind_j piece_j
+        if {"tap" in [list $kind_i $kind_j]} {
+            dict set out tap_[lindex [split $kind _] 0]_F [expr {[dict get $out tap_[lindex [split $kind _] 0]_F] + $c}]
+            dict set out tap_across_F [expr {[dict get $out tap_across_F] + $weighted}]
+        } else {
+            dict set out ${kind}_F [expr {[dict get $out ${kind}_F] + $c}]
+            dict set out across_${kind}_F [expr {[dict get $out across_${kind}_F] + $weighted}]
+        }
+        if {$piece_i ne $piece_j} {
+            set pair [lsort [list $piece_i $piece_j]]
+            set was [expr {[dict exists $pieces $pair $kind] ? [dict get $pieces $pair $kind] : 0.0}]
+            dict set pieces $pair $kind [expr {$was + $c}]
+        }
+    }
+    dict with out {}
+    dict set out fringe_F [expr {$fringe_met5_F + $fringe_met4_F}]
+    dict set out sidewall_F [expr {$sidewall_met5_F + $sidewall_met4_F}]
+    dict set out raw_F [expr {$overlap_F + $fringe_met5_F + $fringe_met4_F + $sidewall_met5_F + $sidewall_met4_F}]
+    dict set out across_F [expr {$across_overlap_F + $across_fringe_met5_F + $across_fringe_met4_F
+        + $across_sidewall_met5_F + $across_sidewall_met4_F}]
+    dict set out tap_F [expr {$tap_overlap_F + $tap_fringe_F + $tap_sidewall_F}]
+    dict set out pieces $pieces
+    return $out
+}

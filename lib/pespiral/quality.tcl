@@ -141,20 +141,31 @@ proc pespiral::quality::prepare {geometry tech {substrate {}}} {
     set inductance [pespiral::inductance::total $geometry $tech]
     set model [dict create geometry $geometry tech $tech path $path \
         L_H [expr {[dict get $inductance L_nH] * 1e-9}]]
+    dict set model losses [losses $geometry $path $tech $path]
     set shield [shielded $geometry]
     set facing [facing $geometry $path]
     set model [dict merge $model [shunt $geometry $facing $facing $tech $substrate $shield]]
+    # A symmetric spiral's turns couple through the crossings' overlap and fringe and the sidewalls
+    # of neighbouring turns, each weighted across P and N by the energy method. The square spiral
+    # and the series pair keep equation 4, the crossings' overlap at full weight, as the reference
+    # and its tables have it.
     set overlaps [pespiral::parasitics::overlaps $geometry $tech]
     dict set model cs_F [dict get $overlaps cs_F]
+    if {[dict get $geometry params shape] eq "symmetric"} {
+        set coupling [pespiral::parasitics::coupling $geometry $tech]
+        dict set model cs_F [dict get $coupling across_F]
+        dict set model coupling_F [dict get $coupling raw_F]
+    }
     if {[dict get $geometry params shape] ni {symmetric pair}} {
         return $model
     }
 
     # Halves, their coupling and the share of each shunt branch
     lassign [halves $geometry] first second
-    set la [dict get [pespiral::inductance::total [dict create records $first] $tech] L_nH]
-    set lb [dict get [pespiral::inductance::total [dict create records $second] $tech] L_nH]
-    set m [pespiral::inductance::between $first $second $tech]
+    set straps [pespiral::inductance::straps $geometry]
+    set la [dict get [pespiral::inductance::total [dict create records [concat $first $straps]] $tech] L_nH]
+    set lb [dict get [pespiral::inductance::total [dict create records [concat $second $straps]] $tech] L_nH]
+    set m [pespiral::inductance::between $first $second $tech $straps]
     set tap {P 0.0 N 0.0}
     foreach part [dict get $overlaps tap] {
         lassign $part c record
@@ -165,12 +176,23 @@ proc pespiral::quality::prepare {geometry tech {substrate {}}} {
     # of the uncut path, so that the pi and the three-port model agree exactly
     dict set model L_H [expr {($la + $lb + 2.0 * $m) * 1e-9}]
     dict set model halves [dict create \
-        P [dict merge [dict create records $first L_H [expr {$la * 1e-9}]] \
+        P [dict merge [dict create records $first L_H [expr {$la * 1e-9}] \
+            losses [losses $geometry $first $tech $path]] \
             [shunt $geometry [facing $geometry $first] $facing $tech $substrate $shield]] \
-        N [dict merge [dict create records $second L_H [expr {$lb * 1e-9}]] \
+        N [dict merge [dict create records $second L_H [expr {$lb * 1e-9}] \
+            losses [losses $geometry $second $tech $path]] \
             [shunt $geometry [facing $geometry $second] $facing $tech $substrate $shield]] \
         M_H [expr {$m * 1e-9}] K [expr {$m / sqrt($la * $lb)}] tap_F $tap]
     return $model
+}
+
+# The model on another substrate: only the pi model's shunt branch, which the report's sweep
+# covers, is worked out again
+proc pespiral::quality::with_substrate {model substrate} {
+    set geometry [dict get $model geometry]
+    set facing [facing $geometry [dict get $model path]]
+    return [dict merge $model [shunt $geometry $facing $facing [dict get $model tech] $substrate \
+        [shielded $geometry]]]
 }
 
 # Cox, Csub and Rsub of some records: to the substrate, or to the shield
@@ -181,28 +203,87 @@ proc pespiral::quality::shunt {geometry records all tech substrate shield} {
     return [pespiral::parasitics::substrate $records $all $tech $substrate]
 }
 
-# Series resistance of a set of path records at f, corner and temperature, as {line eddy}. Where a
-# strap runs under a stretch, the met5 and met4 line resistances of that stretch are in parallel,
-# each with its own skin factor, and the strap adds an eddy term of its own: equation 7 for met4 in
-# the field of the whole winding, with met4's corner frequency. Taking the two layers' eddy loops
-# as one loop (joined by the via4 rows) would lower fc to that of the two sheets in parallel; the
-# filament solve puts that form 12 to 25 % under at ff_cold, where the separate terms lie within
-# 12 % over (doc/spiral_model.md).
-proc pespiral::quality::series {model records f corner temp} {
-    set tech [dict get $model tech]
-    set geometry [dict get $model geometry]
-    set all [dict get $model path]
+# LOSS
+# What the series impedance of some path records needs that does not change with frequency or
+# corner: the bare and strapped stretches, and the unscreened eddy loss (equation 7) of each width
+# at 1 GHz and the kit's nominal sheets at tref, for met5 alone and for the strapped stretches
+# (met5 and the met4 under it, in parallel). The field at each turn is that of the whole path.
+proc pespiral::quality::losses {geometry records tech all} {
     lassign [strapping $geometry $records] bare strapped
-    set line [pespiral::loss::line $bare $tech $f $corner $temp]
-    set eddy [pespiral::loss::eddy $geometry $records $tech $f $corner $temp met5 $all]
+    set out [dict create bare $bare strapped $strapped \
+        squares [dict get [pespiral::loss::squares $strapped] met5]]
+    set bare_parts [pespiral::loss::eddy_parts $geometry $bare $tech 1e9 nom \
+        [dict get $tech met5 tref] met5 $all]
+    dict set out eddy_bare [lmap part $bare_parts {lreplace $part 1 1 -}]
+    set sums {}
     if {$strapped ne {}} {
-        set under [relabel $strapped met4]
-        set met5 [pespiral::loss::line $strapped $tech $f $corner $temp]
-        set met4 [pespiral::loss::line $under $tech $f $corner $temp]
-        set line [expr {$line + $met5 * $met4 / ($met5 + $met4)}]
-        set eddy [expr {$eddy + [pespiral::loss::eddy $geometry $under $tech $f $corner $temp met4 $all]}]
+        foreach layer {met5 met4} part_records [list $strapped [relabel $strapped met4]] {
+            foreach part [pespiral::loss::eddy_parts $geometry $part_records $tech 1e9 nom \
+                    [dict get $tech $layer tref] $layer $all] {
+                lassign $part r - width
+                dict set sums $width [expr {([dict exists $sums $width] ? [dict get $sums $width] : 0.0) + $r}]
+            }
+        }
     }
-    return [list $line $eddy]
+    dict set out eddy_strapped [lmap {width r} $sums {list $r - $width}]
+    return $out
+}
+
+# Series impedance of some path records at f, corner and temperature, as {line eddy reactance}
+# in ohm. The bare stretches take each layer's line resistance with its skin factor. A strapped
+# stretch is met5 and met4 in parallel, its skin taken through the whole stack. The eddy loss of
+# each part is screened mode by mode of its cross-section (met5 alone, or met5 over met4), and
+# the reactance is what the screening and the stack's skin take off L.
+proc pespiral::quality::impedance {model records f corner temp} {
+    set tech [dict get $model tech]
+    set data [loss_data $model $records]
+    set line [pespiral::loss::line [dict get $data bare] $tech $f $corner $temp]
+    set scale [expr {$f / 1e9}]
+    set parts [lmap part [dict get $data eddy_bare] {lreplace $part 0 0 [expr {[lindex $part 0] * $scale ** 2}]}]
+    lassign [pespiral::loss::eddy_impedance $parts met5 $tech $f $corner $temp] eddy reactance
+    if {[dict get $data strapped] ne {}} {
+        set five [pespiral::loss::sheet $tech met5 $corner $temp]
+        set four [pespiral::loss::sheet $tech met4 $corner $temp]
+        set dc [expr {[dict get $data squares] * $five * $four / ($five + $four)}]
+        set k [pespiral::loss::conductance_ratio $tech {met5 met4} $corner $temp]
+        lassign [pespiral::loss::stack_excess $tech $f] excess excess_x
+        set line [expr {$line + $dc * (1.0 + $excess * $k * $k)}]
+        set parts [lmap part [dict get $data eddy_strapped] {lreplace $part 0 0 [expr {[lindex $part 0] * $scale ** 2}]}]
+        lassign [pespiral::loss::eddy_impedance $parts {met5 met4} $tech $f $corner $temp] r x
+        set eddy [expr {$eddy + $r}]
+        set reactance [expr {$reactance + $x + $dc * $excess_x * $k * $k}]
+    }
+    return [list $line $eddy $reactance]
+}
+
+# The loss data of the model's path or of one of its halves, or worked out for other records
+proc pespiral::quality::loss_data {model records} {
+    if {$records eq [dict get $model path]} {
+        return [dict get $model losses]
+    }
+    if {[dict exists $model halves]} {
+        foreach side {P N} {
+            if {$records eq [dict get $model halves $side records]} {
+                return [dict get $model halves $side losses]
+            }
+        }
+    }
+    return [losses [dict get $model geometry] $records [dict get $model tech] [dict get $model path]]
+}
+
+# Series resistance of some path records, as {line eddy}
+proc pespiral::quality::series {model records f corner temp} {
+    return [lrange [impedance $model $records $f $corner $temp] 0 1]
+}
+
+# L of the path at f, corner and temperature: its DC value less what the eddy current's screening
+# and the strapped stack's skin take off
+proc pespiral::quality::inductance {model f corner temp} {
+    if {$f <= 0} {
+        return [dict get $model L_H]
+    }
+    set x [lindex [impedance $model [dict get $model path] $f $corner $temp] 2]
+    return [expr {[dict get $model L_H] + $x / (2.0 * acos(-1) * $f)}]
 }
 
 # Q with port 2 grounded (equations 13 to 15). Yue's pi model puts half of Cox and Csub and twice
@@ -211,9 +292,9 @@ proc pespiral::quality::at {model f corner temp} {
     if {$f <= 0} {
         error "quality: frequency must be positive, got $f"
     }
-    lassign [series $model [dict get $model path] $f $corner $temp] line eddy
+    lassign [impedance $model [dict get $model path] $f $corner $temp] line eddy reactance
     set rs [expr {$line + $eddy}]
-    set l [dict get $model L_H]
+    set l [expr {[dict get $model L_H] + $reactance / (2.0 * acos(-1) * $f)}]
     set cox [expr {[dict get $model cox_F] / 2.0}]
     set csub [expr {[dict get $model csub_F] / 2.0}]
     set rsub [expr {[dict get $model rsub_ohm] * 2.0}]
@@ -225,7 +306,7 @@ proc pespiral::quality::at {model f corner temp} {
     set ratio [expr {$w * $l / $rs}]
     set q [expr {$ratio * $rp / ($rp + (1.0 + $ratio ** 2) * $rs)
         * (1.0 - ($cp + $cs) * ($w ** 2 * $l + $rs ** 2 / $l))}]
-    return [dict create f $f rs_line $line rs_eddy $eddy rs $rs rp $rp cp $cp q $q]
+    return [dict create f $f rs_line $line rs_eddy $eddy rs $rs l $l rp $rp cp $cp q $q]
 }
 
 # Self-resonant frequency with port 2 grounded: where the last factor of equation 13 falls to zero
@@ -237,6 +318,7 @@ proc pespiral::quality::srf {model corner temp} {
     set sign {{model f corner temp l cs} {
         set figures [pespiral::quality::at $model $f $corner $temp]
         set w [expr {2.0 * acos(-1) * $f}]
+        set l [dict get $figures l]
         return [expr {1.0 - ([dict get $figures cp] + $cs) * ($w ** 2 * $l + [dict get $figures rs] ** 2 / $l)}]
     }}
     if {[apply $sign $model $low $corner $temp $l $cs] <= 0} {
@@ -274,7 +356,7 @@ proc pespiral::quality::report {geometry tech freqs f0 corners} {
     foreach f $freqs {
         set at [at $model $f nom 27]
         lappend lines [format "%-8.3f %-7.4f %-8.3f %-8.3f %-8.3f %-8.1f %-8.1f %-8.1f %-7.1f %-8.0f %-7.3f %-8.3f" \
-            [expr {$f / 1e9}] [expr {[dict get $model L_H] * 1e9}] [dict get $at rs_line] \
+            [expr {$f / 1e9}] [expr {[dict get $at l] * 1e9}] [dict get $at rs_line] \
             [dict get $at rs_eddy] [dict get $at rs] [expr {[dict get $model cox_F] * 1e15}] \
             [expr {[dict get $model csub_F] * 1e15}] [dict get $model rsub_ohm] \
             [expr {[dict get $model cs_F] * 1e15}] [dict get $at rp] [dict get $at q] [expr {$srf / 1e9}]]
@@ -296,7 +378,7 @@ proc pespiral::quality::report {geometry tech freqs f0 corners} {
     foreach {rho eps} {1 1 3 1 0.333333333333 1 1 3 1 0.333333333333} {
         set sub [dict create rho_ohm_cm [expr {[dict get $base rho_ohm_cm] * $rho}] \
             eps_r [expr {[dict get $base eps_r] * $eps}]]
-        set swept [prepare $geometry $tech $sub]
+        set swept [with_substrate $model $sub]
         set at [at $swept $f0 nom 27]
         lappend lines [format "%-11.3f %-7.2f %-8.2f %-8.1f %-7.3f %-8.3f" [dict get $sub rho_ohm_cm] \
             [dict get $sub eps_r] [expr {[dict get $swept csub_F] * 1e15}] [dict get $swept rsub_ohm] \
@@ -309,8 +391,9 @@ proc pespiral::quality::report {geometry tech freqs f0 corners} {
 # closed form: the series branch, Cs, and the two shunt branches in series through the substrate
 proc pespiral::quality::differential {model f corner temp} {
     set w [expr {2.0 * acos(-1) * $f}]
-    set rs [dict get [at $model $f $corner $temp] rs]
-    set l [dict get $model L_H]
+    set figures [at $model $f $corner $temp]
+    set rs [dict get $figures rs]
+    set l [dict get $figures l]
     set cox [expr {[dict get $model cox_F] / 2.0}]
     set csub [expr {[dict get $model csub_F] / 2.0}]
     set rsub [expr {[dict get $model rsub_ohm] * 2.0}]

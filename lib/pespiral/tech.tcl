@@ -129,10 +129,28 @@ proc pespiral::tech::read_magic {path} {
             }
         }
     }
+    set halo {}
     foreach line $extract {
-        if {[lindex $line 0] eq "defaultsidewall" && [lindex $line 1] eq "allm5" && [llength $line] == 5} {
-            dict set found met5 sidewall_aF [number [lindex $line 3] "met5 sidewall capacitance"]
-            dict set found met5 sidewall_offset_um [number [lindex $line 4] "met5 sidewall offset"]
+        # Sidewall coupling between two edges of a layer: sidewall_aF / (separation + offset) per um
+        foreach {layer name} {met5 allm5 met4 allm4} {
+            if {[lindex $line 0] eq "defaultsidewall" && [lindex $line 1] eq $name && [llength $line] == 5} {
+                dict set found $layer sidewall_aF [number [lindex $line 3] "$layer sidewall capacitance"]
+                dict set found $layer sidewall_offset_um [number [lindex $line 4] "$layer sidewall offset"]
+            }
+        }
+        # Fringe of an edge of one layer to the other's conductor beyond it (sideoverlap), per um
+        foreach {layer name other key what} {
+            met5 allm5 allm4 fringe_over_met4_aF_um "met5 fringe capacitance over met4"
+            met4 allm4 allm5 fringe_under_met5_aF_um "met4 fringe capacitance under met5"
+        } {
+            if {[lindex $line 0] eq "defaultsideoverlap" && [lindex $line 1] eq $name
+                    && [lindex $line 3] eq $other && [llength $line] == 6} {
+                dict set found $layer $key [number [lindex $line 5] $what]
+            }
+        }
+        # How far Magic looks from an edge for a neighbour to couple to, in um
+        if {[lindex $line 0] eq "sidehalo" && [llength $line] == 2} {
+            set halo [dict create sidehalo_um [number [lindex $line 1] "side halo"]]
         }
         if {[lindex $line 0] eq "defaultoverlap" && [lindex $line 1] eq "allm5"
                 && [lindex $line 3] eq "allm4"} {
@@ -198,7 +216,9 @@ proc pespiral::tech::read_magic {path} {
             error "tech: rule $rule missing from the drc section of $path"
         }
     }
-    return [dict create layers $found rules $rules]
+    # The figures of the coupling within the winding (met4's sidewall, the two fringes across the
+    # crossings and the side halo) are read where present and asked for by parasitics::coupling
+    return [dict create layers $found rules $rules extract $halo]
 }
 
 # A kit parameter written as {nominal+corner_factor*delta}; the kit's corner_factor is 1

@@ -52,9 +52,9 @@ either end.
 pfet_01v8_lvt (`make gmid`, into build/gmid/) and the spiral model, and rewrites
 design/dco_sizes.tcl and design/sizing.md. It holds the fine step and the overlap at the crossings
 of signoff/crossings.toml too, and takes the least MIM side from the kit's Magic generator. It
-searches the winding (turns, width, outer size) and keeps the sizes file's strap and shield;
-`bin/pespiral size ... -winding keep` sizes the rest around the sizes file's winding. `make`
-never runs it, so the sizes are committed.
+keeps the sizes file's winding (turns, width, outer size, strap and shield) and sizes the rest
+around it; `make size WINDING=search` searches the turns, width and outer size again. `make` never
+runs it, so the sizes are committed.
 
 The spiral's geometry takes `strap met4` (met4 under the turns, joined by via4 all along, kept clear
 of the markers, underpasses and via pads) and `shield li1` (a patterned li1 ground shield under the

@@ -17,18 +17,9 @@ of the band at ss_hot wins, because that corner sets the tail current.
 
 | turns | width (um) | outer (um) | L (nH) | area (um2) | feasible | R tank at ss_hot (ohm) | spiral Q tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| 3 | 14 | 240 | 3.018 | 102253 | yes | 203.2 | 10.52 | 7.65 | 14.94 |
-| 4 | 16 | 220 | 2.999 | 91901 | yes | 197.0 | 9.74 | 7.27 | 13.64 |
-| 3 | 10 | 220 | 3.210 | 91901 | yes | 190.9 | 9.46 | 6.72 | 13.47 |
-| 3 | 16 | 240 | 2.735 | 102253 | yes | 185.8 | 10.62 | 7.76 | 15.14 |
-| 3 | 12 | 220 | 2.874 | 91901 | yes | 177.8 | 9.78 | 7.04 | 13.87 |
-| 4 | 10 | 180 | 3.125 | 73597 | yes | 177.1 | 8.76 | 6.34 | 12.21 |
-| 4 | 14 | 200 | 2.812 | 82349 | yes | 171.7 | 9.18 | 6.82 | 12.79 |
-| 3 | 14 | 220 | 2.580 | 91901 | yes | 162.4 | 9.92 | 7.21 | 14.09 |
-| 3 | 8 | 200 | 3.095 | 82349 | yes | 161.6 | 8.42 | 5.88 | 12.17 |
-| 3 | 10 | 200 | 2.735 | 82349 | yes | 152.7 | 8.94 | 6.35 | 12.74 |
+| 3 | 14 | 240 | 2.982 | 102253 | yes | 195.4 | 11.03 | 7.72 | 16.31 |
 
-The choice is 3 turns of 14 um at an outer size of 240 um: L = 3.0181 nH, Q at 2.4 GHz (tt, port 2 grounded) 8.14.
+The choice is 3 turns of 14 um at an outer size of 240 um: L at 2.4 GHz (tt) = 2.9198 nH, Q at 2.4 GHz (tt, port 2 grounded) 8.66.
 
 ## Bank
 
@@ -44,14 +35,14 @@ raise the off-capacitance and so lower the step.
 
 | unit | MIM side (um) | switch (um) | corner | C on (fF) | Q on | C off (fF) | step (fF) |
 |---|---|---|---|---|---|---|---|
-| coarse LSB | 5.85 | 57.18 | tt | 35.99 | 90.0 | 10.19 | 25.80 |
-| fine | 2 | 8.67 | tt | 4.62 | 105.1 | 1.92 | 2.70 |
-| coarse LSB | 5.85 | 57.18 | ss_hot | 41.39 | 47.7 | 11.10 | 30.29 |
-| fine | 2 | 8.67 | ss_hot | 5.62 | 52.8 | 2.15 | 3.46 |
-| coarse LSB | 5.85 | 57.18 | ff_cold | 31.03 | 158.8 | 9.30 | 21.73 |
-| fine | 2 | 8.67 | ff_cold | 3.76 | 195.5 | 1.70 | 2.06 |
+| coarse LSB | 6.05 | 61.06 | tt | 38.43 | 89.9 | 10.84 | 27.59 |
+| fine | 2 | 7.76 | tt | 4.62 | 93.1 | 1.84 | 2.78 |
+| coarse LSB | 6.05 | 61.06 | ss_hot | 44.15 | 47.7 | 11.80 | 32.35 |
+| fine | 2 | 7.76 | ss_hot | 5.61 | 46.8 | 2.05 | 3.56 |
+| coarse LSB | 6.05 | 61.06 | ff_cold | 33.17 | 158.5 | 9.89 | 23.28 |
+| fine | 2 | 7.76 | ff_cold | 3.76 | 173.5 | 1.63 | 2.13 |
 
-The fixed capacitor is two MIMs of 18.475 um in series across P and N: 346.9 fF at tt, 390.7 fF at ss_hot and 305.6 fF at ff_cold.
+The fixed capacitor is two MIMs of 18.705 um in series across P and N: 355.5 fF at tt, 400.4 fF at ss_hot and 313.2 fF at ff_cold.
 Without it the LSB that reaches the bottom of the band would leave the top far above the band, and the fine
 range at the bottom, which shrinks as f cubed, would no longer cover the coarse step at the top.
 
@@ -73,9 +64,9 @@ at 2.600 and 2.208 GHz.
 
 | corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | overlap (MHz) | loop gain | tail (mA) | swing (Vpp) | stress (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.7248 | 2.0682 | 1.436 to 3.578 | 16.1 | 3.26 | 2.863 | 1.627 | 0.905 |
-| ss_hot | 2.6064 | 1.9366 | 1.564 to 4.113 | 18.9 | 1.70 | 2.778 | 0.673 | 0.820 |
-| ff_cold | 2.8438 | 2.2026 | 1.318 to 3.035 | 13.2 | 5.90 | 2.867 | 2.926 | 1.473 |
+| tt | 2.7332 | 2.0565 | 1.416 to 3.592 | 13.7 | 3.34 | 2.962 | 1.677 | 0.919 |
+| ss_hot | 2.6051 | 1.9179 | 1.522 to 4.122 | 16.3 | 1.70 | 2.870 | 0.668 | 0.819 |
+| ff_cold | 2.8612 | 2.1972 | 1.302 to 3.079 | 11.2 | 6.27 | 2.955 | 3.071 | 1.545 |
 
 The fine step and the overlap are also held at the crossings of signoff/crossings.toml, and the
 step's ceiling without any wiring, where the benches of the schematic stand: the step at most
@@ -84,13 +75,13 @@ Each corner's fine range must cover its own largest coarse step, as the overlap 
 
 | corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | fine step without wiring (MHz) | overlap (MHz) |
 |---|---|---|---|---|---|
-| tt | 2.7248 | 2.0682 | 1.436 to 3.578 | 3.894 | 16.1 |
-| ss_hot | 2.6064 | 1.9366 | 1.564 to 4.113 | 4.460 | 18.9 |
-| ff_cold | 2.8438 | 2.2026 | 1.318 to 3.035 | 3.343 | 13.2 |
-| ss_cold | 2.6239 | 1.9532 | 1.576 to 4.188 | 4.543 | 19.0 |
-| ff_hot_low | 2.8299 | 2.1946 | 1.295 to 2.972 | 3.259 | 13.2 |
-| tt_passive_high | 2.6337 | 1.9478 | 1.582 to 4.294 | 4.671 | 18.6 |
-| tt_passive_low | 2.8212 | 2.1990 | 1.285 to 2.885 | 3.175 | 13.3 |
+| tt | 2.7332 | 2.0565 | 1.416 to 3.592 | 3.903 | 13.7 |
+| ss_hot | 2.6051 | 1.9179 | 1.522 to 4.122 | 4.463 | 16.3 |
+| ff_cold | 2.8612 | 2.1972 | 1.302 to 3.079 | 3.358 | 11.2 |
+| ss_cold | 2.6345 | 1.9439 | 1.531 to 4.196 | 4.545 | 16.3 |
+| ff_hot_low | 2.8365 | 2.1809 | 1.281 to 3.004 | 3.275 | 11.1 |
+| tt_passive_high | 2.6394 | 1.9342 | 1.554 to 4.335 | 4.697 | 15.9 |
+| tt_passive_low | 2.8333 | 2.1902 | 1.259 to 2.932 | 3.194 | 11.3 |
 
 Swing and stress come from transient runs of the core as the schematic draws it, the mirror, the
 tail units, the enable switch, the pair, both banks and the fixed capacitor, on the spiral model and its
@@ -98,9 +89,9 @@ rails with the next stage's budget across P and N, as the startupmc bench runs i
 a 2 mA pulse of 0.3 ns, and the window from 22 to 32 ns. ss_hot is at coarse 31 and fine 32, ff_cold at
 coarse 0 and fine 0, tt at coarse 16 and fine 16. The transient frequency differs from the AC resonance by:
 
-- tt: 2.4064 GHz against 2.3206 GHz, 3.70 %
-- ss_hot: 1.9495 GHz against 1.9111 GHz, 2.01 %
-- ff_cold: 2.9512 GHz against 2.8913 GHz, 2.07 %
+- tt: 2.3984 GHz against 2.3145 GHz, 3.62 %
+- ss_hot: 1.9313 GHz against 1.8930 GHz, 2.02 %
+- ff_cold: 2.9575 GHz against 2.9093 GHz, 1.66 %
 
 ## Pair, tail and mirror
 
@@ -109,16 +100,16 @@ swing row, on the core's swing runs above. Each pass sizes the bank and the pair
 runs the core with counts of tail units round it and reads the current at the target swing.
 doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes.
 
-- pass 1: pair 90.0 um at 3.500 mA, tail node 0.372 V, bottom of the band 1.9085 GHz; the swing target needs 2.838 mA
-- pass 2: pair 125.0 um at 2.838 mA, tail node 0.413 V, bottom of the band 1.8865 GHz; the swing target needs 2.812 mA
-- Pair: two nfet_01v8_lvt of 125 um by 0.15 um (25 fingers). At ss_hot and balance gm = 17.90 mS, gds = 0.989 mS, VGS = 0.726 V, tail node 0.414 V.
-- Tail: 2.778 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 60 such units (ratio 120 to IBIAS).
+- pass 1: pair 95.0 um at 3.500 mA, tail node 0.377 V, bottom of the band 1.8881 GHz; the swing target needs 2.955 mA
+- pass 2: pair 130.0 um at 2.955 mA, tail node 0.413 V, bottom of the band 1.8699 GHz; the swing target needs 2.917 mA
+- Pair: two nfet_01v8_lvt of 130 um by 0.15 um (26 fingers). At ss_hot and balance gm = 18.59 mS, gds = 1.027 mS, VGS = 0.726 V, tail node 0.414 V.
+- Tail: 2.870 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
 - The second stage runs at 2 times IBIAS so that the tail copy's gate is driven from a stiffer node than the IBIAS diode: the tail then settles within tens of nanoseconds when EN switches, where a single stage took hundreds.
-- Enable switch: 240 um by 0.15 um (48 fingers) in the copy's source, 22.0 mV at ss_hot, with a replica of 1 / 60 of it, always on, in the unit diode's source.
-- tt: the copy gives 2.863 mA with its drain at the tail node's mean in oscillation (0.630 V, 0.479 V at balance) and its source 13.5 mV up, 438 mV over its vdsat.
-- ss_hot: the copy gives 2.778 mA with its drain at the tail node's mean in oscillation (0.454 V, 0.414 V at balance) and its source 21.7 mV up, 201 mV over its vdsat.
-- ff_cold: the copy gives 2.867 mA with its drain at the tail node's mean in oscillation (0.634 V, 0.555 V at balance) and its source 8.9 mV up, 486 mV over its vdsat.
-- Current row: 3.136 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
+- Enable switch: 240 um by 0.15 um (48 fingers) in the copy's source, 22.8 mV at ss_hot, with a replica of 1 / 62 of it, always on, in the unit diode's source.
+- tt: the copy gives 2.962 mA with its drain at the tail node's mean in oscillation (0.633 V, 0.479 V at balance) and its source 14.0 mV up, 440 mV over its vdsat.
+- ss_hot: the copy gives 2.870 mA with its drain at the tail node's mean in oscillation (0.454 V, 0.414 V at balance) and its source 22.4 mV up, 200 mV over its vdsat.
+- ff_cold: the copy gives 2.955 mA with its drain at the tail node's mean in oscillation (0.617 V, 0.555 V at balance) and its source 9.2 mV up, 468 mV over its vdsat.
+- Current row: 3.230 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
 
 ## Budget
 
@@ -127,35 +118,36 @@ ff_cold for the row, and the margin is to the specification's row where there is
 
 | quantity | first cut | tool | setting corner | margin to the row |
 |---|---|---|---|---|
-| L, differential | 3.0 nH | 3.018 nH | - | - |
-| inductor series R at 2.4 GHz | 6.5 ohm tt, 8.6 to 10 ss_hot, 3.9 ff_cold | 4.36 tt, 6.05 ss_hot, 3.06 ff_cold | ss_hot | - |
+| L, differential | 3.0 nH | 2.920 nH | - | - |
+| inductor series R at 2.4 GHz | 6.5 ohm tt, 8.6 to 10 ss_hot, 3.9 ff_cold | 4.02 tt, 5.83 ss_hot, 2.69 ff_cold | ss_hot | - |
 | tank rails at 2.4 GHz, each | 0.47 ohm tt (100 um of 10 um met4) | 0.228 tt, 0.349 ss_hot, 0.148 ff_cold (100 um of 20 um met4) | ss_hot | - |
-| tank C, differential | 1.16 to 1.88 pF | 1.130 to 1.962 pF at tt | tt | - |
-| coarse range | 2.12 to 2.70 GHz at tt | 2.068 to 2.725 GHz at tt; fmax 2.6064 GHz, fmin 2.2026 GHz | ss_hot (fmax), ff_cold (fmin) | +4.3 % (fmax), +4.2 % (fmin) |
-| coarse LSB | 23 fF differential | 25.80 fF at tt | ff_cold | - |
-| fine step | 2.45 fF, 1.4 to 2.9 MHz | 2.70 fF at tt, 1.318 to 4.113 MHz | ff_cold (least), ss_hot (greatest) | +164 % (least), +18 % (greatest) |
-| overlap of fine range and coarse step | above 0 with 30 % DNL | 13.2 MHz; at ff_cold the fine range is 44 % over the largest coarse step | ff_cold | 13.2 MHz over 0 |
-| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | 199 ss_hot (coarse 31), 393 tt (16), 730 ff_cold (0) | ss_hot | - |
-| tail current | 3.5 mA, 3.7 at most | 2.867 mA, 3.136 with 3 sigma and the mirror's branches | ff_cold | +21.6 % |
-| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.673 Vpp ss_hot, 1.627 tt, 2.926 ff_cold | ss_hot | +12.2 % |
-| small-signal loop gain | at least 1.65 ss_hot | 1.70 ss_hot, 3.26 tt, 5.90 ff_cold | ss_hot | +14 % |
-| start-up | under 50 ns ss_hot | 11.8 ns from the thermal level | ss_hot | - |
-| device voltage | at most 1.4 V ff_cold | 1.473 V | ff_cold | +18 % |
+| tank C, differential | 1.16 to 1.88 pF | 1.161 to 2.051 pF at tt | tt | - |
+| coarse range | 2.12 to 2.70 GHz at tt | 2.056 to 2.733 GHz at tt; fmax 2.6051 GHz, fmin 2.1972 GHz | ss_hot (fmax), ff_cold (fmin) | +4.2 % (fmax), +4.5 % (fmin) |
+| coarse LSB | 23 fF differential | 27.59 fF at tt | ff_cold | - |
+| fine step | 2.45 fF, 1.4 to 2.9 MHz | 2.78 fF at tt, 1.302 to 4.122 MHz | ff_cold (least), ss_hot (greatest) | +160 % (least), +18 % (greatest) |
+| overlap of fine range and coarse step | above 0 with 30 % DNL | 11.2 MHz; at ff_cold the fine range is 35 % over the largest coarse step | ff_cold | 11.2 MHz over 0 |
+| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | 191 ss_hot (coarse 31), 391 tt (16), 751 ff_cold (0) | ss_hot | - |
+| tail current | 3.5 mA, 3.7 at most | 2.962 mA, 3.236 with 3 sigma and the mirror's branches | tt | +19.1 % |
+| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.668 Vpp ss_hot, 1.677 tt, 3.071 ff_cold | ss_hot | +11.3 % |
+| small-signal loop gain | at least 1.65 ss_hot | 1.70 ss_hot, 3.34 tt, 6.27 ff_cold | ss_hot | +13 % |
+| start-up | under 50 ns ss_hot | 12.1 ns from the thermal level | ss_hot | - |
+| device voltage | at most 1.4 V ff_cold | 1.545 V | ff_cold | +14 % |
 | area | 0.093 mm2 | 0.1023 mm2 (spiral field and a 30000 um2 core) | - | +15 % |
-| tank Q (stretch) | not reached | 9.18 at tt, 2.405 GHz (code 12), tail off | tt | +15 % |
-| phase noise at 1 MHz | -116 dBc/Hz by Leeson, F = 3 | -123.0 dBc/Hz by Leeson, F = 3, at tt | tt | +18.0 dB |
+| tank Q (stretch) | not reached | 9.46 at tt, 2.401 GHz (code 12), tail off | tt | +18 % |
+| phase noise at 1 MHz | -116 dBc/Hz by Leeson, F = 3 | -123.6 dBc/Hz by Leeson, F = 3, at tt | tt | +18.6 dB |
 
 ## Differences from the first cut
 
-- The series R at ff_cold is 3.06 ohm against 3.9. Its eddy part (1.00 ohm) would grow as 1/rho, but at ff_cold the eddy loop's own inductance holds it back above about 1.5 GHz; the first cut scaled the whole resistance with the sheet.
-- The fine unit steps 2.70 fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below.
-- The tank R at ff_cold is 730 ohm against 520. The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho.
-- The swing at ff_cold is 2.926 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
+- The series R at ff_cold is 2.69 ohm against 3.9. Its eddy part (0.60 ohm) would grow as 1/rho, but at ff_cold the eddy loop's own inductance holds it back above about 1.5 GHz; the first cut scaled the whole resistance with the sheet.
+- The fine unit steps 2.78 fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below.
+- The tank R at ff_cold is 751 ohm against 520. The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho.
+- The swing at ff_cold is 3.071 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
+- The stress is 1.545 V against 1.4 V, from the larger swing at ff_cold.
 
 
 ## Tank Q
 
-The loaded tank Q with the tail off is 9.18 at tt and 2.405 GHz (code 12), against the stretch row's 8;
-the pi model's closed form (CT open) with the same bank and load gives 9.42. The spiral's strap is met4
+The loaded tank Q with the tail off is 9.46 at tt and 2.401 GHz (code 12), against the stretch row's 8;
+the pi model's closed form (CT open) with the same bank and load gives 9.83. The spiral's strap is met4
 and its shield li1 (doc/dco.md records the attempts).
 

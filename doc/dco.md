@@ -90,10 +90,12 @@ model at the bottom of the band, where its series R is lower than in the benches
 2.4 GHz. On the sizes of commit bee46a9 with the rails in place, the core's run read 0.742 Vpp
 with the model at 1.93 GHz and 0.704 Vpp with it at 2.4 GHz, against 0.705 Vpp from the startup
 bench at ss_hot. The sizing now takes the model at 2.4 GHz (bench_hz), and the tail fell from 63 to
-60 units (2.905 to 2.778 mA at ss_hot). The sizing reads 0.673 Vpp at ss_hot, and the startup
-bench 0.675 Vpp. Over 30 samples the current at ff_cold is 2.855 to 3.097 mA and the swing at
-ss_hot 0.647 to 0.693 Vpp, both more than 5 % inside their rows (3.8 mA and 0.63 Vpp), from
-`signoff run signoff/dco.toml --only spec` on the schematic.
+60 units (2.905 to 2.778 mA at ss_hot). The spiral model's repair (finding E18 of
+doc/design_review.rst) lowered L by 3.3 % at 2.4 GHz, and with more bank capacitance for the same band
+the tank's resistance at ss_hot fell, so the resize took the tail to 62 units (2.870 mA at ss_hot).
+The sizing reads 0.668 Vpp at ss_hot, and the startup bench 0.669 Vpp. Over 30 samples the current
+at ff_cold is 2.954 to 3.192 mA and the swing at ss_hot 0.642 to 0.687 Vpp, both more than 5 % inside
+their rows (3.8 mA and 0.63 Vpp), from `signoff run signoff/dco.toml --only spec` on the schematic.
 
 The study of the single stage (benches/study/mirror_mismatch.tcl, 30 samples with seeds 1 to 30, the
 copy's drain at 0.3 V) set the IBIAS diode. At 25 uA the diode sits in strong inversion (gm/ID of 3
@@ -117,11 +119,11 @@ sheet with its corner and temperature terms, as the spiral model's own lines are
 rail's inductance, and the two inductances are coupled. Until the core is laid out the rails are
 the sizing's budget, 100 um of 20 um met4 each, 2 um apart: 0.228, 0.349 and 0.148 ohm at tt,
 ss_hot and ff_cold, and 56.6 pH each with 29.7 pH mutual, so the pair adds 53.9 pH in series with
-the spiral's 3.018 nH (tests/rails.test holds these to hand values). The core's layout must meet the
-budget, and its drawn rails will then take the budget's place in the sizes file. Each output is
-loaded with the next stage: a 7 by 7 um MIM (about 100 fF) into a self-biased
-inverter of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor. The codes
-are sources of their own, which the control blocks alter.
+the spiral's 2.920 nH at 2.4 GHz and tt (tests/rails.test holds these to hand values). The core's
+layout must meet the budget, and its drawn rails will then take the budget's place in the sizes file.
+Each output is loaded with the next stage: a 7 by 7 um MIM (about 100 fF) into a self-biased inverter
+of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor. The codes are sources
+of their own, which the control blocks alter.
 
 | bench | analysis | prints | time a corner |
 |---|---|---|---|
@@ -182,28 +184,28 @@ has a bench is met at all three corners.
 
 | row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 47.4 | 56.9 | 45.5 | +71.5 % (ss_hot) |
-| startup_gain | at least 1.5 | 3.172 | 1.659 | 5.691 | +10.6 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1356 | 1.9817 | 2.2675 | +1.4 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8317 | 2.7281 | 2.9088 | +9.1 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 15.6 | 18.5 | 12.7 | +12.7 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.517 | 1.635 | 1.391 | +178.2 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 3.921 | 4.492 | 3.367 | +10.2 % (ss_hot) |
+| startup_settle | at most 200 ns | 50.4 | 58.0 | 48.4 | +71.0 % (ss_hot) |
+| startup_gain | at least 1.5 | 3.262 | 1.652 | 6.042 | +10.2 % (ss_hot) |
+| coarse_fmin | at most 2.30 GHz | 2.1235 | 1.9627 | 2.2568 | +1.9 % (ff_cold) |
+| coarse_fmax | at least 2.50 GHz | 2.8344 | 2.7268 | 2.9148 | +9.1 % (ss_hot) |
+| coarse_overlap | at least 0 MHz | 13.0 | 15.7 | 10.4 | +10.4 MHz (ff_cold) |
+| fine_step_min | at least 0.5 MHz | 1.483 | 1.593 | 1.369 | +173.8 % (ff_cold) |
+| fine_step_max | at most 5 MHz | 3.943 | 4.496 | 3.404 | +10.1 % (ss_hot) |
 | fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 2.950 | 2.896 | 2.983 | +25.4 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.244 | 0.675 | 2.011 | +12.4 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.166 | 0.938 | 1.514 | +15.9 % (ff_cold) |
+| core_current | at most 4 mA | 3.045 | 2.992 | 3.079 | +23.0 % (ff_cold) |
+| swing | at least 0.6 Vpp | 1.282 | 0.669 | 2.114 | +11.5 % (ss_hot) |
+| device_voltage | at most 1.8 V | 1.199 | 0.943 | 1.587 | +11.8 % (ff_cold) |
 
-Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.132 MHz
+Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.107 MHz
 (sample 16), and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over
-30 samples the swing at ss_hot is at least 0.647 Vpp (sample 3, +7.8 %), and the current at ff_cold
-at most 3.097 mA (sample 9, +22.6 % under the own row current_mismatch). The phase-noise stretch row
-is met at tt, -115.5 dBc/Hz, and the tank_q stretch row is met at tt (8.48) and ff_cold (11.73) and
+30 samples the swing at ss_hot is at least 0.642 Vpp (sample 3, +7.0 %), and the current at ff_cold
+at most 3.192 mA (sample 9, +20.2 % under the own row current_mismatch). The phase-noise stretch row
+is met at tt, -116.4 dBc/Hz, and the tank_q stretch row is met at tt (8.78) and ff_cold (12.61) and
 missed at ss_hot (6.15); the section on tank Q records how far the attempts took it, before the
 benches carried the rails.
 
-The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.4 %, then fine_step_max at ss_hot,
-10.2 %, and startup_gain at ss_hot, 10.6 %. The sizing aims 4 % inside the coarse rows at the AC
+The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.9 %, then fine_step_max at ss_hot,
+10.1 %, and startup_gain at ss_hot, 10.2 %. The sizing aims 4 % inside the coarse rows at the AC
 resonance with 60 fF of wiring, and the schematic has no wiring. The layout's wiring capacitance will
 lower the band, which widens the margin of coarse_fmin and narrows the one of coarse_fmax.
 
@@ -277,8 +279,8 @@ lift the spiral's Q at ss_hot from 7.65 to about 9.2 and the tank Q to about 7.7
 while met3's lower height raises the capacitance to the shield and narrows the band. That estimate
 is a hand calculation; no met3 strap was modelled or drawn. The row stays on signoff/pending with its
 best figure, 6.62 at ss_hot (attempt 3), and names these records. The benches now carry the tank
-rails, which take 0.698 ohm in series at ss_hot, and on the present sizes the tank bench reads 8.48,
-6.15 and 11.73 at tt, ss_hot and ff_cold. Whether it is out of reach is for
+rails, which take 0.698 ohm in series at ss_hot, and on the present sizes the tank bench reads 8.78,
+6.15 and 12.61 at tt, ss_hot and ff_cold. Whether it is out of reach is for
 the locked limits to record.
 
 ## Phase noise
@@ -313,15 +315,16 @@ tail's once the pair commutates it.
 
 | figure | tt |
 |---|---|
-| pn_1mhz_dbc | -115.5 dBc/Hz |
-| leeson_1mhz_dbc | -115.9 dBc/Hz |
-| oscillation | 2.413 GHz, 1.636 Vpp |
-| noise factor F | 12.8 |
-| loaded Q | 8.48 |
+| pn_1mhz_dbc | -116.4 dBc/Hz |
+| leeson_1mhz_dbc | -116.4 dBc/Hz |
+| oscillation | 2.405 GHz, 1.684 Vpp |
+| noise factor F | 13.2 |
+| loaded Q | 8.78 |
 
 These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes
-(the strapped and shielded spiral, 60 tail units, the rails in the bench), with seed 1. The bench
-reads 0.4 dB above Leeson at seed 1. On the sizes of commit bee46a9 (63 units, no rails, loaded Q
+(the strapped and shielded spiral, 62 tail units, the rails in the bench), with seed 1. The bench
+reads 0.02 dB under Leeson at seed 1. On the sizes of commit 21931fa (60 units, loaded Q 8.48) it
+read -115.5 dBc/Hz, 0.4 dB above Leeson. On the sizes of commit bee46a9 (63 units, no rails, loaded Q
 9.04) it read -116.6 dBc/Hz, and on the sizes of commit 2381f14 (loaded Q 6.52) -114.8 dBc/Hz. On the sizes before the rails were
 budgeted (`signoff sim signoff/dco.toml noise --corner tt --schematic`) it read -114.0 dBc/Hz at
 seed 1, 0.1 dB under Leeson, and 0.3 dB above Leeson on the mean of the seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
@@ -343,23 +346,22 @@ four crossings on the present sizes (`signoff sim signoff/crossings.toml BENCH -
 
 | row | limit | worst crossing | figure | margin |
 |---|---|---|---|---|
-| startup_settle | at most 200 ns | ss_cold | 76.0 ns | +62.0 % |
-| startup_gain | at least 1.5 | tt_passive_high | 2.546 | +69.7 % |
-| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2755 GHz | +1.1 % |
-| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7397 GHz | +9.6 % |
-| coarse_overlap | at least 0 MHz | ff_hot_low | 12.73 MHz | +12.73 MHz |
-| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.357 MHz | +171.4 % |
-| fine_step_max | at most 5 MHz | tt_passive_high | 4.711 MHz | +5.8 % |
+| startup_settle | at most 200 ns | ss_cold | 84.1 ns | +58.0 % |
+| startup_gain | at least 1.5 | tt_passive_high | 2.588 | +72.5 % |
+| coarse_fmin | at most 2.30 GHz | tt_passive_low | 2.2637 GHz | +1.6 % |
+| coarse_fmax | at least 2.50 GHz | ss_cold | 2.7440 GHz | +9.8 % |
+| coarse_overlap | at least 0 MHz | ff_hot_low | 10.45 MHz | +10.45 MHz |
+| fine_step_min | at least 0.5 MHz | tt_passive_low | 1.335 MHz | +167.0 % |
+| fine_step_max | at most 5 MHz | tt_passive_high | 4.719 MHz | +5.6 % |
 | fine_monotonic | at least 1 | all four | 1 | met |
-| core_current | at most 4 mA | ff_hot_low | 2.989 mA | +25.3 % |
-| swing | at least 0.6 Vpp | tt_passive_high | 0.948 Vpp | +58.1 % |
-| device_voltage | at most 1.8 V | tt_passive_low | 1.318 V | +26.8 % |
+| core_current | at most 4 mA | ff_hot_low | 3.086 mA | +22.8 % |
+| swing | at least 0.6 Vpp | tt_passive_high | 0.965 Vpp | +60.8 % |
+| device_voltage | at most 1.8 V | tt_passive_low | 1.365 V | +24.2 % |
 
 The sizing holds the fine step at the four crossings and without wiring as well; its own figure at
-tt_passive_high without wiring is 4.661 MHz against the bench's 4.711 MHz. tank_q (stretch) reads
-7.59 at tt_passive_high, 7.87 at ff_hot_low, 9.72 at ss_cold and 9.82 at tt_passive_low. With the
-rails in the bench the first two fell under 8 (8.12 and 8.43 on the sizes of commit bee46a9 without
-rails); the crossings are outside the specification's corners, so no row holds them.
+tt_passive_high without wiring is 4.697 MHz against the bench's 4.719 MHz. tank_q (stretch) reads
+7.77 at tt_passive_high, 8.12 at ff_hot_low, 10.19 at ss_cold and 10.31 at tt_passive_low. The
+crossings are outside the specification's corners, so no row holds them.
 
 ## Bank layout
 

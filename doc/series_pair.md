@@ -97,22 +97,23 @@ the coils.
 
 ## The choice for the DCO
 
-`make choose` runs `bin/pespiral choose` for the L of the spiral in design/dco_sizes.tcl at 2.4 GHz and
-writes design/spiral_choice.md. For each number of turns it finds the outer size that gives the target
+`make choose` runs `bin/pespiral choose` for the DC L of the spiral in design/dco_sizes.tcl, with Q at
+2.4 GHz, and writes design/spiral_choice.md. For each number of turns it finds the outer size that gives the target
 L, with the width, spacing and guard ring of the sizes. A pair's coils stand apart by their inner
 radius. Q and the self-resonance are differential and come from ngspice runs of the tool's models. The
 candidate of highest Q wins within the area that the sizing leaves the spiral: 90 % of the 120000 um2
 area row less a 30000 um2 core, 78000 um2.
 
-At 3.018 nH the symmetric spiral of 3 turns (outer 240.0 um, Q 6.63, 72253 um2) wins, the winding
-that the sizing chose. The windings are compared bare, because the pair takes no strap or shield. No
-pair fits in 78000 um2: the pair of 3 turns needs 82525 um2 for a Q of 5.16, and the pair of 2.5 turns
-83882 um2 for 6.27 (design/spiral_choice.md). This agrees with the reference, which found the
-differential spiral to have the higher Q in the same area. The pairs resonate higher (17 to 21 GHz
-against 10.5 GHz), which is the reference's reason to use a pair, but the DCO runs at 2.4 GHz and does
-not need it.
+At 2.982 nH, the L of the design's strapped winding, the bare symmetric spiral of 3 turns (outer
+238.4 um, Q 6.57, 71396 um2) wins, the turns that the sizing chose. The windings are compared bare,
+because the pair takes no strap or shield, so the bare winding that reaches the strapped L is 1.6 um
+smaller than the drawn 240 um. No pair fits in 78000 um2: the pair of 3 turns needs 81601 um2 for a Q
+of 4.99, and the pair of 2.5 turns 82840 um2 for 6.11 (design/spiral_choice.md). This agrees with the
+reference, which found the differential spiral to have the higher Q in the same area. The pairs
+resonate higher (17 to 21 GHz against 12.3 GHz), which is the reference's reason to use a pair, but
+the DCO runs at 2.4 GHz and does not need it.
 
-The least spacing from the DCO's spiral to any other spiral is its inner radius, 74 um.
+The least spacing from the DCO's spiral to any other spiral is its inner radius, 74 um as drawn.
 
 ## Spacing check
 

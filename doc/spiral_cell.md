@@ -74,9 +74,9 @@ and mcon rows run side by side along the ring, because Magic does not stack the 
 
 | figure | value | run |
 |---|---|---|
-| L, P to N, Greenhouse | 3.018 nH | `bin/pespiral inductance -sizes design/dco_sizes.tcl` |
-| self terms | 1.559 nH | the same run |
-| mutual terms, aiding and opposing | 2.210 and -0.751 nH | the same run |
+| L, P to N, Greenhouse, met4 strapped under met5 | 2.982 nH | `bin/pespiral inductance -sizes design/dco_sizes.tcl` |
+| self terms (each layer of a strapped stretch a bar of its own, weighted by its share of the current) | 0.827 nH | the same run |
+| mutual terms, aiding and opposing (aiding holds the met5 to met4 mutual within each strapped stretch) | 2.906 and -0.751 nH | the same run |
 | winding length, P to N | 2418.8 um | `bin/pespiral geometry -sizes design/dco_sizes.tcl` |
 | strap pieces, shield rectangles | 22 and 461 | the same run |
 | cell area | 72388 um2 | `signoff run signoff/dco.toml` |

@@ -11,12 +11,12 @@ take the three-port model, placed between OUTP, OUTN and VDD with SUB on VSS.
 
 | element | how it is computed | reference |
 |---|---|---|
-| L | Greenhouse's sum over the path: Grover's bar for each segment, the mutual of every pair of parallel segments at their geometric mean distance, signed by the two directions of current. Perpendicular segments do not couple. | section 2 |
-| Rline | squares of met5 and met4 along the centre line, times the kit's sheet resistance at the corner and temperature, times the skin factor of a strip of the layer's thickness; where a strap runs under the turns, that stretch's met5 and met4 in parallel | equations 5 and 6 |
-| Reddy | the power of equation 7 in each turn, from the field of equations 9 to 12 at that turn, summed over the turns and divided by 1 + (f / fc)^2 for the eddy loop's own inductance; a strap adds its own term, met4's equation 7 in the same field with met4's fc | equations 7 to 12 |
+| L | Greenhouse's sum over the path at DC: Grover's bar for each segment, the mutual of every pair of parallel segments at their geometric mean distance, signed by the two directions of current. Perpendicular segments do not couple. A strapped stretch is two bars, met5 and met4, each carrying its share of the current by sheet conductance. At f, L falls by the reactance that the eddy current's screening takes off (below). | section 2 |
+| Rline | squares of met5 and met4 along the centre line, times the kit's sheet resistance at the corner and temperature, times the skin factor of a strip of the layer's thickness; where a strap runs under the turns, that stretch's met5 and met4 in parallel, with the skin of the whole stack | equations 5 and 6 |
+| Reddy | the power of equation 7 in each turn, from the field of equations 9 to 12 at that turn, summed over the turns, and screened by the eddy current's own inductance mode by mode of the strip's cross-section; a strapped stretch is one cross-section of met5 over met4 | equations 7 to 12 |
 | Cox | the PDK's area capacitance of each layer to the substrate over the drawn area, and its fringe term on every edge that no neighbour shields; a strapped stretch faces the substrate with met4's area and the fringe of both layers' edges | equation 1 |
 | Csub, Rsub | a slab of substrate under the drawn area, of the stated resistivity, permittivity and depth; under a shield, Cox goes to the shield, Csub is 0 and Rsub is the shield strips' resistance | equations 2 and 3 |
-| Cs | the met4 to met5 overlap capacitance of the PDK over the drawn overlap of the winding at the crossings, the via pads left out | equation 4 |
+| Cs | the couplings between points of the winding, each weighted by the square of the two points' difference in path position (the energy method): the met4 to met5 overlap at the crossings (the via pads left out), the fringe of each layer's edges over and under the other there, and the sidewalls of neighbouring turns on met5 and on the strap's met4, all with Magic's own rules from the kit's technology file. The square spiral and the series pair keep the overlap at full weight, as equation 4 has it. | equation 4 |
 | Q, SRF | Q with port 2 grounded, and the frequency where its last factor falls to zero | equations 13 to 15 |
 
 Each port of the pi model carries half of Cox and Csub and twice Rsub, as in Yue's model, and equations
@@ -37,13 +37,24 @@ Several choices are our own and not the reference's:
   lies 16 to 21 % above the solve's on the two 3-turn spirals and 52 % above on the 4-turn one,
   where half of it would lie 40 % and 24 % under.
 - Equation 7 holds only while the eddy current is set by the strip's resistance. The current runs
-  along the strip, one way on each side of its centre line, with a density that rises linearly
-  across the width w. That loop has a resistance of w^3 / (12 sigma t) and an inductance of
-  mu0 w^4 / (32 pi) per unit length, so its reactance equals its resistance at
-  fc = 4 rho / (3 mu0 t w). Each turn's power is divided by 1 + (f / fc)^2, the response of such a
-  loop, and equation 7 stays the form used below fc. For 12 um of met5, fc is 2.41 GHz at tt,
-  3.77 GHz at ss_hot and 1.46 GHz at ff_cold. Because fc moves with rho, the eddy resistance
-  scales as 1/rho only well below fc, which is why the unscreened form was most wrong at ff_cold.
+  along the strip, one way on each side of its centre line, and the field of that current holds
+  it back once its own reactance is comparable with its resistance. We solve the strip's
+  cross-section for that: the right half is cut into 8 cells across (finer toward the edge) and
+  one through each layer, each paired with its mirror, with the mutual inductance of every two
+  cells per unit length from their geometric mean distance. The generalised eigenproblem
+  L v = tau R v gives the modes. A uniform field drives each mode in proportion to its moment, and
+  the eddy impedance is equation 7 times the sum over modes of weight / (1 + j w tau). The weights
+  add up to 1, so equation 7 is the low-frequency limit. The first mode has the linear profile of
+  equation 7 and carries 94 % of the loss on 14 um of met5, with tau 70.8 ps (fc = 2.25 GHz at the
+  nominal sheet). A single loop of that profile would have 4 rho / (3 mu0 t w), 2.08 GHz, and the
+  single-pole form of commit 21931fa (division by 1 + (f / fc)^2) fell off too early above it.
+  The modes hold at every frequency. Over corners each weight stays and each tau scales as the
+  sheet conductance k, so the impedance at a corner is k times the nominal one at k f.
+- The same modes give the reactance of the eddy current, which L loses at f. This is the current
+  crowding of the turns toward their edges. The internal inductance of each strip falls as well,
+  through its thickness (the imaginary part of the strip impedance of equations 5 and 6, and of
+  the stack below), but by under 0.03 % of L at 2.4 GHz at every corner; the strapped stack's
+  part is kept, the bare strips' is left out.
 - The distance d of a turn in equations 10 to 12 is the distance of its sides from the coil's centre.
   That is l/8 for a whole square turn, as the reference has it, and stays right for a half turn.
 - Cox has the kit's fringe term as well as equation 1's area term. The fringe is counted on each long
@@ -73,13 +84,22 @@ The model reads the strap and the shield from the geometry's records, so a layou
 the same model:
 
 - Each met5 wire record is cut along its centre line into the stretches that lie inside a strap
-  rectangle and those that do not (quality::strapping). A strapped stretch has the met5 and met4
-  line resistances in parallel, each with its own skin factor. Its eddy loss is met5's equation 7
-  plus met4's, each in the field of the whole winding and each divided by 1 + (f / fc)^2 with its
-  own layer's fc (fc is 4 rsh / (3 mu0 w), so met4's is 1.67 times met5's). Taking the two layers'
-  eddy loops as one, as the via4 rows might suggest, lowers fc to that of the two sheets in
-  parallel; the filament solve puts that form 2 % under at 1 GHz but 12 % under at 2.4 GHz and 25 %
-  under at 5 GHz at ff_cold, so the separate terms stay.
+  rectangle and those that do not (quality::strapping). A strapped stretch is met5 and met4 joined
+  all along. In L it is two bars, each carrying its layer's share of the current by sheet
+  conductance at the typical corner (0.626 of it in met5); over the corners the share moves by
+  under 1 % of itself and L by under 0.03 %, so L takes the typical share.
+- Its line resistance is the two layers in parallel, with the skin effect of the whole stack:
+  met4, the oxide between and met5, each metal cut into 10 slices, with the field of the strip's
+  own current on the top and bottom faces. The stack's excess over DC is 1.04 % at 2.4 GHz at the
+  nominal sheets, where each layer's own skin factor in parallel gives 0.07 %, because the
+  current moves from met4 to met5's top and from met5 to met4's bottom. At a corner the excess is
+  taken times k^2, the first term of its expansion in the conductivity (2.74 % at ff_cold). The
+  comparison with the filament solve below covers it.
+- Its eddy loss is met5's equation 7 plus met4's, in the field of the whole winding, screened by
+  the modes of the joined cross-section, met5 over met4. The joined section screens more than
+  met5 alone (at 2.4 GHz and the nominal sheets 0.33 of equation 7 remains, against 0.49 for bare
+  met5). The model of commit 21931fa screened each layer apart with its own corner and read the
+  strapped winding 8.96 % high at tt and 11.60 % high at ff_cold at 2.4 GHz.
 - A strapped stretch faces the substrate with met4's area capacitance and the fringe of both met4's
   and met5's edges, as Magic's extraction counts them (with met4's fringe alone the model lay 20 %
   under Magic's on the strapped winding).
@@ -119,33 +139,33 @@ The spiral of design/dco_sizes.tcl has 3 turns of 14 um at 2 um, an outer size o
 inner radius of 74 um, with the met4 strap and the li1 shield. From `make`
 (build/spiral/dco_spiral_model.txt), at the typical corner:
 
-| f (GHz) | Rline (ohm) | Reddy (ohm) | Rs (ohm) | Rp (ohm) | Q |
-|---|---|---|---|---|---|
-| 0.1 | 3.288 | 0.004 | 3.291 | 111463906 | 0.575 |
-| 1.0 | 3.288 | 0.307 | 3.595 | 1114639 | 5.069 |
-| 2.4 | 3.290 | 1.069 | 4.359 | 193514 | 8.144 |
-| 4.0 | 3.294 | 1.661 | 4.955 | 69665 | 5.983 |
-| 6.0 | 3.302 | 2.036 | 5.339 | 30963 | -6.979 |
+| f (GHz) | L (nH) | Rline (ohm) | Reddy (ohm) | Rs (ohm) | Rp (ohm) | Q |
+|---|---|---|---|---|---|---|
+| 0.1 | 2.9821 | 3.288 | 0.004 | 3.291 | 111463906 | 0.568 |
+| 1.0 | 2.9575 | 3.293 | 0.264 | 3.557 | 1114639 | 5.027 |
+| 2.4 | 2.9198 | 3.315 | 0.703 | 4.018 | 193514 | 8.655 |
+| 4.0 | 2.9018 | 3.362 | 0.981 | 4.343 | 69665 | 7.066 |
+| 6.0 | 2.8917 | 3.446 | 1.210 | 4.656 | 30963 | -6.053 |
 
-L is 3.0181 nH, Cox 514.7 fF (to the shield), Csub 0, Rsub 0.17 ohm (the shield's strips) and Cs
-57.4 fF. The self-resonance with port 2 grounded is at 5.16 GHz; the shield's capacitance to VSS
-brings it down from 9.28 GHz with the strap alone. The halves are 0.966 and 0.967 nH with K = 0.561.
-The half to N has both met4 underpasses (6.86 squares) and no strap under them, so at 27 C and DC its
-line resistance is 11.6 % above the other half's (1.734 against 1.554 ohm).
+L is 2.9820 nH at DC (`bin/pespiral inductance`), where Greenhouse over met5 alone gave 3.0181 nH. Cox is 514.7 fF (to the
+shield), Csub 0, Rsub 0.17 ohm (the shield's strips) and Cs 53.5 fF, the couplings within the winding
+weighted across the ports (216.9 fF of them in all, Cs of commit 21931fa being the crossings' overlap
+of 57.4 fF at full weight). The self-resonance with port 2 grounded is at 5.30 GHz; the shield's
+capacitance to VSS brings it down from 9.73 GHz with the strap alone. The halves are 0.949 and
+0.951 nH at DC with K = 0.570. The half to N has both met4 underpasses (6.86 squares) and no strap
+under them, so at 27 C and DC its line resistance is 11.6 % above the other half's (1.734 against
+1.554 ohm).
 
 Q at 2.4 GHz by corner, from the same run:
 
-| corner | res | temperature | Rs (ohm) | Q | SRF (GHz) |
-|---|---|---|---|---|---|
-| tt | nom | 27 C | 4.359 | 8.144 | 5.156 |
-| ss_hot | high | 125 C | 6.049 | 5.859 | 5.149 |
-| ff_cold | low | -40 C | 3.055 | 11.622 | 5.160 |
+| corner | res | temperature | Rs (ohm) | L (nH) | Q | SRF (GHz) |
+|---|---|---|---|---|---|---|
+| tt | nom | 27 C | 4.018 | 2.9198 | 8.655 | 5.300 |
+| ss_hot | high | 125 C | 5.834 | 2.9392 | 5.981 | 5.283 |
+| ff_cold | low | -40 C | 2.690 | 2.9030 | 12.876 | 5.312 |
 
 With the shield the substrate no longer enters the model, so the report's sweeps of the substrate's
-resistivity and permittivity leave Q at 8.144 and the self-resonance at 5.156 GHz. Without the shield
-(the strap alone, `bin/pespiral model -sizes design/dco_sizes.tcl -f 2.4 -corners
-signoff/dco.limits.toml shield none`) Q at 2.4 GHz and tt is 5.57, between 5.33 (eps_r / 3) and 7.11
-(rho x 3) over the sweeps.
+resistivity and permittivity leave Q at 8.655 and the self-resonance at 5.300 GHz.
 
 The hand calculations of the tests use the plan's first-cut spiral (outer 220 um, in
 tests/cases/first_cut_sizes.tcl) or a single square turn, so that their figures stay fixed while the
@@ -157,10 +177,13 @@ sizing moves the design.
 |---|---|---|
 | Greenhouse against the Neumann integral (tests/neumann.py, 6 x 3 filaments), square spiral of 3 turns | -0.28 % | `tclsh tests/neumann.test` |
 | the same, square spiral of 2.5 turns | -0.29 % | the same run |
-| the same, dco_spiral (3 turns of 14 um; the strap is left out of L) | -0.04 % | the same run |
+| the same, dco_spiral with its strap taken out (3 turns of 14 um) | -0.04 % | the same run |
+| the same, dco_spiral as drawn, met4 strapped under met5 (neumann.py splits each strapped stretch between the layers by their sheets at nom and 27 C) | +0.23 % (2.9820 and 2.9751 nH) | the same run |
 | the same, series pair of 5 turns at d = 20 um | -0.12 % | the same run |
 | the same, series pair at d = 100 um | -0.13 % | the same run |
 | Neumann on dco_spiral with 12 x 6 filaments and twice the Gauss points | -0.26 % from 6 x 3 | the same run |
+| the same on the strapped dco_spiral | -0.25 % from 6 x 3 | the same run |
+| Neumann on two aiding bars strapped all along, one filament a layer (hand 0.2006415 nH) | within 0.01 % | the same run |
 | Q of equation 13 against ngspice AC, 10 frequencies from 0.1 to 8.78 GHz, first-cut spiral | worst 0.0001 % | `tclsh tests/quality.test` |
 | the self-resonance of the formula between ngspice points at 0.99 and 1.01 of it | Q 0.99: positive, 1.01: negative | the same run |
 | L from P to N of the three-port model (CT open) against the pi model at 0.1 GHz, first-cut spiral | 2.8703 and 2.8696 nH | the same run |
@@ -169,26 +192,35 @@ sizing moves the design.
 | Cox of dco_spiral (strap and shield) against Magic's extraction of the winding nets to VSS | 514.7 and 556.5 fF, -7.5 % | the same run |
 | Cox of a segment over the shield against a hand calculation (15.8325 fF, 341.33 ohm) | exact to the digits shown | the same run |
 | Cox of a strapped stretch: met4's area and both layers' fringe against a hand calculation | exact to the digits shown | the same run |
-| Cs and the tap overlap against Magic's coupling between the nets of dco_spiral (limit 25 %) | 74.6 and 245.3 fF, -69.6 %, a listed miss | the same run |
+| the coupling within the winding (overlap, fringe and sidewalls) and the tap exit against Magic's coupling between the nets of dco_spiral (limit 25 %) | 244.9 and 245.3 fF, -0.2 % | the same run |
+| each part of the coupling against Magic on small geometries: two met5 bars, two met4 bars, one crossing (limit 25 %) | +0.00, -0.00 and +1.26 % | the same run |
+| sidewall of two met5 and of two met4 bars, overlap and fringe of one crossing, each weighted across the ports, against hand calculations | exact to the digits shown | the same run |
 | DC line resistance of the single turn at 27 C (1.26014 ohm) | within 0.2 % | `tclsh tests/loss.test` |
 | skin factor of met5 at 2.4 GHz (excess 0.0010689) and of a 5 um strip (1.23831) | within 2 % and 0.1 % | the same run |
-| eddy resistance of the single turn at 2.4 GHz (equation 7 2.18362 mohm, fc 2.88719 GHz, 1.29133 mohm) | within 0.2 % | the same run |
-| series R of the emitted model in ngspice at ss_hot (hand 1.96486 ohm) | 1.96487 ohm | the same run |
-| series R of the emitted model in ngspice at ff_cold (hand 0.77160 ohm) | 0.77160 ohm | the same run |
-| series R against the filament solve, three bare spirals and the strapped dco_spiral, three corners, 1, 2.4 and 5 GHz (limit 10 %) | -13.20 to +11.60 %, six cases listed | `tclsh tests/filament.test` |
+| eddy resistance of the single turn at 10 MHz, where nothing screens it, against equation 7 (3.79101e-8 ohm) | within 0.05 % | the same run |
+| equation 7 of the single turn at 2.4 GHz (2.18362 mohm) and its single-loop corner frequency (2.88719 GHz) | to the digits shown | the same run |
+| first eddy mode of a 10 um met5 strip against the single loop's L / R (54.546 ps) | 48.526 ps, weight 0.9457 (limit 15 %, weight over 0.9) | the same run |
+| one mode at w tau k = 1 keeps half its weight as resistance and gives minus half as reactance | 0.400000 and -0.400000 of 0.8 | the same run |
+| the weights of a strip's eddy modes, bare and strapped, add up to 1 | within 1e-5 | the same run |
+| series R of the emitted model in ngspice at ss_hot (hand 1.96493 ohm) | 1.96493 ohm | the same run |
+| series R of the emitted model in ngspice at ff_cold (hand 0.77189 ohm) | 0.77189 ohm | the same run |
+| series R against the filament solve, three bare spirals and the strapped dco_spiral, three corners, 1, 2.4 and 5 GHz (limit 10 %) | -5.58 to +4.02 %, every case passes | `tclsh tests/filament.test` |
 | DC resistance of the strapped dco_spiral against the filament solve, three corners | within 0.01 % | the same run |
+| L of dco_spiral at 2.4 GHz against the filament solve (16 x 4 filaments), bare and strapped, three corners (limit 1 %) | +0.10 to +0.32 % | `tclsh tests/peec.test` |
+| series R of the same at 2.4 GHz (limit 3 %) | -1.76 to +1.26 % | the same run |
 | Q of the strapped and shielded pi model (first-cut winding) against ngspice AC, 5 frequencies | worst 0.0004 % | `tclsh tests/quality.test` |
 | mutual of two opposite sides of the single turn (hand -0.009206 nH) | within 0.5 % | `tclsh tests/inductance.test` |
-| L read back from the layout of dco_spiral (met4, met5 and via4 of the .mag, the strap read apart) against the geometry's | 3.0177 and 3.0177 nH, 43 segments each | `tclsh tests/readback.test` |
+| L read back from the layout of dco_spiral (met4, met5 and via4 of the .mag, the strap read apart) against the geometry's | 2.9827 and 2.9820 nH, +0.02 %, 43 segments each | `tclsh tests/readback.test` |
 | the strap read back from a drawn layout of the design's winding with strap and shield: area and strapped length | 29638 um2 and 2117 um, equal to the geometry's | the same run |
-| the same readback of a layout drawn at a 4 um spacing, against the design's geometry | 2.8171 nH, -6.6 %, fails | the same run |
-| the same readback with a via4 bridging the outer crossing | 0.6180 nH on the shortest route, fails | the same run |
+| the same readback of a layout drawn at a 4 um spacing, against the design's geometry | 2.7840 nH, -6.6 %, fails | the same run |
+| the same readback with a via4 bridging the outer crossing | 0.6054 nH on the shortest route, fails | the same run |
 
 The Neumann integral is not yet converged at 6 x 3 filaments: on the first-cut spiral 12 x 6 moved it by
 -0.19 % and 24 x 12 by -0.28 %. Every geometry stays well inside 3 % at the finest count. The tool takes
-0.07 s to compute L of dco_spiral (`bin/pespiral inductance`) and 0.75 s for the whole model report
-with its corner and substrate sweeps (`bin/pespiral model`), where tests/neumann.py takes 0.28 s for L
-alone (one run each).
+0.07 s to compute L of the strapped dco_spiral (`bin/pespiral inductance`) and 0.61 to 0.66 s for the
+whole model report with its corner and substrate sweeps (`bin/pespiral model -f 2.4 -corners
+signoff/dco.limits.toml`, three runs on one core; 3.04 s before the strap's eddy modes and the pair
+distances were cached), where tests/neumann.py takes 0.65 s for L alone (one run).
 
 The fault cox_csub_swapped (tests/faults/cox_csub_swap.patch) swaps Cox and Csub in parasitics.tcl. The
 AC comparison of Q cannot see it, because the formula and the netlist share the swapped values, but the
@@ -259,50 +291,51 @@ Two points stayed outside 10 %, both at 5 GHz and ff_cold, where f is 3.4 times 
 -12.05 % and the first cut at -11.77 %. A single loop's response levels off above fc, while in the
 solve the current keeps crowding toward the strip's edges and the excess keeps rising.
 
-The design is now 3 turns of 14 um with the met4 strap. tests/filament.test runs the design's winding
-bare (dco), the 4-turn spiral of its width (four_turn) and the strapped winding (dco_strapped); the
-first cut is as above. From `tclsh tests/filament.test` on the present sizes:
+The model of commit 21931fa screened each turn's eddy loss by a single pole at fc and gave the
+strap an eddy term of its own beside met5's. On the design's winding it lay -13.20 % under the solve
+at ff_cold and 5 GHz bare, and +8.96 to +11.60 % over at 2.4 GHz strapped, and its L was
+Greenhouse over met5 alone at every frequency (3.018 nH, 3.6 to 4.2 % over the solve's L at 2.4 GHz
+strapped). The present model takes the strap into L, screens each cross-section by its own modes and
+takes the strapped stack's skin (Elements, and Strap and shield, above).
 
-| geometry | corner | f (GHz) | model (ohm) | filament solve (ohm) | error (%) |
-|---|---|---|---|---|---|
-| dco | tt | 1.0 | 5.0166 | 4.9963 | +0.41 |
-| dco | tt | 2.4 | 5.4025 | 5.4528 | -0.92 |
-| dco | tt | 5.0 | 5.6959 | 6.1222 | -6.96 |
-| dco | ss_hot | 1.0 | 7.6547 | 7.6356 | +0.25 |
-| dco | ss_hot | 2.4 | 8.0743 | 8.0517 | +0.28 |
-| dco | ss_hot | 5.0 | 8.6256 | 8.8649 | -2.70 |
-| dco | ff_cold | 1.0 | 3.1807 | 3.1744 | +0.20 |
-| dco | ff_cold | 2.4 | 3.4264 | 3.5866 | -4.47 |
-| dco | ff_cold | 5.0 | 3.5465 | 4.0860 | -13.20 |
-| four_turn | tt | 1.0 | 4.9633 | 4.8853 | +1.60 |
-| four_turn | tt | 2.4 | 5.4602 | 5.3544 | +1.98 |
-| four_turn | tt | 5.0 | 5.8334 | 6.0628 | -3.78 |
-| four_turn | ss_hot | 1.0 | 7.5219 | 7.4602 | +0.83 |
-| four_turn | ss_hot | 2.4 | 8.0628 | 7.8778 | +2.35 |
-| four_turn | ss_hot | 5.0 | 8.7709 | 8.7282 | +0.49 |
-| four_turn | ff_cold | 1.0 | 3.1895 | 3.1148 | +2.40 |
-| four_turn | ff_cold | 2.4 | 3.5044 | 3.5480 | -1.23 |
-| four_turn | ff_cold | 5.0 | 3.6503 | 4.0770 | -10.47 |
-| dco_strapped | tt | 1.0 | 3.5954 | 3.5180 | +2.20 |
-| dco_strapped | tt | 2.4 | 4.3593 | 4.0009 | +8.96 |
-| dco_strapped | tt | 5.0 | 5.1816 | 4.6549 | +11.32 |
-| dco_strapped | ss_hot | 1.0 | 5.3117 | 5.2650 | +0.89 |
-| dco_strapped | ss_hot | 2.4 | 6.0491 | 5.7617 | +4.99 |
-| dco_strapped | ss_hot | 5.0 | 7.3012 | 6.5617 | +11.27 |
-| dco_strapped | ff_cold | 1.0 | 2.4477 | 2.3288 | +5.10 |
-| dco_strapped | ff_cold | 2.4 | 3.0554 | 2.7378 | +11.60 |
-| dco_strapped | ff_cold | 5.0 | 3.4574 | 3.2737 | +5.61 |
+tests/peec.test holds the model's L within 1 % and its series R within 3 % of the solve at 2.4 GHz,
+on the design's winding bare and strapped (no shield, which neither the model's series impedance nor
+the solve sees), at the three corners. From `tclsh tests/peec.test`:
 
-The bare spirals stay within 4.5 % at 1 and 2.4 GHz at every corner; at 5 GHz and ff_cold dco
-(-13.20 %), the first cut (-11.77 %) and four_turn (-10.47 %) fall outside 10 % for the reason above.
-The strapped winding's DC resistance equals the solve's within 0.01 %, which holds the split into
-strapped and bare stretches and the two layers in parallel. With frequency the model lies over the
-solve, by up to 11.6 % at ff_cold and 2.4 GHz and 11.3 % at 5 GHz: met4's eddy term of its own
-overstates the loss of two layers joined all along, while one loop of both understates it
-(2 % under at 1 GHz, 12 % at 2.4 GHz and 25 % at 5 GHz, at ff_cold). The model errs high, so the
-benches see more loss than the solve. The cases filament-1.9, 2.9, 3.9, 6.3, 6.6 and 6.8 are listed
-in signoff/pending. tests/peec.test holds the solve's strapped winding at 1 Hz to the squares of the
-bare stretches times their sheets plus the strapped squares at the two sheets in parallel.
+| winding | corner | L model (nH) | L solve (nH) | error | R model (ohm) | R solve (ohm) | error |
+|---|---|---|---|---|---|---|---|
+| bare | tt | 2.9749 | 2.9712 | +0.12 % | 5.4871 | 5.4528 | +0.63 % |
+| bare | ss_hot | 2.9923 | 2.9858 | +0.22 % | 8.1177 | 8.0517 | +0.82 % |
+| bare | ff_cold | 2.9558 | 2.9528 | +0.10 % | 3.5555 | 3.5866 | -0.87 % |
+| strapped | tt | 2.9198 | 2.9128 | +0.24 % | 4.0182 | 4.0009 | +0.43 % |
+| strapped | ss_hot | 2.9392 | 2.9300 | +0.32 % | 5.8342 | 5.7617 | +1.26 % |
+| strapped | ff_cold | 2.9030 | 2.8954 | +0.26 % | 2.6895 | 2.7378 | -1.76 % |
+
+At DC the solve gives 3.0057 nH bare and 2.9634 nH strapped, and Greenhouse 3.0177 and 2.9820 nH
+(+0.40 and +0.63 %), so most of what is left in L is Greenhouse's own error at DC.
+tests/filament.test runs the model's series R against the solve on four geometries at 1, 2.4 and
+5 GHz and the three corners, within 10 %. From `tclsh tests/filament.test`:
+
+| geometry | corner | 1.0 GHz | 2.4 GHz | 5.0 GHz |
+|---|---|---|---|---|
+| dco | tt | +0.55 % | +0.63 % | -2.07 % |
+| dco | ss_hot | +0.28 % | +0.82 % | -0.06 % |
+| dco | ff_cold | +0.84 % | -0.87 % | -5.20 % |
+| first_cut | tt | +0.39 % | +0.63 % | -1.54 % |
+| first_cut | ss_hot | +0.19 % | +0.64 % | +0.17 % |
+| first_cut | ff_cold | +0.67 % | -0.48 % | -4.52 % |
+| four_turn | tt | +1.79 % | +4.02 % | +2.59 % |
+| four_turn | ss_hot | +0.87 % | +3.06 % | +3.95 % |
+| four_turn | ff_cold | +3.24 % | +3.47 % | -0.11 % |
+| dco_strapped | tt | +1.10 % | +0.43 % | -3.21 % |
+| dco_strapped | ss_hot | +0.65 % | +1.26 % | -0.85 % |
+| dco_strapped | ff_cold | +1.23 % | -1.76 % | -5.58 % |
+
+Every point lies within 6 %. The worst are at 5 GHz and ff_cold (-5.58 % strapped, -5.20 % bare),
+where f is twice the first mode's corner, and the 4-turn spiral lies 3 to 4 % over at 2.4 GHz. The
+model drives every turn with a field uniform across its width, and we have not split the rest
+between that and other causes. The strapped winding's DC resistance equals the solve's within
+0.01 %.
 
 ## The reference's 7.5-turn example
 
@@ -326,22 +359,18 @@ widths, so this is compared only.
 
 ## Limits of the model
 
-- There is no current crowding across the width other than the reference's eddy term with its
-  corner frequency, and no substrate eddy loss (the reference calls it negligible). Above about
-  twice fc the model falls under the filament solve on the bare spirals (-13 % at 5 GHz and
-  ff_cold).
-- The strap's eddy loss is met4's own term beside met5's, which the filament solve puts up to 12 %
-  high on the strapped winding; the via4 rows that join the two layers are not modelled otherwise,
-  and the two layers' line currents share out by their DC resistances and skin factors alone.
+- The eddy current is driven by the field at each turn's centre line (equations 9 to 12), taken as
+  uniform across the turn. The field's gradient across the width, from the neighbouring turns, and
+  the substrate's eddy loss (the reference calls it negligible) are left out. The model lies up to
+  5.6 % under the solve at 5 GHz and ff_cold.
 - The via4 arrays are left out of the series resistance. Each crossing's landing is about 8 mohm and
-  the path has four, under 1 % of Rs; the strap's rows of via4 are taken as a perfect join.
+  the path has four, under 1 % of Rs; the strap's rows of via4 are taken as a perfect join, which
+  the solve also assumes.
 - The kit's width correction of met5 (0.09 um) is left out, 0.6 % of a 14 um line.
-- Lateral capacitance between neighbouring turns is not in the model, which has only Cs at the
-  crossings, as the reference does. Magic's extraction of dco_spiral finds 245.3 fF of coupling
-  between the pieces of the winding, where the model has 74.6 fF (Cs and the tap overlap). On the
-  12 um winding of commit 2381f14 (172.0 against 57.4 fF) about half of the difference was the fringe
-  round the two crossings and the rest the sidewalls of neighbouring turns; the strap adds met4's
-  sidewalls. The case parasitics-4.2 fails and is listed in signoff/pending until the model carries
-  it.
+- The coupling within the winding takes Magic's own rules, so parasitics-4.2 compares like with
+  like (244.9 fF against Magic's 245.3 fF between the pieces). Across the ports it is weighted by
+  the energy method, which assumes the potential to fall evenly along the path; the tap exit's
+  fringe and sidewall (10.8 fF to the winding) stay out of the three-port model, which has its
+  overlap alone.
 - The shield's loss is the strips' resistance alone, an estimate: Magic's extraction gives its
   capacitance (within 10 %) but no resistance, and the model has no eddy current in the strips.
