@@ -121,7 +121,8 @@ proc save_cell {cell folder gds_folder} {
     set here [pwd]
     set gds [file normalize [file join $gds_folder $cell.gds]]
     cd $folder
-    foreach child [cellname list children $cell] {
+    set saved [cellname list children $cell]
+    foreach child $saved {
         load $child
         save $child
     }
@@ -129,16 +130,20 @@ proc save_cell {cell folder gds_folder} {
     save $cell
     gds write $gds
     cd $here
-    strip_paths [file join $folder $cell.mag]
+    foreach name [concat $saved $cell] {
+        strip_paths [file join $folder $name.mag]
+    }
 }
 
-# Magic names each child by its path in the parent; the children lie beside the parent, so the
-# path is dropped and a copied build stays whole
+# Magic names each child by its path in the parent, before the cell's name or after the instance's
+# as its version has it; the children lie beside the parent, so the path is dropped and a copied
+# build stays whole
 proc strip_paths {path} {
     set chan [open $path r]
     set text [read $chan]
     close $chan
     regsub -all -line {^use \S*/([^/\s]+)\s} $text {use \1 } text
+    regsub -all -line {^(use +\S+ +\S+) +\S+ *$} $text {\1} text
     set chan [open $path w]
     puts -nonewline $chan $text
     close $chan
