@@ -14,7 +14,7 @@ UNITS = dco_unit_coarse dco_unit_fine dco_fixed
 
 all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
 	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice \
-	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag
+	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag build/layout/dco_core.mag
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
@@ -70,6 +70,16 @@ build/layout/dco_banks.mag: $(UNITS:%=build/layout/%.mag) $(SIZES) magic/banks.t
 	PESPIRAL_SIZES=$(SIZES) PESPIRAL_OUT=build $(MAGIC) magic/banks.tcl </dev/null >build/layout/dco_banks.log 2>&1
 	@test -s $@ && test -s build/gds/dco_banks.gds || \
 		{ tail -20 build/layout/dco_banks.log; echo "magic did not write $@"; exit 1; }
+
+# The core beside the spiral cell: the pair, the tail and bias rows, and dco_banks as a subcell on
+# the rails from the spiral's pins, placed from the spiral's geometry
+build/layout/dco_core.mag: build/layout/dco_banks.mag build/spiral/dco_spiral.geo $(SIZES) magic/core.tcl \
+		magic/draw.tcl lib/pespiral/geometry.tcl lib/pespiral/mag.tcl
+	rm -f $@ build/gds/dco_core.gds
+	PESPIRAL_SIZES=$(SIZES) PESPIRAL_GEOMETRY=build/spiral/dco_spiral.geo PESPIRAL_OUT=build \
+		$(MAGIC) magic/core.tcl </dev/null >build/layout/dco_core.log 2>&1
+	@test -s $@ && test -s build/gds/dco_core.gds || \
+		{ tail -20 build/layout/dco_core.log; echo "magic did not write $@"; exit 1; }
 
 # Each part prints its own time for the CI log
 unit: gmid
