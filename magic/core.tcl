@@ -131,8 +131,10 @@ set enable_finger [expr {double([dict get $tail enable_w]) / [dict get $tail ena
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
 set roles [list \
-    pair_outer [list $nfet w $finger l [dict get $pair l] nf $pair_outer] \
-    pair_middle [list $nfet w $finger l [dict get $pair l] nf $pair_middle] \
+    pair_outer_A [list $nfet w $finger l [dict get $pair l] nf $pair_outer viadrn -40] \
+    pair_middle_A [list $nfet w $finger l [dict get $pair l] nf $pair_middle viadrn -40] \
+    pair_outer_B [list $nfet w $finger l [dict get $pair l] nf $pair_outer viadrn +40] \
+    pair_middle_B [list $nfet w $finger l [dict get $pair l] nf $pair_middle viadrn +40] \
     pair_dummy [list $nfet w $finger l [dict get $pair l] nf 1] \
     tail_copy [list $nfet w [dict get $tail unit_w] l [dict get $tail unit_l] nf [expr {$copies / 2}]] \
     tail_unit [list $nfet w [dict get $tail unit_w] l [dict get $tail unit_l] nf 1] \
@@ -368,12 +370,11 @@ proc band_to_rail {band places x_from x_to} {
 set edge_margin 1.2
 set row_gap 1.0
 set gap 0.8
-lassign [dict get $shapes pair_outer half] - pair_half
+lassign [dict get $shapes pair_outer_A half] - pair_half
 set c1 [expr {-$edge_margin - $pair_half}]
 set c2 [expr {$c1 - 2.0 * $pair_half - $row_gap}]
-lassign [lindex [dict get $shapes pair_outer stripes] 0] - sy1 sy2
+lassign [lindex [dict get $shapes pair_outer_A stripes] 0] - sy1 sy2
 lassign [bands $sy1 $sy2] top_band mid_band bottom_band
-set pair_roles {pair_dummy pair_outer pair_middle pair_outer pair_dummy}
 set pair_gaps [list $gap $gap $gap $gap]
 set net_of {A OUTP B OUTN}
 set rows {}
@@ -384,7 +385,9 @@ foreach y [list $c1 $c2] letters {{A B A} {B A B}} {
         dict incr count $letter
         lappend names [expr {$letter eq "P" ? "XDP" : "XM$letter"}][dict get $count $letter]
     }
-    set row [device_row 0 $y $pair_roles $names $pair_gaps]
+    lassign $letters end middle
+    set roles [list pair_dummy pair_outer_$end pair_middle_$middle pair_outer_$end pair_dummy]
+    set row [device_row 0 $y $roles $names $pair_gaps]
     lappend rows [list $y $letters $row]
 }
 
@@ -394,19 +397,19 @@ set tap_width 1.3
 set tap_left [list [expr {$pair_left - 0.6 - $tap_width}] [expr {$pair_left - 0.6}]]
 set tap_right [list [expr {$pair_right + 0.6}] [expr {$pair_right + 0.6 + $tap_width}]]
 
-# Lines that cross the bank under each rail, outward from the pair: TAIL, VSS and VDD
-set room [expr {$rail_out - 0.5 - [lindex $tap_right 1] - 0.4}]
-set share {TAIL 3.0 VSS 1.5 VDD 3.5}
+# Lines that cross the bank under each rail, outward from the pair: TAIL, VSS and VDD. Every line
+# under a rail loads the tank, mostly through its two edges, so they are only as wide as their
+# current needs: half the tail current each for TAIL and VDD, none for VSS.
+set widths {TAIL 2.0 VSS 1.0 VDD 2.0}
 set spacing 0.5
-set scale [expr {($room - 2 * $spacing) / [tcl::mathop::+ {*}[dict values $share]]}]
-if {$scale < 0.3} {
-    error "core: the pair leaves [format %.2f $room] um under each rail, too little for the TAIL, VSS and VDD lines"
-}
 set lines {}
 set x [expr {[lindex $tap_right 1] + 0.4}]
-foreach {net part} $share {
-    dict set lines $net [list $x [expr {$x + $part * $scale}]]
-    set x [expr {$x + $part * $scale + $spacing}]
+foreach {net width} $widths {
+    dict set lines $net [list $x [expr {$x + $width}]]
+    set x [expr {$x + $width + $spacing}]
+}
+if {$x - $spacing > $rail_out - 0.5} {
+    error "core: the pair leaves too little room under each rail for the TAIL, VSS and VDD lines"
 }
 
 foreach entry $rows {
@@ -466,8 +469,8 @@ foreach entry $rows {
             }
         }
     }
-    band_to_rail $top $mirrored [expr {$rail_in + 0.5}] [expr {$last - 0.3}]
-    band_to_rail $bottom [lmap x $mirrored {expr {-$x}}] [expr {$first + 0.3}] [expr {-$rail_in - 0.5}]
+    band_to_rail $top $mirrored [expr {$rail_in + 0.5}] $last
+    band_to_rail $bottom [lmap x $mirrored {expr {-$x}}] $first [expr {-$rail_in - 0.5}]
 
     # Dummies to the side taps
     dummy_block [lindex $row 0] [lindex $tap_left 1]
@@ -533,6 +536,9 @@ contact via3 $x_ct -1.4 [expr {2 * $ct_half - 0.6}] 1.4
 lassign [dict get $lines VDD] d1 d2
 paint_box metal3 $d1 [lindex $y_route 0] [expr {$x_ct + $ct_half}] [lindex $y_route 1]
 paint_box metal3 [expr {-$rail_out}] [lindex $y_route 0] [expr {-$d1}] [lindex $y_route 1]
+
+# Both VDD lines feed the centre tap, joined on metal2 above the pair
+paint_box metal2 [expr {-$d2}] -1.0 $d2 [lindex $y_route 1]
 
 # VSS reaches the guard ring at one point only: the right tap of the pair, up to the abutting edge
 paint_box metal1 [expr {[lindex $tap_right 1] - 0.6}] $pair_top [lindex $tap_right 1] 0
@@ -658,9 +664,9 @@ foreach x $enabled_places {
     }
     set yt [expr {([lindex $t_enabled 0] + [lindex $t_enabled 1]) / 2.0}]
     set ye [expr {([lindex $e_enabled 0] + [lindex $e_enabled 1]) / 2.0}]
-    paint_box metal3 [expr {min($x, $nearest) - 0.25}] [expr {$ye - 0.4}] [expr {max($x, $nearest) + 0.25}] [expr {$yt + 0.4}]
-    contact via2 $x $yt 0.28 0.6
-    contact via2 $nearest $ye 0.28 0.6
+    paint_box metal3 [expr {min($x, $nearest) - 0.25}] [lindex $e_enabled 0] [expr {max($x, $nearest) + 0.25}] [lindex $t_enabled 1]
+    contact via2 $x $yt 0.28 [expr {[lindex $t_enabled 1] - [lindex $t_enabled 0] - 0.4}]
+    contact via2 $nearest $ye 0.28 [expr {[lindex $e_enabled 1] - [lindex $e_enabled 0] - 0.4}]
 }
 
 # REPLICA: from the unit diode's source along the tail row's middle band, down beside the replica
@@ -805,18 +811,16 @@ foreach sign {-1 1} {
     contact via1 $x [expr {$y_low - 1.0}] 0.4 0.4
 }
 
-# The enable switch's sources straight down to the VSS strap, clear of the EN line
+# The enable switch's sources straight down to the VSS strap about every 2 um, clear of the EN line
 set pad_en [pad_near $enable bottom [dict get $enable x]]
-foreach fraction {0.25 0.75} {
-    set x [expr {[dict get $enable left] + $fraction * ([dict get $enable right] - [dict get $enable left])}]
-    set nearest [lindex $switch_sources 0]
-    foreach candidate $switch_sources {
-        if {abs($candidate - $x) < abs($nearest - $x)} {
-            set nearest $candidate
-        }
+set x_last -1e9
+foreach x $switch_sources {
+    if {$x - $x_last < 2.0 || abs($x - [lindex $pad_en 0]) < 1.0} {
+        continue
     }
-    paint_box metal2 [expr {$nearest - 0.2}] [expr {$y_low - 1.3}] [expr {$nearest + 0.2}] [lindex $e_vss 1]
-    contact via1 $nearest [expr {$y_low - 1.0}] 0.26 0.4
+    paint_box metal2 [expr {$x - 0.2}] [expr {$y_low - 1.8}] [expr {$x + 0.2}] [lindex $e_vss 1]
+    contact via1 $x [expr {$y_low - 1.0}] 0.26 1.4
+    set x_last $x
 }
 
 # The mirror's sources down to the VDD strap
