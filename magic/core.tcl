@@ -463,8 +463,8 @@ foreach entry $rows {
     # OUTN up to the right rail and OUTP up to the left one, at mirrored places free in both bands
     set mirrored {}
     foreach x $free {
-        foreach y $free {
-            if {abs($x + $y) < 0.006} {
+        foreach other $free {
+            if {abs($x + $other) < 0.006} {
                 lappend mirrored $x
             }
         }
