@@ -114,9 +114,11 @@ proc covering {rects r} {
 
 # Every kit cell of the core, by role
 set finger [expr {double([dict get $pair w]) / [dict get $pair nf]}]
-set pair_outer [expr {int(round([dict get $pair nf] / 4.0))}]
+# The ends of a row take an even number of fingers each, so that both have TAIL outermost and
+# their TAIL stripes mirror each other; the middle takes the rest
+set pair_outer [expr {2 * int(round([dict get $pair nf] / 8.0))}]
 set pair_middle [expr {[dict get $pair nf] - 2 * $pair_outer}]
-if {$pair_outer < 1 || $pair_middle < 1} {
+if {$pair_outer < 2 || $pair_middle < 1} {
     error "core: [dict get $pair nf] fingers cannot be split into a row of ABBA and its crossed twin"
 }
 set copies [dict get $tail copies]
@@ -397,18 +399,19 @@ set tap_width 1.3
 set tap_left [list [expr {$pair_left - 0.6 - $tap_width}] [expr {$pair_left - 0.6}]]
 set tap_right [list [expr {$pair_right + 0.6}] [expr {$pair_right + 0.6 + $tap_width}]]
 
-# Lines that cross the bank under each rail, outward from the pair: TAIL, VSS and VDD. Every line
-# under a rail loads the tank, mostly through its two edges, so they are only as wide as their
-# current needs: half the tail current each for TAIL and VDD, none for VSS.
-set widths {TAIL 2.0 VSS 1.0 VDD 2.0}
+# Lines that cross the bank under each rail: TAIL, VSS and VDD, in from the rail's outer edge, so
+# that they keep their places whatever the pair's width. Every line under a rail loads the tank,
+# mostly through its two edges, so they are only as wide as their current needs: half the tail
+# current each for TAIL and VDD, none for VSS.
+set widths {VDD 2.0 VSS 1.0 TAIL 2.0}
 set spacing 0.5
 set lines {}
-set x [expr {[lindex $tap_right 1] + 0.4}]
+set x [expr {$rail_out - 0.5}]
 foreach {net width} $widths {
-    dict set lines $net [list $x [expr {$x + $width}]]
-    set x [expr {$x + $width + $spacing}]
+    dict set lines $net [list [expr {$x - $width}] $x]
+    set x [expr {$x - $width - $spacing}]
 }
-if {$x - $spacing > $rail_out - 0.5} {
+if {[lindex [dict get $lines TAIL] 0] < [lindex $tap_right 1] + 0.4} {
     error "core: the pair leaves too little room under each rail for the TAIL, VSS and VDD lines"
 }
 
@@ -499,7 +502,7 @@ set bank_rail_length [expr {[lindex $bank_rail 1] - [lindex $bank_rail 0]}]
 set drop [expr {[dict get $rails length] - $bank_rail_length}]
 set least_drop [expr {-$tap_low + 1.0}]
 if {$drop < $least_drop} {
-    puts "core: the pair needs $least_drop um above the bank, so the rails run past their budget"
+    puts [format "core: the pair needs %.3f um above the bank, so the rails run past their budget" $least_drop]
     set drop $least_drop
 }
 set y_bank [expr {-$drop - $bank_y2}]
@@ -649,11 +652,15 @@ contact via1 $x_tap [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.06}]
 
 # ENABLED: met3 straps from the tail row's sources down to the enable switch's drains, each between
 # two via2 on places free of via1
+# The VSS and VDD lines go on down on met3 beside these straps, which keep clear of them
 set enabled_places {}
 foreach x $enabled_free {
-    if {$x > [dict get $enable left] + 0.5 && $x < [dict get $enable right] - 0.5} {
+    if {$x > [dict get $enable left] + 0.5 && $x < [dict get $enable right] - 0.5 && abs($x) < $v1 - 1.2} {
         lappend enabled_places $x
     }
+}
+if {$enabled_places eq {}} {
+    error "core: the enable switch lies under the VSS and VDD lines, with no room for its ENABLED straps"
 }
 foreach x $enabled_places {
     set nearest [lindex $switch_sources 0]
@@ -671,6 +678,9 @@ foreach x $enabled_places {
 
 # REPLICA: from the unit diode's source along the tail row's middle band, down beside the replica
 set x_replica [expr {[lindex $replica_drain 0] + 0.6}]
+if {abs($x_replica) > $v1 - 0.7} {
+    error "core: the replica switch lies under the VSS and VDD lines, with no room for its REPLICA strap"
+}
 set y_tr [expr {([lindex $t_replica 0] + [lindex $t_replica 1]) / 2.0}]
 set y_er [expr {([lindex $e_replica 0] + [lindex $e_replica 1]) / 2.0}]
 paint_box metal2 [expr {[lindex $replica_stripe 0] - 0.2}] [lindex $t_replica 0] [expr {$x_replica + 0.3}] [lindex $t_replica 1]
