@@ -43,7 +43,7 @@ lassign [lsort -real -index 0 $top_guard] left_piece right_piece
 set cut [list [lindex $left_piece 2] [expr {[lindex $left_piece 1] - $spiral_y1}] \
     [lindex $right_piece 0] [expr {[lindex $left_piece 3] - $spiral_y1}]]
 
-# RAILS
+# RAIL EDGES
 set rail_in [expr {[dict get $rails gap] / 2.0}]
 set rail_out [expr {$rail_in + [dict get $rails width]}]
 foreach {name sign} {P -1 N 1} {
@@ -112,8 +112,9 @@ proc covering {rects r} {
     return $box
 }
 
-# Every kit cell of the core, by role
+# CELLS BY ROLE
 set finger [expr {double([dict get $pair w]) / [dict get $pair nf]}]
+
 # The ends of a row take an even number of fingers each, so that both have TAIL outermost and
 # their TAIL stripes mirror each other; the middle takes the rest
 set pair_outer [expr {2 * int(round([dict get $pair nf] / 8.0))}]
@@ -132,6 +133,9 @@ if {$stage % 2} {
 set enable_finger [expr {double([dict get $tail enable_w]) / [dict get $tail enable_nf]}]
 set nfet sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8_lvt
+
+# A's drains keep their metal1 on the lower 40 % only and B's on the upper 40 %, where their
+# bands run, because full stripes couple each drain to the TAIL stripes beside it along its length
 set roles [list \
     pair_outer_A [list $nfet w $finger l [dict get $pair l] nf $pair_outer viadrn -40] \
     pair_middle_A [list $nfet w $finger l [dict get $pair l] nf $pair_middle viadrn -40] \
