@@ -501,6 +501,96 @@ signoff's own run. The extracted banks take the run from 147.1 s to
 swing from 0.675 to 0.604 Vpp against the 0.6 Vpp of the swing row. The settle time at the bottom
 of the band grows from 56.9 to 64.5 ns.
 
+## Core layout
+
+magic/core.tcl draws dco_core from design/dco_sizes.tcl and places dco_banks as a subcell. Every
+device comes from the kit's Magic generators through the same checked call as the bank's, and the
+generator reads each kit cell's stripes and gate pads back from the cell as saved, so that nothing
+of the kit's drawing is retyped. `make` writes build/layout/dco_core.mag after dco_banks.
+
+The core's frame is the spiral's. x = 0 is the spiral's axis and y = 0 is the edge that the spiral
+cell's bottom edge abuts, so a top cell places dco_spiral at (0, 134.4) over the core and the two
+cells meet at the tank pins. The generator reads the leads from build/spiral/dco_spiral.geo:
+
+- P and N land on met5 pads as wide as the winding's leads, with via4 down to the met4 rails.
+- CT lands on met4 and drops to met3, which runs under the N rail to the VDD lines. A mirror of
+  that met3 lies under the P rail, so both rails see the same load.
+- VSS reaches the guard ring's bottom side through one metal1 stub from the pair's right tap. It
+  is the ring's only tie.
+
+The rails are 20 um of met4 2 um apart, as in the sizes file, and run 100 um from the pins to the
+far end of the bank's rails, 20.4 um of them in the core above the bank. When a larger pair needs
+more room above the bank, the generator lengthens the rails and says so in its log.
+
+| group | x (um) | y (um) |
+|---|---|---|
+| core | -134.04 to 134.04 | -146.87 to 0 |
+| pair, two rows with their taps | -10.67 to 10.67 | -15.86 to -1.2 |
+| dco_banks | -134.04 to 134.04 | -108.0 to -20.4 |
+| tail row, copy and unit diode | -44.86 to 44.86 | -118.38 to -109.5 |
+| enable row, switch and replica | -15.86 to 15.86 | -126.76 to -120.88 |
+| bias row, IBIAS diode and copy | 45.46 to 63.46 | -142.47 to -133.59 |
+| pfet mirror in its well | 65.11 to 82.43 | -142.87 to -109.1 |
+| VSS and VDD straps, the pins | -45.36 to 82.93 | -146.87 to -144.87 |
+
+### Pair
+
+The pair sits in two rows under the rails, nearest the pins. The top row is A BB A and the lower
+row the same with A and B exchanged, with a dummy at each end of each row. The BB in the middle is
+one kit cell of 13 fingers, because 25 fingers cannot give two equal halves, and the ends take 6
+fingers each. Each device's centroid lies on the axis in x. In y the two lie 0.275 um apart (one
+25th of the row pitch), since a device has 12 fingers in one row and 13 in the other.
+
+In every row the top metal2 band is OUTN, the middle one TAIL and the bottom one OUTP. A's gates
+(OUTN) reach down from their top gate strip to the OUTN band and B's gates (OUTP) up from their
+bottom strip to the OUTP band, by stubs of one length. OUTN rises to its rail and OUTP to its own
+through via2 and via3 at mirrored places, so both sides of the cross-coupling see the same layers
+and lengths. A's drains carry metal1 on their lower 40 % only and B's on their upper 40 %, where
+their bands run. In signoff's pex of the core that took each tank node's coupling to TAIL from
+40.0 to 33.6 fF against full stripes.
+
+TAIL, VSS and VDD cross the bank on metal2 under each rail, where the bank leaves metal2 free from
+top to bottom. They are set in from the rail's outer edge (VDD 18.5 to 20.5 um, VSS 17 to 18 um
+and TAIL 14.5 to 16.5 um from the axis on each side) and are as narrow as their current allows,
+because each line under a rail loads the tank through its edges. VDD and VSS take the bank's
+straps on their way, and switch to met3 below the bank to reach the far edge.
+
+### Tail, enable and bias
+
+- The tail copy and its unit diode form one row, the diode between the two halves of the copy and
+  a dummy at each end. The row's bands carry TAIL, REPLICA and ENABLED.
+- The enable switch lies below the tail row with the replica switch beside it, again with a
+  dummy at each end. ENABLED reaches it on met3 straps from the tail row's sources.
+- The IBIAS diode lies between the two halves of its copy, a dummy at each end, and the pfet mirror
+  beside it in one well, with a dummy at each end and a tap on each side.
+- IBIAS, EN, C[4:0] and F[31:0] are pins on metal2 on the far edge, with VSS (metal1) and VDD
+  (met3) as straps along it. OUTP and OUTN are labelled on the rails at the pins.
+
+No conductor of the core comes within 10 um of the guard ring's cut (cut_clearance in
+magic/core.tcl). A core shape that reached both ends of the cut would close the ring into a shorted
+turn that no bench or LVS sees, and 10 um is two and a half cuts. The generator measures the core's
+box against the cut and stops below that figure. With the core below the spiral the cut is 266.4 um
+away.
+
+The figures below come from `signoff run --only drc,lvs,pex -v` on a copy of signoff/dco.toml that
+gives dco_core its layout, its ports in the schematic's order and parasitics "c", on the cells that
+`make` draws at commit 5e1c9b0. signoff/dco.toml itself still lists no layout for the core.
+
+| cell | box (um) | area (um2) | drc | lvs | wiring (fF) |
+|---|---|---|---|---|---|
+| dco_core | 268.08 x 146.87 | 39373 | no violation | 454 devices, 43 ports | 3108 |
+
+A top cell that places the spiral cell over the core has a Magic box of 268.8 by 415.67 um,
+111732 um2 against the 120000 um2 of the area row. Each tank node carries 377 fF of wiring in the
+extracted core against 314 fF in dco_banks alone. The core adds 32 fF to TAIL, 15 fF to the other
+node, 10 fF to VSS and 5 fF to VDD.
+
+That top cell passes Magic's full DRC, and its flattened extraction puts the spiral's P on OUTP,
+N on OUTN, CT on VDD and the ring on VSS. magic/spacing.tcl on that cell counts the core's taps, li
+and met1 inside its search frame (the inner radius round the winding) as pieces of the ring, and
+the met1 of the bank units' D lines as on the ring's net. The check must follow the ring's own
+conductors, as the top cell's plan has it, before it can judge the top cell.
+
 ## LEF of the top cell
 
 The spiral's field must stay free of the user's wires, power grid and fill, because a loop under the
