@@ -547,7 +547,7 @@ bottom strip to the OUTP band, by stubs of one length. OUTN rises to its rail an
 through via2 and via3 at mirrored places, so both sides of the cross-coupling see the same layers
 and lengths. A's drains carry metal1 on their lower 40 % only and B's on their upper 40 %, where
 their bands run. In signoff's pex of the core that took each tank node's coupling to TAIL from
-40.0 to 33.6 fF against full stripes.
+39.9 to 33.6 fF against full stripes.
 
 TAIL, VSS and VDD cross the bank on metal2 under each rail, where the bank leaves metal2 free from
 top to bottom. They are set in from the rail's outer edge (VDD 18.5 to 20.5 um, VSS 17 to 18 um
