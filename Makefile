@@ -14,7 +14,8 @@ UNITS = dco_unit_coarse dco_unit_fine dco_fixed
 
 all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
 	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice \
-	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag build/layout/dco_core.mag
+	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag build/layout/dco_core.mag \
+	build/extracted/dco_core_fingers.spice
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
@@ -39,9 +40,10 @@ build/spiral/dco_spiral_model.txt: build/spiral/dco_spiral.geo signoff/dco.limit
 		-o build/spiral >$@.tmp
 	mv $@.tmp $@
 
-# The two tank rails between the spiral model and the core, for every bench
-build/spiral/dco_rails.spice: $(SIZES) $(TOOL)
-	bin/pespiral rails -sizes $(SIZES) -f 2.4 -o $@
+# The two tank rails between the spiral model and the core, for every bench, as the core's layout
+# draws them. The sizes file's budget stays the sizing's.
+build/spiral/dco_rails.spice: build/layout/dco_core.mag $(TOOL)
+	bin/pespiral rails -layout $< -f 2.4 -o $@
 
 # Magic exits 0 after a script error, so the layout is removed first and looked for after
 build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl magic/draw.tcl lib/pespiral/geometry.tcl
@@ -80,6 +82,15 @@ build/layout/dco_core.mag: build/layout/dco_banks.mag build/spiral/dco_spiral.ge
 		$(MAGIC) magic/core.tcl </dev/null >build/layout/dco_core.log 2>&1
 	@test -s $@ && test -s build/gds/dco_core.gds || \
 		{ tail -20 build/layout/dco_core.log; echo "magic did not write $@"; exit 1; }
+
+# The core's extraction for the benches: signoff's own, with each device's fingers joined
+build/extracted/dco_core.spice: build/layout/dco_core.mag build/netlist/dco_core.spice signoff/dco.toml
+	rm -f $@
+	signoff extract -D core_extracted= --out build/extract signoff/dco.toml dco_core
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/extracted/dco_core_fingers.spice: build/extracted/dco_core.spice $(TOOL)
+	bin/pespiral fingers -netlist $< -schematic build/netlist/dco_core.spice -cell dco_core -o $@
 
 # Each part prints its own time for the CI log
 unit: gmid
@@ -132,9 +143,11 @@ spacing: all
 	done; \
 	echo "time: spacing $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Our own centroid check of the coarse bits along the bank's rails
-centroid: build/layout/dco_banks.mag
+# Our own centroid check of the coarse bits along the bank's rails, and of the pair and the tail
+# copy across the core
+centroid: build/layout/dco_banks.mag build/layout/dco_core.mag
 	@bin/pespiral centroid -layout build/layout/dco_banks.mag -sets magic/dco_banks.sets -axis y
+	@bin/pespiral centroid -layout build/layout/dco_core.mag -sets magic/dco_core.sets -axis x
 
 test: all unit spacing centroid
 	@start=$$(date +%s); signoff run signoff/dco.toml; status=$$?; \

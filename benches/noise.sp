@@ -99,7 +99,11 @@ alter ven dc = $hi
 
 * DENSITIES
 * The thermal drain noise (id) of each device at the operating point, referred to its own nodes
-* through the probe there: S = (onoise of the device * inoise / onoise)^2.
+* through the probe there: S = (onoise of the device * inoise / onoise)^2. ngspice's noise analysis
+* runs only on the Sparse solver, so it takes that one here and KLU, which the configuration sets for
+* every deck, again for the transient. The devices are found by the schematic's names, which the
+* extracted core keeps (pespiral fingers).
+option sparse
 op
 let kelvin = v(celsius) + 273.15
 set kelvin = "$&kelvin"
@@ -120,6 +124,7 @@ echo "density pair_a $sa"
 echo "density pair_b $sb"
 echo "density tail $st"
 echo "density tank $sk"
+option klu
 
 * TRANSIENT
 * A source that holds a Gaussian value of rms NA for each step NT has the one-sided density

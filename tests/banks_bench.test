@@ -319,11 +319,11 @@ test banks-4.7 {an unknown option} -body {
 
 # HAND CALCULATION ON THE SCHEMATIC AT TT
 # The bench as signoff runs it with --schematic, on the sizing's own models, from the project's
-# root. design/sizing.md gives at tt a coarse unit of 10.84 fF off and a step of 27.59 fF, a fine
-# unit of 1.84 fF off and 355.5 fF fixed, so every unit off is 31 * 10.84 + 32 * 1.84 + 355.5 =
-# 750.42 fF. The report's rounding allows 0.4 fF, and the sizing's 2.5 GHz against the bench's
+# root. design/sizing.md gives at tt a coarse unit of 9.82 fF off and a step of 28.61 fF, a fine
+# unit of 1.92 fF off and 343.5 fF fixed, so every unit off is 31 * 9.82 + 32 * 1.92 + 343.5 =
+# 709.36 fF. The report's rounding allows 0.4 fF, and the sizing's 2.5 GHz against the bench's
 # 2.4 GHz moves C by under 0.02 fF, so 1 fF is allowed. The step is held within 0.5 fF, where a
-# factor of 2 would be 13.8 fF off.
+# factor of 2 would be 14.3 fF off.
 test banks-5.1 {every unit off and the LSB step against the sizing at tt} -body {
     set tech [pespiral::tech::load]
     set corner [pespiral::dco::corner [pespiral::corners::read [file join $root signoff dco.limits.toml]] tt]
@@ -341,7 +341,7 @@ test banks-5.1 {every unit off and the LSB step against the sizing at tt} -body 
         error $output
     }
     pick $output off_ff lsb_step_ff off_sizing_ff off_shift_ff lsb_shift_ff fine_shift_ff on_shift_ff
-} -match within -result {{750.42 1.0} {27.59 0.5} {750.42 1e-9} {0 0} {0 0} {0 0} {0 0}}
+} -match within -result {{709.36 1.0} {28.61 0.5} {709.36 1e-9} {0 0} {0 0} {0 0} {0 0}}
 
 remove_run_folders
 cleanupTests

@@ -88,20 +88,62 @@ test rails-2.4 {a longer rail is more resistive and a wider one less} -body {
 } -result {1 1}
 
 # COMMAND
-proc rails_command {sizes} {
+proc rails_command {sizes {option -sizes}} {
     set out [run_folder command/rails.spice]
-    set status [catch {exec [info nameofexecutable] [file join $::root bin pespiral] rails -sizes $sizes \
+    set status [catch {exec [info nameofexecutable] [file join $::root bin pespiral] rails $option $sizes \
         -o $out 2>@1} output]
-    return [list $status [expr {$status ? $output : [lindex [split [string trim [exec cat $out]] \n] 1]}]]
+    return [list $status [expr {$status ? $output : [lindex [split [string trim [exec cat $out]] \n] 0]}]]
 }
 
 test rails-3.1 {the committed sizes write the rails' subcircuit} -body {
     rails_command [file join $root design dco_sizes.tcl]
-} -result {0 {.subckt dco_rails P N OUTP OUTN}}
+} -match glob -result {0 {* 100 um of 20 um met4 each, 2 um apart, written by pespiral rails from */design/dco_sizes.tcl}}
 
 test rails-3.2 {a sizes file without rails fails} -body {
     rails_command [file join $here cases first_cut_sizes.tcl]
 } -match glob -result {1 *rails: no length in the rails figures*}
+
+# DRAWN RAILS
+# tests/cases/rails/core.mag holds 20 um of each rail and places bank.mag 20 um down, which runs
+# them on for 80 um, 20 um wide and 2 um apart, with a pad on each outer side and a feeder across
+# each. Neither widens the rail, so each is the budget's 5 squares: 0.34935 ohm at ss_hot.
+set rail_cases [file join $here cases rails]
+
+test rails-4.1 {rails read through a subcell, with a pad and a feeder beside them} -body {
+    dict map {key value} [pespiral::rails::drawn [file join $rail_cases core.mag] $tech] {format %.4f $value}
+} -result {length 100.0000 width 20.0000 gap 2.0000}
+
+test rails-4.2 {one drawn rail's R at ss_hot against the hand value} -body {
+    pespiral::rails::resistance $tech [pespiral::rails::drawn [file join $rail_cases core.mag] $tech] high 125 2.4e9
+} -match near -result {0.34935 0.002}
+
+# OUTP narrows to 10 um over 10 um of its 100 um (4.5 + 1 squares) and OUTN is 5 squares, so the
+# mean is 5.25 squares, a width of 100 / 5.25 = 19.0476 um
+test rails-4.3 {a neck in one rail counts at its own width} -body {
+    format %.4f [dict get [pespiral::rails::drawn [file join $rail_cases necked.mag] $tech] width]
+} -result 19.0476
+
+test rails-4.4 {a layout with no met4 under a rail's label fails} -body {
+    pespiral::rails::drawn [file join $rail_cases bare_label.mag] $tech
+} -returnCodes error -match glob -result {rails: no met4 under the OUTN label of */bare_label.mag}
+
+test rails-4.5 {a rail's label on another layer fails} -body {
+    pespiral::rails::drawn [file join $rail_cases no_rail.mag] $tech
+} -returnCodes error -match glob -result {rails: */no_rail.mag has no single OUTN label on metal4}
+
+test rails-4.6 {a subcell whose layout is missing fails} -body {
+    pespiral::rails::drawn [file join $rail_cases no_child.mag] $tech
+} -returnCodes error -match glob -result {rails: layout not found: */no_such_bank.mag}
+
+test rails-4.7 {the command writes the rails as drawn} -body {
+    rails_command [file join $rail_cases necked.mag] -layout
+} -match glob -result {0 {* 100 um of 19.0476 um met4 each, 2 um apart, written by pespiral rails from */necked.mag}}
+
+test rails-4.8 {the command refuses a sizes file and a layout together} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root bin pespiral] rails \
+        -sizes [file join $root design dco_sizes.tcl] -layout [file join $rail_cases core.mag] -o [run_folder both.spice] 2>@1} output]
+    list $status [string match "usage:*" $output]
+} -result {1 1}
 
 remove_run_folders
 cleanupTests

@@ -1,5 +1,6 @@
 namespace eval pespiral::dco {
-    # Figures of the design that the specification does not give
+    # Figures of the design that the specification does not give. The switches take fingers of up
+    # to 6 um so that the coarse unit keeps the bank within the spiral cell's width.
     variable design {
         ibias 25e-6
         f_margin 0.04
@@ -17,8 +18,9 @@ namespace eval pespiral::dco {
         step_margin_bare 1.03
         pair_l 0.15
         pair_finger 5.0
+        pair_blocks 4
         switch_l 0.15
-        switch_finger 5.0
+        switch_finger 6.0
         pull_w 0.42
         pull_l 1.0
         diode_w 8.0
@@ -989,14 +991,17 @@ proc pespiral::dco::pair_width {gmid_dir tech corner current g_tank target dir} 
         set sized [pespiral::gmid::size $table $l $drain $high $id]
         set drain [expr {min(0.9, max(0.3, [dict get $sized vgs]))}]
     }
+    # The layout splits each device into four equal blocks (ABBA in two rows crossed), so the
+    # fingers come in fours and the two devices share one centroid
     set finger [dict get $design pair_finger]
-    set w [expr {[fingers [dict get $sized w_um] $finger] * $finger}]
-    for {set i 0} {$i < 40} {incr i} {
+    set blocks [dict get $design pair_blocks]
+    set w [expr {int(ceil([fingers [dict get $sized w_um] $finger] / double($blocks))) * $blocks * $finger}]
+    for {set i 0} {$i < 10} {incr i} {
         set figures [lindex [pair_ac $tech $corner [list [list $w $current]] 2.3e9 $dir] 0]
         if {[loop_gain $figures $g_tank] >= $target} {
             return $w
         }
-        set w [expr {$w + $finger}]
+        set w [expr {$w + $blocks * $finger}]
     }
     error "dco: the pair does not reach a loop gain of $target with 40 more fingers"
 }

@@ -1,5 +1,5 @@
 package ifneeded pespiral 0.1 [list apply {dir {
-    foreach file {tech geometry inductance netlist parasitics loss quality pimodel corners spice mag readback pair choose gmid rails dco centroid} {
+    foreach file {tech geometry inductance netlist parasitics loss quality pimodel corners spice mag readback pair choose gmid rails dco centroid fingers} {
         source [file join $dir $file.tcl]
     }
     package provide pespiral 0.1

@@ -9,8 +9,8 @@ drawn by Magic from that description and judged by `signoff`.
 
 | command | does |
 |---|---|
-| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the tank rails' subcircuit, the spiral cell's schematic and its layout (Magic, .mag and GDS), the layouts of the bank cells (dco_unit_coarse, dco_unit_fine, dco_fixed and dco_banks, drawn by magic/units.tcl and magic/banks.tcl with the kit's device generators), and the xschem netlists of dco_core and dco into build/ from design/dco_sizes.tcl |
-| `make test` | runs the unit tests (tests/all.tcl, the test files side by side on every core that the process may use, or PESPIRAL_JOBS of them), the spacing check (magic/spacing.tcl) on the spiral's layout and our own centroid check of the coarse bits in dco_banks, then `signoff run signoff/dco.toml` on what `make` built |
+| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the tank rails' subcircuit, the spiral cell's schematic and its layout (Magic, .mag and GDS), the layouts of the bank cells (dco_unit_coarse, dco_unit_fine, dco_fixed and dco_banks, drawn by magic/units.tcl and magic/banks.tcl with the kit's device generators) and of dco_core (magic/core.tcl), and the xschem netlists of dco_core and dco into build/ from design/dco_sizes.tcl |
+| `make test` | runs the unit tests (tests/all.tcl, the test files side by side on every core that the process may use, or PESPIRAL_JOBS of them), the spacing check (magic/spacing.tcl) on the spiral's layout and our own centroid check of the coarse bits in dco_banks and of the pair and the tail copy in dco_core, then `signoff run signoff/dco.toml` on what `make` built |
 
 `make test` needs `make` first; it runs it itself. .ci/run installs the Debian packages, then runs
 both and prints signoff/pending.
@@ -22,7 +22,7 @@ bin/pespiral geometry -sizes design/dco_sizes.tcl -o build/spiral/dco_spiral.geo
 bin/pespiral inductance -sizes design/dco_sizes.tcl
 bin/pespiral netlist -geometry build/spiral/dco_spiral.geo -cell dco_spiral -o build/netlist/dco_spiral.spice
 bin/pespiral model -geometry build/spiral/dco_spiral.geo -f 2.4 -corners signoff/dco.limits.toml -o build/spiral
-bin/pespiral rails -sizes design/dco_sizes.tcl -f 2.4 -o build/spiral/dco_rails.spice
+bin/pespiral rails -layout build/layout/dco_core.mag -f 2.4 -o build/spiral/dco_rails.spice
 bin/pespiral readback -layout build/layout/dco_spiral.mag -geometry build/spiral/dco_spiral.geo
 bin/pespiral centroid -layout build/layout/dco_banks.mag -sets magic/dco_banks.sets -axis y
 bin/pespiral pair -fitted tests/fixtures/series_pair_table2.txt
@@ -33,8 +33,10 @@ bin/pespiral choose -sizes design/dco_sizes.tcl -f 2.4 -area 78000 -o design/spi
 `model` prints L, the series resistance, Cox, Csub, Rsub, Cs, Q and the self-resonance over frequency,
 then Q at each corner of the limits file and with the substrate swept, and writes the subcircuits
 CELL_pi.spice and, for a centre-tapped spiral, CELL_3port.spice. `rails` writes the two tank rails
-between the spiral and the core from the sizes file's rails group (met4 length, width and gap) as
-one subcircuit, dco_rails, that every bench places between the spiral model and OUTP and OUTN.
+between the spiral and the core as one subcircuit, dco_rails, that every bench places between the
+spiral model and OUTP and OUTN. With -layout it reads the met4 under the OUTP and OUTN labels of the
+core's layout, through its subcells, and with -sizes it takes the sizes file's rails group (met4
+length, width and gap), which stays the sizing's budget.
 `readback` recomputes L from the drawn
 layout and fails when it differs from the model's by more than 1 %. doc/spiral_model.md describes the
 model and its checks. `centroid` reads a Magic layout, groups the instances of each set named in a

@@ -17,7 +17,7 @@ of the band at ss_hot wins, because that corner sets the tail current.
 
 | turns | width (um) | outer (um) | L (nH) | area (um2) | feasible | R tank at ss_hot (ohm) | spiral Q tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
-| 3 | 14 | 240 | 2.982 | 102253 | yes | 195.4 | 11.03 | 7.72 | 16.31 |
+| 3 | 14 | 240 | 2.982 | 102253 | yes | 195.2 | 11.03 | 7.72 | 16.31 |
 
 The choice is 3 turns of 14 um at an outer size of 240 um: L at 2.4 GHz (tt) = 2.9198 nH, Q at 2.4 GHz (tt, port 2 grounded) 8.66.
 
@@ -35,14 +35,14 @@ raise the off-capacitance and so lower the step.
 
 | unit | MIM side (um) | switch (um) | corner | C on (fF) | Q on | C off (fF) | step (fF) |
 |---|---|---|---|---|---|---|---|
-| coarse LSB | 6.05 | 61.06 | tt | 38.43 | 89.9 | 10.84 | 27.59 |
-| fine | 2 | 7.76 | tt | 4.62 | 93.1 | 1.84 | 2.78 |
-| coarse LSB | 6.05 | 61.06 | ss_hot | 44.15 | 47.7 | 11.80 | 32.35 |
-| fine | 2 | 7.76 | ss_hot | 5.61 | 46.8 | 2.05 | 3.56 |
-| coarse LSB | 6.05 | 61.06 | ff_cold | 33.17 | 158.5 | 9.89 | 23.28 |
-| fine | 2 | 7.76 | ff_cold | 3.76 | 173.5 | 1.63 | 2.13 |
+| coarse LSB | 6.05 | 52.15 | tt | 38.43 | 76.4 | 9.82 | 28.61 |
+| fine | 2 | 8.67 | tt | 4.62 | 105.1 | 1.92 | 2.70 |
+| coarse LSB | 6.05 | 52.15 | ss_hot | 44.14 | 40.2 | 10.68 | 33.47 |
+| fine | 2 | 8.67 | ss_hot | 5.62 | 52.8 | 2.15 | 3.46 |
+| coarse LSB | 6.05 | 52.15 | ff_cold | 33.17 | 136.0 | 8.97 | 24.19 |
+| fine | 2 | 8.67 | ff_cold | 3.76 | 195.5 | 1.70 | 2.06 |
 
-The fixed capacitor is two MIMs of 18.705 um in series across P and N: 355.5 fF at tt, 400.4 fF at ss_hot and 313.2 fF at ff_cold.
+The fixed capacitor is two MIMs of 18.385 um in series across P and N: 343.5 fF at tt, 387.0 fF at ss_hot and 302.6 fF at ff_cold.
 Without it the LSB that reaches the bottom of the band would leave the top far above the band, and the fine
 range at the bottom, which shrinks as f cubed, would no longer cover the coarse step at the top.
 
@@ -64,9 +64,9 @@ at 2.600 and 2.208 GHz.
 
 | corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | overlap (MHz) | loop gain | tail (mA) | swing (Vpp) | stress (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.7332 | 2.0565 | 1.416 to 3.592 | 13.7 | 3.34 | 2.962 | 1.677 | 0.919 |
-| ss_hot | 2.6051 | 1.9179 | 1.522 to 4.122 | 16.3 | 1.70 | 2.870 | 0.668 | 0.819 |
-| ff_cold | 2.8612 | 2.1972 | 1.302 to 3.079 | 11.2 | 6.27 | 2.955 | 3.071 | 1.545 |
+| tt | 2.7718 | 2.0562 | 1.375 to 3.643 | 9.7 | 3.40 | 2.956 | 1.683 | 0.916 |
+| ss_hot | 2.6444 | 1.9183 | 1.481 to 4.204 | 12.2 | 1.72 | 2.862 | 0.663 | 0.812 |
+| ff_cold | 2.8985 | 2.1960 | 1.261 to 3.087 | 7.3 | 6.40 | 2.953 | 3.107 | 1.562 |
 
 The fine step and the overlap are also held at the crossings of signoff/crossings.toml, and the
 step's ceiling without any wiring, where the benches of the schematic stand: the step at most
@@ -75,13 +75,13 @@ Each corner's fine range must cover its own largest coarse step, as the overlap 
 
 | corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | fine step without wiring (MHz) | overlap (MHz) |
 |---|---|---|---|---|---|
-| tt | 2.7332 | 2.0565 | 1.416 to 3.592 | 3.903 | 13.7 |
-| ss_hot | 2.6051 | 1.9179 | 1.522 to 4.122 | 4.463 | 16.3 |
-| ff_cold | 2.8612 | 2.1972 | 1.302 to 3.079 | 3.358 | 11.2 |
-| ss_cold | 2.6345 | 1.9439 | 1.531 to 4.196 | 4.545 | 16.3 |
-| ff_hot_low | 2.8365 | 2.1809 | 1.281 to 3.004 | 3.275 | 11.1 |
-| tt_passive_high | 2.6394 | 1.9342 | 1.554 to 4.335 | 4.697 | 15.9 |
-| tt_passive_low | 2.8333 | 2.1902 | 1.259 to 2.932 | 3.194 | 11.3 |
+| tt | 2.7718 | 2.0562 | 1.375 to 3.643 | 3.967 | 9.7 |
+| ss_hot | 2.6444 | 1.9183 | 1.481 to 4.204 | 4.555 | 12.2 |
+| ff_cold | 2.8985 | 2.1960 | 1.261 to 3.087 | 3.398 | 7.3 |
+| ss_cold | 2.6736 | 1.9441 | 1.490 to 4.279 | 4.640 | 12.2 |
+| ff_hot_low | 2.8740 | 2.1799 | 1.239 to 3.010 | 3.313 | 7.2 |
+| tt_passive_high | 2.6784 | 1.9345 | 1.515 to 4.384 | 4.759 | 11.8 |
+| tt_passive_low | 2.8708 | 2.1891 | 1.216 to 2.934 | 3.228 | 7.5 |
 
 Swing and stress come from transient runs of the core as the schematic draws it, the mirror, the
 tail units, the enable switch, the pair, both banks and the fixed capacitor, on the spiral model and its
@@ -89,9 +89,9 @@ rails with the next stage's budget across P and N, as the startupmc bench runs i
 a 2 mA pulse of 0.3 ns, and the window from 22 to 32 ns. ss_hot is at coarse 31 and fine 32, ff_cold at
 coarse 0 and fine 0, tt at coarse 16 and fine 16. The transient frequency differs from the AC resonance by:
 
-- tt: 2.3984 GHz against 2.3145 GHz, 3.62 %
-- ss_hot: 1.9313 GHz against 1.8930 GHz, 2.02 %
-- ff_cold: 2.9575 GHz against 2.9093 GHz, 1.66 %
+- tt: 2.4123 GHz against 2.3255 GHz, 3.73 %
+- ss_hot: 1.9333 GHz against 1.8941 GHz, 2.07 %
+- ff_cold: 2.9906 GHz against 2.9469 GHz, 1.48 %
 
 ## Pair, tail and mirror
 
@@ -100,16 +100,16 @@ swing row, on the core's swing runs above. Each pass sizes the bank and the pair
 runs the core with counts of tail units round it and reads the current at the target swing.
 doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes.
 
-- pass 1: pair 95.0 um at 3.500 mA, tail node 0.377 V, bottom of the band 1.8881 GHz; the swing target needs 2.955 mA
-- pass 2: pair 130.0 um at 2.955 mA, tail node 0.413 V, bottom of the band 1.8699 GHz; the swing target needs 2.917 mA
-- Pair: two nfet_01v8_lvt of 130 um by 0.15 um (26 fingers). At ss_hot and balance gm = 18.59 mS, gds = 1.027 mS, VGS = 0.726 V, tail node 0.414 V.
-- Tail: 2.870 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
+- pass 1: pair 100.0 um at 3.500 mA, tail node 0.381 V, bottom of the band 1.8876 GHz; the swing target needs 2.969 mA
+- pass 2: pair 140.0 um at 2.969 mA, tail node 0.418 V, bottom of the band 1.8687 GHz; the swing target needs 2.930 mA
+- Pair: two nfet_01v8_lvt of 140 um by 0.15 um (28 fingers). At ss_hot and balance gm = 19.04 mS, gds = 1.052 mS, VGS = 0.721 V, tail node 0.419 V.
+- Tail: 2.862 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
 - The second stage runs at 2 times IBIAS so that the tail copy's gate is driven from a stiffer node than the IBIAS diode: the tail then settles within tens of nanoseconds when EN switches, where a single stage took hundreds.
-- Enable switch: 240 um by 0.15 um (48 fingers) in the copy's source, 22.8 mV at ss_hot, with a replica of 1 / 62 of it, always on, in the unit diode's source.
-- tt: the copy gives 2.962 mA with its drain at the tail node's mean in oscillation (0.633 V, 0.479 V at balance) and its source 14.0 mV up, 440 mV over its vdsat.
-- ss_hot: the copy gives 2.870 mA with its drain at the tail node's mean in oscillation (0.454 V, 0.414 V at balance) and its source 22.4 mV up, 200 mV over its vdsat.
-- ff_cold: the copy gives 2.955 mA with its drain at the tail node's mean in oscillation (0.617 V, 0.555 V at balance) and its source 9.2 mV up, 468 mV over its vdsat.
-- Current row: 3.230 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
+- Enable switch: 240 um by 0.15 um (40 fingers) in the copy's source, 23.5 mV at ss_hot, with a replica of 1 / 62 of it, always on, in the unit diode's source.
+- tt: the copy gives 2.956 mA with its drain at the tail node's mean in oscillation (0.639 V, 0.483 V at balance) and its source 14.2 mV up, 446 mV over its vdsat.
+- ss_hot: the copy gives 2.862 mA with its drain at the tail node's mean in oscillation (0.459 V, 0.419 V at balance) and its source 22.9 mV up, 205 mV over its vdsat.
+- ff_cold: the copy gives 2.953 mA with its drain at the tail node's mean in oscillation (0.615 V, 0.558 V at balance) and its source 9.2 mV up, 466 mV over its vdsat.
+- Current row: 3.227 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
 
 ## Budget
 
@@ -121,33 +121,33 @@ ff_cold for the row, and the margin is to the specification's row where there is
 | L, differential | 3.0 nH | 2.920 nH | - | - |
 | inductor series R at 2.4 GHz | 6.5 ohm tt, 8.6 to 10 ss_hot, 3.9 ff_cold | 4.02 tt, 5.83 ss_hot, 2.69 ff_cold | ss_hot | - |
 | tank rails at 2.4 GHz, each | 0.47 ohm tt (100 um of 10 um met4) | 0.228 tt, 0.349 ss_hot, 0.148 ff_cold (100 um of 20 um met4) | ss_hot | - |
-| tank C, differential | 1.16 to 1.88 pF | 1.161 to 2.051 pF at tt | tt | - |
-| coarse range | 2.12 to 2.70 GHz at tt | 2.056 to 2.733 GHz at tt; fmax 2.6051 GHz, fmin 2.1972 GHz | ss_hot (fmax), ff_cold (fmin) | +4.2 % (fmax), +4.5 % (fmin) |
-| coarse LSB | 23 fF differential | 27.59 fF at tt | ff_cold | - |
-| fine step | 2.45 fF, 1.4 to 2.9 MHz | 2.78 fF at tt, 1.302 to 4.122 MHz | ff_cold (least), ss_hot (greatest) | +160 % (least), +18 % (greatest) |
-| overlap of fine range and coarse step | above 0 with 30 % DNL | 11.2 MHz; at ff_cold the fine range is 35 % over the largest coarse step | ff_cold | 11.2 MHz over 0 |
-| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | 191 ss_hot (coarse 31), 391 tt (16), 751 ff_cold (0) | ss_hot | - |
-| tail current | 3.5 mA, 3.7 at most | 2.962 mA, 3.236 with 3 sigma and the mirror's branches | tt | +19.1 % |
-| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.668 Vpp ss_hot, 1.677 tt, 3.071 ff_cold | ss_hot | +11.3 % |
-| small-signal loop gain | at least 1.65 ss_hot | 1.70 ss_hot, 3.34 tt, 6.27 ff_cold | ss_hot | +13 % |
-| start-up | under 50 ns ss_hot | 12.1 ns from the thermal level | ss_hot | - |
-| device voltage | at most 1.4 V ff_cold | 1.545 V | ff_cold | +14 % |
+| tank C, differential | 1.16 to 1.88 pF | 1.129 to 2.052 pF at tt | tt | - |
+| coarse range | 2.12 to 2.70 GHz at tt | 2.056 to 2.772 GHz at tt; fmax 2.6444 GHz, fmin 2.1960 GHz | ss_hot (fmax), ff_cold (fmin) | +5.8 % (fmax), +4.5 % (fmin) |
+| coarse LSB | 23 fF differential | 28.61 fF at tt | ff_cold | - |
+| fine step | 2.45 fF, 1.4 to 2.9 MHz | 2.70 fF at tt, 1.261 to 4.204 MHz | ff_cold (least), ss_hot (greatest) | +152 % (least), +16 % (greatest) |
+| overlap of fine range and coarse step | above 0 with 30 % DNL | 7.3 MHz; at ff_cold the fine range is 21 % over the largest coarse step | ff_cold | 7.3 MHz over 0 |
+| tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | 190 ss_hot (coarse 31), 392 tt (16), 758 ff_cold (0) | ss_hot | - |
+| tail current | 3.5 mA, 3.7 at most | 2.956 mA, 3.229 with 3 sigma and the mirror's branches | tt | +19.3 % |
+| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.663 Vpp ss_hot, 1.683 tt, 3.107 ff_cold | ss_hot | +10.5 % |
+| small-signal loop gain | at least 1.65 ss_hot | 1.72 ss_hot, 3.40 tt, 6.40 ff_cold | ss_hot | +15 % |
+| start-up | under 50 ns ss_hot | 11.5 ns from the thermal level | ss_hot | - |
+| device voltage | at most 1.4 V ff_cold | 1.562 V | ff_cold | +13 % |
 | area | 0.093 mm2 | 0.1023 mm2 (spiral field and a 30000 um2 core) | - | +15 % |
-| tank Q (stretch) | not reached | 9.46 at tt, 2.401 GHz (code 12), tail off | tt | +18 % |
+| tank Q (stretch) | not reached | 9.38 at tt, 2.393 GHz (code 13), tail off | tt | +17 % |
 | phase noise at 1 MHz | -116 dBc/Hz by Leeson, F = 3 | -123.6 dBc/Hz by Leeson, F = 3, at tt | tt | +18.6 dB |
 
 ## Differences from the first cut
 
 - The series R at ff_cold is 2.69 ohm against 3.9. Its eddy part (0.60 ohm) would grow as 1/rho, but at ff_cold the eddy loop's own inductance holds it back above about 1.5 GHz; the first cut scaled the whole resistance with the sheet.
-- The fine unit steps 2.78 fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below.
-- The tank R at ff_cold is 751 ohm against 520. The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho.
-- The swing at ff_cold is 3.071 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
-- The stress is 1.545 V against 1.4 V, from the larger swing at ff_cold.
+- The fine unit steps 2.70 fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below.
+- The tank R at ff_cold is 758 ohm against 520. The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho.
+- The swing at ff_cold is 3.107 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
+- The stress is 1.562 V against 1.4 V, from the larger swing at ff_cold.
 
 
 ## Tank Q
 
-The loaded tank Q with the tail off is 9.46 at tt and 2.401 GHz (code 12), against the stretch row's 8;
-the pi model's closed form (CT open) with the same bank and load gives 9.83. The spiral's strap is met4
+The loaded tank Q with the tail off is 9.38 at tt and 2.393 GHz (code 13), against the stretch row's 8;
+the pi model's closed form (CT open) with the same bank and load gives 9.74. The spiral's strap is met4
 and its shield li1 (doc/dco.md records the attempts).
 

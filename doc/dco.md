@@ -524,24 +524,44 @@ The rails are 20 um of met4 2 um apart, as in the sizes file, and run 100 um fro
 far end of the bank's rails, 20.4 um of them in the core above the bank. When a larger pair needs
 more room above the bank, the generator lengthens the rails and says so in its log.
 
+`make` reads the rails back from the drawn core (`pespiral rails -layout`, through lib/pespiral/mag.tcl)
+and writes dco_rails from them, so every bench takes the rails as drawn. The reader follows the met4
+under the OUTP and OUTN labels along the rail, into dco_banks, for as long as it stays joined. A
+slice counts at most as wide as the rail's body, because the bank's feeders and the units' pads widen
+it without carrying rail current along it. The drawn core reads 100.000 um of 20.000 um met4, 2.000 um
+apart, the sizes file's budget exactly, so each rail is 5 squares: 0.228, 0.349 and 0.148 ohm at tt,
+ss_hot and ff_cold. tests/rails.test holds one drawn rail to the hand value at ss_hot, a neck to its
+own squares, and fails a layout without met4 under a label.
+
+The benches run Magic's extraction of the core (`signoff extract`) with each device's fingers joined
+into one device of nf fingers, as the schematic draws it (`pespiral fingers`, in `make`). Magic
+writes one MOSFET a finger: 773 fingers join into 331 devices, and each joined device takes the
+schematic's name where its model, length, gate, body and drain and source nets match one of the
+core's own devices, so the noise bench finds the pair and the tail copy by the names it uses on the
+schematic. The areas and perimeters of the fingers add up, a finger whose drain is the first finger's
+source giving its areas to the other side. tests/fingers.test holds the sums to a hand calculation.
+
+The table gives each group's devices as placed (their kit cells' boxes, taps and wiring aside), from
+build/layout/dco_core.mag at the sizes of design/dco_sizes.tcl.
+
 | group | x (um) | y (um) |
 |---|---|---|
-| core | -134.04 to 134.04 | -146.87 to 0 |
-| pair, two rows with their taps | -10.67 to 10.67 | -15.86 to -1.2 |
-| dco_banks | -134.04 to 134.04 | -108.0 to -20.4 |
-| tail row, copy and unit diode | -44.86 to 44.86 | -118.38 to -109.5 |
-| enable row, switch and replica | -15.86 to 15.86 | -126.76 to -120.88 |
-| bias row, IBIAS diode and copy | 45.46 to 63.46 | -142.47 to -133.59 |
-| pfet mirror in its well | 65.11 to 82.43 | -142.87 to -109.1 |
-| VSS and VDD straps, the pins | -45.36 to 82.93 | -146.87 to -144.87 |
+| core | -131.96 to 131.96 | -146.87 to 0 |
+| pair, two rows with their dummies | -9.48 to 9.48 | -13.96 to -1.20 |
+| dco_banks | -131.96 to 131.96 | -108.00 to -20.40 |
+| tail row, copy, unit diode and dummies | -44.25 to 44.25 | -118.38 to -109.50 |
+| enable row, switch, replica and dummies | -12.04 to 12.04 | -127.76 to -120.88 |
+| bias row, IBIAS diode, copy and dummies | 46.75 to 62.85 | -142.47 to -133.59 |
+| pfet mirror and dummies | 68.52 to 81.60 | -142.49 to -109.48 |
 
 ### Pair
 
 The pair sits in two rows under the rails, nearest the pins. The top row is A BB A and the lower
-row the same with A and B exchanged, with a dummy at each end of each row. The BB in the middle is
-one kit cell of 13 fingers, because 25 fingers cannot give two equal halves, and the ends take 6
-fingers each. Each device's centroid lies on the axis in x. In y the two lie 0.275 um apart (one
-25th of the row pitch), since a device has 12 fingers in one row and 13 in the other.
+row the same with A and B exchanged, with a dummy at each end of each row. The sizing gives the pair
+its fingers in fours (pair_blocks in lib/pespiral/dco.tcl), so each device of 28 fingers has 7 at
+each end of one row and 14 in the middle of the other, and the two devices share one centroid in x
+and in y. `make centroid` holds the pair and the tail copy to the core's axis in x (magic/dco_core.sets);
+each reads an offset of 0.000 um.
 
 In every row the top metal2 band is OUTN, the middle one TAIL and the bottom one OUTP. A's gates
 (OUTN) reach down from their top gate strip to the OUTN band and B's gates (OUTP) up from their
