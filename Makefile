@@ -6,7 +6,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK
 TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl)
 SIZES = design/dco_sizes.tcl
 
-XSCHEM = xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+XSCHEM = PESPIRAL_SIZES=$(abspath $(SIZES)) \
+	xschem -n -s -q -x --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
 	--tcl "set top_is_subckt 1; set undo_type memory; source sizes.tcl"
 SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/sizes.tcl $(SIZES)
 
@@ -54,7 +55,7 @@ build/layout/dco_spiral.mag: build/spiral/dco_spiral.geo magic/spiral.tcl magic/
 
 # The bank's cells, drawn from the sizes with the kit's device generators. The units share the kit
 # cells that they place, so they are drawn one at a time.
-$(UNITS:%=build/layout/%.mag): build/layout/%.mag: $(SIZES) magic/units.tcl magic/draw.tcl
+$(UNITS:%=build/layout/%.mag): build/layout/%.mag: $(SIZES) magic/units.tcl magic/draw.tcl lib/pespiral/mag.tcl
 	mkdir -p build/layout build/gds
 	rm -f $@ build/gds/$*.gds
 	PESPIRAL_SIZES=$(SIZES) PESPIRAL_CELL=$* PESPIRAL_OUT=build \
@@ -65,7 +66,8 @@ $(UNITS:%=build/layout/%.mag): build/layout/%.mag: $(SIZES) magic/units.tcl magi
 build/layout/dco_unit_fine.mag: | build/layout/dco_unit_coarse.mag
 build/layout/dco_fixed.mag: | build/layout/dco_unit_fine.mag
 
-build/layout/dco_banks.mag: $(UNITS:%=build/layout/%.mag) $(SIZES) magic/banks.tcl magic/draw.tcl
+build/layout/dco_banks.mag: $(UNITS:%=build/layout/%.mag) $(SIZES) magic/banks.tcl magic/draw.tcl \
+		lib/pespiral/mag.tcl
 	rm -f $@ build/gds/dco_banks.gds
 	PESPIRAL_SIZES=$(SIZES) PESPIRAL_OUT=build $(MAGIC) magic/banks.tcl </dev/null >build/layout/dco_banks.log 2>&1
 	@test -s $@ && test -s build/gds/dco_banks.gds || \

@@ -1,6 +1,11 @@
 # Run in xschem before netlisting (xschem --tcl "source xschem/sizes.tcl"): the schematics'
-# tcleval attributes read every size from design/dco_sizes.tcl through these procs.
-source [file join [file dirname [file normalize [info script]]] .. design dco_sizes.tcl]
+# tcleval attributes read every size from design/dco_sizes.tcl, or from the file that
+# PESPIRAL_SIZES names, through these procs.
+if {[info exists ::env(PESPIRAL_SIZES)]} {
+    source $::env(PESPIRAL_SIZES)
+} else {
+    source [file join [file dirname [file normalize [info script]]] .. design dco_sizes.tcl]
+}
 
 proc sz {group key} {
     return [dict get [set ::$group] $key]
