@@ -1,6 +1,3 @@
-# Row pitch of the bank: a coarse MIM must keep 1.34 um from the next row's bottom plate
-set row_pitch 7.5
-
 proc um {value} {
     return "${value}um"
 }
@@ -77,6 +74,28 @@ proc remember_boxes {args} {
         }
         set cell_boxes($cell) $box
     }
+}
+
+# The layers of a cell as saved in folder, each type to its rects in um; the caller sources
+# lib/pespiral/mag.tcl
+proc saved_layers {cell folder} {
+    set layout [pespiral::mag::read [file join $folder $cell.mag] magic]
+    lassign [dict get $layout scale] a b
+    set unit [expr {0.01 * $a / $b}]
+    return [dict map {layer rects} [dict get $layout layers] {
+        lmap r $rects {lmap v $r {expr {$v * $unit}}}
+    }]
+}
+
+# The bounding box of a list of rects, or {} for none
+proc bounds {rects} {
+    if {$rects eq {}} {
+        return {}
+    }
+    return [list [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 0}]] \
+        [tcl::mathfunc::min {*}[lmap r $rects {lindex $r 1}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 2}]] \
+        [tcl::mathfunc::max {*}[lmap r $rects {lindex $r 3}]]]
 }
 
 # Places a cell with its own origin at x y; orient is Magic's (0, 90, 180, 270, h, v)

@@ -83,5 +83,21 @@ test layout-1.6 {a fixed MIM too wide for a 20 um rail is refused} -body {
     list $written [regexp {does not fit under a 20 um rail} $log]
 } -result {0 1}
 
+test layout-1.7 {a switch finger too short for a via2 on each half of its stripes is refused} -body {
+    lassign [draw finger [sizes_with finger fine switch_w 2.0] dco_unit_fine] written log
+    list $written [regexp {a switch finger of 1.000 um leaves} $log]
+} -result {0 1}
+
+test layout-1.8 {a coarse unit's row is its MIM's side, the plates' 0.2 um past the capm and 1.2 um between plates} -body {
+    set rows {}
+    foreach mim {5.85 6.05} {
+        draw row$mim [sizes_with row$mim coarse mim $mim] dco_unit_coarse
+        set layout [pespiral::mag::read [file join $run row$mim layout dco_unit_coarse.mag] layout]
+        lassign [dict get $layout scale] a b
+        lappend rows [format %.2f [expr {[lindex [dict get $layout fixed] 3] * 0.01 * $a / $b}]]
+    }
+    set rows
+} -result {7.45 7.65}
+
 file delete -force $run
 cleanupTests

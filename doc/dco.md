@@ -372,17 +372,34 @@ kit's Magic generators. The generators run the kit's own check on each size firs
 size that the kit would raise, because gencell_makecell does not run that check. `make` writes the
 cells into build/layout/ and their GDS into build/gds/.
 
-A unit is one row of 7.5 um, drawn for the left side of the bank: the far MIM (N), the four pull
-devices, the switch and the near MIM (P) from the outer edge to the rail side. The row pitch is
-set by the kit's rule that a MIM keeps 1.34 um from any other bottom plate. The switch draws met1
-on the upper part of its source stripes (BP) and the lower part of its drain stripes (BN) only,
-which halves the BP to BN coupling that full-length stripes give (5.8 fF against 11.9 fF in the
-coarse unit's extraction).
+A unit is one row of the bank, drawn for the left side of the bank: the far MIM (N), the four pull
+devices, the switch and the near MIM (P) from the outer edge to the rail side. The MIMs and the
+switch are centred on the row. The switch draws met1 on the upper part of its source stripes (BP)
+and the lower part of its drain stripes (BN) only, which halves the BP to BN coupling that
+full-length stripes give (5.8 fF against 11.9 fF in the coarse unit's extraction).
+
+The MIMs and the switch are placed from the kit cells themselves. The generator saves each kit
+cell and reads it back: the MIM's bottom plate, capm and top plate, and the switch's stripe metal1
+and gate pads. The vias on the switch's stripes, the BP and BN straps and the gate lines are drawn
+on that metal, so they keep the kit's own spacing to each other at any finger width. The straps
+keep 0.15 um from the middle of the stripes, and a finger whose stripe metal then cannot hold a
+via2 on each half is refused with an error (1 um fingers are, 1.2 um fingers are drawn).
+
+A unit's row is the least height at which it stacks on itself:
+
+- bottom plates 1.2 um apart (capm.2b), counting the BP and BN straps on met3 as bottom plate,
+- each capm 1.34 um from the next row's metal3 (capm.11),
+- the switch's poly pads 0.21 um apart, and met1 and met2 at their spacing of 0.14 um.
+
+The unit's FIXED_BBOX is that row. The bank's pitch is the taller unit's row, and the shorter unit
+is centred on it. With design/dco_sizes.tcl the coarse unit's MIM of 6.05 um sets a pitch of
+7.65 um.
 
 The bank is laid out as follows:
 
-- The P and N rails run along y on met4, 20 um wide and 2 um apart, over the whole depth of the
-  cell, and leave it at the top edge toward the pair and the spiral.
+- The P and N rails run along y on met4, as wide and as far apart as the sizes' rails (20 um and
+  2 um), over the whole depth of the cell, and leave it at the top edge toward the pair and the
+  spiral.
 - The fixed capacitor sits under the rails at the middle of the rows, its top plates inside the
   rails and the kit's bottom-plate tabs 0.4 um outside them.
 - Each side has four columns of eight rows: two coarse columns next to the rails and two fine
@@ -394,37 +411,45 @@ The bank is laid out as follows:
   and the right side's at the bottom, so they never cross.
 - Each column's channel carries its supply straps (met3) and its control lines (met2) down to the
   bottom edge, where C[4:0] and F[31:0] are pins. The lines of one coarse bit are joined on met1.
-  VDD (met1) and VSS (met3) run along the bottom as straps.
+  VDD (met1) and VSS (met3) run along the bottom as straps. The lines are 0.26 um wide at a pitch
+  of 0.40 um, each via1 on them drawn no wider than the line.
+- The inner coarse column stands as close to the rails as the fixed capacitor allows: its near
+  capm 1.34 um from the fixed capacitor's met3 joint (capm.11). Every other column keeps its near
+  capm 1.34 um from the channel's met3 and its box 0.14 um from the channel's last line.
 - Bit k of the coarse bank is 2^k units placed symmetrically about the middle of the rows (bit 4 in
   rows 0, 1, 6 and 7, bit 3 in rows 2 and 5, bit 2 and bit 1 in rows 3 and 4, bit 0 in row 4). The
   slot in row 3 of the right inner column is empty. The cell's box is centred on the rows, so the
   cell's axis is the rails' midpoint along y.
 
 The boxes and the checks below come from `signoff run signoff/dco.toml --only drc,lvs,pex` on the
-cells that `make` draws from the sizes of commit 8166c51.
+cells that `make` draws from design/dco_sizes.tcl at this change.
 
 | cell | box (um) | area (um2) | drc | lvs | wiring (fF) |
 |---|---|---|---|---|---|
-| dco_unit_coarse | 29.09 x 7.5 | 218.2 | no violation | 7 devices, 5 ports | 34.85 |
-| dco_unit_fine | 16.59 x 7.5 | 124.4 | no violation | 7 devices, 5 ports | 15.03 |
-| dco_fixed | 45.4 x 23.28 | 1056.9 | no violation | 3 devices, 4 ports | 85.22 |
-| dco_banks | 268.08 x 87.6 | 23484 | no violation | 444 devices, 41 ports | 2357 |
+| dco_unit_coarse | 29.455 x 7.65 | 225.3 | no violation | 7 devices, 5 ports | 36.61 |
+| dco_unit_fine | 16.075 x 6.54 | 105.1 | no violation | 7 devices, 5 ports | 14.91 |
+| dco_fixed | 45.4 x 23.51 | 1067.4 | no violation | 3 devices, 4 ports | 86.96 |
+| dco_banks | 260.68 x 88.8 | 23148 | no violation | 444 devices, 41 ports | 2465 |
 
-The spiral cell measures 72388 um2 in the same run (269.05 um square), so the area row leaves
-47612 um2 for the core, a strip as wide as the spiral cell and 177.0 um deep. The bank takes
-268.08 um of the width and 87.6 um of the depth, 49 % of that share, and leaves 89.4 um for the
-pair, the tail and the bias. The sizing assumed a core of 30000 um2 when it
-chose the winding, and the bank alone takes 23484 um2 of it.
+The bank's width follows the sizes. The same generators draw it 257.16 um wide at a pitch of
+7.45 um from the sizes of commit 21931fa, and 253.0 um wide from sizes whose coarse switch has
+nine fingers of 5.79 um (52.15 um). Each is clean in drc and lvs.
+
+The spiral cell measures 72388 um2 in the same run (268.8 um wide in Magic's box), so the area row
+leaves 47612 um2 for the core, a strip as wide as the spiral cell and 177.0 um deep. The bank takes
+260.68 um of the width and 88.8 um of the depth, 49 % of that share, and leaves 88.2 um for the
+pair, the tail and the bias. The sizing assumed a core of 30000 um2 when it chose the winding, and
+the bank alone takes 23148 um2 of it.
 
 ### Centroid
 
 Our own centroid check (`pespiral centroid`, run by `make test`) reads dco_banks.mag, groups the
 units of each bit by the sets in magic/dco_banks.sets, and fails when a bit's centroid lies off the
-cell's axis along the rails by more than half the unit pitch (3.75 um).
+cell's axis along the rails by more than half the unit pitch (3.825 um at a pitch of 7.65 um).
 
 | bit | units | offset (um) |
 |---|---|---|
-| 0 | 1 | 3.750 |
+| 0 | 1 | 3.825 |
 | 1 | 2 | 0.000 |
 | 2 | 4 | 0.000 |
 | 3 | 8 | 0.000 |
