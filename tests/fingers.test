@@ -19,12 +19,12 @@ proc merged {name} {
 }
 
 # JOINING
-# core.spice: X0, X2 and X3 run OUTP to tail, X1 tail to OUTP (its source area is OUTP's side), and
-# X6 is two fingers of the same width. Drain side: 0.8 + 0.8 (X1's as) + 0.8 + 0.7 + 1.6 = 4.7,
-# source side 0.4 + 0.4 + 0.4 + 0.5 + 0.8 = 2.5; perimeters 31.7 and 15.7; 30 um in 6 fingers.
+# core.spice: X0, X2 and X3 run OUTP to tail and X1 tail to OUTP (its source area is OUTP's side).
+# Mean drain side (0.8 + 0.8 + 0.8 + 0.7) / 4 = 0.775 and perimeter (5.3 * 3 + 5.2) / 4 = 5.275,
+# source side (0.4 * 3 + 0.5) / 4 = 0.425 and (2.6 * 3 + 2.7) / 4 = 2.625, four fingers of 5 um.
 test fingers-1.1 {fingers of one device join, the swapped ones with their sides exchanged} -body {
     lindex [merged core] 0 0
-} -result {X0 OUTP OUTN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=4.7 pd=31.7 as=2.5 ps=15.7 w=30 l=0.15 nf=6}
+} -result {X0 OUTP OUTN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.775 pd=5.275 as=0.425 ps=2.625 w=5 l=0.15 m=4}
 
 test fingers-1.2 {another gate, another length and another finger width stay apart} -body {
     lmap line [lrange [lindex [merged core] 0] 1 end] {lindex $line 0}
@@ -32,7 +32,7 @@ test fingers-1.2 {another gate, another length and another finger width stay apa
 
 test fingers-1.3 {the counts before and after} -body {
     lrange [merged core] 1 2
-} -result {8 4}
+} -result {7 4}
 
 test fingers-1.4 {capacitors, MIMs and the subcircuit lines are kept as they stand} -body {
     lassign [pespiral::fingers::merge [slurp [file join $cases core.spice]] core.spice] text
@@ -40,18 +40,22 @@ test fingers-1.4 {capacitors, MIMs and the subcircuit lines are kept as they sta
         [lsearch -inline [split $text \n] .ends]
 } -result {{C0 OUTP tail 1.5e-15} {X8 OUTP bp sky130_fd_pr__cap_mim_m3_1 l=2 w=2} .ends}
 
-# The joined device puts the same total on each side whichever finger comes first
+# The joined device puts the same mean on each side whichever finger comes first
 test fingers-1.5 {the order of the fingers does not change the sums} -body {
     set lines [split [slurp [file join $cases core.spice]] \n]
     set swapped [join [list {*}[lrange $lines 0 1] [lindex $lines 3] [lindex $lines 2] {*}[lrange $lines 4 end]] \n]
     lassign [pespiral::fingers::merge $swapped swapped] text
     lrange [lsearch -inline -regexp [split $text \n] {^X1 }] 1 end
-} -result {tail OUTN OUTP VSS sky130_fd_pr__nfet_01v8_lvt ad=2.5 pd=15.7 as=4.7 ps=31.7 w=30 l=0.15 nf=6}
+} -result {tail OUTN OUTP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.425 pd=2.625 as=0.775 ps=5.275 w=5 l=0.15 m=4}
 
 # BAD INPUTS
 test fingers-2.1 {a device with m is refused} -body {
     merged multiplied
-} -returnCodes error -result {multiplied.spice:2: X0 has m=2, which is not joined}
+} -returnCodes error -result {multiplied.spice:2: X0 has m=2; only single fingers are joined}
+
+test fingers-2.5 {a device of several fingers is refused} -body {
+    merged nf
+} -returnCodes error -result {nf.spice:2: X0 has nf=2; only single fingers are joined}
 
 test fingers-2.2 {a garbled parameter is refused} -body {
     merged garbled

@@ -2,13 +2,14 @@ namespace eval pespiral::fingers {
     variable geometry {ad as pd ps}
 }
 
-# Joins the fingers of each kit MOSFET in an extracted netlist into one device of nf fingers, as
-# the schematic draws it. Magic writes one device a finger, which triples the benches' run time on
-# the extracted core. Fingers join where model, l, finger width, gate and body are equal and the
-# drain and source are the same two nets in either order; a finger whose drain is the first
-# device's source gives its source area to the drain side and its drain area to the source side.
-# Every other line is kept as it stands. A joined device takes its name from names where that
-# holds its key (see schematic_names), so that a bench's probes find it by the schematic's name.
+# Joins the fingers of each kit MOSFET in an extracted netlist into one device with m, so that the
+# benches on the extracted core solve one device where Magic writes one a finger. Fingers join where
+# model, l, w, gate and body are equal and the drain and source are the same two nets in either
+# order. The joined device takes each side's mean area and perimeter, a finger whose drain is the
+# first finger's source giving its areas to the other side. Junction charge and current are linear
+# in area and perimeter, so m fingers of the mean are the fingers' sum. Every other line is kept as
+# it stands. A joined device takes its name from names where that holds its identity (see
+# schematic_names), so that a bench's probes find it by the schematic's name.
 # Returns {text devices_before devices_after}.
 proc pespiral::fingers::merge {text who {names {}}} {
     variable geometry
@@ -29,22 +30,22 @@ proc pespiral::fingers::merge {text who {names {}}} {
                 error "$who:$number: $name has no $key"
             }
         }
-        if {[dict exists $params m] && [dict get $params m] != 1} {
-            error "$who:$number: $name has m=[dict get $params m], which is not joined"
+        foreach key {m nf} {
+            if {[dict exists $params $key] && [dict get $params $key] != 1} {
+                error "$who:$number: $name has $key=[dict get $params $key]; only single fingers are joined"
+            }
         }
-        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
-        set finger [format %.6g [expr {[dict get $params w] / $nf}]]
-        set key [list {*}[identity $model [dict get $params l] $gate $body $drain $source] $finger]
+        set key [list {*}[identity $model [dict get $params l] $gate $body $drain $source] \
+            [format %.6g [dict get $params w]]]
         if {![dict exists $groups $key]} {
             dict set groups $key [dict create name $name drain $drain gate $gate source $source \
-                body $body model $model params $params nf $nf]
+                body $body model $model params $params count 1]
             lappend out [list device $key]
             continue
         }
         set group [dict get $groups $key]
         set sides [expr {$drain eq [dict get $group drain] ? {ad as pd ps} : {as ad ps pd}}]
-        dict set group nf [expr {[dict get $group nf] + $nf}]
-        dict set group params w [expr {[dict get $group params w] + [dict get $params w]}]
+        dict incr group count
         foreach key_here $geometry key_there $sides {
             dict set group params $key_here [expr {[dict get $group params $key_here] + [dict get $params $key_there]}]
         }
@@ -60,19 +61,24 @@ proc pespiral::fingers::merge {text who {names {}}} {
             continue
         }
         set group [dict get $groups $value]
+
         # A second finger width on the same nets keeps its own name
         set identity [lrange $value 0 end-1]
         if {[dict exists $names $identity] && ![dict exists $used [dict get $names $identity]]} {
             dict set group name [dict get $names $identity]
             dict set used [dict get $names $identity] 1
         }
+        set count [dict get $group count]
         set params [dict get $group params]
-        dict set params nf [dict get $group nf]
-        dict unset params m
+        foreach key $geometry {
+            dict set params $key [expr {[dict get $params $key] / $count}]
+        }
+        dict unset params nf
+        dict set params m $count
         set fields [list [dict get $group name] [dict get $group drain] [dict get $group gate] \
             [dict get $group source] [dict get $group body] [dict get $group model]]
         dict for {key number} $params {
-            lappend fields $key=[format %.6g $number]
+            lappend fields $key=[format %.10g $number]
         }
         lappend text [join $fields]
     }

@@ -558,13 +558,20 @@ apart, the sizes file's budget exactly, so each rail is 5 squares: 0.228, 0.349 
 ss_hot and ff_cold. tests/rails.test holds one drawn rail to the hand value at ss_hot, a neck to its
 own squares, and fails a layout without met4 under a label.
 
-The benches run Magic's extraction of the core (`signoff extract`) with each device's fingers joined
-into one device of nf fingers, as the schematic draws it (`pespiral fingers`, in `make`). Magic
-writes one MOSFET a finger: 773 fingers join into 331 devices, and each joined device takes the
-schematic's name where its model, length, gate, body and drain and source nets match one of the
-core's own devices, so the noise bench finds the pair and the tail copy by the names it uses on the
-schematic. The areas and perimeters of the fingers add up, a finger whose drain is the first finger's
-source giving its areas to the other side. tests/fingers.test holds the sums to a hand calculation.
+The benches run Magic's extraction of the core (`signoff extract`) with the fingers of each device
+joined into one device with m (`pespiral fingers`, in `make`). Magic writes one MOSFET a finger:
+773 fingers join into 331 devices. A joined device has the finger's width and length and each side's
+mean area and perimeter, a finger whose drain is the first finger's source giving its areas to the
+other side. Junction charge and current are linear in area and perimeter, so the m fingers of the
+mean carry the fingers' sum. The start-up bench at ss_hot (`signoff sim signoff/dco.toml startup
+--corner ss_hot`, one core each, side by side) read the same settle time (73.755 ns), current
+(2.9649 mA) and frequencies on both netlists, and a swing of 0.60096 against 0.60095 Vpp, in 350 s
+against 678 s on Magic's netlist. Joining the fingers into one device of nf fingers instead moved
+the same bench by 4.9 % in settle time and 0.8 % in swing (on the core of commit 57e76d8), so that
+form is not used. Each joined
+device takes the schematic's name where its model, length, gate, body and drain and source nets match
+one of the core's own devices, so the noise bench finds the pair and the tail copy by the names it
+uses on the schematic. tests/fingers.test holds the means to a hand calculation.
 
 The table gives each group's devices as placed (their kit cells' boxes, taps and wiring aside), from
 build/layout/dco_core.mag at the sizes of design/dco_sizes.tcl.
