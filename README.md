@@ -9,7 +9,7 @@ drawn by Magic from that description and judged by `signoff`.
 
 | command | does |
 |---|---|
-| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the tank rails' subcircuit, the spiral cell's schematic and its layout (Magic, .mag and GDS), the layouts of the bank cells (dco_unit_coarse, dco_unit_fine, dco_fixed and dco_banks, drawn by magic/units.tcl and magic/banks.tcl with the kit's device generators) and of dco_core (magic/core.tcl), and the xschem netlists of dco_core and dco into build/ from design/dco_sizes.tcl |
+| `make` | writes the spiral geometry, its pi and three-port models at 2.4 GHz with the model report, the tank rails' subcircuit, the spiral cell's schematic and its layout (Magic, .mag and GDS), the layouts of the bank cells (dco_unit_coarse, dco_unit_fine, dco_fixed and dco_banks, drawn by magic/units.tcl and magic/banks.tcl with the kit's device generators) and of dco_core (magic/core.tcl), the core's extraction with its fingers joined, and the xschem netlists of dco_core and dco into build/ from design/dco_sizes.tcl |
 | `make test` | runs the unit tests (tests/all.tcl, the test files side by side on every core that the process may use, or PESPIRAL_JOBS of them), the spacing check (magic/spacing.tcl) on the spiral's layout and our own centroid check of the coarse bits in dco_banks and of the pair and the tail copy in dco_core, then `signoff run signoff/dco.toml` on what `make` built |
 
 `make test` needs `make` first; it runs it itself. .ci/run installs the Debian packages, then runs
@@ -25,6 +25,8 @@ bin/pespiral model -geometry build/spiral/dco_spiral.geo -f 2.4 -corners signoff
 bin/pespiral rails -layout build/layout/dco_core.mag -f 2.4 -o build/spiral/dco_rails.spice
 bin/pespiral readback -layout build/layout/dco_spiral.mag -geometry build/spiral/dco_spiral.geo
 bin/pespiral centroid -layout build/layout/dco_banks.mag -sets magic/dco_banks.sets -axis y
+bin/pespiral centroid -layout build/layout/dco_core.mag -sets magic/dco_core.sets -axis x
+bin/pespiral fingers -netlist build/extracted/dco_core.spice -schematic build/netlist/dco_core.spice -cell dco_core -o build/extracted/dco_core_fingers.spice
 bin/pespiral pair -fitted tests/fixtures/series_pair_table2.txt
 bin/pespiral pair -sizes design/dco_sizes.tcl turns 5 outer 256 width 10 spacing 2 -distances "20 100"
 bin/pespiral choose -sizes design/dco_sizes.tcl -f 2.4 -area 78000 -o design/spiral_choice.md
@@ -41,7 +43,10 @@ length, width and gap), which stays the sizing's budget.
 layout and fails when it differs from the model's by more than 1 %. doc/spiral_model.md describes the
 model and its checks. `centroid` reads a Magic layout, groups the instances of each set named in a
 sets file, and fails when a set's centroid lies off the cell's axis by more than half the unit pitch;
-doc/dco.md gives the bank's figures. `pair` runs the series-pair crosstalk model, on the reference's fitted set or
+doc/dco.md gives the bank's and the core's figures. `fingers` joins the fingers of each MOSFET
+in Magic's extraction into one device with m, at each side's mean area and perimeter, and names
+each joined device as the schematic does where its nets match; `make` writes the core's extraction
+(`signoff extract`) and that joined netlist, which signoff/dco.toml gives the benches. `pair` runs the series-pair crosstalk model, on the reference's fitted set or
 on our own coils at each spacing, and prints the differential resonance and K over frequency. `choose`
 compares a symmetric spiral with a series pair for a target L and frequency (`make choose` writes
 design/spiral_choice.md). doc/series_pair.md describes both.

@@ -176,38 +176,45 @@ current, 2.896 mA, against the tail and the mirror's two 50 uA branches, 2.878 m
 loop gain at ss_hot, 1.659, is held to the sizing's 1.70 within 5 %. Both the sizing and the
 benches carry the rails.
 
-## Rows on the schematic
+## Rows after extraction
 
-From `signoff run signoff/dco.toml --only spec` on the schematic of dco_core with the sizes of
-design/dco_sizes.tcl (the met4-strapped, shielded spiral of 3 turns of 14 um), every binding row that
-has a bench is met at all three corners.
+signoff runs every bench on the extracted core: Magic's extraction of dco_core with capacitance
+only, its fingers joined (Core layout), the rails as drawn in dco_rails and the spiral model. The
+table gives each row at the three corners after extraction (`signoff run signoff/dco.toml --only
+spec`) beside the schematic at the same sizes (`signoff sim signoff/dco.toml startup coarse fine tank
+noise --schematic`), the shift at the row's worst corner after extraction and the margin left there.
 
-| row | limit | tt | ss_hot | ff_cold | margin at the worst corner |
+| row | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | shift | margin after extraction |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 50.4 | 58.0 | 48.4 | +71.0 % (ss_hot) |
-| startup_gain | at least 1.5 | 3.262 | 1.652 | 6.042 | +10.2 % (ss_hot) |
-| coarse_fmin | at most 2.30 GHz | 2.1235 | 1.9627 | 2.2568 | +1.9 % (ff_cold) |
-| coarse_fmax | at least 2.50 GHz | 2.8344 | 2.7268 | 2.9148 | +9.1 % (ss_hot) |
-| coarse_overlap | at least 0 MHz | 13.0 | 15.7 | 10.4 | +10.4 MHz (ff_cold) |
-| fine_step_min | at least 0.5 MHz | 1.483 | 1.593 | 1.369 | +173.8 % (ff_cold) |
-| fine_step_max | at most 5 MHz | 3.943 | 4.496 | 3.404 | +10.1 % (ss_hot) |
-| fine_monotonic | at least 1 | 1 | 1 | 1 | met (every corner) |
-| core_current | at most 4 mA | 3.045 | 2.992 | 3.079 | +23.0 % (ff_cold) |
-| swing | at least 0.6 Vpp | 1.282 | 0.669 | 2.114 | +11.5 % (ss_hot) |
-| device_voltage | at most 1.8 V | 1.199 | 0.943 | 1.587 | +11.8 % (ff_cold) |
+| startup_settle | at most 200 ns | 51.0 / 57.4 / 49.1 | 43.9 / 73.8 / 44.1 | +28.4 % (ss_hot) | +63.1 % |
+| startup_gain | at least 1.5 | 3.311 / 1.669 / 6.143 | 3.064 / 1.545 / 5.712 | -7.4 % (ss_hot) | +3.0 % |
+| coarse_fmin | at most 2.30 GHz | 2.1249 / 1.9640 / 2.2565 | 2.0139 / 1.8658 / 2.1273 | -5.7 % (ff_cold) | +7.5 % |
+| coarse_fmax | at least 2.50 GHz | 2.8736 / 2.7717 / 2.9484 | 2.5486 / 2.4559 / 2.6003 | -11.4 % (ss_hot) | -1.8 %, missed |
+| coarse_overlap | at least 0 MHz | 8.6 / 11.2 / 6.1 | 8.3 / 10.7 / 6.2 | +0.1 MHz (ff_cold) | +6.2 MHz |
+| fine_step_min | at least 0.5 MHz | 1.440 / 1.550 / 1.325 | 1.003 / 1.113 / 0.892 | -32.7 % (ff_cold) | +78.4 % |
+| fine_step_max | at most 5 MHz | 4.000 / 4.580 / 3.433 | 2.187 / 2.576 / 1.830 | -43.8 % (ss_hot) | +48.5 % |
+| fine_monotonic | at least 1 | 1 / 1 / 1 | 1 / 1 / 1 | none | met |
+| core_current | at most 4 mA | 3.041 / 2.983 / 3.081 | 3.047 / 2.965 / 3.103 | +0.7 % (ff_cold) | +22.4 % |
+| swing | at least 0.6 Vpp | 1.274 / 0.663 / 2.101 | 1.198 / 0.601 / 1.994 | -9.4 % (ss_hot) | +0.2 % |
+| device_voltage | at most 1.8 V | 1.215 / 0.951 / 1.604 | 1.070 / 0.890 / 1.403 | -12.6 % (ff_cold) | +22.1 % |
+| phase_noise (stretch) | at most -105 dBc/Hz | -116.2 at tt | -116.8 at tt | -0.6 dB | 11.8 dB |
+| tank_q (stretch) | at least 8 | 8.75 / 6.07 / 12.47 | 9.09 / 6.47 / 12.81 | +6.5 % (ss_hot) | missed at ss_hot |
+| bank_q | at least 40 | | 102.7 / 53.5 / 184.6 | | +33.7 % |
 
-Over 30 mismatch samples the fine code stays monotonic at tt (finemc). Its least step is 2.107 MHz
-(sample 16), and the own row fine_step_min_mismatch holds it to the 0.5 MHz of fine_step_min. Over
-30 samples the swing at ss_hot is at least 0.642 Vpp (sample 3, +7.0 %), and the current at ff_cold
-at most 3.192 mA (sample 9, +20.2 % under the own row current_mismatch). The phase-noise stretch row
-is met at tt, -116.4 dBc/Hz, and the tank_q stretch row is met at tt (8.78) and ff_cold (12.61) and
-missed at ss_hot (6.15); the section on tank Q records how far the attempts took it, before the
-benches carried the rails.
+Over 30 mismatch samples after extraction the fine code stays monotonic at tt, with a least step of
+1.339 MHz (sample 5). The swing at ss_hot falls to 0.563 Vpp (sample 2), under the 0.6 Vpp of
+swing_mismatch, and the current at ff_cold reaches 3.334 mA (sample 18, +16.6 % under
+current_mismatch). On the schematic at the same sizes the 30 samples read SCHMCSWING Vpp and
+SCHMCCURRENT mA (`signoff sim signoff/dco.toml startupmc --schematic --samples 30`).
 
-The thinnest margin of a binding row is coarse_fmin at ff_cold, 1.9 %, then fine_step_max at ss_hot,
-10.1 %, and startup_gain at ss_hot, 10.2 %. The sizing aims 4 % inside the coarse rows at the AC
-resonance with 60 fF of wiring, and the schematic has no wiring. The layout's wiring capacitance will
-lower the band, which widens the margin of coarse_fmin and narrows the one of coarse_fmax.
+The extraction adds each tank node's wiring: the bank's feeders and the units' plates, the pair's
+drains and the lines under the rails. That lowers the whole band by 4 to 11 %, most at the top, where
+the fixed and unit capacitance is least. coarse_fmax misses at ss_hot and swing_mismatch at ss_hot,
+and swing and startup_gain keep 0.2 % and 3.0 %. The fine step falls by a third or more, because each
+fine unit's step is a smaller part of a larger tank. The sizing allows 60 fF for all the block's
+wiring, so the resize on the extraction ("The DCO sized on its own extraction") mends these rows.
+The rails read back from the layout equal the sizing's budget, so the tank's series loss is as the
+schematic runs had it.
 
 ## Tank Q: strap and shield
 
