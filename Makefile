@@ -13,10 +13,12 @@ SCHEMATICS = $(wildcard xschem/*.sch xschem/*.sym) xschem/sizes.tcl $(SIZES)
 
 UNITS = dco_unit_coarse dco_unit_fine dco_fixed
 
-all: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
+all: layouts build/extracted/dco_core_fingers.spice
+
+# Everything but the core's extraction, which refuses a layout that does not match its schematic
+layouts: build/netlist/dco_spiral.spice build/layout/dco_spiral.mag build/spiral/dco_spiral_model.txt \
 	build/spiral/dco_rails.spice build/netlist/dco_core.spice build/netlist/dco.spice \
-	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag build/layout/dco_core.mag \
-	build/extracted/dco_core_fingers.spice
+	$(UNITS:%=build/layout/%.mag) build/layout/dco_banks.mag build/layout/dco_core.mag
 
 build/spiral/dco_spiral.geo: $(SIZES) $(TOOL)
 	bin/pespiral geometry -sizes $(SIZES) -o $@
@@ -158,7 +160,7 @@ test: all unit spacing centroid
 clean:
 	rm -rf build
 
-.PHONY: all unit check-model filament choose gmid size spacing centroid test clean crossings
+.PHONY: all layouts unit check-model filament choose gmid size spacing centroid test clean crossings
 
 # The crossings of the specification's ranges, outside CI: the fine bench, the shortest that judges
 # binding rows, at each corner that signoff/crossings.toml adds

@@ -233,10 +233,10 @@ them.
        model at the bottom of the band, where its series R is lower. The tail fell from 63 to 60
        units.
      - tests/bench_compare.test holds the startup bench's swing at ss_hot to the sizing's within
-       3 % (0.6689 against 0.668 Vpp on the sizes of finding E18). tests/dco.test runs the core's
+       3 % (0.6633 against 0.663 Vpp on the present sizes). tests/dco.test runs the core's
        swing against (4/pi) I R and against more and fewer tail units, and the tail search on a
-       stand-in core. Over 30 samples current_mismatch reads at most 3.192 mA and swing_mismatch at
-       least 0.642 Vpp on the schematic (doc/dco.md).
+       stand-in core. Over 30 samples current_mismatch reads at most 3.196 mA and swing_mismatch at
+       least 0.637 Vpp on the schematic, and 3.309 mA and 0.574 Vpp after extraction (doc/dco.md).
    * - E18
      - The tool's L of the strapped winding was Greenhouse over met5 alone, 3.018 nH at every
        frequency, where our own filament solve gives 2.963 nH at DC and 2.913 nH at 2.4 GHz and tt,
@@ -258,6 +258,18 @@ them.
        and a strapped pair of bars to a hand value. tests/loss.test holds the first eddy mode to a
        single loop's L / R. On the schematic coarse_fmin at ff_cold reads 2.2568 GHz (+1.9 %) after
        the resize, and every binding row is met at the three corners (doc/dco.md).
+   * - E19
+     - With the extracted core, CI on two cores was projected at about 69 minutes even with KLU and
+       every cut that moves no figure, because a fault on spec:startup_settle runs the start-up
+       bench at all three corners.
+     - high
+     - The quartered pair's start-up fault runs on the own row startup_settle_ss_hot, with the
+       limit of startup_settle, which still runs at every corner. Every deck takes KLU, and the
+       benches run Magic's extraction of the core with the fingers of each MOSFET joined into one
+       device with m and mult, 331 devices in place of 773, each change compared on the start-up
+       bench at ss_hot before and after with the same figures.
+     - The CI time budget below, from .ci/run on the extracted core: 44 min 7 s on two cores, the
+       settle fault 357 s. tests/fingers.test holds the joined areas to a hand calculation.
    * - E23
      - The model coupled the winding by 74.6 fF against 245.3 fF in Magic's extraction of
        dco_spiral. About 50 fF of the difference lay across the tank, some 2 % of fmax at ss_hot.
@@ -276,33 +288,36 @@ CI time budget
 --------------
 
 CI must end within 60 minutes on a 2-core machine. The figures below come from ``.ci/run`` on a clean
-clone of commit 891082c with an empty HOME, held to two cores of this 8-core machine
-(``taskset -c 0,1``). A bench's time is that of its run folder, from the deck being written to its
-log being closed, so runs that shared the two cores are counted whole.
+clone of commit 8414651 with an empty HOME, held to two cores of this 8-core machine
+(``taskset -c 0,1``), with every bench on the extracted core. A bench's time is that of its run
+folder, from the deck being written to its last file being closed, so runs that shared the two
+cores are counted whole. The run took 44 min 7 s. Its fault bank_bit_miswired stopped in its build,
+because the core's extraction refused the miswired bank; that fault now builds the layouts alone,
+which takes about 10 s.
 
 .. list-table::
    :header-rows: 1
 
    * - part of CI
      - seconds
-   * - install and make
-     - 7
+   * - install and make, with the core's extraction
+     - 13
    * - gm/ID tables (make gmid)
-     - 46
-   * - unit tests, two files at a time (dco.test 437 s, bench_compare.test 230 s, filament.test 112 s)
-     - 475
-   * - spacing check
+     - 37
+   * - unit tests, two files at a time
+     - 702
+   * - spacing and centroid checks
      - 1
-   * - signoff: drc, lvs and pex of dco_spiral, beside spec
-     - 160
-   * - signoff: spec on the schematic
-     - 784
+   * - signoff: drc, lvs and pex of every cell, beside spec
+     - 18
+   * - signoff: spec on the extracted core
+     - 1488
    * - signoff: faults
-     - 549
+     - 405
    * - signoff, whole
-     - 1333
+     - 1894
    * - total
-     - 1862
+     - 2647
 
 .. list-table::
    :header-rows: 1
@@ -313,66 +328,62 @@ log being closed, so runs that shared the two cores are counted whole.
      - seconds in all
    * - startup (230 ns, two copies)
      - 3
-     - 154 to 169
-     - 485
+     - 347 to 380
+     - 1090
    * - startupmc (32 ns, mismatch samples at ss_hot and ff_cold)
      - 60
-     - 8.6 to 12.1
-     - 616
+     - 14.4 to 23.5
+     - 1092
    * - noise (tt only)
      - 1
-     - 220
-     - 220
+     - 402
+     - 402
    * - coarse
      - 3
-     - 38 to 52
-     - 129
+     - 60 to 81
+     - 201
    * - finemc (mismatch samples at tt)
      - 30
-     - 1.9 to 3.0
-     - 64
+     - 2.8 to 3.3
+     - 90
+   * - banks (the extracted bank in four states)
+     - 3
+     - 10.0 to 13.8
+     - 35
    * - fine
      - 3
-     - 3.1 to 10.1
-     - 17
+     - 4.9 to 14.9
+     - 25
    * - tank
      - 3
-     - 2.2 to 6.0
-     - 11
+     - 3.5 to 8.4
+     - 16
 
-The spec runs took 1542 s on the two cores together. Of the faults, pair_width_quartered_settle
-took 534 s (the startup bench on a core with a quarter of its pair: 342 s at ss_hot, 180 s at tt and
-184 s at ff_cold), pair_width_quartered_gain 23 s, and the four layout and model faults 5 to 11 s
-each.
+The spec runs took 2951 s on the two cores together. Of the faults, pair_width_quartered_settle
+took 357 s, a single start-up run at ss_hot on its own row (finding 19), pair_width_quartered_gain
+47 s and the layout and model faults 3 to 38 s each.
 
-Projection for the extracted core
-   benches/study/extraction_cost.tcl expands dco_core's netlist as an extraction could: every
-   multi-finger transistor split into its fingers (454 to 982 devices in the core) and 1 fF from
-   every net to VSS and to two other nets (1209 capacitors). On that netlist the startup bench at tt
-   took 674 s against 177 s on the schematic (3.8 times), coarse 125 s against 44 s (2.8 times) and
-   tank about 2.5 times (one run each on one core). Taking 3.8 for the transients (startup,
-   startupmc, noise and the settle fault) and 2.8 for the AC benches, spec comes to about 5600 s of
-   runs, 2800 s on two cores, and the settle fault to about 1300 s, which its ss_hot run alone
-   takes. With the unit tests, the gm/ID tables and about 200 s for the drc, lvs and pex of the
-   core and the banks, CI would take about 80 minutes on two cores. The capacitor count of the
-   study is an assumption, not an extraction, and it moved the band by 5 to 12 %, so the figure is
-   an estimate of the order of the cost.
-
-What was cut
-   The coarse, fine and tank benches swept 441 points from 1.4 to 3.6 GHz for every code. After
-   their first sweep they now run only the 61 points of the same 5 MHz grid round the last zero.
-   An AC point is solved on its own, so every echoed line is the same to the last digit (the three
-   benches at the three corners, a spec run on the whole grid against this CI run), and the three
-   benches went from about 51, 9 and 5 s to 42, 3.6 and 2.8 s of ngspice at tt.
+What was changed, each compared on one bench before and after
+   - The benches run Magic's extraction of the core with the fingers of each MOSFET joined into
+     one device with m and mult (``pespiral fingers``, doc/dco.md, Core layout): 773 devices
+     become 331. The start-up bench at ss_hot printed the same figures as on Magic's netlist
+     (swing 0.60096 against 0.60095 Vpp, every other figure equal) in 350 s against 678 s.
+   - KLU (``.options klu`` from signoff/dco.toml) in every deck. The start-up bench at ss_hot on
+     the schematic printed the same figures as with Sparse (settle 58.0483 against 58.0484 ns,
+     every other figure equal) in 292 s against 324 s, the two on one core each side by side.
+     ngspice's noise analysis runs only on Sparse, so the noise bench takes Sparse for its three
+     .noise runs and KLU again for its transient.
+   - The quartered pair's start-up fault runs on the own row startup_settle_ss_hot, the corner the
+     specification names for it, with the limit of startup_settle, which still runs at every
+     corner.
 
 What was not cut
    - startupmc: its window of 22 to 32 ns moved to 14 to 24 ns would cut a quarter of each run,
      but over the 60 samples the swing moved by up to 2.7 mV at ss_hot and 13 mV at ff_cold, and
-     the current by up to 3.6 uA and 7.6 uA, more than the 1 mV and 1 uA that the rows print.
+     the current by up to 3.6 uA and 7.6 uA, more than the 1 mV and 1 uA that the rows print
+     (measured on the schematic).
    - startup: 230 ns is the 200 ns row plus the 32 cycles that a settled copy must hold, so a dead
      core still fails the row. Its 10 ps step and the coarse bench's 5 ps set the transient
      frequency to within 0.28 % and 0.07 %.
-   - The mismatch rows hold 30 samples each, and the noise bench's 160 ns sets its 315 cycles.
-
-   The projection therefore stays over 45 minutes, and over 60, until the core's layout is
-   extracted and timed. signoff/pending keeps the row pespiral:budget:ci_extracted until then.
+   - The mismatch rows hold 30 samples each, and the noise bench's 160 ns sets its 290 cycles.
+   - ngspice's device bypass moved the settle time by 6 ns on the extracted bank, so it is not used.

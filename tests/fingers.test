@@ -24,7 +24,7 @@ proc merged {name} {
 # source side (0.4 * 3 + 0.5) / 4 = 0.425 and (2.6 * 3 + 2.7) / 4 = 2.625, four fingers of 5 um.
 test fingers-1.1 {fingers of one device join, the swapped ones with their sides exchanged} -body {
     lindex [merged core] 0 0
-} -result {X0 OUTP OUTN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.775 pd=5.275 as=0.425 ps=2.625 w=5 l=0.15 m=4}
+} -result {X0 OUTP OUTN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.775 pd=5.275 as=0.425 ps=2.625 w=5 l=0.15 m=4 mult=4}
 
 test fingers-1.2 {another gate, another length and another finger width stay apart} -body {
     lmap line [lrange [lindex [merged core] 0] 1 end] {lindex $line 0}
@@ -46,7 +46,7 @@ test fingers-1.5 {the order of the fingers does not change the sums} -body {
     set swapped [join [list {*}[lrange $lines 0 1] [lindex $lines 3] [lindex $lines 2] {*}[lrange $lines 4 end]] \n]
     lassign [pespiral::fingers::merge $swapped swapped] text
     lrange [lsearch -inline -regexp [split $text \n] {^X1 }] 1 end
-} -result {tail OUTN OUTP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.425 pd=2.625 as=0.775 ps=5.275 w=5 l=0.15 m=4}
+} -result {tail OUTN OUTP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.425 pd=2.625 as=0.775 ps=5.275 w=5 l=0.15 m=4 mult=4}
 
 # BAD INPUTS
 test fingers-2.1 {a device with m is refused} -body {

@@ -7,8 +7,9 @@ namespace eval pespiral::fingers {
 # model, l, w, gate and body are equal and the drain and source are the same two nets in either
 # order. The joined device takes each side's mean area and perimeter, a finger whose drain is the
 # first finger's source giving its areas to the other side. Junction charge and current are linear
-# in area and perimeter, so m fingers of the mean are the fingers' sum. Every other line is kept as
-# it stands. A joined device takes its name from names where that holds its identity (see
+# in area and perimeter, so m fingers of the mean are the fingers' sum. The kit's models divide the
+# mismatch of the threshold by sqrt(l w mult), so mult is m too and the joined device varies as its
+# fingers do together. Every other line is kept as it stands. A joined device takes its name from names where that holds its identity (see
 # schematic_names), so that a bench's probes find it by the schematic's name.
 # Returns {text devices_before devices_after}.
 proc pespiral::fingers::merge {text who {names {}}} {
@@ -30,7 +31,7 @@ proc pespiral::fingers::merge {text who {names {}}} {
                 error "$who:$number: $name has no $key"
             }
         }
-        foreach key {m nf} {
+        foreach key {m mult nf} {
             if {[dict exists $params $key] && [dict get $params $key] != 1} {
                 error "$who:$number: $name has $key=[dict get $params $key]; only single fingers are joined"
             }
@@ -75,6 +76,7 @@ proc pespiral::fingers::merge {text who {names {}}} {
         }
         dict unset params nf
         dict set params m $count
+        dict set params mult $count
         set fields [list [dict get $group name] [dict get $group drain] [dict get $group gate] \
             [dict get $group source] [dict get $group body] [dict get $group model]]
         dict for {key number} $params {

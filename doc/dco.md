@@ -202,10 +202,13 @@ noise --schematic`), the shift at the row's worst corner after extraction and th
 | bank_q | at least 40 | | 102.7 / 53.5 / 184.6 | | +33.7 % |
 
 Over 30 mismatch samples after extraction the fine code stays monotonic at tt, with a least step of
-1.339 MHz (sample 5). The swing at ss_hot falls to 0.563 Vpp (sample 2), under the 0.6 Vpp of
-swing_mismatch, and the current at ff_cold reaches 3.334 mA (sample 18, +16.6 % under
-current_mismatch). On the schematic at the same sizes the 30 samples read SCHMCSWING Vpp and
-SCHMCCURRENT mA (`signoff sim signoff/dco.toml startupmc --schematic --samples 30`).
+1.339 MHz (sample 5). The swing at ss_hot falls to 0.574 Vpp (sample 2), and 10 of the 30 samples lie
+under the 0.6 Vpp of swing_mismatch. The current at ff_cold reaches 3.309 mA (sample 18, +17.3 %
+under current_mismatch). These come from `signoff sim signoff/dco.toml startupmc --samples 30` at
+ss_hot and ff_cold and `finemc --samples 30` at tt on the joined netlist with mult (Core layout).
+On the schematic at the same sizes the 30 samples read at least 0.637 Vpp (sample 3) and at most
+3.196 mA (sample 9, `signoff sim signoff/dco.toml startupmc --schematic --samples 30`), and the fine
+step at least 2.076 MHz (sample 16).
 
 The extraction adds each tank node's wiring: the bank's feeders and the units' plates, the pair's
 drains and the lines under the rails. That lowers the whole band by 4 to 11 %, most at the top, where
@@ -570,7 +573,10 @@ joined into one device with m (`pespiral fingers`, in `make`). Magic writes one 
 773 fingers join into 331 devices. A joined device has the finger's width and length and each side's
 mean area and perimeter, a finger whose drain is the first finger's source giving its areas to the
 other side. Junction charge and current are linear in area and perimeter, so the m fingers of the
-mean carry the fingers' sum. The start-up bench at ss_hot (`signoff sim signoff/dco.toml startup
+mean carry the fingers' sum. The kit's models divide the threshold's mismatch by sqrt(l w mult), so
+the joined device also takes mult = m and varies as its fingers do together. Without it each joined
+device varied as one finger does, sqrt(m) times too much, and the swing of the 30 samples at ss_hot
+spread from 0.563 to 0.638 Vpp against 0.574 to 0.634 Vpp with it. The start-up bench at ss_hot (`signoff sim signoff/dco.toml startup
 --corner ss_hot`, one core each, side by side) read the same settle time (73.755 ns), current
 (2.9649 mA) and frequencies on both netlists, and a swing of 0.60096 against 0.60095 Vpp, in 350 s
 against 678 s on Magic's netlist. Joining the fingers into one device of nf fingers instead moved
