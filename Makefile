@@ -3,7 +3,8 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl)
+TOOL = bin/pespiral lib/pespiral/pkgIndex.tcl $(wildcard lib/pespiral/*.tcl lib/pespiral/dco/*.tcl) \
+	lib/pespiral/dco/report.md.in
 SIZES = design/dco_sizes.tcl
 
 XSCHEM = PESPIRAL_SIZES=$(abspath $(SIZES)) \

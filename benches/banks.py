@@ -226,7 +226,7 @@ def cells(line):
 
 
 # The figures of the sizing for the four states, in fF. The sizing took its unit and fixed figures
-# at 2.5 GHz (unit_q_hz in lib/pespiral/dco.tcl), where this bench runs at 2.4 GHz. Capacitance
+# at 2.5 GHz (unit_q_hz in lib/pespiral/dco/design.tcl), where this bench runs at 2.4 GHz. Capacitance
 # moves far less than the report's rounding between the two, but Q does not compare, so only C is
 # expected.
 def expected(path, corner):

@@ -85,7 +85,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | folder | holds |
 |---|---|
 | bin/ | the `pespiral` command |
-| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose, gmid, dco |
+| lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose, gmid, rails, centroid, fingers, and the DCO's sizing in dco/ (the design's figures, the core's devices and cards, the ngspice runs, the tank and band, the bank, the sizing, and the report with its template report.md.in) |
 | magic/ | Magic generators and the spacing check |
 | xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols, and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl, or from the file that make's SIZES names |
 | benches/ | the DCO's startup, coarse, fine, tank and noise decks and the mismatch decks finemc and startupmc, with their post scripts (doc/dco.md) |

@@ -7,7 +7,9 @@ tied to VDD. A two-stage mirror sets the tail current from IBIAS, and EN gates t
 beside a fixed capacitor of two MIMs in series. Every device size is in design/dco_sizes.tcl,
 written by `make size` with its reasons in design/sizing.md. The core is drawn in xschem
 (xschem/dco_core.sch, its banks typed out by xschem/banks.tcl), and xschem/dco.sch places it beside
-the spiral cell. `make` netlists both into build/netlist/. Of the core only the banks are laid out
+the spiral cell. `make` netlists both into build/netlist/. The sizing writes its decks from one
+description of the core (pespiral::dco::core), which tests/core_cards.test holds to xschem's netlist
+of dco_core and its cells device by device. Of the core only the banks are laid out
 (Bank layout below), so signoff holds the core's schematic to every row of the tank.
 
 | port | direction | function |
@@ -597,7 +599,7 @@ build/layout/dco_core.mag at the sizes of design/dco_sizes.tcl.
 
 The pair sits in two rows under the rails, nearest the pins. The top row is A BB A and the lower
 row the same with A and B exchanged, with a dummy at each end of each row. The sizing gives the pair
-its fingers in fours (pair_blocks in lib/pespiral/dco.tcl), so each device of 28 fingers has 7 at
+its fingers in fours (pair_blocks in lib/pespiral/dco/design.tcl), so each device of 28 fingers has 7 at
 each end of one row and 14 in the middle of the other, and the two devices share one centroid in x
 and in y. `make centroid` holds the pair and the tail copy to the core's axis in x (magic/dco_core.sets);
 each reads an offset of 0.000 um.
