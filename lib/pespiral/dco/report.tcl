@@ -60,7 +60,6 @@ proc pespiral::dco::sizes_text {result base} {
     return [join $lines \n]\n
 }
 
-
 # REPORT
 # design/sizing.md: report.md.in beside this file, filled with the sizing's figures
 proc pespiral::dco::report_text {result} {
