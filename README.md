@@ -87,7 +87,7 @@ signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pend
 | bin/ | the `pespiral` command |
 | lib/pespiral/ | the Tcl package: tech, geometry, inductance, netlist, parasitics, loss, quality, pimodel, corners, readback, pair, choose, gmid, dco |
 | magic/ | Magic generators and the spacing check |
-| xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols, and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl, or from the file that make's SIZES names |
+| xschem/ | the schematics of dco_core and dco; xschem/banks.tcl types out the bank's schematics and symbols (`tclsh xschem/banks.tcl`, into xschem/ or the folder given), and xschem/sizes.tcl gives the schematics their sizes from design/dco_sizes.tcl, or from the file that make's SIZES names |
 | benches/ | the DCO's startup, coarse, fine, tank and noise decks and the mismatch decks finemc and startupmc, with their post scripts (doc/dco.md) |
 | benches/gmid/ | the gm/ID sweep of the kit's low-Vt devices |
 | benches/study/ | studies run by hand: the bias-mirror mismatch (`tclsh benches/study/mirror_mismatch.tcl`), the reference's 7.5-turn example (`tclsh benches/study/planar_example.tcl`) and the spiral's own Q over the sizing's grid of windings, bare, strapped and shielded (`tclsh benches/study/spiral_q_grid.tcl`) |
