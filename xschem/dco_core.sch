@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Cross-coupled pair} -20 -260 0 0 0.4 0.4 {}
-T {Tail: IBIAS diode and copy, pfet mirror, unit diode with its enable replica, tail copy and enable switch} -20 120 0 0 0.4 0.4 {}
-T {Coarse and fine banks and the fixed capacitor} 820 -260 0 0 0.4 0.4 {}
-T {Sizes come from design/dco_sizes.tcl through xschem/sizes.tcl} -20 560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MA
+T {Cross-coupled pair} 640 -420 0 0 0.4 0.4 {}
+T {Bias and tail mirror} 20 -100 0 0 0.4 0.4 {}
+T {Coarse and fine banks and the fixed capacitor} 1180 -420 0 0 0.4 0.4 {}
+T {Sizes come from design/dco_sizes.tcl through xschem/sizes.tcl} 20 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -200 0 1 {name=MA
 L="tcleval([sz pair l])"
 W="tcleval([sz pair w])"
 nf="tcleval([sz pair nf])"
@@ -21,11 +21,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -130 0 0 {name=l1 lab=OUTP}
-C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=OUTN}
-C {devices/lab_pin.sym} 120 -70 0 0 {name=l3 lab=TAIL}
-C {devices/lab_pin.sym} 120 -100 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=MB
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 950 -200 0 0 {name=MB
 L="tcleval([sz pair l])"
 W="tcleval([sz pair w])"
 nf="tcleval([sz pair nf])"
@@ -38,11 +34,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -130 0 0 {name=l5 lab=OUTN}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=OUTP}
-C {devices/lab_pin.sym} 420 -70 0 0 {name=l7 lab=TAIL}
-C {devices/lab_pin.sym} 420 -100 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 300 0 0 {name=MD
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 200 0 1 {name=MD
 L="tcleval([sz tail diode_l])"
 W="tcleval([sz tail diode_w])"
 nf=1
@@ -55,11 +47,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 270 0 0 {name=l9 lab=IBIAS}
-C {devices/lab_pin.sym} 80 300 0 0 {name=l10 lab=IBIAS}
-C {devices/lab_pin.sym} 120 330 0 0 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 120 300 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MC
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 330 200 0 0 {name=MC
 L="tcleval([sz tail diode_l])"
 W="tcleval([stage_copy_w])"
 nf="tcleval([sz tail stage_fingers])"
@@ -72,11 +60,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l13 lab=PB}
-C {devices/lab_pin.sym} 280 300 0 0 {name=l14 lab=IBIAS}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=MPD
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 370 60 0 1 {name=MPD
 L="tcleval([sz tail pmirror_l])"
 W="tcleval([sz tail pmirror_w])"
 nf=1
@@ -89,11 +73,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 270 0 0 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 480 300 0 0 {name=l18 lab=PB}
-C {devices/lab_pin.sym} 520 330 0 0 {name=l19 lab=PB}
-C {devices/lab_pin.sym} 520 300 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 300 0 0 {name=MPC
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 60 0 0 {name=MPC
 L="tcleval([sz tail pmirror_l])"
 W="tcleval([sz tail pmirror_w])"
 nf=1
@@ -106,11 +86,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l21 lab=VDD}
-C {devices/lab_pin.sym} 680 300 0 0 {name=l22 lab=PB}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l23 lab=NB}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 460 0 0 {name=MN
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 200 0 1 {name=MN
 L="tcleval([sz tail unit_l])"
 W="tcleval([sz tail unit_w])"
 nf=1
@@ -123,11 +99,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 430 0 0 {name=l25 lab=NB}
-C {devices/lab_pin.sym} 80 460 0 0 {name=l26 lab=NB}
-C {devices/lab_pin.sym} 120 490 0 0 {name=l27 lab=REPLICA}
-C {devices/lab_pin.sym} 120 460 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 460 0 0 {name=MR
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 320 0 1 {name=MR
 L="tcleval([sz tail enable_l])"
 W="tcleval([sz tail replica_w])"
 nf=1
@@ -140,11 +112,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 430 0 0 {name=l29 lab=REPLICA}
-C {devices/lab_pin.sym} 280 460 0 0 {name=l30 lab=VDD}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 320 460 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 460 0 0 {name=MT
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 830 200 0 0 {name=MT
 L="tcleval([sz tail unit_l])"
 W="tcleval([tail_copy_w])"
 nf="tcleval([sz tail copies])"
@@ -157,11 +125,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 430 0 0 {name=l33 lab=TAIL}
-C {devices/lab_pin.sym} 480 460 0 0 {name=l34 lab=NB}
-C {devices/lab_pin.sym} 520 490 0 0 {name=l35 lab=ENABLED}
-C {devices/lab_pin.sym} 520 460 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 460 0 0 {name=ME
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 830 320 0 0 {name=ME
 L="tcleval([sz tail enable_l])"
 W="tcleval([sz tail enable_w])"
 nf="tcleval([sz tail enable_nf])"
@@ -174,22 +138,90 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 430 0 0 {name=l37 lab=ENABLED}
-C {devices/lab_pin.sym} 680 460 0 0 {name=l38 lab=EN}
-C {devices/lab_pin.sym} 720 490 0 0 {name=l39 lab=VSS}
-C {devices/lab_pin.sym} 720 460 0 0 {name=l40 lab=VSS}
-C {dco_banks.sym} 900 -100 0 0 {name=XBANK}
-C {devices/lab_pin.sym} 820 -100 0 0 {name=l41 lab=OUTP}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=l42 lab=OUTN}
-C {devices/lab_pin.sym} 820 -60 0 0 {name=l43 lab=C[4:0]}
-C {devices/lab_pin.sym} 820 -40 0 0 {name=l44 lab=F[31:0]}
-C {devices/lab_pin.sym} 820 -20 0 0 {name=l45 lab=VDD}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l46 lab=VSS}
-C {devices/iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -200 -160 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -200 -120 0 0 {name=p3 lab=IBIAS}
-C {devices/ipin.sym} -200 -80 0 0 {name=p4 lab=EN}
-C {devices/ipin.sym} -200 -40 0 0 {name=p5 lab=C[4:0]}
-C {devices/ipin.sym} -200 0 0 0 {name=p6 lab=F[31:0]}
-C {devices/iopin.sym} -200 40 0 0 {name=p7 lab=OUTP}
-C {devices/iopin.sym} -200 80 0 0 {name=p8 lab=OUTN}
+N 730 -230 730 -260 {}
+N 730 -260 730 -300 {}
+N 650 -300 730 -300 {}
+N 970 -230 970 -260 {}
+N 970 -260 970 -300 {}
+N 970 -300 1050 -300 {}
+N 770 -200 790 -200 {}
+N 790 -200 910 -260 {}
+N 910 -260 970 -260 {}
+N 930 -200 910 -200 {}
+N 910 -200 790 -260 {}
+N 790 -260 730 -260 {}
+N 730 -170 730 -140 {}
+N 730 -140 850 -140 {}
+N 850 -140 970 -140 {}
+N 970 -140 970 -170 {}
+N 850 -140 850 170 {}
+N 20 0 350 0 {}
+N 350 0 600 0 {}
+N 350 0 350 30 {}
+N 350 30 350 60 {}
+N 600 0 600 30 {}
+N 600 30 600 60 {}
+N 350 90 350 120 {}
+N 350 120 350 170 {}
+N 350 120 410 120 {}
+N 410 120 410 60 {}
+N 390 60 410 60 {}
+N 410 60 560 60 {}
+N 600 90 600 120 {}
+N 600 120 600 170 {}
+N 600 120 660 120 {}
+N 660 120 660 200 {}
+N 640 200 660 200 {}
+N 660 200 810 200 {}
+N 20 140 100 140 {}
+N 100 140 170 140 {}
+N 100 140 100 170 {}
+N 170 140 170 200 {}
+N 140 200 170 200 {}
+N 170 200 310 200 {}
+N 600 230 600 290 {}
+N 850 230 850 290 {}
+N 770 320 810 320 {}
+N 100 200 100 230 {}
+N 100 230 100 420 {}
+N 350 200 350 230 {}
+N 350 230 350 420 {}
+N 600 320 600 350 {}
+N 600 350 600 420 {}
+N 850 320 850 350 {}
+N 850 350 850 420 {}
+N 20 420 100 420 {}
+N 100 420 350 420 {}
+N 350 420 500 420 {}
+N 500 420 600 420 {}
+N 600 420 850 420 {}
+N 850 420 980 420 {}
+N 1250 -260 1320 -260 {}
+N 1250 -240 1320 -240 {}
+N 730 -200 620 -200 {}
+N 970 -200 1080 -200 {}
+N 600 200 500 200 {}
+N 500 200 500 420 {}
+N 850 200 980 200 {}
+N 980 200 980 420 {}
+C {devices/lab_wire.sym} 850 40 3 0 {name=l1 lab=TAIL}
+C {devices/lab_wire.sym} 480 60 0 0 {name=l2 lab=PB}
+C {devices/lab_wire.sym} 740 200 0 0 {name=l3 lab=NB}
+C {devices/lab_wire.sym} 600 260 0 0 {name=l4 lab=REPLICA}
+C {devices/lab_wire.sym} 850 260 0 0 {name=l5 lab=ENABLED}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l6 lab=VSS}
+C {devices/lab_pin.sym} 1080 -200 0 1 {name=l7 lab=VSS}
+C {devices/lab_pin.sym} 640 320 0 1 {name=l10 lab=VDD}
+C {dco_banks.sym} 1400 -300 0 0 {name=XBANK}
+C {devices/lab_pin.sym} 1320 -300 0 0 {name=l11 lab=OUTP}
+C {devices/lab_pin.sym} 1320 -280 0 0 {name=l12 lab=OUTN}
+C {devices/lab_pin.sym} 1320 -220 0 0 {name=l13 lab=VDD}
+C {devices/lab_pin.sym} 1320 -200 0 0 {name=l14 lab=VSS}
+C {devices/iopin.sym} 20 0 0 1 {name=p1 lab=VDD}
+C {devices/iopin.sym} 20 420 0 1 {name=p2 lab=VSS}
+C {devices/iopin.sym} 20 140 0 1 {name=p3 lab=IBIAS}
+C {devices/ipin.sym} 770 320 0 0 {name=p4 lab=EN}
+C {devices/ipin.sym} 1250 -260 0 0 {name=p5 lab=C[4:0]}
+C {devices/ipin.sym} 1250 -240 0 0 {name=p6 lab=F[31:0]}
+C {devices/iopin.sym} 650 -300 0 1 {name=p7 lab=OUTP}
+C {devices/iopin.sym} 1050 -300 0 0 {name=p8 lab=OUTN}
