@@ -3,6 +3,7 @@ DCO start-up at both ends of the tuning range
 
 VSUP sup 0 {vdd}
 VEN en 0 pwl(0 0 5n 0 5.1n {vdd})
+.include next_stage.spice
 
 * COPY LO
 VDD_lo vdd_lo 0 {vdd}
@@ -13,14 +14,8 @@ XLlo sp_lo sn_lo vdd_lo 0 dco_spiral_3port
 XRlo sp_lo sn_lo outp_lo outn_lo dco_rails
 * A kick of 4e-17 C, 20 uV on this tank and 40 uV on hi, below the thermal level of either
 IK_lo outn_lo outp_lo pwl(0 0 5n 0 5.005n 8u 5.01n 0)
-XCCp_lo outp_lo inp_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNp_lo ldp_lo inp_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPp_lo ldp_lo inp_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFp_lo inp_lo ldp_lo 20k
-XCCn_lo outn_lo inn_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNn_lo ldn_lo inn_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPn_lo ldn_lo inn_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFn_lo inn_lo ldn_lo 20k
+XSP_lo outp_lo sup next_stage
+XSN_lo outn_lo sup next_stage
 
 * COPY HI
 VDD_hi vdd_hi 0 {vdd}
@@ -30,14 +25,8 @@ Xhi vdd_hi 0 ibias_hi en 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 XLhi sp_hi sn_hi vdd_hi 0 dco_spiral_3port
 XRhi sp_hi sn_hi outp_hi outn_hi dco_rails
 IK_hi outn_hi outp_hi pwl(0 0 5n 0 5.005n 8u 5.01n 0)
-XCCp_hi outp_hi inp_hi sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNp_hi ldp_hi inp_hi 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPp_hi ldp_hi inp_hi sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFp_hi inp_hi ldp_hi 20k
-XCCn_hi outn_hi inn_hi sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNn_hi ldn_hi inn_hi 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPn_hi ldn_hi inn_hi sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFn_hi inn_hi ldn_hi 20k
+XSP_hi outp_hi sup next_stage
+XSN_hi outn_hi sup next_stage
 
 .save v(outp_lo) v(outn_lo) v(xlo.tail) i(vdd_lo) v(outp_hi) v(outn_hi) v(xhi.tail) i(vdd_hi)
 .control

@@ -11,14 +11,9 @@ XLlo sp_lo sn_lo vdd_lo 0 dco_spiral_3port
 XRlo sp_lo sn_lo outp_lo outn_lo dco_rails
 * A 2 mA pulse of 0.3 ns puts the tank near its final swing
 IK_lo outn_lo outp_lo pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
-XCCp_lo outp_lo inp_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNp_lo ldp_lo inp_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPp_lo ldp_lo inp_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFp_lo inp_lo ldp_lo 20k
-XCCn_lo outn_lo inn_lo sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMNn_lo ldn_lo inn_lo 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPn_lo ldn_lo inn_lo sup sup sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RFn_lo inn_lo ldn_lo 20k
+XSP_lo outp_lo sup next_stage
+XSN_lo outn_lo sup next_stage
+.include next_stage.spice
 
 .save v(outp_lo) v(outn_lo) i(vdd_lo)
 .control

@@ -12,6 +12,7 @@ XR sp sn outp outn dco_rails
 IAC outn outp dc 0 ac 1
 XSP outp sup next_stage
 XSN outn sup next_stage
+.include next_stage.spice
 
 * CODES, each bit its own source so that the control block can alter it
 VC4 c4 0 0
@@ -52,14 +53,6 @@ VF2 f2 0 0
 VF1 f1 0 0
 VF0 f0 0 0
 
-* NEXT STAGE: a 100 fF MIM into a self-biased inverter of 4 um gates
-.subckt next_stage in vdd
-XCC in g sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1
-XMN d g 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP d g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-RF g d 20k
-.ends next_stage
-
 * SWEEP
 * Loaded Q = f0 / (2 G) dB/df at the zero of B = Im(1/Z), with G = Re(1/Z)
 .control
@@ -72,22 +65,7 @@ foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let fz = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let cc = $c
-  let b4 = floor(cc / 16)
-  let b3 = floor(cc / 8) - 2 * floor(cc / 16)
-  let b2 = floor(cc / 4) - 2 * floor(cc / 8)
-  let b1 = floor(cc / 2) - 2 * floor(cc / 4)
-  let b0 = cc - 2 * floor(cc / 2)
-  let lv = b4 * $hi
-  alter vc4 dc = $&lv
-  let lv = b3 * $hi
-  alter vc3 dc = $&lv
-  let lv = b2 * $hi
-  alter vc2 dc = $&lv
-  let lv = b1 * $hi
-  alter vc1 dc = $&lv
-  let lv = b0 * $hi
-  alter vc0 dc = $&lv
+  .include coarse_code.spice
 
   * After the first code only the 61 points of the 5 MHz grid round the last zero are run, because
   * no code moves the zero by 150 MHz; a zero outside them fails the measure

@@ -13,9 +13,7 @@ set corners [pespiral::corners::read [file join $root signoff dco.limits.toml]]
 # model and the rails, then the rest of the deck
 proc compose {path name} {
     set corner [pespiral::dco::corner $::corners $name]
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
+    set text [deck_text $path]
     set title [lindex [split $text \n] 0]
     set rest [join [lrange [split $text \n] 1 end] \n]
     set lines [list $title [pespiral::dco::header $::tech $corner] \

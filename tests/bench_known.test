@@ -110,13 +110,6 @@ set c_lo [capacitance 31 32]
 set c_hi [capacitance 0 0]
 
 # BENCH RUNS
-proc read_text {path} {
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    return $text
-}
-
 # Builds the deck of a bench on a stand-in core as signoff does, runs it and its post script in a run
 # folder of its own, and returns {status output} of the post script. A case keeps its first run.
 proc bench {core bench} {
@@ -126,7 +119,7 @@ proc bench {core bench} {
     set folder [run_folder $core-$bench]
 
     # Signoff takes off the bench's title line, which ngspice would read here as a diode
-    set lines [lrange [split [read_text [file join $::root benches $bench.sp]] \n] 1 end]
+    set lines [lrange [split [deck_text [file join $::root benches $bench.sp]] \n] 1 end]
     set cells [lmap name [list bank spiral rails $core] {string cat ".include " [file join $::cases $name.sp]}]
     set deck [join [list "$bench bench on the $core stand-in" $::header ".param vdd=1.2" ".temp 27" \
         {*}$cells {*}$lines] \n]

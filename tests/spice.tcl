@@ -35,3 +35,21 @@ proc sizes_groups {path} {
         return $groups
     }} $path]
 }
+
+# A deck's text with every .include of a file beside the deck given in full, as signoff reads it,
+# because the tests run the deck from a folder of their own
+proc deck_text {path} {
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set folder [file dirname [file normalize $path]]
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\s*\.include\s+)(\S+)\s*$} $line -> head name]
+                && [file exists [file join $folder $name]]} {
+            set line $head[file normalize [file join $folder $name]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}

@@ -121,9 +121,11 @@ the sizing's budget, 100 um of 20 um met4 each, 2 um apart: 0.228, 0.349 and 0.1
 ss_hot and ff_cold, and 56.6 pH each with 29.7 pH mutual, so the pair adds 53.9 pH in series with
 the spiral's 2.920 nH at 2.4 GHz and tt (tests/rails.test holds these to hand values). The core's
 layout must meet the budget, and its drawn rails will then take the budget's place in the sizes file.
-Each output is loaded with the next stage: a 7 by 7 um MIM (about 100 fF) into a self-biased inverter
-of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor. The codes are sources
-of their own, which the control blocks alter.
+Each output is loaded with the next stage, a 7 by 7 um MIM (about 100 fF) into a self-biased inverter
+of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor, which every deck
+includes from benches/next_stage.spice. The codes are sources of their own, which the control blocks
+alter. The coarse, fine and tank benches include benches/coarse_code.spice inside their loops, and
+its control lines set the five coarse sources from the code.
 
 | bench | analysis | prints | time a corner |
 |---|---|---|---|
