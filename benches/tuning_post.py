@@ -1,26 +1,11 @@
 #!/usr/bin/env python3
-"""Figures of the coarse, fine, finemc and tank benches from the lines that their decks echo.
-
-The decks echo one line a run:
-
-    oscillation COARSE FINE MHZ HZ VA VB      transient frequency, and the swing near its start and end
-    resonance COARSE FINE MHZ HZ G            zero of Im(1/Z) with the tail biased, and Re(1/Z) there
-    loop COARSE FINE G_ON G_OFF               Re(1/Z) at that resonance with the tail on and off
-    tank COARSE FINE MHZ HZ G DBDF            zero of Im(1/Z) with the tail off, Re(1/Z) and dIm(1/Z)/df
-
-with the frequency split into whole MHz and the Hz left over, because ngspice's $& prints six
-digits. Usage: tuning_post.py coarse|fine|finemc|tank [--file NAME], reading run.log in $SIGNOFF_DIR (or
-the working folder). Every echoed line must parse, and every run that the mode needs must be
-there; anything else fails with a message and exit status 1.
-"""
 import os
 
 import waveform
 from waveform import Failure, number
 
 USAGE = "usage: tuning_post.py coarse|fine|finemc|tank [--file NAME]"
-# Values after the two codes, by the kind of line
-FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}
+FIELDS = {"oscillation": 4, "resonance": 3, "loop": 2, "tank": 4}  # values after the two codes
 COARSE_CODES = range(32)
 FINE_CODES = range(33)
 FINE_ENDS = (0, 31)
@@ -32,6 +17,7 @@ SUSTAINED = 0.5
 MIN_SWING = 0.1
 
 
+# COMMAND LINE
 def options(argv):
     if not argv or argv[0] not in ("coarse", "fine", "finemc", "tank"):
         raise Failure(USAGE)
@@ -40,6 +26,13 @@ def options(argv):
     return argv[0], os.path.join(folder, values["--file"])
 
 
+# ECHOED RECORDS
+# oscillation COARSE FINE MHZ HZ VA VB   transient frequency, and the swing near 20 and near 30 ns
+# resonance COARSE FINE MHZ HZ G         zero of Im(1/Z) with the tail biased, and Re(1/Z) there
+# loop COARSE FINE G_ON G_OFF            Re(1/Z) at that resonance with the tail on and off
+# tank COARSE FINE MHZ HZ G DBDF         zero of Im(1/Z) with the tail off, Re(1/Z) and dIm(1/Z)/df
+# The decks split each frequency into whole MHz and the Hz left over, because ngspice's $& prints
+# six digits.
 def code(text, codes, where):
     if not text.isascii() or not text.isdigit():
         raise Failure(f"{where}: not a code: {text}")
@@ -49,8 +42,8 @@ def code(text, codes, where):
     return value
 
 
+# Records as {kind: {(coarse, fine): values}}, each given once
 def read_lines(path):
-    """Each echoed record as {kind: {(coarse, fine): values}}; a record given twice fails."""
     records = {kind: {} for kind in FIELDS}
     for count, line in enumerate(waveform.read_text(path, "log"), start=1):
         words = line.split()
@@ -79,8 +72,8 @@ def need(records, kind, key):
     return records[kind][key]
 
 
+# Of equal values, the first is kept
 def least(pairs):
-    """The (where, value) of least value; the first of equals."""
     best = None
     for where, value in pairs:
         if best is None or value < best[1]:
@@ -96,6 +89,7 @@ def greatest(pairs):
     return best
 
 
+# FIGURES
 def coarse(records):
     for key in ((31, 16), (0, 16)):
         start, end = need(records, "oscillation", key)[1:]
@@ -166,7 +160,7 @@ def finemc(records):
 
 def tank(records):
     rows = [(c, need(records, "tank", (c, 16))) for c in COARSE_CODES]
-    # The code nearest 2.4 GHz; of two as near, the lower code
+    # The code nearest 2.4 GHz, the lower of two as near
     c, (f0, g, slope) = min(rows, key=lambda row: (abs(row[1][0] - TANK_FREQUENCY), row[0]))
     if g <= 0:
         raise Failure(f"the tank at coarse {c} has no loss: G = {g:g} S")

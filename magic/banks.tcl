@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/banks.tcl
-# with PESPIRAL_SIZES and PESPIRAL_OUT (the build folder, which holds the units) in the environment.
-
 set here [file dirname [info script]]
 source [file join $here draw.tcl]
 source [file join $here .. lib pespiral mag.tcl]

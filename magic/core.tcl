@@ -1,7 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/core.tcl
-# with PESPIRAL_SIZES, PESPIRAL_GEOMETRY (the spiral's .geo) and PESPIRAL_OUT (the build folder, which
-# holds dco_banks) in the environment.
-
 set here [file dirname [info script]]
 source [file join $here draw.tcl]
 source [file join $here .. lib pespiral geometry.tcl]

@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/spacing.tcl
-# with PESPIRAL_LAYOUT (a .mag or .gds file) in the environment.
-
 namespace eval spacing {
     variable tolerance_um 0.005         ;# drawn inner radius against pespiral_inner_um
     variable bucket_um 2.0              ;# square of the connectivity search

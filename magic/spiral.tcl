@@ -1,6 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/spiral.tcl
-# with PESPIRAL_GEOMETRY, PESPIRAL_CELL and PESPIRAL_OUT (the build folder) in the environment.
-
 source [file join [file dirname [info script]] .. lib pespiral geometry.tcl]
 source [file join [file dirname [info script]] draw.tcl]
 

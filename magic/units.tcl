@@ -1,7 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/units.tcl
-# with PESPIRAL_SIZES, PESPIRAL_CELL (dco_unit_coarse, dco_unit_fine or dco_fixed) and PESPIRAL_OUT
-# (the build folder) in the environment.
-
 set here [file dirname [info script]]
 source [file join $here draw.tcl]
 source [file join $here .. lib pespiral mag.tcl]
