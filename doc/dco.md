@@ -9,8 +9,8 @@ written by `make size` with its reasons in design/sizing.md. The core is drawn i
 (xschem/dco_core.sch, its banks typed out by xschem/banks.tcl), and xschem/dco.sch places it beside
 the spiral cell. `make` netlists both into build/netlist/. The sizing writes its decks from one
 description of the core (pespiral::dco::core), which tests/core_cards.test holds to xschem's netlist
-of dco_core and its cells device by device. Of the core only the banks are laid out
-(Bank layout below), so signoff holds the core's schematic to every row of the tank.
+of dco_core and its cells device by device. The core is laid out by magic/core.tcl with the banks
+as a subcell (Core layout below), and signoff holds its extraction to every row.
 
 | port | direction | function |
 |---|---|---|
@@ -116,30 +116,30 @@ to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W.
 
 Every bench instantiates dco_core, places the tool's three-port spiral model with its centre tap on
 VDD, and puts the two tank rails (build/spiral/dco_rails.spice, written by `pespiral rails` from the
-sizes file) between the model's ends and OUTP and OUTN. Each rail is a resistor in the kit's met4
+core's layout) between the model's ends and OUTP and OUTN. Each rail is a resistor in the kit's met4
 sheet with its corner and temperature terms, as the spiral model's own lines are, in series with the
-rail's inductance, and the two inductances are coupled. Until the core is laid out the rails are
-the sizing's budget, 100 um of 20 um met4 each, 2 um apart: 0.228, 0.349 and 0.148 ohm at tt,
-ss_hot and ff_cold, and 56.6 pH each with 29.7 pH mutual, so the pair adds 53.9 pH in series with
-the spiral's 2.920 nH at 2.4 GHz and tt (tests/rails.test holds these to hand values). The core's
-layout must meet the budget, and its drawn rails will then take the budget's place in the sizes file.
+rail's inductance, and the two inductances are coupled. The drawn rails equal the sizing's budget,
+100 um of 20 um met4 each, 2 um apart: 0.228, 0.349 and 0.148 ohm at tt, ss_hot and ff_cold, and
+56.6 pH each with 29.7 pH mutual, so the pair adds 53.9 pH in series with the spiral's 2.920 nH at
+2.4 GHz and tt (tests/rails.test holds these to hand values).
+
 Each output is loaded with the next stage, a 7 by 7 um MIM (about 100 fF) into a self-biased inverter
 of 4 um nfet_01v8_lvt and pfet_01v8_lvt gates with a 20 kohm feedback resistor, which every deck
 includes from benches/next_stage.spice. The codes are sources of their own, which the control blocks
 alter. The coarse, fine and tank benches include benches/coarse_code.spice inside their loops, and
 its control lines set the five coarse sources from the code.
 
-| bench | analysis | prints | time a corner |
+| bench | analysis | prints | time a corner on the extracted core |
 |---|---|---|---|
-| startup | transient of 230 ns at 10 ps, two copies: coarse 31 with fine 32, and coarse 0 with fine 0 | settle_ns, swing_vpp, current_ma, stress_v, each per copy and as the worst | 154 to 169 s |
-| coarse | AC at every coarse code with fine 0, 16 and 32, then two transients of 32 ns at 5 ps | fmin_ghz, fmax_ghz, overlap_mhz | 38 to 52 s |
-| fine | AC at every fine code, coarse 0 and 31; Re(1/Z) with the tail on and off | step_min_mhz, step_max_mhz, monotonic, loop_gain | 3.1 to 10.1 s |
-| tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 2.2 to 6.0 s |
-| finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | 1.9 to 3.0 s a sample, 30 samples at tt |
-| startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | 8.6 to 12.1 s a sample, 30 at ss_hot and 30 at ff_cold |
-| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | 220 s, tt only |
+| startup | transient of 230 ns at 10 ps, two copies: coarse 31 with fine 32, and coarse 0 with fine 0 | settle_ns, swing_vpp, current_ma, stress_v, each per copy and as the worst | 347 to 380 s |
+| coarse | AC at every coarse code with fine 0, 16 and 32, then two transients of 32 ns at 5 ps | fmin_ghz, fmax_ghz, overlap_mhz | 60 to 81 s |
+| fine | AC at every fine code, coarse 0 and 31; Re(1/Z) with the tail on and off | step_min_mhz, step_max_mhz, monotonic, loop_gain | 4.9 to 14.9 s |
+| tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 3.5 to 8.4 s |
+| finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | 2.8 to 3.3 s a sample, 30 samples at tt |
+| startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | 14.4 to 23.5 s a sample, 30 at ss_hot and 30 at ff_cold |
+| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | 402 s, tt only |
 
-The times are those of each run folder in the CI run of commit 891082c held to two cores, one
+The times are those of each run folder in the CI run of commit 8414651 held to two cores, one
 ngspice thread a run (doc/design_review.rst, CI time budget).
 
 The AC benches take the resonance as the zero of Im(1/Z) across OUTP and OUTN, interpolated on a
