@@ -9,9 +9,9 @@ namespace eval pespiral::fingers {
 # first finger's source giving its areas to the other side. Junction charge and current are linear
 # in area and perimeter, so m fingers of the mean are the fingers' sum. The kit's models divide the
 # mismatch of the threshold by sqrt(l w mult), so mult is m too and the joined device varies as its
-# fingers do together. Every other line is kept as it stands. A joined device takes its name from names where that holds its identity (see
-# schematic_names), so that a bench's probes find it by the schematic's name.
-# Returns {text devices_before devices_after}.
+# fingers do together. Every other line is kept as it stands. A joined device takes its name from
+# names where that holds its identity (see schematic_names), so that a bench's probes find it by the
+# schematic's name. Returns {text devices_before devices_after}.
 proc pespiral::fingers::merge {text who {names {}}} {
     variable geometry
     set out {}
