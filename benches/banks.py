@@ -88,9 +88,9 @@ def bank_ports(path, found):
     return ports
 
 
-# The bank and the subcircuits under it, as one text
-def schematic_text(path, found):
-    wanted, todo = [], [CELL]
+# A cell and the subcircuits under it, as one text
+def schematic_text(path, found, cell=CELL):
+    wanted, todo = [], [cell]
     while todo:
         name = todo.pop(0)
         if name in wanted:
@@ -99,7 +99,7 @@ def schematic_text(path, found):
         for line in found[name][2][1:-1]:
             if line[:1].lower() == "x":
                 todo += [word.lower() for word in line.split()[1:] if word.lower() in found]
-    return "\n".join(["* " + CELL + " of " + str(path)] + ["\n".join(found[name][2]) for name in reversed(wanted)]) + "\n"
+    return "\n".join(["* " + cell + " of " + str(path)] + ["\n".join(found[name][2]) for name in reversed(wanted)]) + "\n"
 
 
 # DECK
