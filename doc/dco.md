@@ -662,6 +662,31 @@ and met1 inside its search frame (the inner radius round the winding) as pieces 
 the met1 of the bank units' D lines as on the ring's net. The check must follow the ring's own
 conductors, as the top cell's plan has it, before it can judge the top cell.
 
+### Core capacitance bench
+
+The core_c bench (benches/core_c.py) runs the extracted dco_core with EN low, IBIAS fed with 25 uA
+and no spiral, OUTP and OUTN driven differentially about VDD, and reads the differential capacitance
+at 2.4 GHz in the banks bench's four states. It runs the same deck on the schematic's dco_core and
+prints each figure's shift. On the schematic the core adds 120.7 fF at tt to the bank's own
+709.3 fF, all of it from the pair, whose sources float up to 1.645 V with the tail off.
+tests/core_c.test works that figure out from the pair's capacitances at that point. The figures
+below come from `signoff sim signoff/dco.toml core_c --corner C` on the cells of commit 3cc4924.
+
+| corner | every unit off (fF) | every unit on (fF) | coarse LSB step (fF) | fine step (fF) |
+|---|---|---|---|---|
+| tt | 1139.3 | 2023.8 | 26.45 | 2.210 |
+| ss_hot | 1231.4 | 2280.2 | 31.08 | 2.868 |
+| ff_cold | 1053.8 | 1791.5 | 22.25 | 1.671 |
+
+| corner | off shift (fF) | on shift (fF) | LSB step shift (fF) | fine step shift (fF) |
+|---|---|---|---|---|
+| tt | 309.3 | 220.4 | -2.17 | -0.487 |
+| ss_hot | 319.6 | 220.2 | -2.40 | -0.589 |
+| ff_cold | 299.3 | 220.9 | -1.95 | -0.390 |
+
+The schematic's steps are those of the sizing within 0.02 fF at every corner. The layout lowers
+the LSB step by 7.6 % and the fine step by 18 % at tt, and adds 299 to 320 fF with every unit off.
+
 ## LEF of the top cell
 
 The spiral's field must stay free of the user's wires, power grid and fill, because a loop under the
