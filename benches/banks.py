@@ -75,17 +75,21 @@ def subcircuits(path):
     return found
 
 
-def bank_ports(path, found):
-    if CELL not in found:
-        raise Failure(f"{path} has no subcircuit {CELL}")
-    ports = found[CELL][1]
+def cell_ports(path, found, cell, wanted, what):
+    if cell not in found:
+        raise Failure(f"{path} has no subcircuit {cell}")
+    ports = found[cell][1]
     upper = [port.upper() for port in ports]
-    if sorted(upper) != sorted(PORTS):
-        missing = [port for port in PORTS if port not in upper]
-        extra = [port for port in ports if port.upper() not in PORTS or upper.count(port.upper()) > 1]
-        raise Failure(f"{path}: the ports of {CELL} are not those of the bank"
+    if sorted(upper) != sorted(wanted):
+        missing = [port for port in wanted if port not in upper]
+        extra = [port for port in ports if port.upper() not in wanted or upper.count(port.upper()) > 1]
+        raise Failure(f"{path}: the ports of {cell} are not those of {what}"
                       + (f", missing {' '.join(missing)}" if missing else "") + (f", unknown or repeated {' '.join(extra)}" if extra else ""))
     return ports
+
+
+def bank_ports(path, found):
+    return cell_ports(path, found, CELL, PORTS, "the bank")
 
 
 # A cell and the subcircuits under it, as one text

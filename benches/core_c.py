@@ -32,16 +32,7 @@ def options(argv):
 
 
 def core_ports(path, found):
-    if CELL not in found:
-        raise Failure(f"{path} has no subcircuit {CELL}")
-    ports = found[CELL][1]
-    upper = [port.upper() for port in ports]
-    if sorted(upper) != sorted(PORTS):
-        missing = [port for port in PORTS if port not in upper]
-        extra = [port for port in ports if port.upper() not in PORTS or upper.count(port.upper()) > 1]
-        raise Failure(f"{path}: the ports of {CELL} are not those of the core"
-                      + (f", missing {' '.join(missing)}" if missing else "") + (f", unknown or repeated {' '.join(extra)}" if extra else ""))
-    return ports
+    return banks.cell_ports(path, found, CELL, PORTS, "the core")
 
 
 # DECK
