@@ -53,7 +53,8 @@ foreach {name sign} {P -1 N 1} {
 # KIT DEVICES
 # The shape of a kit cell in um in its own frame, read from the cell as saved: the source and drain
 # stripes {x y1 y2} left to right, with y1 and y2 the stripe's metal1, the gate pads {x y x1 y1 x2 y2}
-# with their metal1, the diffusion's x extent and the half sizes of everything but the well.
+# with their metal1, the diffusion's x extent, the diffusion's middle in y and the half sizes of
+# everything but the well.
 proc kit_shape {cell} {
     global folder
     set layout [pespiral::mag::read [file join $folder $cell.mag] core]
@@ -66,6 +67,7 @@ proc kit_shape {cell} {
     set stripes {}
     set pads {}
     set diff {}
+    set diff_y {}
     foreach layer {ndiffc pdiffc} {
         foreach r [expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}] {
             lassign [covering $metal $r] - y1 - y2
@@ -83,6 +85,7 @@ proc kit_shape {cell} {
             lassign $r x1 y1 x2 y2
             if {$layer in {ndiff pdiff ndiffc pdiffc}} {
                 lappend diff $x1 $x2
+                lappend diff_y $y1 $y2
             }
             if {$layer ne "nwell"} {
                 set hx [expr {max($hx, -$x1, $x2)}]
@@ -91,7 +94,9 @@ proc kit_shape {cell} {
         }
     }
     return [dict create cell $cell stripes [lsort -real -index 0 $stripes] pads $pads \
-        diff [list [tcl::mathfunc::min {*}$diff] [tcl::mathfunc::max {*}$diff]] half [list $hx $hy]]
+        diff [list [tcl::mathfunc::min {*}$diff] [tcl::mathfunc::max {*}$diff]] \
+        middle [expr {([tcl::mathfunc::min {*}$diff_y] + [tcl::mathfunc::max {*}$diff_y]) / 2.0}] \
+        half [list $hx $hy]]
 }
 
 # The bounding box of the rects that touch box r
@@ -140,12 +145,25 @@ set roles [list \
     pair_dummy [list $nfet w $finger l [dict get $pair l] nf 1] \
     tail_copy [list $nfet w [dict get $tail unit_w] l [dict get $tail unit_l] nf [expr {$copies / 2}]] \
     tail_unit [list $nfet w [dict get $tail unit_w] l [dict get $tail unit_l] nf 1] \
+    tail_diode [list $nfet w [dict get $tail unit_w] l [dict get $tail unit_l] nf 1 botc 0] \
     enable [list $nfet w $enable_finger l [dict get $tail enable_l] nf [dict get $tail enable_nf]] \
     enable_dummy [list $nfet w $enable_finger l [dict get $tail enable_l] nf 1] \
     replica [list $nfet w [dict get $tail replica_w] l [dict get $tail enable_l] nf 1] \
     bias [list $nfet w [dict get $tail diode_w] l [dict get $tail diode_l] nf 1] \
     bias_copy [list $nfet w [dict get $tail diode_w] l [dict get $tail diode_l] nf [expr {$stage / 2}]] \
-    mirror [list $pfet w [dict get $tail pmirror_w] l [dict get $tail pmirror_l] nf 1]]
+    mirror [list $pfet w [dict get $tail pmirror_w] l [dict get $tail pmirror_l] nf 1] \
+    bypass [list $pfet w [expr {double([dict get $tail bypass_w]) / [dict get $tail bypass_nf]}] \
+        l [dict get $tail bypass_l] nf [dict get $tail bypass_nf]]]
+
+# Passives of the tail gate's filter. Each snake's ring takes metal1 along 80 % of its bottom side,
+# which faces the VSS strap. Metal along a whole side would break the mcon spacing at its corners.
+set xres sky130_fd_pr__res_xhigh_po_0p35
+set passives [list \
+    filter [list $xres w 0.35 l [dict get $tail filter_segment] nx [dict get $tail filter_turns] snake 1 \
+        guard 1 viagb 80] \
+    delay [list $xres w 0.35 l [dict get $tail delay_segment] nx [dict get $tail delay_turns] snake 1 \
+        guard 1 viagb 80] \
+    delay_cap [list sky130_fd_pr__cap_mim_m3_1 w [dict get $tail delay_mim] l [dict get $tail delay_mim]]]
 
 # The bank's kit cells are read first, so that no new kit cell can take one of their names
 remember_boxes dco_banks
@@ -153,9 +171,13 @@ set kit {}
 foreach {role spec} $roles {
     dict set kit $role [kit_cell {*}$spec guard 0]
 }
+set passive {}
+foreach {role spec} $passives {
+    dict set passive $role [kit_cell {*}$spec]
+}
 set saved [pwd]
 cd $folder
-foreach cell [lsort -unique [dict values $kit]] {
+foreach cell [lsort -unique [concat [dict values $kit] [dict values $passive]]] {
     load $cell
     save $cell
 }
@@ -164,7 +186,40 @@ set shapes {}
 dict for {role cell} $kit {
     dict set shapes $role [kit_shape $cell]
 }
-remember_boxes {*}[lsort -unique [dict values $kit]]
+remember_boxes {*}[lsort -unique [concat [dict values $kit] [dict values $passive]]]
+
+# Each snake's length as Magic extracts it, in a scratch folder
+proc snake_length {cell} {
+    global folder
+    set here [pwd]
+    set scratch [file join $folder snake_$cell]
+    file delete -force $scratch
+    file mkdir $scratch
+    cd $scratch
+    load $cell
+    extract all
+    ext2spice lvs
+    ext2spice -o $cell.spice
+    set chan [open $cell.spice r]
+    set text [read $chan]
+    close $chan
+    cd $here
+    file delete -force $scratch
+    set lengths [regexp -all -inline {\sl=([0-9.eE+-]+)} $text]
+    if {[llength $lengths] != 2} {
+        error "core: Magic extracts [expr {[llength $lengths] / 2}] resistors from $cell, not one"
+    }
+    return [lindex $lengths 1]
+}
+# The schematic takes the snakes' lengths from the sizes, which must be what the drawn snakes give
+foreach {role key} {filter filter_l delay delay_l} {
+    set length [snake_length [dict get $passive $role]]
+    if {abs($length - [dict get $tail $key]) > 0.005} {
+        error [format "core: the %s snake extracts as %.3f um, but the sizes give %s %s" \
+            $role $length $key [dict get $tail $key]]
+    }
+    puts [format "core: the %s snake extracts as %.2f um" $role $length]
+}
 
 # The bank's rails, from its own drawing
 set bank_layout [pespiral::mag::read [file join $folder dco_banks.mag] core]
@@ -190,21 +245,23 @@ load dco_core
 drc off
 
 # DRAWING PRIMITIVES
-# Places a kit cell of a role centred on x y and returns its stripes and pads in the core's frame
+# Places a kit cell of a role with its diffusion centred on x y and returns its stripes and pads in
+# the core's frame. A cell with gate contacts on one side only has its diffusion off its origin.
 proc device {role name x y} {
     global kit shapes
+    set shape [dict get $shapes $role]
     # place puts the cell's origin on Magic's 5 nm grid, and the shapes follow it there
     set x [expr {round($x * 200.0) / 200.0}]
     set y [expr {round($y * 200.0) / 200.0}]
-    place [dict get $kit $role] $name $x $y
-    set shape [dict get $shapes $role]
+    set origin [expr {round(($y - [dict get $shape middle]) * 200.0) / 200.0}]
+    place [dict get $kit $role] $name $x $origin
     set stripes [lmap s [dict get $shape stripes] {
         lassign $s sx y1 y2
-        list [expr {$x + $sx}] [expr {$y + $y1}] [expr {$y + $y2}]
+        list [expr {$x + $sx}] [expr {$origin + $y1}] [expr {$origin + $y2}]
     }]
     set pads [lmap p [dict get $shape pads] {
         lassign $p px py x1 y1 x2 y2
-        list [expr {$x + $px}] [expr {$y + $py}] [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+        list [expr {$x + $px}] [expr {$origin + $py}] [expr {$x + $x1}] [expr {$origin + $y1}] [expr {$x + $x2}] [expr {$origin + $y2}]
     }]
     lassign [dict get $shape diff] d1 d2
     return [dict create name $name x $x y $y stripes $stripes pads $pads \
@@ -342,6 +399,48 @@ proc bands {y1 y2} {
 
 proc shifted {band y} {
     return [lmap v $band {expr {$v + $y}}]
+}
+
+# A via3 with its met3 and met4 pads
+proc via3_pad {x y} {
+    paint_box metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    paint_box metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    contact via3 $x $y
+}
+
+# A via1 on metal1 at x y, with a via2 and a via3 above it one step apart along y; returns the
+# via3's y
+proc via_stack {x y step} {
+    set y2 [expr {$y + $step}]
+    set y3 [expr {$y + 2 * $step}]
+    contact via1 $x $y
+    paint_box metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] $y2
+    contact via2 $x $y2
+    paint_box metal3 [expr {$x - 0.2}] $y2 [expr {$x + 0.2}] $y3
+    via3_pad $x $y3
+    return $y3
+}
+
+# A snake's end contact {x1 y1 x2 y2} under metal1, with its mcon in the lower half so that a via1
+# can sit at the top; returns the via1's place
+proc snake_end {end} {
+    lassign $end x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    paint_box metal1 [expr {$x - 0.16}] $y1 [expr {$x + 0.16}] $y2
+    paint_box viali [expr {$x - 0.085}] [expr {$y1 + 0.14}] [expr {$x + 0.085}] [expr {($y1 + $y2) / 2.0}]
+    return [list $x [expr {$y2 - 0.25}]]
+}
+
+# The rects of a layer in a passive kit cell placed at x y, turned by 0 or 180 degrees
+proc passive_rects {role layer x y {orient 0}} {
+    global passive folder
+    set layers [saved_layers [dict get $passive $role] $folder]
+    set sign [expr {$orient == 180 ? -1 : 1}]
+    return [lmap r [dict get $layers $layer] {
+        lassign $r x1 y1 x2 y2
+        list [expr {$x + min($sign * $x1, $sign * $x2)}] [expr {$y + min($sign * $y1, $sign * $y2)}] \
+            [expr {$x + max($sign * $x1, $sign * $x2)}] [expr {$y + max($sign * $y1, $sign * $y2)}]
+    }]
 }
 
 # Stacked via2 and via3 from a metal2 band to the met4 above, along x_from to x_to: via2 at the
@@ -565,10 +664,12 @@ foreach sign {-1 1} {
 # TAIL ROW
 # The unit diode between the two halves of the tail copy, a dummy at each end. Bands, top to bottom:
 # TAIL (the copy's drains), REPLICA (the diode's source, out to the replica switch) and ENABLED
-# (the copy's sources, down to the enable switch)
+# (the copy's sources, down to the enable switch). The copy's gate is NG, on its bottom strip,
+# which runs on under the unit diode. The diode has gate contacts on its top only, and its own top
+# strip on NB.
 lassign [dict get $shapes tail_unit half] - tail_half
 set c_t [expr {$y_b - 1.5 - $tail_half}]
-set tail_row [device_row 0 $c_t {tail_unit tail_copy tail_unit tail_copy tail_unit} \
+set tail_row [device_row 0 $c_t {tail_unit tail_copy tail_diode tail_copy tail_unit} \
     {XDT1 XMT1 XMN XMT2 XDT2} [list $gap $gap $gap $gap]]
 lassign [lindex [dict get $shapes tail_unit stripes] 0] - sy1 sy2
 lassign [lmap band [bands $sy1 $sy2] {shifted $band $c_t}] t_tail t_replica t_enabled
@@ -586,9 +687,12 @@ foreach device [list $copy_left $copy_right] {
         incr k
     }
 }
-set strip_nb [gate_strip $copy_left top [dict get $copy_right right]]
+gate_strip $copy_left top
+gate_strip $copy_right top
+set unit_drain [lindex [dict get $unit stripes] 0]
+set strip_nb [gate_strip $unit top [expr {[lindex $unit_drain 0] - 0.115}]]
 gate_strip $copy_left bottom [dict get $copy_right right]
-stripe_to_gate [lindex [dict get $unit stripes] 0] $strip_nb
+stripe_to_gate $unit_drain $strip_nb
 set replica_stripe [lindex [dict get $unit stripes] 1]
 stripe_via $replica_stripe {*}$t_replica
 set first [dict get $copy_left left]
@@ -781,14 +885,25 @@ paint_box metal2 [expr {$x_pb - 0.15}] [expr {$yv - 0.13}] $xv [expr {$yv + 0.13
 paint_box metal2 [expr {$x_pb - 0.15}] [expr {$yv - 0.13}] [expr {$x_pb + 0.15}] [lindex $b_pb 1]
 paint_box metal2 [tcl::mathfunc::min {*}$pb_stripes] [lindex $b_pb 0] [expr {$x_pb + 0.15}] [lindex $b_pb 1]
 
-# NB: the tail row's gate strip at its right end, on met3 to the mirror's NB band
+# NB: the unit diode's top strip up to a met4 line between the tail row and the bank, which drops
+# at its right end to met3 and runs on to the mirror's NB band. The line keeps off the copy's top
+# strips, which are NG, because what couples NB to NG bypasses the filter.
+set pad [pad_near $unit top [dict get $unit x]]
+lassign [gate_via $pad top [lindex $pad 1]] xu yu
+set y_nb [expr {$y_b - 0.8}]
+paint_box metal2 $xu [expr {$yu - 0.13}] [expr {$xu + 0.8}] [expr {$yu + 0.13}]
+contact via2 [expr {$xu + 0.6}] $yu 0.28 0.28
+paint_box metal3 [expr {$xu + 0.4}] [expr {$yu - 0.3}] [expr {$xu + 0.8}] [expr {$y_nb + 0.2}]
+via3_pad [expr {$xu + 0.6}] $y_nb
 set pad [pad_near $copy_right top [dict get $copy_right right]]
-lassign [gate_via $pad top [lindex $pad 1]] xg yg
-contact via2 [expr {$xg - 0.6}] $yg 0.28 0.28
-paint_box metal2 [expr {$xg - 0.8}] [expr {$yg - 0.13}] $xg [expr {$yg + 0.13}]
-paint_box metal3 [expr {$xg - 0.8}] [expr {$yg - 0.4}] [expr {$x_nb + 0.3}] [expr {$yg + 0.4}]
-paint_box metal3 [expr {$x_nb - 0.3}] [expr {[lindex $m_nb 1] - 1.2}] [expr {$x_nb + 0.3}] [expr {$yg + 0.4}]
+set x_join [expr {[lindex $pad 0] - 0.6}]
+set y_join [lindex $pad 1]
+paint_box metal3 [expr {$x_join - 0.2}] [expr {$y_join - 0.4}] [expr {$x_nb + 0.3}] [expr {$y_join + 0.4}]
+paint_box metal3 [expr {$x_nb - 0.3}] [expr {[lindex $m_nb 1] - 1.2}] [expr {$x_nb + 0.3}] [expr {$y_join + 0.4}]
 contact via2 $x_nb [expr {[lindex $m_nb 1] - 0.6}] 0.28 0.6
+paint_box metal3 [expr {$x_join - 0.2}] $y_join [expr {$x_join + 0.2}] $y_nb
+via3_pad $x_join $y_nb
+paint_box metal4 $xu [expr {$y_nb - 0.4}] [expr {$x_join + 0.2}] [expr {$y_nb + 0.4}]
 
 # SUPPLY STRAPS ON THE FAR EDGE
 # VSS on metal1 and VDD on met3 over the same strip, the pins' metal2 lines passing between
@@ -877,6 +992,131 @@ for {set bit 31} {$bit >= 0} {incr bit -1} {
 }
 port_label OUTP metal4 [expr {-($rail_in + $rail_out) / 2.0}] -0.5 [incr number]
 port_label OUTN metal4 [expr {($rail_in + $rail_out) / 2.0}] -0.5 [incr number]
+
+# TAIL GATE FILTER
+# XRF sits in the room left of the enable row, and XMF, XRD and XCD in the room right of it. Both
+# rooms run from the tap between the two rows down to the VSS strap, which the snakes' rings reach
+# on metal1.
+set room_top [expr {[lindex $tap_between 0] - 0.7}]
+set rooms [list filter [list [lindex $tail_tap_left 1] [lindex $enable_tap_left 0]] \
+    delay [list [lindex $enable_tap_right 1] [lindex $tail_tap_right 0]]]
+set snake {}
+foreach role {filter delay} name {XRF XRD} {
+    lassign [bounds [passive_rects $role pwell 0 0]] - - half_x half_y
+    lassign [dict get $rooms $role] room_left room_right
+    if {$role eq "filter"} {
+        set x [expr {($room_left + $room_right) / 2.0}]
+    } else {
+        set x [expr {$room_right - 0.6 - $half_x}]
+    }
+    set x [expr {round($x * 200.0) / 200.0}]
+    set y [expr {round(($room_top - $half_y) * 200.0) / 200.0}]
+    if {$x - $half_x < $room_left + 0.6 || $x + $half_x > $room_right - 0.6 || $y - $half_y < $y_low + 1.0} {
+        error [format "core: the %s snake (%.2f by %.2f um) does not fit between %.2f and %.2f um above the VSS strap" \
+            $role [expr {2 * $half_x}] [expr {2 * $half_y}] $room_left $room_right]
+    }
+    place [dict get $passive $role] $name $x $y
+    lassign [bounds [passive_rects $role metal1 $x $y]] - ring_y
+    paint_box metal1 [expr {$x - 1.0}] $y_low [expr {$x + 1.0}] [expr {$ring_y + 0.2}]
+    dict set snake $role [lsort -real -index 0 [passive_rects $role xpolycontact $x $y]]
+}
+
+# NB line on to the filter's left end
+lassign [snake_end [lindex [dict get $snake filter] 0]] x_nb_end y_end
+set y3 [via_stack $x_nb_end $y_end 0.6]
+paint_box metal4 [expr {$x_nb_end - 0.3}] [expr {$y3 - 0.2}] [expr {$x_nb_end + 0.3}] [expr {$y_nb + 0.4}]
+paint_box metal4 [expr {$x_nb_end - 0.3}] [expr {$y_nb - 0.4}] $xu [expr {$y_nb + 0.4}]
+
+# NG down to the filter's right end
+lassign [snake_end [lindex [dict get $snake filter] 1]] x_ng_end y_end
+contact via1 $x_ng_end $y_end
+lassign [gate_via [pad_near $copy_left bottom $x_ng_end] bottom $y_end] x_ng
+paint_box metal2 [expr {min($x_ng, $x_ng_end) - 0.13}] [expr {$y_end - 0.13}] \
+    [expr {max($x_ng, $x_ng_end) + 0.13}] [expr {$y_end + 0.13}]
+box [um $x_ng] [um [expr {$y_end + 2.0}]] [um $x_ng] [um [expr {$y_end + 2.0}]]
+label NG c metal2
+
+# BYPASS
+# XMF in a well of its own under the VSS and VDD lines, its n-tap on the left. Bands: NG (drains)
+# and NB (sources, to the tap). Its gate is END from both strips.
+lassign [dict get $shapes bypass half] - bypass_half
+lassign [dict get $shapes bypass diff] bypass_left
+set well_x1 [expr {[lindex $enable_tap_right 1] + 1.0}]
+set well_y2 [expr {[lindex $tap_between 0] - 1.5}]
+set bypass_tap [list [expr {$well_x1 + 0.4}] [expr {$well_x1 + 0.4 + $tap_width}]]
+set c_f [expr {$well_y2 - 0.4 - $bypass_half}]
+set x_tap [expr {([lindex $bypass_tap 0] + [lindex $bypass_tap 1]) / 2.0}]
+if {$x_tap + 0.5 > $v1} {
+    error "core: the bypass switch's tap lies under the VSS line, with no room for its NB via stack"
+}
+set bypass [device bypass XMF [expr {[lindex $bypass_tap 1] + 0.6 - $bypass_left}] $c_f]
+set well_x2 [expr {[dict get $bypass right] + 0.4}]
+paint_box nwell $well_x1 [expr {$c_f - $bypass_half - 0.4}] $well_x2 $well_y2
+tap_strip n [lindex $bypass_tap 0] [expr {$c_f - $bypass_half}] [lindex $bypass_tap 1] [expr {$c_f + $bypass_half}]
+lassign [lindex [dict get $bypass stripes] 0] - sy1 sy2
+lassign [bands $sy1 $sy2] f_ng - f_nb
+set drains {}
+set k 0
+foreach stripe [dict get $bypass stripes] {
+    if {$k % 2 == 0} {
+        stripe_via $stripe {*}$f_nb
+    } else {
+        stripe_via $stripe {*}$f_ng
+        lappend drains [lindex $stripe 0]
+    }
+    incr k
+}
+paint_box metal2 [lindex $bypass_tap 0] [lindex $f_nb 0] [expr {[lindex [dict get $bypass stripes] end 0] + 0.2}] [lindex $f_nb 1]
+contact via1 $x_tap [expr {([lindex $f_nb 0] + [lindex $f_nb 1]) / 2.0}] 0.5 [expr {[lindex $f_nb 1] - [lindex $f_nb 0] - 0.2}]
+paint_box metal2 [expr {[lindex $drains 0] - 0.2}] [lindex $f_ng 0] [expr {[lindex $drains end] + 0.2}] [lindex $f_ng 1]
+gate_strip $bypass top
+gate_strip $bypass bottom
+
+# NB down to the tap, NG down to the drains
+set y3 [via_stack $x_tap [expr {$c_f + 1.0}] 0.6]
+paint_box metal4 [expr {$x_tap - 0.3}] [expr {$y3 - 0.2}] [expr {$x_tap + 0.3}] [expr {$y_nb + 0.4}]
+set x_drains [expr {([lindex $drains 0] + [lindex $drains end]) / 2.0}]
+gate_via [pad_near $copy_right bottom $x_drains] bottom [lindex $f_ng 1]
+
+# DELAY
+# XCD is turned so that its top plate lies over XRD's end on END, and its bottom plate, clear of the
+# VDD line, reaches the tap right of XRD on met3. END runs on metal2 from XMF's gate to that end,
+# and EN on met4 from the EN pin's line to XRD's other end.
+lassign [bounds [passive_rects delay_cap metal3 0 0 180]] m3_x1 m3_y1 m3_x2 m3_y2
+set x_cap [expr {round(($d2 + 0.5 - $m3_x1) * 200.0) / 200.0}]
+set y_cap [expr {round(($room_top - $m3_y2) * 200.0) / 200.0}]
+if {$x_cap + $m3_x2 > [lindex $tail_tap_right 0] - 1.0} {
+    error "core: XCD of [dict get $tail delay_mim] um does not fit between the VDD line and the tail row's right tap"
+}
+place [dict get $passive delay_cap] XCD $x_cap $y_cap 180
+lassign [bounds [passive_rects delay_cap mimcapcontact $x_cap $y_cap 180]] top_x1 top_y1 top_x2 top_y2
+set x_vss [expr {([lindex $tail_tap_right 0] + [lindex $tail_tap_right 1]) / 2.0}]
+paint_box metal3 [expr {$x_cap + $m3_x2 - 0.5}] [expr {$y_cap - 0.4}] [expr {$x_vss + 0.3}] [expr {$y_cap + 0.4}]
+contact via2 $x_vss $y_cap 0.28 0.4
+contact via1 $x_vss [expr {$y_cap - 0.8}] 0.26 0.4
+paint_box metal2 [expr {$x_vss - 0.2}] [expr {$y_cap - 0.8}] [expr {$x_vss + 0.2}] $y_cap
+
+lassign [snake_end [lindex [dict get $snake delay] 0]] x_delay_end y_end
+if {$x_delay_end < $top_x1 + 0.3 || $x_delay_end > $top_x2 - 0.3} {
+    error "core: XRD's end on END is not under the top plate of XCD"
+}
+set y3 [via_stack $x_delay_end $y_end 0.6]
+if {$y3 + 0.5 > $y_cap + $m3_y1} {
+    error "core: XCD's bottom plate comes down onto the via stack of XRD's end on END"
+}
+paint_box metal4 [expr {$x_delay_end - 0.3}] [expr {$y3 - 0.2}] [expr {$x_delay_end + 0.3}] [expr {$top_y1 + 0.5}]
+set y_end_line [expr {$y_end + 0.3}]
+lassign [gate_via [pad_near $bypass bottom [dict get $bypass x]] bottom $y_end_line] x_gate
+paint_box metal2 [expr {$x_gate - 0.13}] [expr {$y_end_line - 0.15}] $x_delay_end [expr {$y_end_line + 0.15}]
+box [um [expr {$x_gate + 2.0}]] [um $y_end_line] [um [expr {$x_gate + 2.0}]] [um $y_end_line]
+label END c metal2
+
+lassign [snake_end [lindex [dict get $snake delay] 1]] x_delay_en y_end
+set y_en [via_stack $x_delay_en $y_end -0.6]
+contact via2 $x_en $y_en 0.28 0.28
+paint_box metal3 [expr {$x_en - 0.2}] [expr {$y_en - 0.2}] [expr {$x_en + 0.9}] [expr {$y_en + 0.2}]
+via3_pad [expr {$x_en + 0.7}] $y_en
+paint_box metal4 [expr {$x_en + 0.5}] [expr {$y_en - 0.3}] [expr {$x_delay_en + 0.3}] [expr {$y_en + 0.3}]
 
 # CHECKS
 select top cell
