@@ -21,7 +21,8 @@ dict set pair l 0.15
 dict set pair nf 28
 
 # TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit
-# diode (nfet_01v8_lvt), the tail copy of copies units and the enable switch
+# diode (nfet_01v8_lvt), the tail copy of copies units, the enable switch and the filter on the
+# tail copy's gate with its bypass
 dict set tail current 0.00286197        ;# A at ss_hot
 dict set tail ibias 2.5e-05
 dict set tail diode_w 8.0
@@ -36,6 +37,16 @@ dict set tail enable_w 240
 dict set tail enable_l 0.15
 dict set tail enable_nf 40
 dict set tail replica_w 3.87            ;# in the unit diode's source, always on
+dict set tail filter_turns 32           ;# xhigh_po snake from NB to the tail copy's gate
+dict set tail filter_segment 18         ;# um, each turn
+dict set tail filter_l 581.23           ;# um, the length that Magic extracts from the snake
+dict set tail bypass_w 20               ;# pfet_01v8_lvt across the filter while END is low
+dict set tail bypass_l 0.35
+dict set tail bypass_nf 4
+dict set tail delay_turns 8             ;# xhigh_po snake from EN to END
+dict set tail delay_segment 18          ;# um, each turn
+dict set tail delay_l 146.11            ;# um, the length that Magic extracts from the snake
+dict set tail delay_mim 16              ;# side of the MIM from END to VSS, um
 
 # COARSE BANK, 31 units, 2^k of them for bit k
 dict set coarse units 31

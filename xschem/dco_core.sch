@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Cross-coupled pair} 640 -420 0 0 0.4 0.4 {}
-T {Bias and tail mirror} 20 -100 0 0 0.4 0.4 {}
+T {Bias, tail mirror and the filter on the tail copy's gate} 20 -100 0 0 0.4 0.4 {}
 T {Coarse and fine banks and the fixed capacitor} 1180 -420 0 0 0.4 0.4 {}
 T {Sizes come from design/dco_sizes.tcl through xschem/sizes.tcl} 20 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -200 0 1 {name=MA
@@ -138,6 +138,35 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 150 0 0 {name=MF
+L="tcleval([sz tail bypass_l])"
+W="tcleval([sz tail bypass_w])"
+nf="tcleval([sz tail bypass_nf])"
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 700 150 0 0 {name=RF
+L="tcleval([sz tail filter_l])"
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 740 270 0 0 {name=RD
+L="tcleval([sz tail delay_l])"
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 690 270 0 0 {name=CD
+W="tcleval([sz tail delay_mim])"
+L="tcleval([sz tail delay_mim])"
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
 N 730 -230 730 -260 {}
 N 730 -260 730 -300 {}
 N 650 -300 730 -300 {}
@@ -172,7 +201,19 @@ N 600 120 600 170 {}
 N 600 120 660 120 {}
 N 660 120 660 200 {}
 N 640 200 660 200 {}
-N 660 200 810 200 {}
+N 660 120 700 120 {}
+N 700 120 780 120 {}
+N 780 120 800 120 {}
+N 800 120 800 150 {}
+N 780 150 800 150 {}
+N 700 180 700 200 {}
+N 700 200 780 200 {}
+N 780 200 810 200 {}
+N 780 180 780 200 {}
+N 740 150 740 240 {}
+N 690 240 740 240 {}
+N 740 300 740 320 {}
+N 740 320 770 320 {}
 N 20 140 100 140 {}
 N 100 140 170 140 {}
 N 100 140 100 170 {}
@@ -206,7 +247,12 @@ N 850 200 980 200 {}
 N 980 200 980 420 {}
 C {devices/lab_wire.sym} 850 40 3 0 {name=l1 lab=TAIL}
 C {devices/lab_wire.sym} 480 60 0 0 {name=l2 lab=PB}
-C {devices/lab_wire.sym} 740 200 0 0 {name=l3 lab=NB}
+C {devices/lab_wire.sym} 680 120 0 0 {name=l3 lab=NB}
+C {devices/lab_wire.sym} 800 200 0 0 {name=l15 lab=NG}
+C {devices/lab_wire.sym} 720 240 0 0 {name=l16 lab=END}
+C {devices/lab_pin.sym} 680 150 0 0 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 720 270 0 0 {name=l18 lab=VSS}
+C {devices/lab_pin.sym} 690 300 0 0 {name=l19 lab=VSS}
 C {devices/lab_wire.sym} 600 260 0 0 {name=l4 lab=REPLICA}
 C {devices/lab_wire.sym} 850 260 0 0 {name=l5 lab=ENABLED}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l6 lab=VSS}

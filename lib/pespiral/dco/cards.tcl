@@ -37,7 +37,10 @@ proc pespiral::dco::groups {sizes {copies 1}} {
         lassign [dict get $sizes en] en_w en_nf
         dict set out tail [dict create ibias $ibias diode_w $diode_w diode_l $diode_l stage_fingers $stage_fingers \
             pmirror_w $pmirror_w pmirror_l $pmirror_l unit_w $unit_w unit_l $unit_l copies $copies \
-            enable_w $en_w enable_l $en_l enable_nf $en_nf replica_w [replica_width $en_w $copies]]
+            enable_w $en_w enable_l $en_l enable_nf $en_nf replica_w [replica_width $en_w $copies] \
+            filter_turns $filter_turns filter_segment $filter_segment filter_l $filter_l \
+            bypass_w $bypass_w bypass_l $bypass_l bypass_nf $bypass_nf \
+            delay_turns $delay_turns delay_segment $delay_segment delay_l $delay_l delay_mim $delay_mim]
     }
     foreach kind {coarse fine} {
         if {[dict exists $sizes $kind]} {
@@ -75,10 +78,14 @@ proc pespiral::dco::core {groups} {
                 XMPC pfet_01v8_lvt {NB PB VDD VDD} $pmirror_w $pmirror_l 1 \
                 XMN nfet_01v8_lvt {NB NB REPLICA VSS} $unit_w $unit_l 1 \
                 XMR nfet_01v8_lvt {REPLICA VDD VSS VSS} $replica_w $enable_l 1 \
-                XMT nfet_01v8_lvt {TAIL NB ENABLED VSS} [expr {$unit_w * $copies}] $unit_l $copies \
-                XME nfet_01v8_lvt {ENABLED EN VSS VSS} $enable_w $enable_l $enable_nf] {
+                XMT nfet_01v8_lvt {TAIL NG ENABLED VSS} [expr {$unit_w * $copies}] $unit_l $copies \
+                XME nfet_01v8_lvt {ENABLED EN VSS VSS} $enable_w $enable_l $enable_nf \
+                XMF pfet_01v8_lvt {NG END NB NB} $bypass_w $bypass_l $bypass_nf] {
             lappend core [list $name $model $nets [dict create W $w L $l nf $nf]]
         }
+        lappend core [list XRF res_xhigh_po_0p35 {NG NB VSS} [dict create L $filter_l]] \
+            [list XRD res_xhigh_po_0p35 {EN END VSS} [dict create L $delay_l]] \
+            [list XCD cap_mim_m3_1 {END VSS} [dict create W $delay_mim L $delay_mim]]
     }
     if {[dict exists $groups pair]} {
         set pair [dict get $groups pair]
@@ -162,6 +169,9 @@ proc pespiral::dco::cards {devices nodes {suffix ""}} {
         }]
         if {[string match cap_mim_* $model]} {
             lappend lines "$deck [join $nets] sky130_fd_pr__$model w=[number [dict get $sizes W]] l=[number [dict get $sizes L]]"
+        } elseif {[regexp {^(res_\w+_po)_([0-9]+)p([0-9]+)$} $model -> base whole fraction]} {
+            # The fixed-width names live in the kit's rescap files, which the runs' headers leave out
+            lappend lines "$deck [join $nets] sky130_fd_pr__$base w=$whole.$fraction l=[number [dict get $sizes L]] mult=1"
         } elseif {[string match *fet_* $model]} {
             lappend lines [fet $deck {*}$nets $model [dict get $sizes W] [dict get $sizes L] [dict get $sizes nf]]
         } else {

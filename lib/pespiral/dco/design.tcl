@@ -30,6 +30,16 @@ namespace eval pespiral::dco {
         pmirror_l 2.0
         unit_w 8.0
         unit_l 1.0
+        filter_turns 32
+        filter_segment 18
+        filter_l 581.23
+        bypass_w 20
+        bypass_l 0.35
+        bypass_nf 4
+        delay_turns 8
+        delay_segment 18
+        delay_l 146.11
+        delay_mim 16
         en_l 0.15
         en_drop 0.025
         wiring_shift 0.03

@@ -31,7 +31,8 @@ proc pespiral::dco::sizes_text {result base} {
         [format "dict set pair w %s" [number [dict get $result pair_w]]] \
         "dict set pair l $pair_l" "dict set pair nf $pair_nf"
     lappend lines "" "# TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit" \
-        "# diode (nfet_01v8_lvt), the tail copy of copies units and the enable switch" \
+        "# diode (nfet_01v8_lvt), the tail copy of copies units, the enable switch and the filter on the" \
+        "# tail copy's gate with its bypass" \
         [format "%-40s;# A at ss_hot" "dict set tail current [number [dict get $result current]]"] \
         "dict set tail ibias [number $ibias]" "dict set tail diode_w $diode_w" "dict set tail diode_l $diode_l" \
         [format "%-40s;# fingers of the diode's size" "dict set tail stage_fingers $stage_fingers"] \
@@ -39,7 +40,16 @@ proc pespiral::dco::sizes_text {result base} {
         "dict set tail unit_w $unit_w" "dict set tail unit_l $unit_l" \
         [format "%-40s;# fingers of the unit's size" "dict set tail copies [dict get $result copies]"] \
         "dict set tail enable_w [number $en_w]" "dict set tail enable_l $en_l" "dict set tail enable_nf $en_nf" \
-        [format "%-40s;# in the unit diode's source, always on" "dict set tail replica_w [number [replica_width $en_w [dict get $result copies]]]"]
+        [format "%-40s;# in the unit diode's source, always on" "dict set tail replica_w [number [replica_width $en_w [dict get $result copies]]]"] \
+        [format "%-40s;# xhigh_po snake from NB to the tail copy's gate" "dict set tail filter_turns $filter_turns"] \
+        [format "%-40s;# um, each turn" "dict set tail filter_segment $filter_segment"] \
+        [format "%-40s;# um, the length that Magic extracts from the snake" "dict set tail filter_l $filter_l"] \
+        [format "%-40s;# pfet_01v8_lvt across the filter while END is low" "dict set tail bypass_w $bypass_w"] \
+        "dict set tail bypass_l $bypass_l" "dict set tail bypass_nf $bypass_nf" \
+        [format "%-40s;# xhigh_po snake from EN to END" "dict set tail delay_turns $delay_turns"] \
+        [format "%-40s;# um, each turn" "dict set tail delay_segment $delay_segment"] \
+        [format "%-40s;# um, the length that Magic extracts from the snake" "dict set tail delay_l $delay_l"] \
+        [format "%-40s;# side of the MIM from END to VSS, um" "dict set tail delay_mim $delay_mim"]
     foreach {bank units s w note} [list coarse 31 $coarse_s $coarse_w "31 units, 2^k of them for bit k" \
             fine 32 $fine_s $fine_w "32 units, thermometer"] {
         lappend lines "" "# [string toupper $bank] BANK, $note" \
@@ -229,7 +239,8 @@ proc pespiral::dco::report_tail {result L} {
         tail_mA [format %.3f [expr {[dict get $result current] * 1e3}]] diode_w $diode_w diode_l $diode_l \
         stage_fingers $stage_fingers pmirror_w $pmirror_w pmirror_l $pmirror_l unit_w $unit_w unit_l $unit_l \
         copies $copies ratio [expr {$copies * $stage_fingers}] \
-        enable_w [number $en_w] enable_l $en_l enable_nf $en_nf enable_drop [format %.1f [expr {$en_drop * 1e3}]]]
+        enable_w [number $en_w] enable_l $en_l enable_nf $en_nf enable_drop [format %.1f [expr {$en_drop * 1e3}]] \
+        filter_l $filter_l bypass_w $bypass_w bypass_l $bypass_l delay_l $delay_l delay_mim $delay_mim]
     foreach {name short} {tt tt ss_hot ss ff_cold ff} {
         dict set fields copy_mA_$short [format %.3f [expr {$tail($name) * 1e3}]]
         dict set fields copy_drain_$short [format %.3f $vcopy($name)]

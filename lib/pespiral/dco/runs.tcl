@@ -184,8 +184,8 @@ proc pespiral::dco::core_swing {model tech corner sizes copies_list code fine st
 # Copy i of dco_core in the swing run, its banks at a coarse code and a count of fine units on. EN
 # is tied to the copy's VDD, and the ammeter VX sits in the tail copy's drain.
 proc pespiral::dco::core_lines {cells i code fine} {
-    set nodes [list VDD vdd$i VSS 0 EN vdd$i IBIAS ib$i PB pb$i NB nb$i REPLICA r$i ENABLED e$i TAIL t$i \
-        XMT.TAIL x$i OUTP p$i OUTN n$i]
+    set nodes [list VDD vdd$i VSS 0 EN vdd$i IBIAS ib$i PB pb$i NB nb$i NG ng$i END ed$i REPLICA r$i ENABLED e$i \
+        TAIL t$i XMT.TAIL x$i OUTP p$i OUTN n$i]
     set own [lmap device [dict get $cells dco_core devices] {
         expr {[dict exists $cells [lindex $device 1]] ? [continue] : $device}
     }]
@@ -222,7 +222,7 @@ proc pespiral::dco::mirror {tech corner copies en_w en_nf v_copy dir} {
     variable design
     set vdd [number [dict get $corner vdd]]
     set cells [core [groups [dict create en [list $en_w $en_nf]] $copies]]
-    set nodes {IBIAS d REPLICA r TAIL x ENABLED e EN vdd VSS 0}
+    set nodes {IBIAS d REPLICA r TAIL x ENABLED e EN vdd END ed VSS 0}
     set lines [list "tail mirror" [header $tech $corner] "VDD vdd 0 $vdd" "VI sup 0 $vdd" \
         "IB sup d dc [number [dict get $design ibias]]" {*}[cards [dict get $cells dco_core devices] $nodes] \
         "VX x 0 dc [number $v_copy]" ".control" "set num_threads=1" "op" "let tail = -i(vx)" \
