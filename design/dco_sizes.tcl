@@ -23,7 +23,7 @@ dict set pair nf 28
 # TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit
 # diode (nfet_01v8_lvt), the tail copy of copies units, the enable switch and the filter on the
 # tail copy's gate with its bypass
-dict set tail current 0.00286197        ;# A at ss_hot
+dict set tail current 0.00286917        ;# A at ss_hot
 dict set tail ibias 2.5e-05
 dict set tail diode_w 8.0
 dict set tail diode_l 2.0

@@ -126,7 +126,10 @@ proc pespiral::dco::pair_ac {tech corner pairs f dir} {
 # tail units: the two-stage mirror from IBIAS, the tail copy and the enable switch, the pair, the
 # coarse bank at a code, a count of fine units on and the fixed capacitor, with the next stage's
 # budget across P and N. EN is high from the start, and a pulse of 2 mA for 0.3 ns puts each tank
-# near its final swing, as in the startupmc bench. The spiral model and the rails are written at
+# near its final swing, as in the startupmc bench. END starts at 0 in each copy, as the core has it
+# for some 150 ns after EN rises, so that the bypass holds the tail copy's gate at the unit diode's
+# while the oscillation builds up; the filter alone would keep the gate's charge of the balanced
+# point for its 14 us. The spiral model and the rails are written at
 # bench_hz, as the benches take them. Sizes holds pair_w, en {w nf}, coarse {s w},
 # fine {s w} and fixed. Returns, per count: swing_vpp over the last window, the largest Vgd and Vds
 # of the pair, the frequency, the mean tail node, tail current and supply current.
@@ -148,7 +151,7 @@ proc pespiral::dco::core_swing {model tech corner sizes copies_list code fine st
             {*}[core_lines [core [groups $sizes $copies]] $i $code $fine] \
             "CL$i p$i n$i [number [expr {[dict get $design load_side_F] / 2.0}]]" \
             "RL$i p$i n$i [number [expr {2.0 / [dict get $design load_side_S]}]]" \
-            "XL$i p$i n$i vdd$i 0 tank_spiral" "IK$i n$i p$i pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)"
+            "XL$i p$i n$i vdd$i 0 tank_spiral" "IK$i n$i p$i pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)" ".ic v(ed$i)=0"
     }
     set from [number [expr {$stop - $window}]]
     set to [number $stop]

@@ -64,9 +64,9 @@ at 2.600 and 2.208 GHz.
 
 | corner | fmax (GHz) | fmin (GHz) | fine step (MHz) | overlap (MHz) | loop gain | tail (mA) | swing (Vpp) | stress (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.7718 | 2.0562 | 1.375 to 3.643 | 9.7 | 3.40 | 2.956 | 1.683 | 0.916 |
-| ss_hot | 2.6444 | 1.9183 | 1.481 to 4.204 | 12.2 | 1.72 | 2.862 | 0.663 | 0.812 |
-| ff_cold | 2.8985 | 2.1960 | 1.261 to 3.087 | 7.3 | 6.40 | 2.953 | 3.107 | 1.562 |
+| tt | 2.7718 | 2.0562 | 1.375 to 3.643 | 9.7 | 3.40 | 2.973 | 1.694 | 0.920 |
+| ss_hot | 2.6444 | 1.9183 | 1.481 to 4.204 | 12.2 | 1.72 | 2.869 | 0.665 | 0.812 |
+| ff_cold | 2.8985 | 2.1960 | 1.261 to 3.087 | 7.3 | 6.40 | 2.964 | 3.114 | 1.565 |
 
 The fine step and the overlap are also held at the crossings of signoff/crossings.toml, and the
 step's ceiling without any wiring, where the benches of the schematic stand: the step at most
@@ -89,9 +89,9 @@ rails with the next stage's budget across P and N, as the startupmc bench runs i
 a 2 mA pulse of 0.3 ns, and the window from 22 to 32 ns. ss_hot is at coarse 31 and fine 32, ff_cold at
 coarse 0 and fine 0, tt at coarse 16 and fine 16. The transient frequency differs from the AC resonance by:
 
-- tt: 2.4123 GHz against 2.3255 GHz, 3.73 %
-- ss_hot: 1.9333 GHz against 1.8941 GHz, 2.07 %
-- ff_cold: 2.9906 GHz against 2.9469 GHz, 1.48 %
+- tt: 2.4120 GHz against 2.3255 GHz, 3.72 %
+- ss_hot: 1.9334 GHz against 1.8941 GHz, 2.07 %
+- ff_cold: 2.9901 GHz against 2.9469 GHz, 1.47 %
 
 ## Pair, tail and mirror
 
@@ -100,16 +100,17 @@ swing row, on the core's swing runs above. Each pass sizes the bank and the pair
 runs the core with counts of tail units round it and reads the current at the target swing.
 doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes.
 
-- pass 1: pair 100.0 um at 3.500 mA, tail node 0.381 V, bottom of the band 1.8876 GHz; the swing target needs 2.969 mA
-- pass 2: pair 140.0 um at 2.969 mA, tail node 0.418 V, bottom of the band 1.8687 GHz; the swing target needs 2.930 mA
+- pass 1: pair 100.0 um at 3.500 mA, tail node 0.381 V, bottom of the band 1.8876 GHz; the swing target needs 2.968 mA
+- pass 2: pair 140.0 um at 2.968 mA, tail node 0.418 V, bottom of the band 1.8687 GHz; the swing target needs 2.929 mA
 - Pair: two nfet_01v8_lvt of 140 um by 0.15 um (28 fingers). At ss_hot and balance gm = 19.04 mS, gds = 1.052 mS, VGS = 0.721 V, tail node 0.419 V.
-- Tail: 2.862 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
+- Tail: 2.869 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
 - The second stage runs at 2 times IBIAS so that the tail copy's gate is driven from a stiffer node than the IBIAS diode: the tail then settles within tens of nanoseconds when EN switches, where a single stage took hundreds.
+- The tail copy's gate takes the unit diode's voltage through a low-pass filter, a 581.23 um snake of 0.35 um xhigh_po on the gate's own capacitance, so that the bias chain's thermal noise does not reach the tail at 1 MHz. A pfet_01v8_lvt of 20 by 0.35 um bypasses the snake while its gate END is low: END follows EN through a 146.11 um snake onto a 16 by 16 um MIM, so the gate recovers from the EN step through the bypass before the filter takes over. The sizing's runs hold EN high, where the filter carries no current.
 - Enable switch: 240 um by 0.15 um (40 fingers) in the copy's source, 23.5 mV at ss_hot, with a replica of 1 / 62 of it, always on, in the unit diode's source.
-- tt: the copy gives 2.956 mA with its drain at the tail node's mean in oscillation (0.639 V, 0.483 V at balance) and its source 14.2 mV up, 446 mV over its vdsat.
-- ss_hot: the copy gives 2.862 mA with its drain at the tail node's mean in oscillation (0.459 V, 0.419 V at balance) and its source 22.9 mV up, 205 mV over its vdsat.
-- ff_cold: the copy gives 2.953 mA with its drain at the tail node's mean in oscillation (0.615 V, 0.558 V at balance) and its source 9.2 mV up, 466 mV over its vdsat.
-- Current row: 3.227 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
+- tt: the copy gives 2.973 mA with its drain at the tail node's mean in oscillation (0.639 V, 0.483 V at balance) and its source 14.2 mV up, 446 mV over its vdsat.
+- ss_hot: the copy gives 2.869 mA with its drain at the tail node's mean in oscillation (0.459 V, 0.419 V at balance) and its source 22.9 mV up, 205 mV over its vdsat.
+- ff_cold: the copy gives 2.964 mA with its drain at the tail node's mean in oscillation (0.614 V, 0.558 V at balance) and its source 9.1 mV up, 465 mV over its vdsat.
+- Current row: 3.239 mA at ff_cold, the tail with the mirror's 3 sigma (6.0 %) added and the mirror's own 0.097 mA from VDD, against 4.0 mA.
 
 ## Budget
 
@@ -127,11 +128,11 @@ ff_cold for the row, and the margin is to the specification's row where there is
 | fine step | 2.45 fF, 1.4 to 2.9 MHz | 2.70 fF at tt, 1.261 to 4.204 MHz | ff_cold (least), ss_hot (greatest) | +152 % (least), +16 % (greatest) |
 | overlap of fine range and coarse step | above 0 with 30 % DNL | 7.3 MHz; at ff_cold the fine range is 21 % over the largest coarse step | ff_cold | 7.3 MHz over 0 |
 | tank R, differential | 165 ohm ss_hot, 270 tt, 520 ff_cold | 190 ss_hot (coarse 31), 392 tt (16), 758 ff_cold (0) | ss_hot | - |
-| tail current | 3.5 mA, 3.7 at most | 2.956 mA, 3.229 with 3 sigma and the mirror's branches | tt | +19.3 % |
-| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.663 Vpp ss_hot, 1.683 tt, 3.107 ff_cold | ss_hot | +10.5 % |
+| tail current | 3.5 mA, 3.7 at most | 2.973 mA, 3.248 with 3 sigma and the mirror's branches | tt | +18.8 % |
+| swing | 0.7 Vpp ss_hot, at most 2.3 ff_cold | 0.665 Vpp ss_hot, 1.694 tt, 3.114 ff_cold | ss_hot | +10.9 % |
 | small-signal loop gain | at least 1.65 ss_hot | 1.72 ss_hot, 3.40 tt, 6.40 ff_cold | ss_hot | +15 % |
 | start-up | under 50 ns ss_hot | 11.5 ns from the thermal level | ss_hot | - |
-| device voltage | at most 1.4 V ff_cold | 1.562 V | ff_cold | +13 % |
+| device voltage | at most 1.4 V ff_cold | 1.565 V | ff_cold | +13 % |
 | area | 0.093 mm2 | 0.1023 mm2 (spiral field and a 30000 um2 core) | - | +15 % |
 | tank Q (stretch) | not reached | 9.38 at tt, 2.393 GHz (code 13), tail off | tt | +17 % |
 | phase noise at 1 MHz | -116 dBc/Hz by Leeson, F = 3 | -123.6 dBc/Hz by Leeson, F = 3, at tt | tt | +18.6 dB |
@@ -141,8 +142,8 @@ ff_cold for the row, and the margin is to the specification's row where there is
 - The series R at ff_cold is 2.69 ohm against 3.9. Its eddy part (0.60 ohm) would grow as 1/rho, but at ff_cold the eddy loop's own inductance holds it back above about 1.5 GHz; the first cut scaled the whole resistance with the sheet.
 - The fine unit steps 2.70 fF against 2.45 fF. Its MIM is the kit's least side, and the step is set by its switch, which the fine step's ceiling at seven corners bounds from above and the overlap at each corner from below.
 - The tank R at ff_cold is 758 ohm against 520. The eddy loss of the tool's spiral is held back by the eddy loop's own inductance, most at ff_cold, where the first cut scaled it as 1/rho.
-- The swing at ff_cold is 3.107 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
-- The stress is 1.562 V against 1.4 V, from the larger swing at ff_cold.
+- The swing at ff_cold is 3.114 Vpp against up to 2.3. The tail is set by the swing at ss_hot, and the tank at ff_cold is more resistive than the first cut's.
+- The stress is 1.565 V against 1.4 V, from the larger swing at ff_cold.
 
 
 ## Tank Q
