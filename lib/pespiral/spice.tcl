@@ -44,17 +44,19 @@ proc pespiral::spice::run {deck dir {init ""}} {
 }
 
 # The kit's device models at one corner: a process corner (tt, ss, ff, sf, fs) with its own
-# resistor and capacitor corners, which the library's own sections tie to nominal
+# resistor and capacitor corners, which the library's own sections tie to nominal. The fixed-width
+# poly resistors (res_xhigh_po_0p35 and the like) are defined apart, in the kit's rescap folder.
 proc pespiral::spice::corner_header {tech process res cap} {
     set dir [dict get $tech source models]
     set lines [list ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-    foreach name [list parameters_fet_$process.spice parameters_res_$res.spice parameters_cap_$cap.spice \
-            models_global.spice models_fet.spice models_diodes.spice models_resistors.spice \
-            models_capacitors.spice] {
-        if {![file exists [file join $dir $name]]} {
-            error "spice: kit file missing: [file join $dir $name]"
+    foreach path [list {*}[lmap name [list parameters_fet_$process.spice parameters_res_$res.spice \
+            parameters_cap_$cap.spice models_global.spice models_fet.spice models_diodes.spice \
+            models_resistors.spice models_capacitors.spice] {file join $dir $name}] \
+            [file join [file dirname $dir] rescap sky130_fd_pr__model__res.model.spice]] {
+        if {![file exists $path]} {
+            error "spice: kit file missing: $path"
         }
-        lappend lines ".include [file join $dir $name]"
+        lappend lines ".include $path"
     }
     return [join $lines \n]
 }

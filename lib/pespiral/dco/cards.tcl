@@ -169,9 +169,8 @@ proc pespiral::dco::cards {devices nodes {suffix ""}} {
         }]
         if {[string match cap_mim_* $model]} {
             lappend lines "$deck [join $nets] sky130_fd_pr__$model w=[number [dict get $sizes W]] l=[number [dict get $sizes L]]"
-        } elseif {[regexp {^(res_\w+_po)_([0-9]+)p([0-9]+)$} $model -> base whole fraction]} {
-            # The fixed-width names live in the kit's rescap files, which the runs' headers leave out
-            lappend lines "$deck [join $nets] sky130_fd_pr__$base w=$whole.$fraction l=[number [dict get $sizes L]] mult=1"
+        } elseif {[string match res_* $model]} {
+            lappend lines "$deck [join $nets] sky130_fd_pr__$model l=[number [dict get $sizes L]] mult=1"
         } elseif {[string match *fet_* $model]} {
             lappend lines [fet $deck {*}$nets $model [dict get $sizes W] [dict get $sizes L] [dict get $sizes nf]]
         } else {
