@@ -8,7 +8,7 @@ import sys
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np
 
-PERIOD = 1 / 2.4e9
+FREQUENCIES = {"near": 2.4e9, "upper": 2.475e9}
 STEP = 5e-12
 VCM = 1.2
 AMPLITUDE = 0.5
@@ -16,16 +16,38 @@ AMPLITUDE = 0.5
 # under the factor of 100 in every log
 RATE = 1e-9 * 1e12 / 2.4e9 ** 2
 SEED = 7
+BOLTZMANN = 1.380649e-23
+
+# PUSHING RUNS
+# 30 ns each, at the frequency and mean tail current of each side, so the pushing is -20 MHz/mA
+# at near and -24 MHz/mA at upper. The current carries a ripple of 0.5 mA at 2 f0, which a mean
+# over whole cycles leaves out.
+PUSH_RUN = 30e-9
+RIPPLE = 0.5e-3
+PUSHES = {"near": {"low": (2.4025e9, 2.8e-3), "high": (2.3975e9, 3.05e-3)},
+          "upper": {"low": (2.478e9, 2.8e-3), "high": (2.472e9, 3.05e-3)}}
+
 
 # RECORDS
-# Tank at 2400 MHz with G = 4 mS and dB/df = 50 pS/Hz, so Q = 15. The tank density is 4 k T G at
-# 300 K, and the pair and the tail have unequal densities of 2, 3 and 5e-22 A^2/Hz.
-RECORDS = ["tank 2400 0 0.004 5.00000E-11",
-           "density pair_a 2.00000E-22",
-           "density pair_b 3.00000E-22",
-           "density tail 5.00000E-22",
-           f"density tank {4 * 1.380649e-23 * 300 * 4e-3:.5E}",
-           "sources 100 300"]
+# Tank at 2400 MHz (near) and 2475 MHz (upper) with G = 4 mS and dB/df = 50 pS/Hz, so Q = 15 at
+# near. The tank density is 4 k T G at 300 K, and the pair and the tail have unequal densities of
+# 2, 3 and 5e-22 A^2/Hz. The tail current has 2e-19 A^2/Hz at 1 MHz, 1e-21 of it the tail
+# device's own. Each resistor is a (name, R, G2) of both codes.
+def records(current=None, resistors=()):
+    current = current or {}
+    lines = []
+    for code, coarse, fine in (("near", 7, 16), ("upper", 2, 32)):
+        total, own = current.get(code, (2e-19, 1e-21))
+        lines += [f"code {code} {coarse} {fine}",
+                  f"tank {code} {FREQUENCIES[code] / 1e6:.0f} 0 0.004 5.00000E-11",
+                  f"density {code} pair_a 2.00000E-22",
+                  f"density {code} pair_b 3.00000E-22",
+                  f"density {code} tail 5.00000E-22",
+                  f"density {code} tank {4 * BOLTZMANN * 300 * 4e-3:.5E}",
+                  f"current {code} {total:.5E} {own:.5E}"]
+        lines += [f"resistor {code} {name} {resistance:.5E} {gain:.5E}" for name, resistance, gain in resistors]
+        lines.append(f"sources {code} 100 300")
+    return lines
 
 
 # WAVEFORMS
@@ -44,29 +66,34 @@ def waveform(crossings, peaks):
         times.append(t)
         values.append(d)
     # half a period after the last crossing, so that it is followed by a positive peak
-    t = crossings[-1] + PERIOD * np.array([0.0, 0.25, 0.5])
+    period = crossings[-1] - crossings[-2]
+    t = crossings[-1] + period * np.array([0.0, 0.25, 0.5])
     times.append(t)
     values.append(peaks[-1] * np.array([0.0, 1.0, 0.0]))
     return np.concatenate(times), np.concatenate(values)
 
 
-def table(t, d):
-    lines = [" time              v(outp)           v(outn)          "]
-    lines += [f" {a:.10e}  {VCM + b / 2:.10e}  {VCM - b / 2:.10e} " for a, b in zip(t, d)]
-    return lines
+def table(t, d, current=None):
+    if current is None:
+        lines = [" time              v(outp)           v(outn)          "]
+        return lines + [f" {a:.10e}  {VCM + b / 2:.10e}  {VCM - b / 2:.10e} " for a, b in zip(t, d)]
+    lines = [" time              v(outp)           v(outn)           i(vct)           "]
+    return lines + [f" {a:.10e}  {VCM + b / 2:.10e}  {VCM - b / 2:.10e}  {c:.10e} "
+                    for a, b, c in zip(t, d, current)]
 
 
 # Crossings from one period on, with the given deviations of each period. The window opens at
-# 1 ns, 0.4 periods after the second crossing, so the counted cycles are len(deviations) - 2.
-def crossings(deviations):
-    return PERIOD + np.concatenate(([0.0], np.cumsum(PERIOD + np.asarray(deviations))))
+# 1 ns, after the second crossing, so the counted cycles are len(deviations) - 2.
+def crossings(deviations, frequency=2.4e9):
+    period = 1.0 / frequency
+    return period + np.concatenate(([0.0], np.cumsum(period + np.asarray(deviations))))
 
 
-def walk(cycles, offsets=0.0):
+def walk(cycles, offsets=0.0, frequency=2.4e9):
     generator = np.random.default_rng(SEED)
-    steps = generator.normal(0.0, math.sqrt(RATE * PERIOD), cycles + 2)
+    steps = generator.normal(0.0, math.sqrt(RATE / frequency), cycles + 2)
     noise = generator.normal(0.0, offsets, cycles + 3) if offsets else 0.0
-    return crossings(steps) + noise
+    return crossings(steps, frequency) + noise
 
 
 def case(times, peaks=None):
@@ -78,12 +105,13 @@ def case(times, peaks=None):
 # Periods of a pattern of 8, (1, -1, -1, 0, -1, 1, 1, 0) times a, stand for the walk: g0 = 0.75 a^2
 # and g1 = 0. An alternating pattern of +-b stands for crossing noise: g0 = b^2 and g1 = -b^2. The
 # two do not correlate at any lag, so the share (g0 + 2 g1) / g0 is (0.75 a^2 - b^2) / (0.75 a^2 + b^2).
-def patterned(share, cycles=1000):
+# Each pattern sums to zero, so the mean period is 1 / frequency within 2 a / cycles.
+def patterned(share, cycles=1000, frequency=2.4e9):
     a = 300e-15
     b = a * math.sqrt(0.75 * (1 - share) / (1 + share))
     walk_part = np.resize(a * np.array([1, -1, -1, 0, -1, 1, 1, 0]), cycles + 2)
     noise_part = np.resize(b * np.array([1, -1]), cycles + 2)
-    return crossings(walk_part + noise_part)
+    return crossings(walk_part + noise_part, frequency)
 
 
 # The swing is 2 * AMPLITUDE over the first 16 counted cycles and end times that over the last 16,
@@ -96,26 +124,76 @@ def fading(end, cycles=300):
     return case(walk(cycles), peaks)
 
 
+def push_table(frequency, current, run=PUSH_RUN):
+    period = 1.0 / frequency
+    times = 0.2e-9 + period * np.arange(int((run - 0.2e-9) / period))
+    t, d = waveform(times, np.full(times.size - 1, AMPLITUDE))
+    ripple = RIPPLE * np.sin(4 * math.pi * (t - times[0]) / period)
+    return table(t, d, current + ripple)
+
+
+# A case is a dict of file name to lines; what it leaves out comes from the walk of 300 cycles and
+# the records above
+def complete(files):
+    full = {"run.log": records(),
+            "noise_near.txt": SHORT_WALKS["near"],
+            "noise_upper.txt": SHORT_WALKS["upper"]}
+    for code, sides in PUSHES.items():
+        for side, (frequency, current) in sides.items():
+            full[f"push_{code}_{side}.txt"] = PUSH_TABLES[code, side]
+    full.update(files)
+    return {name: lines for name, lines in full.items() if lines is not None}
+
+
+SHORT_WALKS = {code: case(walk(300, frequency=frequency)) for code, frequency in FREQUENCIES.items()}
+PUSH_TABLES = {(code, side): push_table(*PUSHES[code][side]) for code in PUSHES for side in PUSHES[code]}
+
+
+# Each window's edges, 0.1 MHz inside and outside
+def windows():
+    edges = {"near": (2.395e9, 2.405e9), "upper": (2.45e9, 2.50e9)}
+    found = {}
+    for code, (low, high) in edges.items():
+        for edge, name, sign in ((low, "low", 1), (high, "high", -1)):
+            for where, shift in (("inside", sign * 1e5), ("outside", -sign * 1e5)):
+                found[f"{code}_{name}_{where}"] = complete(
+                    {f"noise_{code}.txt": case(patterned(0.9, 304, edge + shift))})
+    return found
+
+
 CASES = {
-    "walk": case(walk(1000)),
+    "walk": complete({"noise_near.txt": case(walk(1000)),
+                      "noise_upper.txt": case(walk(1000, frequency=FREQUENCIES["upper"]))}),
     # White timing noise of 120 fs rms on every crossing, against 269 fs a period of the walk
-    "walk_offsets": case(walk(1000, 120e-15)),
-    "cycles_250": case(walk(250)),
-    "cycles_249": case(walk(249)),
-    "share_51": case(patterned(0.51)),
-    "share_49": case(patterned(0.49)),
-    "crossing_noise": case(crossings(np.resize(np.array([1, -1]) * 200e-15, 302))),
-    "fading_51": fading(0.51),
-    "fading_49": fading(0.49),
+    "walk_offsets": complete({"noise_near.txt": case(walk(1000, 120e-15))}),
+    "cycles_250": complete({"noise_near.txt": case(walk(250))}),
+    "cycles_249": complete({"noise_near.txt": case(walk(249))}),
+    "share_51": complete({"noise_near.txt": case(patterned(0.51))}),
+    "share_49": complete({"noise_near.txt": case(patterned(0.49))}),
+    "crossing_noise": complete({"noise_near.txt": case(crossings(np.resize(np.array([1, -1]) * 200e-15, 302)))}),
+    "fading_51": complete({"noise_near.txt": fading(0.51)}),
+    "fading_49": complete({"noise_near.txt": fading(0.49)}),
+    # The tail part of a hand value: the tail device's own part and two resistors
+    "tail": complete({"run.log": records({"near": (2e-19, 5e-20), "upper": (1e-19, 1e-21)},
+                                         [("irb", 1e4, 1e3), ("irc", 5e4, 4e4)])}),
+    # The tail current ten times as noisy at one code, so that code is the worse
+    "near_worse": complete({"run.log": records({"near": (2e-18, 1e-21)})}),
+    "upper_worse": complete({"run.log": records({"upper": (2e-18, 1e-21)})}),
+    "push_equal": complete({"push_near_high.txt": push_table(2.3975e9, 2.8e-3)}),
+    # 1.9 GHz holds 19 cycles in the last 10 ns
+    "push_slow": complete({"push_upper_low.txt": push_table(1.9e9, 2.8e-3)}),
+    "push_short": complete({"push_near_low.txt": push_table(2.4025e9, 2.8e-3, 9e-9)}),
+    "no_push": complete({"push_upper_high.txt": None}),
+    "no_upper": complete({"noise_upper.txt": None}),
+    **windows(),
 }
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: make.py FOLDER")
-    for name, lines in CASES.items():
+    for name, files in CASES.items():
         folder = os.path.join(sys.argv[1], name)
         os.makedirs(folder, exist_ok=True)
-        with open(os.path.join(folder, "noise.txt"), "w") as handle:
-            handle.write("\n".join(lines) + "\n")
-        with open(os.path.join(folder, "run.log"), "w") as handle:
-            handle.write("\n".join(RECORDS) + "\n")
+        for file, lines in files.items():
+            with open(os.path.join(folder, file), "w") as handle:
+                handle.write("\n".join(lines) + "\n")
