@@ -89,8 +89,9 @@ set hi = "$&vhi"
 let ibias = @ib[dc]
 set ibias = "$&ibias"
 
-* Codes as NAME COARSE FINE, picked by transients of 30 ns at tt on the extracted core
-* (signoff sim of this deck): near at 2.400 GHz and upper at 2.475 GHz
+* Codes as NAME COARSE FINE: the code nearest 2.40 GHz and one in the middle of 2.45 to 2.50 GHz,
+* picked by transients of 30 ns at tt on the extracted core (scratch decks of this netlist), which
+* oscillated at 2.4005 and 2.4746 GHz
 set codes = ( near 7 16 upper 2 32 )
 * Resistors as SOURCE A B
 set resistors = ( )
@@ -212,8 +213,8 @@ while $k le $#codes
 
   * PUSHING
   * IBIAS 5 % under and over its value, the noise sources silent, each run from its operating point
-  * with the same kick. Against runs of 40 ns at 4 ps, these moved the pushing by 0.8 % at near
-  * and 1.1 % at upper (tt, extracted core, scratch decks of this netlist).
+  * with the same kick. Runs of 40 ns at 4 ps gave a pushing 0.8 % (near) and 1.1 % (upper) away
+  * from these (tt, extracted core, scratch decks of this netlist).
   foreach fraction 0.95 1.05
     reset
     .include coarse_code.spice
