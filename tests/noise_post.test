@@ -180,9 +180,9 @@ proc pick_lc {args} {
     return [lmap name $args {dict get $values $name}]
 }
 
-# The deck's seed fixes its noise. Over the seeds 1 to 10 the white part of near spreads by
-# 0.33 dB rms at the 1007 cycles of this deck (tests/cases/noise/lc.sp with its seed line changed,
-# then benches/noise_post.py).
+# The deck's seed fixes its noise. Over the seeds 1 to 10 the white part spread by 0.34 dB rms at
+# near (1007 cycles) and 0.33 dB at upper (1039 cycles), with means 0.14 and 0.16 dB under the
+# formula (tests/cases/noise/lc.sp with its seed line changed, then benches/noise_post.py).
 test noise-1.1 {the white part of the LC tank lies within 3 dB of the formula at each code} -body {
     pick_lc near_white_dbc upper_white_dbc
 } -match within -result [list [list $diffusion(near) 3] [list $diffusion(upper) 3]]
