@@ -138,9 +138,8 @@ def complete(files):
     full = {"run.log": records(),
             "noise_near.txt": SHORT_WALKS["near"],
             "noise_upper.txt": SHORT_WALKS["upper"]}
-    for code, sides in PUSHES.items():
-        for side, (frequency, current) in sides.items():
-            full[f"push_{code}_{side}.txt"] = PUSH_TABLES[code, side]
+    for code, side in PUSH_TABLES:
+        full[f"push_{code}_{side}.txt"] = PUSH_TABLES[code, side]
     full.update(files)
     return {name: lines for name, lines in full.items() if lines is not None}
 
