@@ -37,7 +37,14 @@ INK outn outp dc 0 ac 0 trrandom(2 10p 0 0 0)
 * source, and .noise takes it as noiseless. Each such resistor between IBIAS and the tail's gate
 * gets a current source across it here (IR followed by its name, dc 0 ac 0) and an entry
 * "SOURCE A B" in the list resistors of the control block, with A and B its two nodes, both named
-* (ngspice has no vector for node 0). The present core has none.
+* (ngspice has no vector for node 0). The core has one, the filter's snake XRF from the unit diode's
+* node NB to the tail copy's gate NG.
+IRF x1.ng x1.nb dc 0 ac 0
+
+* END starts each transient at 0, as the core holds it for some 150 ns after EN rises, so that the
+* bypass holds the tail copy's gate at the unit diode's while the oscillation builds up (doc/dco.md,
+* Tail gate filter). The operating point of .noise and AC keeps END at EN, the bypass off.
+.ic v(x1.end)=0
 
 * CODES, each bit its own source so that the control block can alter it
 VC4 c4 0 0
@@ -94,7 +101,7 @@ set ibias = "$&ibias"
 * oscillated at 2.4005 and 2.4746 GHz
 set codes = ( near 7 16 upper 2 32 )
 * Resistors as SOURCE A B
-set resistors = ( )
+set resistors = ( irf x1.ng x1.nb )
 
 set k = 1
 while $k le $#codes

@@ -6,7 +6,7 @@ specification followed. This table holds every finding, the fix that the design 
 or run that covers it. A row whose test comes with a later part says so. Findings 1 to 10 are the
 first review's, S1 to S3 the second's, 11 onward those of the review of the layout plan, and E18
 onward those of the review of the sizing on the extracted layout, numbered as that review numbers
-them.
+them. N1 was found on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -283,6 +283,11 @@ them.
        of Magic's (244.9 against 245.3 fF, -0.2 %), each part within 25 % on a small geometry, and
        the sidewall, overlap and fringe to hand values. The coarse bench reads the band after the
        resize (coarse_fmax at ss_hot 2.7268 GHz, +9.1 %).
+   * - N1
+     - Bias chain noise reached the tail unfiltered: -102.3 dBc/Hz at 1 MHz inside the band.
+     - low
+     - RC filter on the tail copy's gate, bypassed for 150 ns after EN.
+     - Noise bench at two codes in the band: -114.1 dBc/Hz.
 
 CI time budget
 --------------

@@ -2,7 +2,8 @@
 
 The DCO is an NMOS-only cross-coupled pair (nfet_01v8_lvt) on the centre-tapped met5 spiral, with
 met4 strapped under its turns and a patterned li1 shield under it (doc/spiral_cell.md), whose tap is
-tied to VDD. A two-stage mirror sets the tail current from IBIAS, and EN gates the tail. A
+tied to VDD. A two-stage mirror sets the tail current from IBIAS, a low-pass filter on the tail
+copy's gate keeps the mirror's noise off the tail, and EN gates the tail. A
 5-bit binary coarse bank and a 32-unit thermometer fine bank of cap_mim_m3_1 units tune the tank,
 beside a fixed capacitor of two MIMs in series. Every device size is in design/dco_sizes.tcl,
 written by `make size` with its reasons in design/sizing.md. The core is drawn in xschem
@@ -112,6 +113,51 @@ to 5 at 1 by 1 um), so the ratio error falls as 1/L and hardly depends on W.
 | 8 x 2 | ss_hot | 133.3 | 2.5 % | 12.1 pF | 291 ns |
 | 8 x 2 | ff_cold | 133.9 | 3.8 % | 12.6 pF | 301 ns |
 
+## Tail gate filter
+
+The tail copy XMT takes its gate from NG, not from the unit diode's node NB. A snake of 0.35 um
+xhigh_po (XRF, 32 turns of 18 um, 581.23 um as Magic extracts it) runs from NB to NG, and the copy's
+own gate of about 2.7 pF is the filter's capacitor. The snake is 4.29, 4.92 and 3.64 Mohm at tt,
+ss_hot and ff_cold, so the corner lies near 14 kHz at tt. Without the filter the bias chain (the
+IBIAS diode and its copy, the pfet mirror and the unit diode) gave 98 % of the tail current's noise
+at 1 MHz, because the tail copies IBIAS 124 times and the chain's own noise reaches it at gains of
+that order. In the upper half of the band the frequency moves with the tail current, so that noise
+became phase noise (Phase noise below).
+
+| figure at balance, 1 MHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tail current noise without the filter (A^2/Hz) | 2.06e-19 | 1.97e-19 | 2.00e-19 |
+| devices with the filter (A^2/Hz) | 8.4e-22 | 8.8e-22 | 8.0e-22 |
+| the snake's body, 4 k T / R times its gain (A^2/Hz) | 6.6e-21 | 4.7e-21 | 8.9e-21 |
+| reduction | 14.4 dB | 15.5 dB | 13.1 dB |
+| gain from IBIAS to the tail current | 1.54 | | |
+
+These are .noise runs of the schematic at coarse 6 and fine 16 with the tail current sensed at the
+spiral's centre tap, the snake's part from a current source across it. The kit's xhigh_po model
+makes the snake's body a behavioural source, which .noise takes as noiseless, so its thermal noise
+is added by hand; with the filter it is the largest part. Most of the rest is the tail copy's own
+drain noise. The IBIAS source of the benches is noiseless. A reference's own noise reaches the tail
+current at 1 MHz with a gain of 1.54 at tt, against 109 without the filter, so a reference of
+density S adds 2.4 S to the figures above.
+
+The copy's source falls by about 0.3 V when EN rises and the enable switch closes, and the gate
+follows it through Cgs. Through the snake alone the gate would then take tens of microseconds to
+return. A pfet_01v8_lvt of 20 by 0.35 um (XMF, four fingers) in its own n-well on NB therefore
+bypasses the snake while its gate END is low. END follows EN through a second snake (XRD, 8 turns,
+146.11 um) onto a 16 by 16 um MIM (XCD), a time constant of about 0.6 us, so the bypass stays on for
+some 150 ns after EN rises. The well on NB keeps the bypass free of body effect, so it conducts with
+its gate at 0 V and NB near 0.7 V.
+
+In steady state the snake carries no current, so the gate's mean equals NB. A transient that starts
+from the balanced point with EN high finds the bypass off, however, and the gate keeps the charge of
+the balanced point while the oscillation builds up. The tail node's rise then lifts it by 3 to 8 mV,
+which the filter takes 14 us to remove. The coarse and startupmc benches and the sizing's swing runs
+therefore start each transient with END at 0 (.ic), as the core has it after its own start-up. The
+gate then follows NB within 0.3 mV, and the current reads 0.2 to 0.6 % above the core without the
+filter, from END's ramp through the bypass's gate capacitance. Without the .ic line the same deck read
+it 1.6 to 6.6 % high. These figures come from the startupmc deck on the schematic at ss_hot, tt and
+ff_cold, with and without its .ic line, against the schematic without the filter.
+
 ## Benches
 
 Every bench instantiates dco_core, places the tool's three-port spiral model with its centre tap on
@@ -137,7 +183,7 @@ its control lines set the five coarse sources from the code.
 | tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 3.5 to 8.4 s |
 | finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | 2.8 to 3.3 s a sample, 30 samples at tt |
 | startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | 14.4 to 23.5 s a sample, 30 at ss_hot and 30 at ff_cold |
-| noise | AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources | pn_1mhz_dbc, leeson_1mhz_dbc and the figures under it | 402 s, tt only |
+| noise | at coarse 7, fine 16 and coarse 2, fine 32: AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources, two transients of 30 ns for the pushing | pn_1mhz_dbc, each code's total, white and tail parts and the figures under them | 792 s, tt only, on one core outside CI |
 
 The times are those of each run folder in the CI run of commit 8414651 held to two cores, one
 ngspice thread a run (doc/design_review.rst, CI time budget).
@@ -185,39 +231,42 @@ benches carry the rails.
 signoff runs every bench on the extracted core: Magic's extraction of dco_core with capacitance
 only, its fingers joined (Core layout), the rails as drawn in dco_rails and the spiral model. The
 table gives each row at the three corners after extraction (`signoff run signoff/dco.toml --only
-spec`) beside the schematic at the same sizes (`signoff sim signoff/dco.toml startup coarse fine tank
-noise --schematic`), the shift at the row's worst corner after extraction and the margin left there.
+spec` on commit 7d480bc, the noise bench from `signoff sim signoff/dco.toml noise --corner tt` on
+its own) beside the schematic at the same sizes (`signoff sim signoff/dco.toml startup coarse fine
+tank --schematic`), the shift at the row's worst corner after extraction and the margin left there.
+The noise bench's codes lie inside the band only after extraction, so it has no schematic figure.
 
 | row | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | shift | margin after extraction |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 51.0 / 57.4 / 49.1 | 43.9 / 73.8 / 44.1 | +28.4 % (ss_hot) | +63.1 % |
+| startup_settle | at most 200 ns | 68.7 / 68.8 / 69.6 | 61.8 / 81.3 / 65.3 | +18.2 % (ss_hot) | +59.4 % |
 | startup_gain | at least 1.5 | 3.311 / 1.669 / 6.143 | 3.064 / 1.545 / 5.712 | -7.4 % (ss_hot) | +3.0 % |
-| coarse_fmin | at most 2.30 GHz | 2.1249 / 1.9640 / 2.2565 | 2.0139 / 1.8658 / 2.1273 | -5.7 % (ff_cold) | +7.5 % |
-| coarse_fmax | at least 2.50 GHz | 2.8736 / 2.7717 / 2.9484 | 2.5486 / 2.4559 / 2.6003 | -11.4 % (ss_hot) | -1.8 %, missed |
+| coarse_fmin | at most 2.30 GHz | 2.1249 / 1.9641 / 2.2559 | 2.0141 / 1.8659 / 2.1267 | -5.7 % (ff_cold) | +7.5 % |
+| coarse_fmax | at least 2.50 GHz | 2.8728 / 2.7714 / 2.9478 | 2.5479 / 2.4559 / 2.5995 | -11.4 % (ss_hot) | -1.8 %, missed |
 | coarse_overlap | at least 0 MHz | 8.6 / 11.2 / 6.1 | 8.3 / 10.7 / 6.2 | +0.1 MHz (ff_cold) | +6.2 MHz |
 | fine_step_min | at least 0.5 MHz | 1.440 / 1.550 / 1.325 | 1.003 / 1.113 / 0.892 | -32.7 % (ff_cold) | +78.4 % |
-| fine_step_max | at most 5 MHz | 4.000 / 4.580 / 3.433 | 2.187 / 2.576 / 1.830 | -43.8 % (ss_hot) | +48.5 % |
+| fine_step_max | at most 5 MHz | 4.000 / 4.580 / 3.433 | 2.188 / 2.576 / 1.830 | -43.8 % (ss_hot) | +48.5 % |
 | fine_monotonic | at least 1 | 1 / 1 / 1 | 1 / 1 / 1 | none | met |
-| core_current | at most 4 mA | 3.041 / 2.983 / 3.081 | 3.047 / 2.965 / 3.103 | +0.7 % (ff_cold) | +22.4 % |
-| swing | at least 0.6 Vpp | 1.274 / 0.663 / 2.101 | 1.198 / 0.601 / 1.994 | -9.4 % (ss_hot) | +0.2 % |
-| device_voltage | at most 1.8 V | 1.215 / 0.951 / 1.604 | 1.070 / 0.890 / 1.403 | -12.6 % (ff_cold) | +22.1 % |
-| phase_noise (stretch) | at most -105 dBc/Hz | -116.2 at tt | -116.8 at tt | -0.6 dB | 11.8 dB |
+| core_current | at most 4 mA | 3.044 / 2.985 / 3.083 | 3.050 / 2.965 / 3.105 | +0.7 % (ff_cold) | +22.4 % |
+| swing | at least 0.6 Vpp | 1.275 / 0.662 / 2.104 | 1.201 / 0.600 / 1.997 | -9.3 % (ss_hot) | +0.03 % |
+| device_voltage | at most 1.8 V | 1.216 / 0.952 / 1.605 | 1.071 / 0.891 / 1.404 | -12.5 % (ff_cold) | +22.0 % |
+| phase_noise (stretch) | at most -105 dBc/Hz | | -114.1 at tt | | 9.1 dB |
 | tank_q (stretch) | at least 8 | 8.75 / 6.07 / 12.47 | 9.09 / 6.47 / 12.81 | +6.5 % (ss_hot) | missed at ss_hot |
 | bank_q | at least 40 | | 102.7 / 53.5 / 184.6 | | +33.7 % |
 
 Over 30 mismatch samples after extraction the fine code stays monotonic at tt, with a least step of
-1.339 MHz (sample 5). The swing at ss_hot falls to 0.574 Vpp (sample 2), and 10 of the 30 samples lie
-under the 0.6 Vpp of swing_mismatch. The current at ff_cold reaches 3.309 mA (sample 18, +17.3 %
-under current_mismatch). These come from `signoff sim signoff/dco.toml startupmc --samples 30` at
-ss_hot and ff_cold and `finemc --samples 30` at tt on the joined netlist with mult (Core layout).
-On the schematic at the same sizes the 30 samples read at least 0.637 Vpp (sample 3) and at most
-3.196 mA (sample 9, `signoff sim signoff/dco.toml startupmc --schematic --samples 30`), and the fine
-step at least 2.076 MHz (sample 16).
+1.342 MHz (sample 11). The swing at ss_hot falls to 0.578 Vpp (sample 4), and 17 of the 30 samples lie
+under the 0.6 Vpp of swing_mismatch. The current at ff_cold reaches 3.385 mA (sample 26, +15.4 %
+under current_mismatch). These come from the same spec run, whose startupmc runs 30 samples at
+ss_hot and ff_cold and finemc 30 at tt on the joined netlist with mult (Core layout). On the
+schematic at the same sizes the 30 samples read at least 0.640 Vpp (sample 3) and at most 3.214 mA
+(sample 9, `signoff sim signoff/dco.toml startupmc --schematic --samples 30`), and the fine step at
+least 2.077 MHz (sample 12). The filter's devices take their own mismatch draws, so a sample of the
+extracted core is not the sample of the same number before the filter was drawn.
 
 The extraction adds each tank node's wiring: the bank's feeders and the units' plates, the pair's
 drains and the lines under the rails. That lowers the whole band by 4 to 11 %, most at the top, where
 the fixed and unit capacitance is least. coarse_fmax misses at ss_hot and swing_mismatch at ss_hot,
-and swing and startup_gain keep 0.2 % and 3.0 %. The fine step falls by a third or more, because each
+and swing and startup_gain keep 0.03 % and 3.0 %. The fine step falls by a third or more, because each
 fine unit's step is a smaller part of a larger tank. The sizing allows 60 fF for all the block's
 wiring, so the resize on the extraction ("The DCO sized on its own extraction") mends these rows.
 The rails read back from the layout equal the sizing's budget, so the tank's series loss is as the
@@ -299,54 +348,75 @@ the locked limits to record.
 
 ## Phase noise
 
-The noise bench runs one copy of the core at coarse 16 and fine 16, loaded as the other benches. An
-AC run with the tail off gives the resonance, G = Re(1/Z) and the slope of Im(1/Z), as in the tank
-bench. Three .noise runs at that frequency give the thermal drain noise of each device of the pair
-and of the tail, each referred to the device's own nodes through a current source placed there. The
-same sources carry that noise in the transient. The spiral model's series resistors follow the
-temperature, so ngspice makes them behavioural sources, which .noise takes as noiseless. The tank's
-noise is therefore taken as 4kTG of its loss with the tail off.
+The noise bench runs one copy of the core, loaded as the other benches, at two codes inside the
+band at tt on the extracted core: coarse 7, fine 16, the code nearest 2.40 GHz, and coarse 2, fine
+32, between 2.45 and 2.50 GHz. benches/noise_post.py fails the run when either code oscillates
+outside 2.395 to 2.405 GHz or 2.45 to 2.50 GHz. Each code's figure is the power sum of a white part
+and a tail part, and pn_1mhz_dbc is the worse of the two codes. The figure includes the bias chain's
+noise. It assumes a noiseless IBIAS: a reference's own noise density S reaches the tail current at
+1 MHz with a gain of 1.54 at tt (Tail gate filter), and adds 2.4 S to the tail current's density below.
 
+The white part comes from the tank and the devices' thermal noise near the carrier. An AC run with
+the tail off gives the resonance, G = Re(1/Z) and the slope of Im(1/Z), as in the tank bench. Three
+.noise runs at that frequency give the thermal drain noise of each device of the pair and of the
+tail copy, each referred to the device's own nodes through a current source placed there. The
+spiral model's series resistors follow the temperature, so ngspice makes them behavioural sources,
+which .noise takes as noiseless, and the tank's noise is taken as 4kTG of its loss with the tail off.
 Four trrandom current sources carry these densities, each raised by a factor of 100, through a
 transient of 160 ns at 5 ps that starts near the final swing. Each holds a Gaussian value for 10 ps,
-whose one-sided density 2 NA^2 NT sinc^2(pi f NT) lies 0.2 % under 2 NA^2 NT at 2.4 GHz. benches/noise_post.py takes the
-rising zero crossings of v(OUTP) - v(OUTN) from 30 ns on, about 315 cycles. For white noise the
-crossing times wander as sigma_t^2 = c t, and L(df) = 10 log10(f0^2 c / df^2). We estimate c T0 as
-the period variance plus twice the lag-1 covariance, after a linear trend is removed, so white
-timing noise on each crossing cancels. The factor is then taken off (20 dB). A run with every
-source at 1e-12 of its density diffused at the equivalent of -126.3 dBc/Hz, 33 dB under the run at
-100 before its factor is taken off, and a run at a factor of 10 read within 0.34 dB of the run at
-100 (both on an earlier netlist of the core, with trnoise sources). trrandom draws from the generator
-that the seed in signoff's header starts, so a run repeats to the last digit; trnoise, used before,
-does not follow the seed. Over the seeds 1 to 8 (the deck of the signoff run, with its seed line
-changed) the bench read -114.0, -113.5, -113.8, -111.8, -113.9, -114.3, -112.8 and -114.3 dBc/Hz:
-a mean of -113.5 dBc/Hz and a standard deviation of 0.85 dB at 315 cycles.
+whose one-sided density 2 NA^2 NT sinc^2(pi f NT) lies 0.2 % under 2 NA^2 NT at 2.4 GHz. The post
+takes the rising zero crossings of v(OUTP) - v(OUTN) from 30 ns on, about 315 cycles. For white
+noise the crossing times wander as sigma_t^2 = c t, and L(df) = 10 log10(f0^2 c / df^2). We estimate
+c T0 as the period variance plus twice the lag-1 covariance, after a linear trend is removed, so
+white timing noise on each crossing cancels, and the factor is then taken off (20 dB). trrandom
+draws from the generator that the seed in signoff's header starts, so a run repeats to the last
+digit. Over the seeds 1 to 8 an earlier bench at coarse 16 and fine 16 read a standard deviation of
+0.85 dB at 315 cycles.
+
+The tail part is the tail current's noise as frequency noise, L = (df/dI)^2 S_I / (2 fm^2) at
+fm = 1 MHz, which lies far under the tank's own bandwidth, so the quasi-static form holds. S_I is the
+density at 1 MHz and balance of the current through the spiral's centre tap (VCT, copied onto a node
+by a CCVS for .noise), less the tail copy's own drain noise, which the transient's source at the
+tail already carries. The filter's snake adds 4kT/R times the squared gain from a current across it
+to the tail current, because the kit model's body is a behavioural source that .noise leaves out;
+an AC run at 1 Hz gives R. df/dI comes from two runs of 30 ns at 5 ps with IBIAS 5 % under and over
+25 uA, each from its operating point with the same kick, the sources silent: the mean frequency and
+the mean tail current over whole cycles of the last 10 ns. Runs of 40 ns at 4 ps gave a pushing 0.8
+and 1.1 % away (scratch decks of the bench on the core of commit 86fc5fa). Every transient starts
+with END at 0 (Tail gate filter).
+
+| figure at tt | coarse 7, fine 16 | coarse 2, fine 32 |
+|---|---|---|
+| pn_1mhz_dbc | -114.83 dBc/Hz | -114.09 dBc/Hz |
+| white part | -116.71 dBc/Hz | -116.66 dBc/Hz |
+| tail part | -119.38 dBc/Hz | -117.59 dBc/Hz |
+| oscillation | 2.4004 GHz, 1.806 Vpp | 2.4744 GHz, 1.922 Vpp |
+| pushing | -19.27 MHz/mA | -23.66 MHz/mA |
+| tail current density at 1 MHz, devices / tail copy's own / snake | 8.24e-22 / 7.08e-22 / 6.10e-21 A^2/Hz | the same |
+| Leeson figure | -116.90 dBc/Hz | -116.91 dBc/Hz |
+| noise factor F, loaded Q | 13.8, 9.00 | 14.8, 9.39 |
+
+These come from `signoff sim signoff/dco.toml noise --corner tt` on the extracted core of commit
+7d480bc with the bench as it stands, seed 1, 792 s on one core. Before the filter (the core of
+commit 86fc5fa) the same bench read -104.05 and -102.33 dBc/Hz, with tail parts of -104.27 and
+-102.43 dBc/Hz from a density of 2.08e-19 A^2/Hz. Referring that noise through IBIAS instead,
+df/dIBIAS in oscillation (-2.589 MHz/uA at coarse 2, fine 32) times the density referred to IBIAS at
+balance (gain 109.05), gave a tail part of -102.34 dBc/Hz there, 0.09 dB from the bench (scratch
+decks).
 
 The Leeson figure is 10 log10(2 F k T / P_sig (f0 / (2 Q df))^2), with Q the loaded Q of the tail-off
 AC run, P_sig = A^2 G / 2 from the measured swing, and F = 1 + (S_A + S_B + S_T) / (4 S_tank). A
 drain source of the pair reaches the tank at a quarter of its density at balance, and so does the
-tail's once the pair commutates it.
+tail's once the pair commutates it. The sources are stationary at the densities of the balanced
+point, while a device of the pair is noisy only while it conducts, so the pair's share is overstated
+in both figures, which err on the safe side.
 
-| figure | tt |
-|---|---|
-| pn_1mhz_dbc | -116.4 dBc/Hz |
-| leeson_1mhz_dbc | -116.4 dBc/Hz |
-| oscillation | 2.405 GHz, 1.684 Vpp |
-| noise factor F | 13.2 |
-| loaded Q | 8.78 |
-
-These come from the noise bench of `signoff run signoff/dco.toml --only spec` on the present sizes
-(the strapped and shielded spiral, 62 tail units, the rails in the bench), with seed 1. The bench
-reads 0.02 dB under Leeson at seed 1. On the sizes of commit 21931fa (60 units, loaded Q 8.48) it
-read -115.5 dBc/Hz, 0.4 dB above Leeson. On the sizes of commit bee46a9 (63 units, no rails, loaded Q
-9.04) it read -116.6 dBc/Hz, and on the sizes of commit 2381f14 (loaded Q 6.52) -114.8 dBc/Hz. On the sizes before the rails were
-budgeted (`signoff sim signoff/dco.toml noise --corner tt --schematic`) it read -114.0 dBc/Hz at
-seed 1, 0.1 dB under Leeson, and 0.3 dB above Leeson on the mean of the seeds 1 to 8. Its sources are stationary at the densities of the balanced point, while a device of
-the pair is noisy only while it conducts, so the pair's share is overstated in both figures, which
-err on the safe side. tests/noise_post.test holds the estimator to a known answer: an LC tank of
-2 nH and 2.2 pF with 300 ohm across, held by a tanh negative conductance, whose only noise is the
-resistor's. The formula gives -122.76 dBc/Hz. The test deck reads -123.04 dBc/Hz at its seed 1, and
-over the seeds 1 to 10 a mean of -122.89 dBc/Hz with a standard deviation of 0.33 dB (ngspice on
+tests/noise_post.test holds the estimator to a known answer: an LC tank of 2 nH with 300 ohm across,
+held by a tanh negative conductance, at two capacitances, whose only noise at the tank is the
+resistor's. A tail current of 2.5 mA, set from IBIAS through a behavioural resistor that stands for
+the snake, adds 36.7 fF per mA, so the pushing and the tail part have hand values too. The formula
+gives white parts of -122.74 and -122.21 dBc/Hz at the two codes. Over the seeds 1 to 10 the deck read
+means of -122.88 and -122.37 dBc/Hz with standard deviations of 0.34 and 0.33 dB (ngspice on
 tests/cases/noise/lc.sp with its seed line changed, then benches/noise_post.py).
 
 ## Crossings
@@ -602,6 +672,10 @@ build/layout/dco_core.mag at the sizes of design/dco_sizes.tcl.
 | enable row, switch, replica and dummies | -12.04 to 12.04 | -127.76 to -120.88 |
 | bias row, IBIAS diode, copy and dummies | 46.75 to 62.85 | -142.47 to -133.59 |
 | pfet mirror and dummies | 68.52 to 81.60 | -142.49 to -109.48 |
+| filter snake XRF with its guard ring | -43.21 to -15.58 | -143.27 to -121.03 |
+| bypass XMF | 17.06 to 20.27 | -128.17 to -122.16 |
+| MIM XCD | 21.00 to 38.86 | -137.38 to -120.98 |
+| delay snake XRD with its guard ring | 36.48 to 44.20 | -143.27 to -121.03 |
 
 ### Pair
 
@@ -629,7 +703,13 @@ straps on their way, and switch to met3 below the bank to reach the far edge.
 ### Tail, enable and bias
 
 - The tail copy and its unit diode form one row, the diode between the two halves of the copy and
-  a dummy at each end. The row's bands carry TAIL, REPLICA and ENABLED.
+  a dummy at each end. The row's bands carry TAIL, REPLICA and ENABLED. The copy's bottom gate strip
+  (NG) runs on under the unit diode, whose gate is contacted on its top side only. NB leaves the
+  diode's own top strip on met4, along the row's top edge, to the met3 route from the pfet mirror.
+- The filter's snake XRF lies left of the enable row, with NG down on metal2 from the copy's bottom
+  strip and NB down on met4. The bypass XMF, in its own well, the delay snake XRD and the MIM XCD
+  over it lie right of the enable row, and EN reaches XRD on met4. Both snakes' guard rings go to
+  the VSS strap.
 - The enable switch lies below the tail row with the replica switch beside it, again with a
   dummy at each end. ENABLED reaches it on met3 straps from the tail row's sources.
 - The IBIAS diode lies between the two halves of its copy, a dummy at each end, and the pfet mirror
