@@ -132,11 +132,11 @@ became phase noise (Phase noise below).
 | reduction | 14.4 dB | 15.5 dB | 13.1 dB |
 | gain from IBIAS to the tail current | 1.54 | | |
 
-These are .noise runs of the schematic at coarse 6 and fine 16 with the tail current sensed at the
-spiral's centre tap, the snake's part from a current source across it. The kit's xhigh_po model
-makes the snake's body a behavioural source, which .noise takes as noiseless, so its thermal noise
-is added by hand; with the filter it is the largest part. Most of the rest is the tail copy's own
-drain noise. The IBIAS source of the benches is noiseless. A reference's own noise reaches the tail
+These come from scratch decks that run the noise bench's .noise on the schematic at coarse 6 and
+fine 16, with the tail current sensed at the spiral's centre tap and the snake's part from a
+current source across it. The kit's xhigh_po model makes the snake's body a behavioural source,
+which .noise takes as noiseless, so its thermal noise is added as 4 k T / R times that gain. With
+the filter it is the largest part, and most of the rest is the tail copy's own drain noise. The IBIAS source of the benches is noiseless. A reference's own noise reaches the tail
 current at 1 MHz with a gain of 1.54 at tt, against 109 without the filter, so a reference of
 density S adds 2.4 S to the figures above.
 
