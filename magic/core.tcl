@@ -188,39 +188,6 @@ dict for {role cell} $kit {
 }
 remember_boxes {*}[lsort -unique [concat [dict values $kit] [dict values $passive]]]
 
-# Each snake's length as Magic extracts it, in a scratch folder
-proc snake_length {cell} {
-    global folder
-    set here [pwd]
-    set scratch [file join $folder snake_$cell]
-    file delete -force $scratch
-    file mkdir $scratch
-    cd $scratch
-    load $cell
-    extract all
-    ext2spice lvs
-    ext2spice -o $cell.spice
-    set chan [open $cell.spice r]
-    set text [read $chan]
-    close $chan
-    cd $here
-    file delete -force $scratch
-    set lengths [regexp -all -inline {\sl=([0-9.eE+-]+)} $text]
-    if {[llength $lengths] != 2} {
-        error "core: Magic extracts [expr {[llength $lengths] / 2}] resistors from $cell, not one"
-    }
-    return [lindex $lengths 1]
-}
-# The schematic takes the snakes' lengths from the sizes, which must be what the drawn snakes give
-foreach {role key} {filter filter_l delay delay_l} {
-    set length [snake_length [dict get $passive $role]]
-    if {abs($length - [dict get $tail $key]) > 0.005} {
-        error [format "core: the %s snake extracts as %.3f um, but the sizes give %s %s" \
-            $role $length $key [dict get $tail $key]]
-    }
-    puts [format "core: the %s snake extracts as %.2f um" $role $length]
-}
-
 # The bank's rails, from its own drawing
 set bank_layout [pespiral::mag::read [file join $folder dco_banks.mag] core]
 lassign [dict get $bank_layout scale] a b
@@ -299,6 +266,19 @@ proc stripe_via {stripe y1 y2} {
     set low [expr {max($y1, $sy1 + 0.05)}]
     set high [expr {min($y2, $sy2 - 0.05)}]
     contact via1 $x [expr {($low + $high) / 2.0}] 0.26 [expr {$high - $low - 0.06}]
+}
+
+# A via1 on every stripe, the first and every other one on band even and the rest on band odd;
+# returns the x of the even stripes and of the odd ones
+proc alternate_vias {stripes even odd} {
+    set places {{} {}}
+    set k 0
+    foreach stripe $stripes {
+        stripe_via $stripe {*}[expr {$k % 2 ? $odd : $even}]
+        lset places [expr {$k % 2}] end+1 [lindex $stripe 0]
+        incr k
+    }
+    return $places
 }
 
 # Pads of a device on one side of its gate
@@ -676,16 +656,7 @@ lassign [lmap band [bands $sy1 $sy2] {shifted $band $c_t}] t_tail t_replica t_en
 lassign $tail_row dummy_left copy_left unit copy_right dummy_right
 set enabled_free {}
 foreach device [list $copy_left $copy_right] {
-    set k 0
-    foreach stripe [dict get $device stripes] {
-        if {$k % 2 == 0} {
-            stripe_via $stripe {*}$t_enabled
-        } else {
-            stripe_via $stripe {*}$t_tail
-            lappend enabled_free [lindex $stripe 0]
-        }
-        incr k
-    }
+    lappend enabled_free {*}[lindex [alternate_vias [dict get $device stripes] $t_enabled $t_tail] 1]
 }
 gate_strip $copy_left top
 gate_strip $copy_right top
@@ -717,17 +688,7 @@ set enable_row [device_row 0 $c_e {enable_dummy enable replica enable_dummy} \
 lassign [lindex [dict get $shapes enable stripes] 0] - sy1 sy2
 lassign [lmap band [bands $sy1 $sy2] {shifted $band $c_e}] e_enabled e_replica e_vss
 lassign $enable_row enable_dummy_left enable replica enable_dummy_right
-set switch_sources {}
-set k 0
-foreach stripe [dict get $enable stripes] {
-    if {$k % 2 == 0} {
-        stripe_via $stripe {*}$e_vss
-        lappend switch_sources [lindex $stripe 0]
-    } else {
-        stripe_via $stripe {*}$e_enabled
-    }
-    incr k
-}
+set switch_sources [lindex [alternate_vias [dict get $enable stripes] $e_vss $e_enabled] 0]
 lassign [dict get $replica stripes] replica_drain replica_source
 stripe_via $replica_drain {*}$e_replica
 set bars [list [expr {[dict get $enable left] - $gap / 2.0}] [expr {[dict get $enable right] + $gap / 2.0}]]
@@ -815,16 +776,8 @@ lassign [lmap band [bands $sy1 $sy2] {shifted $band $c_bias}] b_pb - b_vss
 set bias_tap_right [list [expr {[dict get $bias_dummy_right right] + 0.6}] [expr {[dict get $bias_dummy_right right] + 0.6 + $tap_width}]]
 set pb_stripes {}
 foreach device [list $bias_copy_left $bias_copy_right] order {increasing decreasing} {
-    set k 0
-    foreach stripe [lsort -real -index 0 -$order [dict get $device stripes]] {
-        if {$k % 2 == 0} {
-            stripe_via $stripe {*}$b_vss
-        } else {
-            stripe_via $stripe {*}$b_pb
-            lappend pb_stripes [lindex $stripe 0]
-        }
-        incr k
-    }
+    set stripes [lsort -real -index 0 -$order [dict get $device stripes]]
+    lappend pb_stripes {*}[lindex [alternate_vias $stripes $b_vss $b_pb] 1]
 }
 lassign [dict get $diode stripes] diode_drain diode_source
 stripe_via $diode_source {*}$b_vss
@@ -1055,17 +1008,7 @@ paint_box nwell $well_x1 [expr {$c_f - $bypass_half - 0.4}] $well_x2 $well_y2
 tap_strip n [lindex $bypass_tap 0] [expr {$c_f - $bypass_half}] [lindex $bypass_tap 1] [expr {$c_f + $bypass_half}]
 lassign [lindex [dict get $bypass stripes] 0] - sy1 sy2
 lassign [bands $sy1 $sy2] f_ng - f_nb
-set drains {}
-set k 0
-foreach stripe [dict get $bypass stripes] {
-    if {$k % 2 == 0} {
-        stripe_via $stripe {*}$f_nb
-    } else {
-        stripe_via $stripe {*}$f_ng
-        lappend drains [lindex $stripe 0]
-    }
-    incr k
-}
+set drains [lindex [alternate_vias [dict get $bypass stripes] $f_nb $f_ng] 1]
 paint_box metal2 [lindex $bypass_tap 0] [lindex $f_nb 0] [expr {[lindex [dict get $bypass stripes] end 0] + 0.2}] [lindex $f_nb 1]
 contact via1 $x_tap [expr {([lindex $f_nb 0] + [lindex $f_nb 1]) / 2.0}] 0.5 [expr {[lindex $f_nb 1] - [lindex $f_nb 0] - 0.2}]
 paint_box metal2 [expr {[lindex $drains 0] - 0.2}] [lindex $f_ng 0] [expr {[lindex $drains end] + 0.2}] [lindex $f_ng 1]

@@ -38,9 +38,8 @@ proc pespiral::dco::groups {sizes {copies 1}} {
         dict set out tail [dict create ibias $ibias diode_w $diode_w diode_l $diode_l stage_fingers $stage_fingers \
             pmirror_w $pmirror_w pmirror_l $pmirror_l unit_w $unit_w unit_l $unit_l copies $copies \
             enable_w $en_w enable_l $en_l enable_nf $en_nf replica_w [replica_width $en_w $copies] \
-            filter_turns $filter_turns filter_segment $filter_segment filter_l $filter_l \
-            bypass_w $bypass_w bypass_l $bypass_l bypass_nf $bypass_nf \
-            delay_turns $delay_turns delay_segment $delay_segment delay_l $delay_l delay_mim $delay_mim]
+            filter_l $filter_l bypass_w $bypass_w bypass_l $bypass_l bypass_nf $bypass_nf \
+            delay_l $delay_l delay_mim $delay_mim]
     }
     foreach kind {coarse fine} {
         if {[dict exists $sizes $kind]} {
