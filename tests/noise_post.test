@@ -381,13 +381,34 @@ test noise-3.16 {pushing runs of equal currents} -body {
     post [file join $cases push_equal] --from 1e-9
 } -result {1 {noise_post: near: the pushing runs drew the same current, 0.0028 and 0.0028 A}}
 
-test noise-3.17 {a pushing run of 19 cycles in its window} -body {
+test noise-3.17 {a pushing run of 18 cycles in its window} -body {
     post [file join $cases push_slow] --from 1e-9
 } -match glob -result {1 {noise_post: */push_slow/push_upper_low.txt: 18 cycles in the last 1e-08 s, fewer than 20}}
 
 test noise-3.18 {a pushing run shorter than its window} -body {
     post [file join $cases push_short] --from 1e-9
 } -match glob -result {1 {noise_post: */push_short/push_near_low.txt runs 8.5* s, less than the window of 1e-08 s}}
+
+# Pushing from (2.3975 - 2.4025) GHz over 1.01 % of 2.8 mA, and from (2.472 - 2.06) GHz over 0.25 mA
+test noise-3.19 {pushing runs whose currents lie 1.01 % apart} -body {
+    pick push_apart_101 near_push_mhz_ma
+} -match within -result [list [list [expr {-5e6 / (2.8e-3 * 0.0101) / 1e9}] 0.01]]
+
+test noise-3.20 {pushing runs whose currents lie 0.99 % apart} -body {
+    post [file join $cases push_apart_099] --from 1e-9
+} -match glob -result {1 {noise_post: near: the pushing runs drew the same current, 0.0028 and 0.00282772 A}}
+
+test noise-3.21 {pushing runs at one frequency} -body {
+    post [file join $cases push_flat] --from 1e-9
+} -match glob -result {1 {noise_post: near: both pushing runs oscillated at 2.4025e+09 Hz}}
+
+test noise-3.22 {a pushing run of 19 cycles in its window} -body {
+    post [file join $cases push_cycles_19] --from 1e-9
+} -match glob -result {1 {noise_post: */push_cycles_19/push_upper_low.txt: 19 cycles in the last 1e-08 s, fewer than 20}}
+
+test noise-3.23 {a pushing run of 20 cycles in its window} -body {
+    pick push_cycles_20 upper_push_mhz_ma
+} -match within -result [list [list [expr {(2.472e9 - 2.06e9) / 0.25e-3 / 1e9}] 0.5]]
 
 # MISSING AND GARBLED
 test noise-4.1 {no waveform file of near} -body {

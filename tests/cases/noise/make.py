@@ -179,8 +179,15 @@ CASES = {
     "near_worse": complete({"run.log": records({"near": (2e-18, 1e-21)})}),
     "upper_worse": complete({"run.log": records({"upper": (2e-18, 1e-21)})}),
     "push_equal": complete({"push_near_high.txt": push_table(2.3975e9, 2.8e-3)}),
-    # 1.9 GHz holds 19 cycles in the last 10 ns
+    # Currents 1.01 % and 0.99 % apart, either side of the least difference of 1 %
+    "push_apart_101": complete({"push_near_high.txt": push_table(2.3975e9, 2.8e-3 * 1.0101)}),
+    "push_apart_099": complete({"push_near_high.txt": push_table(2.3975e9, 2.8e-3 * 1.0099)}),
+    # Both runs at one frequency
+    "push_flat": complete({"push_near_high.txt": push_table(2.4025e9, 3.05e-3)}),
+    # 1.9 GHz holds 18 cycles in the last 10 ns, 2.05 GHz 19 and 2.06 GHz 20
     "push_slow": complete({"push_upper_low.txt": push_table(1.9e9, 2.8e-3)}),
+    "push_cycles_19": complete({"push_upper_low.txt": push_table(2.05e9, 2.8e-3)}),
+    "push_cycles_20": complete({"push_upper_low.txt": push_table(2.06e9, 2.8e-3)}),
     "push_short": complete({"push_near_low.txt": push_table(2.4025e9, 2.8e-3, 9e-9)}),
     "no_push": complete({"push_upper_high.txt": None}),
     "no_upper": complete({"noise_upper.txt": None}),
