@@ -15,7 +15,6 @@ FREQUENCY_BAND = 2e6
 
 
 Failure = waveform.Failure
-rising_crossings = waveform.rising_crossings
 
 
 def vectors(tag):
@@ -38,33 +37,19 @@ def read_table(path):
     return waveform.read_table(path, wanted)
 
 
-def span_mean(t, y, start, stop):
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2.0 / (stop - start))
-
-
 def measure(t, waves, tag, en):
     outp, outn, tail, supply = (waves[name] for name in vectors(tag))
     d = outp - outn
-    index, crossings = rising_crossings(t, d)
+    crossings, envelope, windows = waveform.cycles(t, d, WINDOW)
     cycles = max(crossings.size - 1, 0)
     run = t[-1] - en
 
     settled_from = None
     if cycles >= MIN_CYCLES:
-        starts = index[:-1] + 1
-        stop = index[-1] + 1
-        envelope = (np.maximum.reduceat(d[:stop], starts) - np.minimum.reduceat(d[:stop], starts)) / 2.0
         final_envelope = envelope[-FINAL_CYCLES:].mean()
         final_frequency = FINAL_CYCLES / (crossings[-1] - crossings[-1 - FINAL_CYCLES])
-        windows = WINDOW / (crossings[WINDOW:] - crossings[:-WINDOW])
-
-        off_envelope = np.flatnonzero(np.abs(envelope - final_envelope) > ENVELOPE_BAND * final_envelope)
-        off_frequency = np.flatnonzero(np.abs(windows - final_frequency) > FREQUENCY_BAND)
-        first = max(off_envelope[-1] + 1 if off_envelope.size else 0,
-                    off_frequency[-1] + 1 if off_frequency.size else 0)
+        first = waveform.settled_from(envelope, windows, final_envelope, final_frequency,
+                                      ENVELOPE_BAND, FREQUENCY_BAND)
         if cycles - first >= MIN_SETTLED:
             settled_from = first
 
@@ -86,7 +71,7 @@ def measure(t, waves, tag, en):
     return {
         "settle_ns": settle * 1e9,
         "swing_vpp": swing,
-        "current_ma": -span_mean(t, supply, start, stop) * 1e3,
+        "current_ma": -waveform.span_mean(t, supply, start, stop) * 1e3,
         "stress_v": float(stress),
         "freq_ghz": frequency / 1e9,
     }

@@ -108,3 +108,34 @@ def rising_crossings(t, d):
         return np.empty(0, dtype=int), np.empty(0)
     index = upward[np.searchsorted(upward, arrivals) - 1]
     return index, t[index] - d[index] * (t[index + 1] - t[index]) / (d[index + 1] - d[index])
+
+
+# CYCLES
+# Each whole cycle's envelope, half its peak to peak between two rising crossings, and the frequency
+# over each run of window cycles
+def cycles(t, d, window):
+    index, crossings = rising_crossings(t, d)
+    if crossings.size < 2:
+        return crossings, np.empty(0), np.empty(0)
+    starts = index[:-1] + 1
+    stop = index[-1] + 1
+    envelope = (np.maximum.reduceat(d[:stop], starts) - np.minimum.reduceat(d[:stop], starts)) / 2.0
+    windows = window / (crossings[window:] - crossings[:-window])
+    return crossings, envelope, windows
+
+
+# The first cycle from which every envelope lies within envelope_band (a fraction) of envelope and
+# every window's frequency within frequency_band (Hz) of frequency, to the end of the run
+def settled_from(envelopes, windows, envelope, frequency, envelope_band, frequency_band):
+    off_envelope = np.flatnonzero(np.abs(envelopes - envelope) > envelope_band * envelope)
+    off_frequency = np.flatnonzero(np.abs(windows - frequency) > frequency_band)
+    return max(off_envelope[-1] + 1 if off_envelope.size else 0,
+               off_frequency[-1] + 1 if off_frequency.size else 0)
+
+
+# The mean of y from start to stop by the trapezoid rule, the ends interpolated
+def span_mean(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2.0 / (stop - start))
