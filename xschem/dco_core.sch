@@ -271,3 +271,55 @@ C {devices/ipin.sym} 1250 -260 0 0 {name=p5 lab=C[4:0]}
 C {devices/ipin.sym} 1250 -240 0 0 {name=p6 lab=F[31:0]}
 C {devices/iopin.sym} 650 -300 0 1 {name=p7 lab=OUTP}
 C {devices/iopin.sym} 1050 -300 0 0 {name=p8 lab=OUTN}
+T {Clear of the bypass's gate while EN is low} 1160 100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=MIP
+L="tcleval([sz tail inverter_l])"
+W="tcleval([sz tail inverter_p_w])"
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 350 0 0 {name=MIN
+L="tcleval([sz tail inverter_l])"
+W="tcleval([sz tail inverter_n_w])"
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 350 0 0 {name=MK
+L="tcleval([sz tail clear_l])"
+W="tcleval([sz tail clear_w])"
+nf=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l31 lab=VDD}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l32 lab=ENB}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l33 lab=EN}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=l34 lab=ENB}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l35 lab=VSS}
+C {devices/lab_pin.sym} 1220 380 0 1 {name=l36 lab=VSS}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=l37 lab=EN}
+C {devices/lab_pin.sym} 1400 320 0 1 {name=l38 lab=END}
+C {devices/lab_pin.sym} 1400 350 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 1400 380 0 1 {name=l40 lab=VSS}
+C {devices/lab_pin.sym} 1360 350 0 0 {name=l41 lab=ENB}

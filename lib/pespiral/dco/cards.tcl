@@ -39,7 +39,8 @@ proc pespiral::dco::groups {sizes {copies 1}} {
             pmirror_w $pmirror_w pmirror_l $pmirror_l unit_w $unit_w unit_l $unit_l copies $copies \
             enable_w $en_w enable_l $en_l enable_nf $en_nf replica_w [replica_width $en_w $copies] \
             filter_l $filter_l bypass_w $bypass_w bypass_l $bypass_l bypass_nf $bypass_nf \
-            delay_l $delay_l delay_mim $delay_mim]
+            delay_l $delay_l delay_mim $delay_mim clear_w $clear_w clear_l $clear_l \
+            inverter_n_w $inverter_n_w inverter_p_w $inverter_p_w inverter_l $inverter_l]
     }
     foreach kind {coarse fine} {
         if {[dict exists $sizes $kind]} {
@@ -79,7 +80,10 @@ proc pespiral::dco::core {groups} {
                 XMR nfet_01v8_lvt {REPLICA VDD VSS VSS} $replica_w $enable_l 1 \
                 XMT nfet_01v8_lvt {TAIL NG ENABLED VSS} [expr {$unit_w * $copies}] $unit_l $copies \
                 XME nfet_01v8_lvt {ENABLED EN VSS VSS} $enable_w $enable_l $enable_nf \
-                XMF pfet_01v8_lvt {NG END NB NB} $bypass_w $bypass_l $bypass_nf] {
+                XMF pfet_01v8_lvt {NG END NB NB} $bypass_w $bypass_l $bypass_nf \
+                XMIN nfet_01v8 {ENB EN VSS VSS} $inverter_n_w $inverter_l 1 \
+                XMIP pfet_01v8 {ENB EN VDD VDD} $inverter_p_w $inverter_l 1 \
+                XMK nfet_01v8 {END ENB VSS VSS} $clear_w $clear_l 1] {
             lappend core [list $name $model $nets [dict create W $w L $l nf $nf]]
         }
         lappend core [list XRF res_xhigh_po_0p35 {NG NB VSS} [dict create L $filter_l]] \

@@ -40,6 +40,11 @@ namespace eval pespiral::dco {
         delay_segment 18
         delay_l 146.11
         delay_mim 16
+        clear_w 1.0
+        clear_l 0.15
+        inverter_n_w 0.42
+        inverter_p_w 0.84
+        inverter_l 0.15
         en_l 0.15
         en_drop 0.025
         wiring_shift 0.03

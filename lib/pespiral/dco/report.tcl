@@ -32,7 +32,7 @@ proc pespiral::dco::sizes_text {result base} {
         "dict set pair l $pair_l" "dict set pair nf $pair_nf"
     lappend lines "" "# TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit" \
         "# diode (nfet_01v8_lvt), the tail copy of copies units, the enable switch and the filter on the" \
-        "# tail copy's gate with its bypass" \
+        "# tail copy's gate with its bypass, and the clear of the bypass's gate" \
         [format "%-40s;# A at ss_hot" "dict set tail current [number [dict get $result current]]"] \
         "dict set tail ibias [number $ibias]" "dict set tail diode_w $diode_w" "dict set tail diode_l $diode_l" \
         [format "%-40s;# fingers of the diode's size" "dict set tail stage_fingers $stage_fingers"] \
@@ -49,7 +49,12 @@ proc pespiral::dco::sizes_text {result base} {
         [format "%-40s;# xhigh_po snake from EN to END" "dict set tail delay_turns $delay_turns"] \
         [format "%-40s;# um, each turn" "dict set tail delay_segment $delay_segment"] \
         [format "%-40s;# um, the length that Magic extracts from the snake" "dict set tail delay_l $delay_l"] \
-        [format "%-40s;# side of the MIM from END to VSS, um" "dict set tail delay_mim $delay_mim"]
+        [format "%-40s;# side of the MIM from END to VSS, um" "dict set tail delay_mim $delay_mim"] \
+        [format "%-40s;# nfet_01v8 from END to VSS while EN is low" "dict set tail clear_w $clear_w"] \
+        "dict set tail clear_l $clear_l" \
+        [format "%-40s;# EN's inverter onto the clear's gate, nfet_01v8" "dict set tail inverter_n_w $inverter_n_w"] \
+        [format "%-40s;# and pfet_01v8" "dict set tail inverter_p_w $inverter_p_w"] \
+        "dict set tail inverter_l $inverter_l"
     foreach {bank units s w note} [list coarse 31 $coarse_s $coarse_w "31 units, 2^k of them for bit k" \
             fine 32 $fine_s $fine_w "32 units, thermometer"] {
         lappend lines "" "# [string toupper $bank] BANK, $note" \

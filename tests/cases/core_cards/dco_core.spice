@@ -27,6 +27,12 @@ XMF NG END NB NB sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad='int((nf+1)/2) 
 XRF NG NB VSS sky130_fd_pr__res_xhigh_po_0p35 L=581.23 mult=1 m=1
 XRD EN END VSS sky130_fd_pr__res_xhigh_po_0p35 L=146.11 mult=1 m=1
 XCD END VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+XMIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMK END ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XBANK OUTP OUTN C[4] C[3] C[2] C[1] C[0] F[31] F[30] F[29] F[28] F[27] F[26] F[25] F[24] F[23] F[22] F[21] F[20] F[19] F[18] F[17]
 + F[16] F[15] F[14] F[13] F[12] F[11] F[10] F[9] F[8] F[7] F[6] F[5] F[4] F[3] F[2] F[1] F[0] VDD VSS dco_banks
 .ends

@@ -22,7 +22,7 @@ dict set pair nf 28
 
 # TAIL: the IBIAS diode and its copy (nfet_01v8_lvt), a 1:1 pfet_01v8_lvt mirror, the unit
 # diode (nfet_01v8_lvt), the tail copy of copies units, the enable switch and the filter on the
-# tail copy's gate with its bypass
+# tail copy's gate with its bypass, and the clear of the bypass's gate
 dict set tail current 0.00286197        ;# A at ss_hot
 dict set tail ibias 2.5e-05
 dict set tail diode_w 8.0
@@ -47,6 +47,11 @@ dict set tail delay_turns 8             ;# xhigh_po snake from EN to END
 dict set tail delay_segment 18          ;# um, each turn
 dict set tail delay_l 146.11            ;# um, the length that Magic extracts from the snake
 dict set tail delay_mim 16              ;# side of the MIM from END to VSS, um
+dict set tail clear_w 1.0               ;# nfet_01v8 from END to VSS while EN is low
+dict set tail clear_l 0.15
+dict set tail inverter_n_w 0.42         ;# EN's inverter onto the clear's gate, nfet_01v8
+dict set tail inverter_p_w 0.84         ;# and pfet_01v8
+dict set tail inverter_l 0.15
 
 # COARSE BANK, 31 units, 2^k of them for bit k
 dict set coarse units 31
