@@ -153,7 +153,10 @@ set roles [list \
     bias_copy [list $nfet w [dict get $tail diode_w] l [dict get $tail diode_l] nf [expr {$stage / 2}]] \
     mirror [list $pfet w [dict get $tail pmirror_w] l [dict get $tail pmirror_l] nf 1] \
     bypass [list $pfet w [expr {double([dict get $tail bypass_w]) / [dict get $tail bypass_nf]}] \
-        l [dict get $tail bypass_l] nf [dict get $tail bypass_nf]]]
+        l [dict get $tail bypass_l] nf [dict get $tail bypass_nf]] \
+    inverter_n [list sky130_fd_pr__nfet_01v8 w [dict get $tail inverter_n_w] l [dict get $tail inverter_l] nf 1 botc 0] \
+    inverter_p [list sky130_fd_pr__pfet_01v8 w [dict get $tail inverter_p_w] l [dict get $tail inverter_l] nf 1 topc 0] \
+    clear [list sky130_fd_pr__nfet_01v8 w [dict get $tail clear_w] l [dict get $tail clear_l] nf 1 botc 0]]
 
 # Passives of the tail gate's filter. Each snake's ring takes metal1 along 80 % of its bottom side,
 # which faces the VSS strap. Metal along a whole side would break the mcon spacing at its corners.
@@ -1060,6 +1063,69 @@ contact via2 $x_en $y_en 0.28 0.28
 paint_box metal3 [expr {$x_en - 0.2}] [expr {$y_en - 0.2}] [expr {$x_en + 0.9}] [expr {$y_en + 0.2}]
 via3_pad [expr {$x_en + 0.7}] $y_en
 paint_box metal4 [expr {$x_en + 0.5}] [expr {$y_en - 0.3}] [expr {$x_delay_en + 0.3}] [expr {$y_en + 0.3}]
+
+# CLEAR OF THE BYPASS'S GATE
+# The inverter on EN (XMIP over XMIN) and the clear XMK lie in the column below XMF's well, between
+# the enable row's right tap and the VSS line, one above the other with their gates on one axis.
+# XMIP's well (VDD) keeps 1.35 um from XMF's well (NB), over the 1.27 um that wells on two nets need.
+set x_clear [expr {[lindex $enable_tap_right 1] + 1.0}]
+set stripe_half {}
+foreach role {inverter_p inverter_n clear} {
+    lassign [lindex [dict get $shapes $role stripes] 0] - sy1 sy2
+    dict set stripe_half $role [expr {($sy2 - $sy1) / 2.0}]
+}
+set well_top [expr {$c_f - $bypass_half - 0.4 - 1.35}]
+set ntap [list [expr {$x_clear - 0.45}] [expr {$well_top - 0.2 - $tap_width}] [expr {$v1 - 0.2}] [expr {$well_top - 0.2}]]
+set c_pfet [expr {[lindex $ntap 1] - 0.4 - [dict get $stripe_half inverter_p]}]
+set c_nfet [expr {$c_pfet - [dict get $stripe_half inverter_p] - 1.4 - [dict get $stripe_half inverter_n]}]
+set c_clear [expr {$c_nfet - [dict get $stripe_half inverter_n] - 1.0 - [dict get $stripe_half clear]}]
+set inverter_p [device inverter_p XMIP $x_clear $c_pfet]
+set inverter_n [device inverter_n XMIN $x_clear $c_nfet]
+set clear [device clear XMK $x_clear $c_clear]
+set well_bottom [expr {$c_pfet - [dict get $stripe_half inverter_p] - 0.6}]
+paint_box nwell [expr {[lindex $ntap 0] - 0.2}] $well_bottom $v1 $well_top
+tap_strip n {*}$ntap
+tap_strip p [lindex $enable_tap_right 0] [expr {$c_clear - [dict get $stripe_half clear] - 0.3}] \
+    [lindex $enable_tap_right 1] [expr {$c_nfet + [dict get $stripe_half inverter_n] + 0.3}]
+
+# VDD: XMIP's source up to its n-tap, and the tap's metal1 out under the VSS line and END to the VDD line
+lassign [dict get $inverter_p stripes] source_p drain_p
+lassign $source_p x sy1 sy2
+paint_box metal1 [expr {$x - 0.115}] [expr {$sy2 - 0.2}] [expr {$x + 0.115}] [lindex $ntap 1]
+set x_vdd [expr {($d1 + $d2) / 2.0}]
+set y_vdd [expr {[lindex $ntap 3] - 0.5}]
+paint_box metal1 [lindex $ntap 2] [expr {$y_vdd - 0.2}] [expr {$x_vdd + 0.2}] [expr {$y_vdd + 0.2}]
+contact via1 $x_vdd $y_vdd
+paint_box metal2 [expr {$x_vdd - 0.16}] $y_vdd [expr {$x_vdd + 0.16}] [expr {$y_vdd + 0.6}]
+contact via2 $x_vdd [expr {$y_vdd + 0.6}]
+
+# VSS: the nfets' sources left onto the enable tap's metal1
+foreach device [list $inverter_n $clear] {
+    lassign [lindex [dict get $device stripes] 0] x sy1 sy2
+    paint_box metal1 [lindex $enable_tap_right 1] $sy1 $x $sy2
+}
+
+# EN: one bar between the inverter's gate pads, down on metal2 to the EN line on met4
+set pad_p [lindex [pads_on $inverter_p bottom] 0]
+set pad_n [lindex [pads_on $inverter_n top] 0]
+paint_box metal1 [lindex $pad_p 2] [lindex $pad_n 3] [lindex $pad_p 4] [lindex $pad_p 5]
+set y_gates [expr {([lindex $pad_n 3] + [lindex $pad_p 5]) / 2.0}]
+contact via1 $x_clear $y_gates 0.26 0.27
+paint_box metal2 [expr {$x_clear - 0.13}] [expr {$y_en + 0.6}] [expr {$x_clear + 0.13}] $y_gates
+contact via2 $x_clear [expr {$y_en + 0.6}]
+paint_box metal3 [expr {$x_clear - 0.2}] $y_en [expr {$x_clear + 0.2}] [expr {$y_en + 0.6}]
+via3_pad $x_clear $y_en
+
+# ENB: both drains and XMK's gate pad, on a metal1 bar right of the EN bar
+set pad_k [lindex [pads_on $clear top] 0]
+set x_drain [lindex $drain_p 0]
+paint_box metal1 [expr {$x_drain + 0.08}] [lindex $pad_k 3] [expr {$x_drain + 0.38}] [expr {[lindex $drain_p 1] + 0.2}]
+paint_box metal1 [lindex $pad_k 2] [lindex $pad_k 3] [expr {$x_drain + 0.38}] [lindex $pad_k 5]
+
+# END: XMK's drain right onto END's metal2 line
+lassign [lindex [dict get $clear stripes] 1] x sy1 sy2
+paint_box metal1 $x [expr {$c_clear - 0.3}] [expr {$x_gate + 0.16}] [expr {$c_clear + 0.3}]
+contact via1 $x_gate $c_clear
 
 # CHECKS
 select top cell

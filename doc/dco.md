@@ -710,6 +710,11 @@ straps on their way, and switch to met3 below the bank to reach the far edge.
   strip and NB down on met4. The bypass XMF, in its own well, the delay snake XRD and the MIM XCD
   over it lie right of the enable row, and EN reaches XRD on met4. Both snakes' guard rings go to
   the VSS strap.
+- The inverter on EN (XMIP over XMIN) and the clear XMK sit at x = 14.94 um, from y = -136.6 to
+  -131.5 um, below XMF's well. XMIP's own well takes an n-tap that reaches the met3 VDD line on
+  metal1, and the nfets' sources go to the enable row's right tap (VSS), with a p-tap beside them.
+  EN comes up on metal2 from its met4 line, ENB joins the drains to XMK's gate on metal1, and XMK's
+  drain reaches END's metal2 line on metal1.
 - The enable switch lies below the tail row with the replica switch beside it, again with a
   dummy at each end. ENABLED reaches it on met3 straps from the tail row's sources.
 - The IBIAS diode lies between the two halves of its copy, a dummy at each end, and the pfet mirror
