@@ -4,18 +4,13 @@ import os
 # Before numpy, which waveform keeps to one BLAS thread
 import waveform
 import numpy as np
+from startup_post import ENVELOPE_BAND, FINAL_CYCLES, FREQUENCY_BAND, MIN_CYCLES, MIN_SETTLED, WINDOW
 
 # The restart benches write two runs of one copy: steady.txt, with EN high throughout, whose last
 # cycles are the steady state, and restart.txt, the same copy enabled at its operating point with
 # EN then low for a while and high again. The restart is judged against the steady state, with the
 # start-up bench's tolerances.
 VECTORS = ["v(outp)", "v(outn)", "v(en)", "i(vdd1)", "v(x1.ng)", "v(x1.nb)", "v(x1.end)"]
-MIN_CYCLES = 40
-MIN_SETTLED = 32
-FINAL_CYCLES = 16
-WINDOW = 8
-ENVELOPE_BAND = 0.05
-FREQUENCY_BAND = 2e6
 EN_SWING = 0.5  # V, the least that EN must move, and the least it may fall to in the steady run
 
 Failure = waveform.Failure

@@ -245,7 +245,8 @@ proc pespiral::dco::report_tail {result L} {
         stage_fingers $stage_fingers pmirror_w $pmirror_w pmirror_l $pmirror_l unit_w $unit_w unit_l $unit_l \
         copies $copies ratio [expr {$copies * $stage_fingers}] \
         enable_w [number $en_w] enable_l $en_l enable_nf $en_nf enable_drop [format %.1f [expr {$en_drop * 1e3}]] \
-        filter_l $filter_l bypass_w $bypass_w bypass_l $bypass_l delay_l $delay_l delay_mim $delay_mim]
+        filter_l $filter_l bypass_w $bypass_w bypass_l $bypass_l delay_l $delay_l delay_mim $delay_mim \
+        clear_w $clear_w clear_l $clear_l]
     foreach {name short} {tt tt ss_hot ss ff_cold ff} {
         dict set fields copy_mA_$short [format %.3f [expr {$tail($name) * 1e3}]]
         dict set fields copy_drain_$short [format %.3f $vcopy($name)]

@@ -105,7 +105,7 @@ doc/dco.md gives the mismatch runs that set that margin and the mirror's sizes.
 - Pair: two nfet_01v8_lvt of 140 um by 0.15 um (28 fingers). At ss_hot and balance gm = 19.04 mS, gds = 1.052 mS, VGS = 0.721 V, tail node 0.419 V.
 - Tail: 2.869 mA at ss_hot. The 8.0 by 2.0 um IBIAS diode drives a copy of 2 fingers into a 1:1 pfet_01v8_lvt mirror of 32.0 by 2.0 um, whose output biases a unit diode of 8.0 by 1.0 um; the tail copy is 62 such units (ratio 124 to IBIAS).
 - The second stage runs at 2 times IBIAS so that the tail copy's gate is driven from a stiffer node than the IBIAS diode: the tail then settles within tens of nanoseconds when EN switches, where a single stage took hundreds.
-- The tail copy's gate takes the unit diode's voltage through a low-pass filter, a 581.23 um snake of 0.35 um xhigh_po on the gate's own capacitance, so that the bias chain's thermal noise does not reach the tail at 1 MHz. A pfet_01v8_lvt of 20 by 0.35 um bypasses the snake while its gate END is low: END follows EN through a 146.11 um snake onto a 16 by 16 um MIM, so the gate recovers from the EN step through the bypass before the filter takes over. The sizing's runs hold EN high, where the filter carries no current.
+- The tail copy's gate takes the unit diode's voltage through a low-pass filter, a 581.23 um snake of 0.35 um xhigh_po on the gate's own capacitance, so that the bias chain's thermal noise does not reach the tail at 1 MHz. A pfet_01v8_lvt of 20 by 0.35 um bypasses the snake while its gate END is low: END follows EN through a 146.11 um snake onto a 16 by 16 um MIM, so the gate recovers from the EN step through the bypass before the filter takes over. While EN is low, an inverter on EN turns on a 1.0 by 0.15 um nfet_01v8 that holds END at VSS, so the bypass is on at every rise of EN. The sizing's runs hold EN high, where the filter carries no current.
 - Enable switch: 240 um by 0.15 um (40 fingers) in the copy's source, 23.5 mV at ss_hot, with a replica of 1 / 62 of it, always on, in the unit diode's source.
 - tt: the copy gives 2.973 mA with its drain at the tail node's mean in oscillation (0.639 V, 0.483 V at balance) and its source 14.2 mV up, 446 mV over its vdsat.
 - ss_hot: the copy gives 2.869 mA with its drain at the tail node's mean in oscillation (0.459 V, 0.419 V at balance) and its source 22.9 mV up, 205 mV over its vdsat.
