@@ -6,7 +6,7 @@ specification followed. This table holds every finding, the fix that the design 
 or run that covers it. A row whose test comes with a later part says so. Findings 1 to 10 are the
 first review's, S1 to S3 the second's, 11 onward those of the review of the layout plan, and E18
 onward those of the review of the sizing on the extracted layout, numbered as that review numbers
-them. N1 was found on the extracted core.
+them. N1 and N2 were found on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -286,8 +286,14 @@ them. N1 was found on the extracted core.
    * - N1
      - Bias chain noise reached the tail unfiltered: -102.3 dBc/Hz at 1 MHz inside the band.
      - low
-     - RC filter on the tail copy's gate, bypassed for 150 ns after EN.
-     - Noise bench at two codes in the band: -114.1 dBc/Hz.
+     - RC filter on the tail copy's gate, bypassed while END is low.
+     - Noise bench at two codes in the band: -114.3 dBc/Hz.
+   * - N2
+     - After a short EN low, END stayed high and the bypass off, so the core did not start again
+       within 200 ns.
+     - high
+     - An inverter on EN drives an nfet that clears END.
+     - Restart benches: 75.5 ns at worst, none settled before.
 
 CI time budget
 --------------

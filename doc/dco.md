@@ -18,7 +18,7 @@ as a subcell (Core layout below), and signoff holds its extraction to every row.
 | VDD | supply | 1.2 V nominal, 1.14 to 1.26 V |
 | VSS | supply | ground, substrate and guard ring |
 | IBIAS | input | 25 uA sunk into a diode-connected nfet |
-| EN | input | 1.2 V logic, high enables the tail |
+| EN | input | 1.2 V logic, high enables the tail; must stay low until VDD has settled |
 | C[4:0] | input | coarse code, binary, high adds capacitance |
 | F[31:0] | input | fine code, thermometer, high adds capacitance |
 | OUTP, OUTN | output | tank nodes |
@@ -143,10 +143,19 @@ density S adds 2.4 S to the figures above.
 The copy's source falls by about 0.3 V when EN rises and the enable switch closes, and the gate
 follows it through Cgs. Through the snake alone the gate would then take tens of microseconds to
 return. A pfet_01v8_lvt of 20 by 0.35 um (XMF, four fingers) in its own n-well on NB therefore
-bypasses the snake while its gate END is low. END follows EN through a second snake (XRD, 8 turns,
-146.11 um) onto a 16 by 16 um MIM (XCD), a time constant of about 0.6 us, so the bypass stays on for
-some 150 ns after EN rises. The well on NB keeps the bypass free of body effect, so it conducts with
-its gate at 0 V and NB near 0.7 V.
+bypasses the snake while its gate END is low. While EN is low, an inverter on EN (XMIN and XMIP,
+nfet_01v8 and pfet_01v8 of 0.42 and 0.84 by 0.15 um) turns on an nfet_01v8 of 1 by 0.15 um (XMK)
+that pulls END to VSS within about 10 ns of EN falling, so the bypass holds the gate at NB however
+short the EN low. When EN rises, XMK turns off and END follows EN through a second snake (XRD, 8
+turns, 146.11 um) onto a 16 by 16 um MIM (XCD), a time constant of about 0.6 us. END then stays
+under 0.34 V for the first 200 ns, and the bypass, free of body effect in its well on NB, conducts
+while END lies well under NB, near 0.7 V. In the restart bench on the schematic at tt and ss_hot,
+the gate comes back from the enable switch's kick of 210 to 250 mV to within about 5 mV of NB 50 ns
+after EN rises.
+
+A start by the supply with EN tied high finds END following VDD through XRD and the bypass off, so
+the gate lags NB through the snake and the gate's capacitance, about 12 us (4.3 Mohm on 2.7 pF). EN
+must therefore stay low until VDD has settled.
 
 In steady state the snake carries no current, so the gate's mean equals NB. A transient that starts
 from the balanced point with EN high finds the bypass off, however, and the gate keeps the charge of
@@ -183,10 +192,14 @@ its control lines set the five coarse sources from the code.
 | tank | AC with the tail off at every coarse code, fine 16 | q at the code nearest 2.4 GHz | 3.5 to 8.4 s |
 | finemc | AC at coarse 16, fine 0 on the whole grid and each later code on a 0.25 MHz grid near the last | monotonic, step_min_mhz, step_max_mhz | 2.8 to 3.3 s a sample, 30 samples at tt |
 | startupmc | transient of 32 ns at 10 ps from near the final swing, coarse 31 with fine 32 | swing_vpp, current_ma over 22 to 32 ns | 14.4 to 23.5 s a sample, 30 at ss_hot and 30 at ff_cold |
+| restart | two transients at 10 ps of one copy at coarse 31 with fine 32: a steady run of 70 ns with EN high, then a restart of 327 ns with EN low from 2 to 102 ns | settle_ns against the steady run's last cycles, the restart's swing, current and frequency against it, the gate's offset from NB, END at EN's rise | 372 to 438 s |
+| restart_top | the same at coarse 0 with fine 0, the restart 627 ns long with EN low from 2 to 402 ns | as restart | 615 s, tt only |
 | noise | at coarse 7, fine 16 and coarse 2, fine 32: AC with the tail off, .noise at the operating point, transient of 160 ns at 5 ps with trrandom sources, two transients of 30 ns for the pushing | pn_1mhz_dbc, each code's total, white and tail parts and the figures under them | 792 s, tt only, on one core outside CI |
 
 The times are those of each run folder in the CI run of commit 8414651 held to two cores, one
-ngspice thread a run (doc/design_review.rst, CI time budget).
+ngspice thread a run (doc/design_review.rst, CI time budget). Those of restart and restart_top come
+from `signoff sim` runs on the extracted core of commit ab1a06b, each on a core of its own with
+seven other runs beside it.
 
 The AC benches take the resonance as the zero of Im(1/Z) across OUTP and OUTN, interpolated on a
 5 MHz grid from 1.4 to 3.6 GHz, and benches/tuning_post.py turns the lines that they echo into
@@ -212,6 +225,22 @@ differential envelope stays within 5 % of its final value and the frequency over
 within 2 MHz of its final value until the end of the run. A run that never settles prints the run
 length after EN, 225 ns, which fails the 200 ns row.
 
+## Restart bench
+
+A core that has been enabled for long has END at VDD and the bypass off, so a start after a short
+EN low differs from a first start. The restart benches run one copy twice. The steady run starts
+from the operating point with EN high and END at 0, so the bypass holds the gate at NB, and a pulse
+of 2 mA for 0.3 ns puts the tank near its final swing, as in the startupmc bench. Its last 16
+cycles, at 70 ns, give the steady state. The restart starts from the operating point with EN high
+and END at VDD, as after a long enable. EN falls at 2 ns and rises again 100 ns later at coarse 31
+with fine 32 (restart, at every corner), or 400 ns later at coarse 0 with fine 0 (restart_top, at
+tt). From the rising edge a kick of 4e-17 C crosses the tank every 5 ns. benches/restart_post.py
+judges the restart by the start-up bench's tolerances, but against the steady state, not against
+the restart's own last cycles, which a slow drift of the tail current would pass. A restart that
+never settles prints its run length after EN, 225 ns, which fails the rows restart_settle and
+restart_settle_top (at most 200 ns, as startup_settle). The post fails when the steady run has not
+settled for 32 cycles at its end.
+
 ## Small-signal and large-signal frequency
 
 tests/bench_compare.test runs coarse code 16 at tt by AC and by transient (5 ps steps, 40 cycles
@@ -231,14 +260,15 @@ benches carry the rails.
 signoff runs every bench on the extracted core: Magic's extraction of dco_core with capacitance
 only, its fingers joined (Core layout), the rails as drawn in dco_rails and the spiral model. The
 table gives each row at the three corners after extraction (`signoff run signoff/dco.toml --only
-spec` on commit 7d480bc, the noise bench from `signoff sim signoff/dco.toml noise --corner tt` on
+spec` on commit 2fc5dd5, the noise bench from `signoff sim signoff/dco.toml noise --corner tt` on
 its own) beside the schematic at the same sizes (`signoff sim signoff/dco.toml startup coarse fine
-tank --schematic`), the shift at the row's worst corner after extraction and the margin left there.
+tank --schematic` before the clear of END was drawn, and restart and restart_top on the schematic of
+commit 2fc5dd5), the shift at the row's worst corner after extraction and the margin left there.
 The noise bench's codes lie inside the band only after extraction, so it has no schematic figure.
 
 | row | limit | schematic tt / ss_hot / ff_cold | extracted tt / ss_hot / ff_cold | shift | margin after extraction |
 |---|---|---|---|---|---|
-| startup_settle | at most 200 ns | 68.7 / 68.8 / 69.6 | 61.8 / 81.3 / 65.3 | +18.2 % (ss_hot) | +59.4 % |
+| startup_settle | at most 200 ns | 68.7 / 68.8 / 69.6 | 61.4 / 81.2 / 65.3 | +18.1 % (ss_hot) | +59.4 % |
 | startup_gain | at least 1.5 | 3.311 / 1.669 / 6.143 | 3.064 / 1.545 / 5.712 | -7.4 % (ss_hot) | +3.0 % |
 | coarse_fmin | at most 2.30 GHz | 2.1249 / 1.9641 / 2.2559 | 2.0141 / 1.8659 / 2.1267 | -5.7 % (ff_cold) | +7.5 % |
 | coarse_fmax | at least 2.50 GHz | 2.8728 / 2.7714 / 2.9478 | 2.5479 / 2.4559 / 2.5995 | -11.4 % (ss_hot) | -1.8 %, missed |
@@ -247,15 +277,17 @@ The noise bench's codes lie inside the band only after extraction, so it has no 
 | fine_step_max | at most 5 MHz | 4.000 / 4.580 / 3.433 | 2.188 / 2.576 / 1.830 | -43.8 % (ss_hot) | +48.5 % |
 | fine_monotonic | at least 1 | 1 / 1 / 1 | 1 / 1 / 1 | none | met |
 | core_current | at most 4 mA | 3.044 / 2.985 / 3.083 | 3.050 / 2.965 / 3.105 | +0.7 % (ff_cold) | +22.4 % |
-| swing | at least 0.6 Vpp | 1.275 / 0.662 / 2.104 | 1.201 / 0.600 / 1.997 | -9.3 % (ss_hot) | +0.03 % |
+| swing | at least 0.6 Vpp | 1.275 / 0.662 / 2.104 | 1.201 / 0.600 / 1.997 | -9.3 % (ss_hot) | +0.02 % |
 | device_voltage | at most 1.8 V | 1.216 / 0.952 / 1.605 | 1.071 / 0.891 / 1.404 | -12.5 % (ff_cold) | +22.0 % |
-| phase_noise (stretch) | at most -105 dBc/Hz | | -114.1 at tt | | 9.1 dB |
+| phase_noise (stretch) | at most -105 dBc/Hz | | -114.3 at tt | | 9.3 dB |
 | tank_q (stretch) | at least 8 | 8.75 / 6.07 / 12.47 | 9.09 / 6.47 / 12.81 | +6.5 % (ss_hot) | missed at ss_hot |
 | bank_q | at least 40 | | 102.7 / 53.5 / 184.6 | | +33.7 % |
+| restart_settle | at most 200 ns | 45.7 / 53.5 / 46.2 | 47.6 / 75.5 / 46.5 | +41.1 % (ss_hot) | +62.2 % |
+| restart_settle_top (tt) | at most 200 ns | 66.2 | 59.7 | -9.8 % (tt) | +70.1 % |
 
 Over 30 mismatch samples after extraction the fine code stays monotonic at tt, with a least step of
-1.342 MHz (sample 11). The swing at ss_hot falls to 0.578 Vpp (sample 4), and 17 of the 30 samples lie
-under the 0.6 Vpp of swing_mismatch. The current at ff_cold reaches 3.385 mA (sample 26, +15.4 %
+1.343 MHz (sample 4). The swing at ss_hot falls to 0.578 Vpp (sample 4), and 15 of the 30 samples lie
+under the 0.6 Vpp of swing_mismatch. The current at ff_cold reaches 3.416 mA (sample 26, +14.6 %
 under current_mismatch). These come from the same spec run, whose startupmc runs 30 samples at
 ss_hot and ff_cold and finemc 30 at tt on the joined netlist with mult (Core layout). On the
 schematic at the same sizes the 30 samples read at least 0.640 Vpp (sample 3) and at most 3.214 mA
@@ -266,7 +298,7 @@ extracted core is not the sample of the same number before the filter was drawn.
 The extraction adds each tank node's wiring: the bank's feeders and the units' plates, the pair's
 drains and the lines under the rails. That lowers the whole band by 4 to 11 %, most at the top, where
 the fixed and unit capacitance is least. coarse_fmax misses at ss_hot and swing_mismatch at ss_hot,
-and swing and startup_gain keep 0.03 % and 3.0 %. The fine step falls by a third or more, because each
+and swing and startup_gain keep 0.02 % and 3.0 %. The fine step falls by a third or more, because each
 fine unit's step is a smaller part of a larger tank. The sizing allows 60 fF for all the block's
 wiring, so the resize on the extraction ("The DCO sized on its own extraction") mends these rows.
 The rails read back from the layout equal the sizing's budget, so the tank's series loss is as the
@@ -387,8 +419,8 @@ with END at 0 (Tail gate filter).
 
 | figure at tt | coarse 7, fine 16 | coarse 2, fine 32 |
 |---|---|---|
-| pn_1mhz_dbc | -114.83 dBc/Hz | -114.09 dBc/Hz |
-| white part | -116.71 dBc/Hz | -116.66 dBc/Hz |
+| pn_1mhz_dbc | -115.90 dBc/Hz | -114.27 dBc/Hz |
+| white part | -118.48 dBc/Hz | -116.99 dBc/Hz |
 | tail part | -119.38 dBc/Hz | -117.59 dBc/Hz |
 | oscillation | 2.4004 GHz, 1.806 Vpp | 2.4744 GHz, 1.922 Vpp |
 | pushing | -19.27 MHz/mA | -23.66 MHz/mA |
@@ -397,7 +429,10 @@ with END at 0 (Tail gate filter).
 | noise factor F, loaded Q | 13.8, 9.00 | 14.8, 9.39 |
 
 These come from `signoff sim signoff/dco.toml noise --corner tt` on the extracted core of commit
-7d480bc with the bench as it stands, seed 1, 792 s on one core. Before the filter (the core of
+2fc5dd5 with the bench as it stands, seed 1. On the core of commit 7d480bc, before the clear of END
+was drawn, the same run read -114.83 and -114.09 dBc/Hz, the white parts -116.71 and -116.66 dBc/Hz
+and every other figure of the table the same. The white part is the estimate of one random run of
+311 and 320 cycles, and it moved by 1.8 and 0.3 dB with the circuit. Before the filter (the core of
 commit 86fc5fa) the same bench read -104.05 and -102.33 dBc/Hz, with tail parts of -104.27 and
 -102.43 dBc/Hz from a density of 2.08e-19 A^2/Hz. Referring that noise through IBIAS instead,
 df/dIBIAS in oscillation (-2.589 MHz/uA at coarse 2, fine 32) times the density referred to IBIAS at
