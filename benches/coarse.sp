@@ -14,7 +14,7 @@ IK outn outp pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
 XSP outp sup next_stage
 XSN outn sup next_stage
 
-* END starts each transient at 0, as the core holds it for some 150 ns after EN rises, so that the
+* END starts each transient at 0, as the core has it at each rise of EN, so that the
 * bypass holds the tail copy's gate at the unit diode's while the oscillation builds up (doc/dco.md,
 * Tail gate filter). The AC runs' operating point keeps END at EN.
 .ic v(x1.end)=0

@@ -41,7 +41,7 @@ INK outn outp dc 0 ac 0 trrandom(2 10p 0 0 0)
 * node NB to the tail copy's gate NG.
 IRF x1.ng x1.nb dc 0 ac 0
 
-* END starts each transient at 0, as the core holds it for some 150 ns after EN rises, so that the
+* END starts each transient at 0, as the core has it at each rise of EN, so that the
 * bypass holds the tail copy's gate at the unit diode's while the oscillation builds up (doc/dco.md,
 * Tail gate filter). The operating point of .noise and AC keeps END at EN, the bypass off.
 .ic v(x1.end)=0

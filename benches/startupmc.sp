@@ -14,7 +14,7 @@ IK_lo outn_lo outp_lo pwl(0 0 0.1n 2m 0.3n 2m 0.4n 0)
 XSP_lo outp_lo sup next_stage
 XSN_lo outn_lo sup next_stage
 
-* END starts at 0, as the core holds it for some 150 ns after EN rises, so that the bypass holds the
+* END starts at 0, as the core has it at each rise of EN, so that the bypass holds the
 * tail copy's gate at the unit diode's while the oscillation builds up (doc/dco.md, Tail gate filter)
 .ic v(xlo.end)=0
 .include next_stage.spice

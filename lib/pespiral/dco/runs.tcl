@@ -127,7 +127,7 @@ proc pespiral::dco::pair_ac {tech corner pairs f dir} {
 # coarse bank at a code, a count of fine units on and the fixed capacitor, with the next stage's
 # budget across P and N. EN is high from the start, and a pulse of 2 mA for 0.3 ns puts each tank
 # near its final swing, as in the startupmc bench. END starts at 0 in each copy, as the core has it
-# for some 150 ns after EN rises, so that the bypass holds the tail copy's gate at the unit diode's
+# at each rise of EN, so that the bypass holds the tail copy's gate at the unit diode's
 # while the oscillation builds up; the filter alone would keep the gate's charge of the balanced
 # point for its 14 us. The spiral model and the rails are written at
 # bench_hz, as the benches take them. Sizes holds pair_w, en {w nf}, coarse {s w},

@@ -679,7 +679,7 @@ own squares, and fails a layout without met4 under a label.
 
 The benches run Magic's extraction of the core (`signoff extract`) with the fingers of each device
 joined into one device with m (`pespiral fingers`, in `make`). Magic writes one MOSFET a finger:
-773 fingers join into 331 devices. A joined device has the finger's width and length and each side's
+780 fingers join into 335 devices. A joined device has the finger's width and length and each side's
 mean area and perimeter, a finger whose drain is the first finger's source giving its areas to the
 other side. Junction charge and current are linear in area and perimeter, so the m fingers of the
 mean carry the fingers' sum. The kit's models divide the threshold's mismatch by sqrt(l w mult), so
@@ -763,13 +763,12 @@ turn that no bench or LVS sees, and 10 um is two and a half cuts. The generator 
 box against the cut and stops below that figure. With the core below the spiral the cut is 266.4 um
 away.
 
-The figures below come from `signoff run --only drc,lvs,pex -v` on a copy of signoff/dco.toml that
-gives dco_core its layout, its ports in the schematic's order and parasitics "c", on the cells that
-`make` draws at commit 5e1c9b0. signoff/dco.toml itself still lists no layout for the core.
+The figures below come from `signoff run signoff/dco.toml --only drc,lvs,pex` on the cells that
+`make` draws at commit ab1a06b.
 
 | cell | box (um) | area (um2) | drc | lvs | wiring (fF) |
 |---|---|---|---|---|---|
-| dco_core | 268.08 x 146.87 | 39373 | no violation | 454 devices, 43 ports | 3108 |
+| dco_core | 253.00 x 146.87 | 37158 | no violation | 461 devices, 43 ports | 3268 |
 
 A top cell that places the spiral cell over the core has a Magic box of 268.8 by 415.67 um,
 111732 um2 against the 120000 um2 of the area row. Each tank node carries 377 fF of wiring in the
